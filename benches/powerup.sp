@@ -1,0 +1,63 @@
+clinicfold power-up, idle power, body current and gain of one tone
+.include ../spice/lna.spice
+.include refs.spice
+
+* TIMING
+* The control block's windows follow these values.
+* The slowest bias network is the n-well feed (Rbp and the divider against Cbp,
+* about 0.8 us), so the tone starts five of those after the 1 us ramp.
+.param ramp=1u
+.param tone_start=5u
+.param window_start={tone_start+10n}
+.param window_stop={window_start+25n}
+.param pin=-45
+.param amplitude={sqrt(8*50*1e-3*pow(10, pin/10))}
+
+vdd vdd 0 pwl(0 0 {ramp} {vdd})
+vbench supply 0 pwl(0 0 {ramp} {vdd})
+xrefs supply iref_n_bench iref_p bench_refs
+vsense_n iref_n_bench iref_n 0
+xlna rf_in rf_out vdd 0 iref_n iref_p lna
+
+vtone emf 0 dc 0 sin(0 {amplitude} 2.44g {tone_start})
+rsource emf rf_in 50
+rload rf_out 0 50
+
+* A 100 kohm feed resistor like Rbn and Rbp, biased alone, gives their value
+* at the corner for the body current.
+vfeed feed_top 0 0.1
+xfeed feed_top 0 0 sky130_fd_pr__res_high_po w=0.35 l=100
+
+* Breakpoints every 5 ps from the tone on, so the tone window gets fine
+* steps while the ramp runs on coarse ones.
+vtick tick 0 pwl(0 0 5p 1m 10p 0) td={tone_start} r=0
+rtick tick 0 1k
+
+.control
+altermod xlna.xwells.xdpw:diodeint rs = 0
+altermod xlna.xwells.xdnw:diodeint rs = 0
+tran 1n 5.036u
+write powerup.raw v(rf_out)
+
+* IDLE FIGURES
+* taken over the 200 ns before the tone, never from an operating point
+meas tran supply_v avg v(vdd) from=4.8u to=5u
+meas tran supply_a avg i(vdd) from=4.8u to=5u
+meas tran reference_a avg i(vsense_n) from=4.8u to=5u
+meas tran v_iref_n avg v(iref_n) from=4.8u to=5u
+meas tran v_iref_p avg v(iref_p) from=4.8u to=5u
+meas tran tap_n avg v(xlna.xcore.xbias.tapn) from=4.8u to=5u
+meas tran well_n avg v(xlna.pw) from=4.8u to=5u
+meas tran tap_p avg v(xlna.xcore.xbias.tapp) from=4.8u to=5u
+meas tran well_p avg v(xlna.nw) from=4.8u to=5u
+meas tran feed_a avg i(vfeed) from=4.8u to=5u
+
+* the reference branch of mirror_n is fed from the bench, so it is added
+let power_mw = (reference_a - supply_a) * supply_v * 1e3
+let iref_n_headroom = supply_v - v_iref_n
+
+* the two wells draw currents of opposite sign, so magnitudes are summed
+let body_ua = (abs(tap_n - well_n) + abs(tap_p - well_p)) * abs(feed_a) / 0.1 * 1e6
+print power_mw iref_n_headroom body_ua
+.endc
+.end

@@ -1,0 +1,29 @@
+clinicfold two-tone intercept at 2.42 and 2.46 GHz
+.include ../spice/lna.spice
+.include refs.spice
+
+* -45 dBm available from 50 ohm in each tone
+.param pin=-45
+.param amplitude={sqrt(8*50*1e-3*pow(10, pin/10))}
+
+vdd vdd 0 {vdd}
+vbench supply 0 {vdd}
+xrefs supply iref_n iref_p bench_refs
+xlna rf_in rf_out vdd 0 iref_n iref_p lna
+
+vtone1 emf1 0 dc 0 sin(0 {amplitude} 2.42g)
+vtone2 emf emf1 dc 0 sin(0 {amplitude} 2.46g)
+rsource emf rf_in 50
+rload rf_out 0 50
+
+.control
+altermod xlna.xwells.xdpw:diodeint rs = 0
+altermod xlna.xwells.xdnw:diodeint rs = 0
+
+* 20 ns to settle from the operating point, then a 50 ns window that holds
+* a whole number of cycles of both tones and of both IM3 products
+tran 10p 70n 0 2p
+linearize v(rf_out)
+write twotone.raw v(rf_out)
+.endc
+.end

@@ -1,0 +1,23 @@
+* Folded LNA with its coils, well junctions and pad
+.include lna_core.spice
+.include coil.spice
+.include wells.spice
+
+.subckt lna rf_in rf_out vdd vss iref_n iref_p
+xcore rf_pad rf_out vdd vss iref_n iref_p src fold tank pw nw lna_core
+xwells pw nw vdd vss wells
+
+* COILS
+* gate coil off-chip, the others lumped beside the core
+xlg rf_in rf_pad coil ind=8.1n q=30
+xls src vss coil ind=1.1n q=8
+xlm vdd fold coil ind=5.4n q=8
+xlo tank vss coil ind=6.9n q=8
+
+* PAD AND ROUTES
+* RF pad with its ESD-free landing, and the coil routes
+cpad rf_pad vss 80f
+cr_src src vss 20f
+cr_fold fold vss 30f
+cr_tank tank vss 30f
+.ends lna
