@@ -34,6 +34,17 @@ def iip3_dbm(pin_dbm, fund_low, fund_high, im3_low, im3_high):
     return pin_dbm - im3_dbc(fund_low, fund_high, im3_low, im3_high) / 2
 
 
+def output_dbm(amplitude, rl=50.0):
+    """Power of a sine of this amplitude into rl, in dBm."""
+    return 10 * math.log10(_db_power(amplitude, rl) / 1e-3)
+
+
+def _db_power(amplitude, rl):
+    if not amplitude > 0:
+        raise ValueError(f"amplitude {amplitude:g} V must be positive")
+    return amplitude ** 2 / (2 * rl)
+
+
 def from_waveform(time, volts, f1, f2, pin_dbm, start, stop):
     low, high = sorted((float(f1), float(f2)))
     if low == high:
@@ -70,7 +81,9 @@ def main():
     step = (time[-1] - time[0]) / (len(time) - 1)
     stop = time[-1] + step
     result = from_waveform(time, volts, args.f1, args.f2, args.pin, stop - args.window, stop)
-    cli.report(iip3_dbm=result.iip3_dbm, im3_dbc=result.im3_dbc)
+    fund_dbm = (output_dbm(result.fund_low) + output_dbm(result.fund_high)) / 2
+    im3_dbm = max(output_dbm(result.im3_low), output_dbm(result.im3_high))
+    cli.report(iip3_dbm=result.iip3_dbm, im3_dbc=result.im3_dbc, fund_dbm=fund_dbm, im3_dbm=im3_dbm)
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from clinicfold import spectrum
 from clinicfold.spectrum import WindowError, tone_amplitudes
 
 STEP = 10e-12
@@ -64,3 +65,27 @@ def test_complex_input_refused():
 def test_every_tone_must_be_coherent():
     with pytest.raises(WindowError, match="2.41e"):
         tone_amplitudes(TIME, wave(TIME), [2.44e9, 2.41e9], 10e-9, 60e-9)
+
+
+# RESAMPLING A VARIABLE-STEP RUN
+
+def test_resample_recovers_amplitude_from_uneven_points():
+    rng = np.random.default_rng(7)
+    steps = rng.uniform(1e-12, 5e-12, 20000)
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    volts = 0.25 * np.sin(2 * np.pi * 2.44e9 * time + 0.3)
+    grid, samples = spectrum.resample(time, volts, 10e-9, 35e-9, 5e-12)
+    (amplitude,) = spectrum.tone_amplitudes(grid, samples, [2.44e9], 10e-9, 35e-9)
+    assert amplitude == pytest.approx(0.25, rel=2e-3)
+
+
+def test_resample_refuses_coarse_points():
+    time = np.arange(0, 50e-9, 20e-12)
+    with pytest.raises(ValueError, match="coarser"):
+        spectrum.resample(time, np.sin(time), 10e-9, 35e-9, 5e-12)
+
+
+def test_resample_refuses_window_outside_run():
+    time = np.arange(0, 20e-9, 1e-12)
+    with pytest.raises(ValueError, match="outside"):
+        spectrum.resample(time, np.sin(time), 10e-9, 35e-9, 5e-12)

@@ -100,9 +100,22 @@ def test_cli(tmp_path):
                "--f1", "2.46e9", "--f2", "2.42e9", "--pin", "-45", "--window", "50e-9"]
     result = subprocess.run(command, capture_output=True, text=True, check=True)
     lines = result.stdout.splitlines()
-    assert lines == [f"iip3_dbm = {expected.iip3_dbm:.4f}", f"im3_dbc = {expected.im3_dbc:.4f}"]
+    assert lines[:2] == [f"iip3_dbm = {expected.iip3_dbm:.4f}", f"im3_dbc = {expected.im3_dbc:.4f}"]
+
+    # fundamental and IM3 in dBm into 50 ohm, and their difference is im3_dbc
+    values = dict(line.split(" = ") for line in lines)
+    fund = (twotone.output_dbm(expected.fund_low) + twotone.output_dbm(expected.fund_high)) / 2
+    assert float(values["fund_dbm"]) == pytest.approx(fund, abs=1e-4)
+    assert float(values["im3_dbm"]) - float(values["fund_dbm"]) == pytest.approx(expected.im3_dbc, abs=2e-4)
+
 
     command[command.index("--node") + 1] = "v(missing)"
     result = subprocess.run(command, capture_output=True, text=True)
     assert result.returncode != 0
     assert len(result.stderr.splitlines()) == 1 and "v(missing)" in result.stderr
+
+
+def test_output_dbm_of_known_sine():
+    # 0.316 V amplitude into 50 ohm is 1 mW
+    assert twotone.output_dbm(0.1 * 10 ** 0.5) == pytest.approx(0.0, abs=1e-9)
+    assert twotone.output_dbm(0.2 * 10 ** 0.5) == pytest.approx(6.0206, abs=1e-4)

@@ -1,0 +1,63 @@
+import re
+import sys
+
+import numpy as np
+
+from clinicfold import cli
+
+LINE = re.compile(r"^twotone (\S+) pin=(-?[\d.]+): (.*)$")
+
+
+def read_sweep(text):
+    """Input level against the two-tone figures, from the lines of `signoff sim --at pin=...`."""
+    points = {}
+    for line in text.splitlines():
+        match = LINE.match(line.strip())
+        if not match:
+            continue
+        values = dict(pair.split("=") for pair in match.group(3).split(", "))
+        try:
+            points[float(match.group(2))] = {name: float(values[name]) for name in ("iip3_dbm", "fund_dbm", "im3_dbm")}
+        except (KeyError, ValueError) as error:
+            raise ValueError(f"unreadable two-tone line: {line.strip()}") from error
+    if len(points) < 3:
+        raise ValueError(f"the sweep holds {len(points)} levels, at least 3 are needed")
+    return dict(sorted(points.items()))
+
+
+def slopes(points, name):
+    levels = np.array(list(points))
+    powers = np.array([point[name] for point in points.values()])
+    return levels[:-1], levels[1:], np.diff(powers) / np.diff(levels)
+
+
+def report(points):
+    lines = ["# Two-tone level sweep at typical", "",
+             "| Pin per tone (dBm) | fundamental out (dBm) | larger IM3 out (dBm) | IIP3 (dBm) |", "|---|---|---|---|"]
+    lines += [f"| {level:g} | {p['fund_dbm']:.2f} | {p['im3_dbm']:.2f} | {p['iip3_dbm']:.2f} |" for level, p in points.items()]
+    lines += ["", "| from (dBm) | to (dBm) | fundamental slope | IM3 slope |", "|---|---|---|---|"]
+    low, high, fund = slopes(points, "fund_dbm")
+    _, _, im3 = slopes(points, "im3_dbm")
+    lines += [f"| {a:g} | {b:g} | {f:.3f} | {i:.3f} |" for a, b, f, i in zip(low, high, fund, im3)]
+
+    # The floor is the lowest level below which IM3 stops falling 3 dB per dB.
+    cubic = np.abs(im3 - 3) < 0.3
+    if cubic[0]:
+        floor = f"no numerical floor down to {low[0]:g} dBm per tone (IM3 at {points[low[0]]['im3_dbm']:.1f} dBm)"
+    else:
+        first = int(np.argmax(cubic)) if cubic.any() else len(cubic)
+        floor = f"IM3 leaves the 3:1 slope below {high[first - 1] if first else low[0]:g} dBm per tone"
+    lines += ["", f"- {floor}"]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    parser = cli.Parser(prog="clinicfold.linearity")
+    parser.add_argument("log")
+    args = parser.parse_args()
+    with open(args.log) as handle:
+        sys.stdout.write(report(read_sweep(handle.read())))
+
+
+if __name__ == "__main__":
+    cli.run(main, "clinicfold.linearity")

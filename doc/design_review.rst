@@ -1,0 +1,87 @@
+Design review
+=============
+
+The plan was read by reviewers who had no part in it, each working concrete
+cases through it by hand. The table keeps each fault they showed, how it was
+fixed and what covers it now. "Pending" means that its part is not built yet
+and that the item is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - At -35 dBm per tone the folded envelope peak (0.36 mA) exceeded I2 (0.30 mA), so M2 cut off and the bench was not in the cubic region.
+     - Serious
+     - I2 kept close to I1 (0.57 mA against 0.74 mA at tt), tones at -45 dBm, and a recorded level sweep.
+     - ``twotone`` at every corner; ``make linearity`` (runs/linearity.md). The sweep shows a 3:1 slope up to -45 dBm and a 31 dB step in IM3 between -45 and -40 dBm whose cause is open (pending ``linearity_regime``).
+   * - R2
+     - The p-well junction to the deep n-well hangs on src through Cbn and resonates with Ls below 10 GHz, where Re(Zin) turns negative.
+     - Serious
+     - The kit's pw2dn and pd2nw diodes with the planned well areas sit in wells.spice, on the core's pw and nw pins.
+     - ``rollett_k`` and ``rollett_delta`` at every corner (least K 5.7 at ff_hot, schematic). Extracted runs are pending ``layout``.
+   * - R3
+     - Cgs of M1 is device charge, not a netlist capacitor, and the fold's distortion was left out of the model, which moves predicted IIP3 past the 2 dB row.
+     - Serious
+     - Cgs and Cgd from AC block runs, sweeps of M2 driven at its source, the fold loss in the model.
+     - Pending ``model``.
+   * - R4
+     - The typical gain budget omitted coil loss and ro and came to 8.6 to 9.2 dB against 9 dB.
+     - Serious
+     - Tanks tuned after the device capacitances were known, I1 0.74 mA and I2 0.57 mA. Typical S21 is 9.15 dB with 0.15 dB margin.
+     - ``s21_typ`` and ``function_typ`` at tt, ``s21`` at every corner.
+   * - R5
+     - Ideal bench references with shunts drive the mirror pins past the rails, and every row still passes.
+     - Serious
+     - Bench references are kit transistors in weak inversion with 0.1 V compliance, and the project's rows hold both pins 0.1 V inside the rails. DC sweeps before sizing are in runs/device_sweep.md.
+     - ``iref_n_headroom`` and ``iref_p_level`` at every corner. Both miss at ss_cold and ss_hot (pending).
+   * - R6
+     - The forward body bias runs past the range over which the kit's MOS models are qualified.
+     - Serious
+     - No fix keeps the technique inside that range. The p-well runs near 0.53 V and the n-well near 0.53 V below M2's source at tt, and every such use is to be stated in the datasheet.
+     - Pending ``datasheet``. The junction cross-check with the kit's diodes is pending with it.
+   * - R7
+     - Four leaf cells leave the single drawn core with no cell, and listing lna_core hides M1 from the model.
+     - Serious
+     - rf_pair, mirror_n, mirror_p and body_bias are listed now, and the decks include lna_core.spice and lna.spice.
+     - ``signoff run``. The listing after the layout is pending ``layout``.
+   * - R8
+     - The stretch rows do not close in the budget.
+     - Minor
+     - Stated. SFDR needs IIP3 of at least NF - 18 dBm at every corner.
+     - ``sfdr_stretch`` (pending ``model``).
+   * - R9
+     - A fine-step power-up run took 58 times the two-tone bench.
+     - Minor
+     - Coarse steps through the ramp, breakpoints every 5 ps only from the tone on, tone at five times the slowest bias time constant (5 us).
+     - ``powerup``, 6 s at one corner on this machine.
+   * - R10
+     - The output tank had 71 fF of slack against M2's drain capacitance.
+     - Minor
+     - Lo (6.9 nH) and the tap (C1 and C2) were sized after M2's drain capacitance was known.
+     - ``s21`` and ``s11`` at every corner.
+   * - R11
+     - Signed drops across the two well feeds cancel in body_ua.
+     - Minor
+     - Magnitudes are summed.
+     - ``body_current`` at ff_hot.
+   * - R12
+     - A decade sweep puts one point in the band.
+     - Minor
+     - A linear sweep on a 0.5 MHz grid holds 2.400, 2.440 and 2.4835 GHz.
+     - ``s11`` and ``s21``.
+   * - B1
+     - The forward-biased sources form vertical bipolars (n+ source, p-well, deep n-well and p+ source, n-well, substrate) whose collector current body_ua does not count.
+     - Minor here
+     - A hand run of the kit's pnp_05v5 and npn_05v5 at ff_hot, sized to M2's and M1's source areas and biased at the wells' measured voltages, gives 0.52 uA and 0.18 uA of emitter current (runs/bipolar_ff_hot.md). The transistors are not in wells.spice yet.
+     - Pending ``bipolar_body_current``.
+   * - B2
+     - A signed model error passes however low the model reads.
+     - Serious
+     - iip3_error_db is to be the magnitude of model minus two-tone IIP3, tested with the model 3 dB high and 3 dB low.
+     - Pending ``model_error_magnitude``.

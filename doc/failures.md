@@ -1,0 +1,30 @@
+# Design failures
+
+Each entry gives what failed, its cause and the fix. Figures name the run that made them.
+
+## Kit well diodes break the operating point
+
+The p-well solved at 0.12 V where its divider and feed set 0.44 V, and the node's currents did not sum to zero (2 uA entered through Rbn and no device took it). Removing the p-well junction from wells.spice restored 0.444 V, and the solution moved with the solver (KLU 0.07 V, sparse 0.12 V).
+
+- Cause: the kit's `sky130_fd_pr__model__parasitic__diode_pw2dn` and `..._pd2nw` take area in um2 for their junction data (0.38 fF/um2 gives 163 fF for the planned 352 um2 well, as measured at 1 GHz) but carry `rs = 900e-12`, which ngspice divides by that area. The series conductance of about 4e11 S leaves the well node with no significant digits.
+- Fix: every testbench sets `rs = 0` on the two diode models with `altermod` before its first analysis. A few picoohms in series carry no physics, and the junction capacitance and current are unchanged. Found by hand runs of the operating point at tt, 0.6 V, 27 C.
+
+## Bench reference sources lost compliance
+
+The first bench sources (pfet_01v8_lvt and nfet_01v8_lvt, W = 50 um, L = 0.5 um) gave 19.8 uA in place of 30 uA into iref_n at 0.48 V, since drain-induced lowering at L = 0.5 um left them short of saturation with 0.12 V across.
+
+- Fix: W = 400 um and L = 2 um, which hold 25 uA at 0.1 V across. The reference into iref_n is now 25.3 uA at tt.
+
+## First cut short of the typical gain
+
+The first cut (M1 302 um, I1 0.46 mA, p-well 0.45 V, coils from the budget) gave S21 of -1.8 dB at tt. Three changes brought it to 9.15 dB (`signoff sim signoff/clinicfold.toml sp --corner tt`):
+
+- The n-well and M2's gate were not at RF ground. With 1.8 pF and 3.2 pF, the n-well swung 0.77 V and gate2 0.31 V for 2 V on the fold, because M2's drain junction and Cgd couple the tank into both. Cbp and Cg2 are now 6 pF each.
+- M1 ran at 2.1 uA/um with fT near 5.7 GHz. The p-well divider now opens at 0.57 V (clamped near 0.53 V), and M1 is 240 um with a 1:30 mirror, so it runs at 3.1 uA/um with fT near 7.6 GHz.
+- The coils and the MIM tap were tuned together on the schematic at tt for S21 at 2.44 GHz with S11 below -9.5 dB over the band.
+
+The Q of 8 of the fold and output coils costs most of the gain. With ideal coils the same circuit gives 13.4 dB, so the margin on the 9 dB row is only 0.15 dB.
+
+## Reference pins leave the rails at slow corners
+
+At ss_cold, iref_n sits 0.047 V below vdd and iref_p 0.012 V above vss (`signoff run signoff/clinicfold.toml`, values in build/signoff/clinicfold/spec/values.csv). The kit devices at slow and cold need more gate drive than the rail leaves (runs/device_sweep.md: pfet_01v8 gives 0.042 uA/um at ss_cold with 0.45 V on the n-well against 0.52 uA/um at tt). Open, and listed in signoff/pending. No attempt at a fix is recorded yet.
