@@ -18,8 +18,8 @@ and that the item is listed in ``signoff/pending``.
    * - R1
      - At -35 dBm per tone the folded envelope peak (0.36 mA) exceeded I2 (0.30 mA), so M2 cut off and the bench was not in the cubic region.
      - Serious
-     - I2 kept close to I1 (0.57 mA against 0.74 mA at tt), tones at -45 dBm, and a recorded level sweep.
-     - ``twotone`` at every corner; ``make linearity`` (runs/linearity.md). The sweep shows a 3:1 slope up to -45 dBm and a 31 dB step in IM3 between -45 and -40 dBm whose cause is open (pending ``linearity_regime``).
+     - I2 kept close to I1 (0.63 mA against 0.76 mA at tt), tones at -45 dBm, and a recorded level sweep.
+     - ``twotone`` at every corner; ``make linearity`` (runs/linearity.md). The sweep shows a 3:1 slope up to -42 dBm and a 22 dB step in IM3 between -42 and -40 dBm that follows the n-well bias (pending ``linearity_regime``).
    * - R2
      - The p-well junction to the deep n-well hangs on src through Cbn and resonates with Ls below 10 GHz, where Re(Zin) turns negative.
      - Serious
@@ -33,7 +33,7 @@ and that the item is listed in ``signoff/pending``.
    * - R4
      - The typical gain budget omitted coil loss and ro and came to 8.6 to 9.2 dB against 9 dB.
      - Serious
-     - Tanks tuned after the device capacitances were known, I1 0.74 mA and I2 0.57 mA. Typical S21 is 9.15 dB with 0.15 dB margin.
+     - Tanks tuned after the device capacitances were known, I1 0.76 mA and I2 0.63 mA. Typical S21 is 9.15 dB with 0.15 dB margin.
      - ``s21_typ`` and ``function_typ`` at tt, ``s21`` at every corner.
    * - R5
      - Ideal bench references with shunts drive the mirror pins past the rails, and every row still passes.
@@ -43,7 +43,7 @@ and that the item is listed in ``signoff/pending``.
    * - R6
      - The forward body bias runs past the range over which the kit's MOS models are qualified.
      - Serious
-     - No fix keeps the technique inside that range. The p-well runs near 0.53 V and the n-well near 0.53 V below M2's source at tt, and every such use is to be stated in the datasheet.
+     - No fix keeps the technique inside that range. The p-well runs near 0.53 V and the n-well 0.52 V below M2's source at tt, and every such use is to be stated in the datasheet.
      - Pending ``datasheet``. The junction cross-check with the kit's diodes is pending with it.
    * - R7
      - Four leaf cells leave the single drawn core with no cell, and listing lna_core hides M1 from the model.

@@ -28,3 +28,10 @@ The Q of 8 of the fold and output coils costs most of the gain. With ideal coils
 ## Reference pins leave the rails at slow corners
 
 At ss_cold, iref_n sits 0.047 V below vdd and iref_p 0.012 V above vss (`signoff run signoff/clinicfold.toml`, values in build/signoff/clinicfold/spec/values.csv). The kit devices at slow and cold need more gate drive than the rail leaves (runs/device_sweep.md: pfet_01v8 gives 0.042 uA/um at ss_cold with 0.45 V on the n-well against 0.52 uA/um at tt). Open, and listed in signoff/pending. No attempt at a fix is recorded yet.
+
+## IM3 steps up between -42 and -40 dBm per tone
+
+The level sweep at tt (`make linearity`, runs/linearity.md) follows a 3:1 slope with IIP3 near -8.4 dBm up to -42 dBm per tone, then IM3 rises 22 dB over the next 2 dB and settles on a second 3:1 line with IIP3 near -16.5 dBm. The step does not move with tighter tolerances (maximum step 1 ps and reltol 1e-5 give -7.6 dBm at -45 dBm and -16.3 dBm at -40 dBm).
+
+- Cause, not yet proven: the step follows the n-well's forward bias. With the n-well tap moved from 0.063 V to 0.078 V the step moved to between -40 and -35 dBm, and at 0.13 V the sweep stayed on one line (IIP3 near -8.8 dBm) up to -35 dBm (`signoff sim signoff/clinicfold.toml twotone --corner tt --at pin=...` on each variant). M2 then runs with about 0.53 V of forward bias on its source junction, past the range in which the kit qualifies its model, and the fold swing moves it further.
+- Not fixed. Both variants cost a met row elsewhere: at 0.078 V IIP3 at ss_cold fell to -18.005 dBm, and at 0.13 V the reference pin iref_p fell below 0.1 V at tt. The n-well stays at 0.065 V, and the item is listed in signoff/pending.
