@@ -23,7 +23,7 @@ The first cut (M1 302 um, I1 0.46 mA, p-well 0.45 V, coils from the budget) gave
 - M1 ran at 2.1 uA/um with fT near 5.7 GHz. The p-well divider now opens at 0.57 V (clamped near 0.53 V), and M1 is 240 um with a 1:30 mirror, so it runs at 3.1 uA/um with fT near 7.6 GHz.
 - The coils and the MIM tap were tuned together on the schematic at tt for S21 at 2.44 GHz with S11 below -9.5 dB over the band.
 
-The Q of 8 of the fold and output coils costs most of the gain. With ideal coils the same circuit gives 13.4 dB, so the margin on the 9 dB row is only 0.15 dB.
+The first cut lands away from the budget point: I1 is 0.76 mA and I2 0.63 mA against 0.70 mA and 0.55 mA, the supply power is 0.86 mW against 0.78 mW (the limit is 1.2 mW), and S21 is 9.15 dB against the budget's 10.5 dB. The Q of 8 of the fold and output coils costs most of the gain. With ideal coils the same circuit gives 13.4 dB, so the margin on the 9 dB row is only 0.15 dB.
 
 ## Reference pins leave the rails at slow corners
 
