@@ -19,7 +19,7 @@ The first bench sources (pfet_01v8_lvt and nfet_01v8_lvt, W = 50 um, L = 0.5 um)
 
 The first cut (M1 302 um, I1 0.46 mA, p-well 0.45 V, coils from the budget) gave S21 of -1.8 dB at tt. Three changes brought it to 9.15 dB (`signoff sim signoff/clinicfold.toml sp --corner tt`):
 
-- The n-well and M2's gate were not at RF ground. With 1.8 pF and 3.2 pF, the n-well swung 0.77 V and gate2 0.31 V for 2 V on the fold, because M2's drain junction and Cgd couple the tank into both. Cbp and Cg2 are now 6 pF each.
+- The n-well and M2's gate were not at RF ground. With 1.8 pF and 3.2 pF, the n-well swung 0.77 V and gate2 0.31 V for 2 V on the fold (AC runs by hand at tt, 1 V of source EMF), because M2's drain junction and Cgd couple the tank into both. Cbp and Cg2 are now 6 pF each.
 - M1 ran at 2.1 uA/um with fT near 5.7 GHz. The p-well divider now opens at 0.57 V (clamped near 0.53 V), and M1 is 240 um with a 1:30 mirror, so it runs at 3.1 uA/um with fT near 7.6 GHz.
 - The coils and the MIM tap were tuned together on the schematic at tt for S21 at 2.44 GHz with S11 below -9.5 dB over the band.
 
