@@ -3,13 +3,13 @@ clinicfold power-up, idle power, body current and gain of one tone
 .include refs.spice
 
 * TIMING
-* The control block's windows follow these values.
 * The slowest bias network is the n-well feed (Rbp and the divider against Cbp,
-* about 0.8 us), so the tone starts five of those after the 1 us ramp.
+* about 0.8 us), so the tone starts five of those after the 1 us ramp. Control
+* commands read no .param, so the idle window (4.8 to 5 us), the stop time and
+* the post's tone window (5.01 to 5.035 us, 61 cycles) are written out and must
+* follow tone_start.
 .param ramp=1u
 .param tone_start=5u
-.param window_start={tone_start+10n}
-.param window_stop={window_start+25n}
 .param pin=-45
 .param amplitude={sqrt(8*50*1e-3*pow(10, pin/10))}
 

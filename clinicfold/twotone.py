@@ -36,13 +36,7 @@ def iip3_dbm(pin_dbm, fund_low, fund_high, im3_low, im3_high):
 
 def output_dbm(amplitude, rl=50.0):
     """Power of a sine of this amplitude into rl, in dBm."""
-    return 10 * math.log10(_db_power(amplitude, rl) / 1e-3)
-
-
-def _db_power(amplitude, rl):
-    if not amplitude > 0:
-        raise ValueError(f"amplitude {amplitude:g} V must be positive")
-    return amplitude ** 2 / (2 * rl)
+    return _db(amplitude, "output") - 10 * math.log10(2 * rl * 1e-3)
 
 
 def from_waveform(time, volts, f1, f2, pin_dbm, start, stop):
