@@ -1,4 +1,5 @@
 CONFIG := signoff/clinicfold.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sp noise twotone powerup
 PYTHON ?= python3
 STAMP := build/python.stamp
@@ -10,7 +11,7 @@ sim: $(STAMP)
 
 test: $(STAMP)
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # Two-tone level sweep at typical, recorded once in runs/
 linearity: $(STAMP)

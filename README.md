@@ -73,7 +73,7 @@ The locked limits in signoff/clinicfold.limits.toml are a copy of the specificat
 
 | command | what it does |
 |---|---|
-| `make test` | pytest on the measurement package, then `signoff run signoff/clinicfold.toml` (this is the test command that CI runs) |
+| `make test` | pytest on the measurement package, then `signoff run` on every configuration in signoff/ (this is the test command that CI runs) |
 | `make sim` | every testbench at tt, printing its figures |
 | `make linearity` | the two-tone testbench from -60 to -30 dBm at tt, recorded in runs/linearity.md |
 | `make record` | copies the last run's table into runs/signoff_table.md |
