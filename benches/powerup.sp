@@ -36,6 +36,15 @@ rtick tick 0 1k
 .control
 altermod xlna.xwells.xdpw:diodeint rs = 0
 altermod xlna.xwells.xdnw:diodeint rs = 0
+* the vertical bipolars' collector currents, probed instance by instance
+foreach n 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
+  save @q.xlna.xwells.xqn{$n}.qsky130_fd_pr__npn_05v5_w1p00l2p00[ic]
+end
+foreach n 1 2 3 4 5 6 7 8 9
+  save @q.xlna.xwells.xqp{$n}.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic]
+end
+save v(rf_out) v(vdd) i(vdd) i(vsense_n) v(iref_n) v(iref_p) i(vfeed)
+save v(xlna.tapn) v(xlna.pw) v(xlna.tapp) v(xlna.nw)
 tran 1n 5.036u
 write powerup.raw v(rf_out)
 
@@ -46,9 +55,9 @@ meas tran supply_a avg i(vdd) from=4.8u to=5u
 meas tran reference_a avg i(vsense_n) from=4.8u to=5u
 meas tran v_iref_n avg v(iref_n) from=4.8u to=5u
 meas tran v_iref_p avg v(iref_p) from=4.8u to=5u
-meas tran tap_n avg v(xlna.xcore.xbias.tapn) from=4.8u to=5u
+meas tran tap_n avg v(xlna.tapn) from=4.8u to=5u
 meas tran well_n avg v(xlna.pw) from=4.8u to=5u
-meas tran tap_p avg v(xlna.xcore.xbias.tapp) from=4.8u to=5u
+meas tran tap_p avg v(xlna.tapp) from=4.8u to=5u
 meas tran well_p avg v(xlna.nw) from=4.8u to=5u
 meas tran feed_a avg i(vfeed) from=4.8u to=5u
 
@@ -56,8 +65,21 @@ meas tran feed_a avg i(vfeed) from=4.8u to=5u
 let power_mw = (reference_a - supply_a) * supply_v * 1e3
 let iref_n_headroom = supply_v - v_iref_n
 
-* the two wells draw currents of opposite sign, so magnitudes are summed
-let body_ua = (abs(tap_n - well_n) + abs(tap_p - well_p)) * abs(feed_a) / 0.1 * 1e6
-print power_mw iref_n_headroom body_ua
+let collector = 0 * v(vdd)
+foreach n 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
+  let collector = collector + abs(@q.xlna.xwells.xqn{$n}.qsky130_fd_pr__npn_05v5_w1p00l2p00[ic])
+end
+foreach n 1 2 3 4 5 6 7 8 9
+  let collector = collector + abs(@q.xlna.xwells.xqp{$n}.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic])
+end
+meas tran collector_a avg collector from=4.8u to=5u
+
+* The two wells draw currents of opposite sign, so magnitudes are summed. The
+* feeds carry the bipolars' base currents, so adding their collector currents
+* counts each bipolar with its whole emitter current.
+let feed_ua = (abs(tap_n - well_n) + abs(tap_p - well_p)) * abs(feed_a) / 0.1 * 1e6
+let bipolar_ua = collector_a * 1e6
+let body_ua = feed_ua + bipolar_ua
+print power_mw iref_n_headroom feed_ua bipolar_ua body_ua
 .endc
 .end

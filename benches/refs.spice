@@ -1,18 +1,19 @@
 * Reference currents for the bench, from kit transistors on a supply that follows vdd.
 * Each output device runs in weak inversion, so it holds its current down to about
 * 0.1 V across it and collapses beyond that, as an on-chip reference would.
+* About 30 uA reaches iref_n and 25 uA leaves iref_p at typical.
 .subckt bench_refs supply iref_n iref_p
-.param iref=30u
+.param iref_n=35.5u iref_p=30u
 
 * PMOS source into iref_n
-bsetn setn 0 i={iref}*max(min(v(supply)/{vdd},1),0)
+bsetn setn 0 i={iref_n}*max(min(v(supply)/{vdd},1),0)
 xdiode_p setn setn supply supply sky130_fd_pr__pfet_01v8_lvt w=400 l=2 nf=40
 + as=58 ad=58 ps=136 pd=136
 xout_p iref_n setn supply supply sky130_fd_pr__pfet_01v8_lvt w=400 l=2 nf=40
 + as=58 ad=58 ps=136 pd=136
 
 * NMOS sink from iref_p
-bsetp supply setp i={iref}*max(min(v(supply)/{vdd},1),0)
+bsetp supply setp i={iref_p}*max(min(v(supply)/{vdd},1),0)
 xdiode_n setp setp 0 0 sky130_fd_pr__nfet_01v8_lvt w=400 l=2 nf=40
 + as=58 ad=58 ps=136 pd=136
 xout_n iref_p setp 0 0 sky130_fd_pr__nfet_01v8_lvt w=400 l=2 nf=40

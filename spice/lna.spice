@@ -4,15 +4,15 @@
 .include wells.spice
 
 .subckt lna rf_in rf_out vdd vss iref_n iref_p
-xcore rf_pad rf_out vdd vss iref_n iref_p src fold tank pw nw lna_core
-xwells pw nw vdd vss wells
+xcore rf_pad rf_out vdd vss iref_n iref_p src fold tank pw nw tapn tapp lna_core
+xwells pw nw vdd vss src fold wells
 
-* COILS
-* gate coil off-chip, the others lumped beside the core
-xlg rf_in rf_pad coil ind=8.1n q=30
-xls src vss coil ind=1.1n q=8
-xlm vdd fold coil ind=5.4n q=8
-xlo tank vss coil ind=6.9n q=8
+* DC block and gate coil on the board, the other coils lumped beside the core
+xblock rf_in board board_cap
+xlg board rf_pad coil ind=7.7n q=30
+xls src vss coil ind=1.0n q=8
+xlm vdd fold coil ind=4.55n q=8
+xlo tank vss coil ind=6.825n q=8
 
 * PAD AND ROUTES
 * RF pad with its ESD-free landing, and the coil routes

@@ -4,26 +4,27 @@
 .include mirror_p.spice
 .include body_bias.spice
 
-.subckt lna_core rf_pad rf_out vdd vss iref_n iref_p src fold tank pw nw
-xpair gate src fold gate2 tank pw nw vss rf_pair
-xmirn iref_n gate pw vss mirror_n
+.subckt lna_core rf_pad rf_out vdd vss iref_n iref_p src fold tank pw nw tapn tapp
+* the DC block sits on the board beside the gate coil, so the pad is M1's gate
+xpair rf_pad src fold gate2 tank pw nw vss rf_pair
+xmirn iref_n rf_pad pw vss mirror_n
 xmirp vdd iref_p gate2 nw vss mirror_p
-xbias vdd src pw nw vss body_bias
-
-* DC block at the pad
-xcin rf_pad gate sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xbias vdd src pw nw tapn tapp vss body_bias
 
 * OUTPUT TAP
-* C1 and C2 reflect the 50 ohm load up to the output tank's own loss
-xc1 tank rf_out sky130_fd_pr__cap_mim_m3_1 w=13.75 l=13.75
-xc2 rf_out vss sky130_fd_pr__cap_mim_m3_1 w=16.28 l=16.28
+* C1 and C2 reflect the 50 ohm load up to the output tank's own loss.
+* C1's bottom plate is on rf_out, where the load swamps it.
+xc1 tank rf_out sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+xc2 rf_out vss sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65
 
 * WIRE LOADS
-* estimates for the undrawn core, 0.2 fF/um of metal 1 to 2
-cw_gate gate vss 15f
-cw_src src vss 10f
+* Routes of the floorplan at 0.2 fF/um of metal 1 to 3, plus the bottom plates
+* (12.4 aF/um2 and 41 aF/um of edge) of the MIM units whose plate is not on vss
+cw_gate rf_pad vss 8f
+cw_src src vss 23f
 cw_fold fold vss 20f
 cw_tank tank vss 20f
+cw_out rf_out vss 9f
 cw_gate2 gate2 vss 10f
 cw_pw pw vss 5f
 cw_nw nw vss 5f

@@ -20,6 +20,9 @@ xr13 iref_p iref_p vdd nw sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 as=0.58 ad=0.2
 xrgp iref_p gate2 vss sky130_fd_pr__res_high_po w=0.35 l=20
 
 * M2's gate is AC ground for the common-gate stage. The tank swing reaches it
-* through Cgd of the 696 um device, so the bypass is large.
-xcg2 gate2 vss sky130_fd_pr__cap_mim_m3_1 w=55 l=55
+* through Cgd of the 696 um device, so the bypass is large (four 27.5 um units).
+xcg2_1 gate2 vss sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
+xcg2_2 gate2 vss sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
+xcg2_3 gate2 vss sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
+xcg2_4 gate2 vss sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
 .ends mirror_p
