@@ -25,14 +25,22 @@ def read_sweep(text):
     return dict(sorted(points.items()))
 
 
+def sweep_corner(text):
+    """The one corner that every two-tone line of the sweep names."""
+    corners = {match.group(1) for match in map(LINE.match, (line.strip() for line in text.splitlines())) if match}
+    if len(corners) != 1:
+        raise ValueError(f"the sweep must hold one corner, it holds {sorted(corners)}")
+    return corners.pop()
+
+
 def slopes(points, name):
     levels = np.array(list(points))
     powers = np.array([point[name] for point in points.values()])
     return levels[:-1], levels[1:], np.diff(powers) / np.diff(levels)
 
 
-def report(points):
-    lines = ["# Two-tone level sweep at typical", "",
+def report(points, corner):
+    lines = [f"# Two-tone level sweep at {corner}", "",
              "| Pin per tone (dBm) | fundamental out (dBm) | larger IM3 out (dBm) | IIP3 (dBm) |", "|---|---|---|---|"]
     lines += [f"| {level:g} | {p['fund_dbm']:.2f} | {p['im3_dbm']:.2f} | {p['iip3_dbm']:.2f} |" for level, p in points.items()]
     lines += ["", "| from (dBm) | to (dBm) | fundamental slope | IM3 slope |", "|---|---|---|---|"]
@@ -54,9 +62,14 @@ def report(points):
 def main():
     parser = cli.Parser(prog="clinicfold.linearity")
     parser.add_argument("log")
+    parser.add_argument("--levels", type=int, required=True, help="number of input levels the sweep ran")
     args = parser.parse_args()
     with open(args.log) as handle:
-        sys.stdout.write(report(read_sweep(handle.read())))
+        text = handle.read()
+    points = read_sweep(text)
+    if len(points) != args.levels:
+        raise ValueError(f"{args.log}: {len(points)} levels were read, {args.levels} were run")
+    sys.stdout.write(report(points, sweep_corner(text)))
 
 
 if __name__ == "__main__":

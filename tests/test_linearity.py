@@ -16,13 +16,13 @@ def test_cubic_sweep_has_slope_three_and_no_floor():
     points = linearity.read_sweep(sweep(-100))
     _, _, im3 = linearity.slopes(points, "im3_dbm")
     assert im3 == pytest.approx([3.0, 3.0])
-    assert "no numerical floor" in linearity.report(points)
+    assert "no numerical floor" in linearity.report(points, "tt")
 
 
 def test_flat_low_end_is_reported_as_floor():
     text = "\n".join(f"twotone tt pin={level}.0: iip3_dbm=0, im3_dbc=0, fund_dbm={level + 10}, im3_dbm={-140 if level < -45 else 3 * level + 20}"
                      for level in (-55, -50, -45, -40))
-    report = linearity.report(linearity.read_sweep(text))
+    report = linearity.report(linearity.read_sweep(text), "tt")
     assert "leaves the 3:1 slope below -45" in report
 
 
@@ -34,3 +34,14 @@ def test_too_few_levels_fail():
 def test_garbled_line_fails():
     with pytest.raises(ValueError, match="unreadable"):
         linearity.read_sweep(sweep(-100).replace("im3_dbm=-100", "im3_dbm=x"))
+
+
+def test_corner_titles_the_report():
+    text = sweep(-100)
+    assert linearity.sweep_corner(text) == "tt"
+    assert linearity.report(linearity.read_sweep(text), "ss_cold").startswith("# Two-tone level sweep at ss_cold")
+
+
+def test_mixed_corners_fail():
+    with pytest.raises(ValueError, match="one corner"):
+        linearity.sweep_corner(sweep(-100) + "\ntwotone ss_cold pin=-35.0: iip3_dbm=0, im3_dbc=0, fund_dbm=0, im3_dbm=0")
