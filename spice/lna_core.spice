@@ -17,15 +17,4 @@ xbias vdd src pw nw tapn tapp vss body_bias
 xc1 tank rf_out sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 xc2 rf_out vss sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
 
-* WIRE LOADS
-* Routes of the floorplan at 0.2 fF/um of metal 1 to 3, plus the bottom plates
-* (12.4 aF/um2 and 41 aF/um of edge) of the MIM units whose plate is not on vss
-cw_gate rf_pad vss 8f
-cw_src src vss 23f
-cw_fold fold vss 20f
-cw_tank tank vss 20f
-cw_out rf_out vss 9f
-cw_gate2 gate2 vss 10f
-cw_pw pw vss 5f
-cw_nw nw vss 5f
 .ends lna_core
