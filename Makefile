@@ -8,7 +8,7 @@ JOBS ?=
 PYTHON ?= python3
 STAMP := build/python.stamp
 
-.PHONY: sim test linearity corners mismatch crossings python record
+.PHONY: sim test linearity corners mismatch crossings python record layout
 
 sim: $(STAMP)
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; done
@@ -45,6 +45,11 @@ crossings: $(STAMP)
 	cat runs/crossings.md
 
 python: $(STAMP)
+
+# The drawn core, from the kit's device generators, as build/layout/lna_core.gds
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lna_core.tcl < /dev/null
+	test -s build/layout/lna_core.gds
 
 $(STAMP): requirements.txt
 	mkdir -p build

@@ -1,0 +1,567 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+set out [file join $root build layout]
+file mkdir $out
+file delete -force [file join $out lna_core.gds]
+drc off
+
+# GEOMETRY
+# Coordinates are in um from the origin set by at, rounded to the 5 nm grid.
+set origin {0 0}
+
+proc at {x y} { set ::origin [list $x $y] }
+
+proc fix {value} { format %.3f [expr {round($value * 200.0) / 200.0}] }
+
+proc place_box {x1 y1 x2 y2} {
+    lassign $::origin ox oy
+    box values [fix [expr {$ox + min($x1, $x2)}]]um [fix [expr {$oy + min($y1, $y2)}]]um \
+        [fix [expr {$ox + max($x1, $x2)}]]um [fix [expr {$oy + max($y1, $y2)}]]um
+}
+
+proc rect {layers x1 y1 x2 y2} {
+    place_box $x1 $y1 $x2 $y2
+    foreach layer $layers { paint $layer }
+}
+
+# A via tile carries both metals grown by margin, so that it meets every
+# enclosure rule on its own.
+array set cut {1 {via1 m1 m2 0.26} 2 {via2 m2 m3 0.28} 3 {via3 m3 m4 0.32} 4 {via4 m4 m5 1.18}}
+
+proc via {level x y {width 0} {height 0} {margin 0.06}} {
+    lassign $::cut($level) type lower upper size
+    set half_x [expr {max($width, $size) / 2.0}]
+    set half_y [expr {max($height, $size) / 2.0}]
+    rect $type [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
+    if {$margin > 0} {
+        set gx [expr {$half_x + $margin}]
+        set gy [expr {$half_y + $margin}]
+        rect [list $lower $upper] [expr {$x - $gx}] [expr {$y - $gy}] [expr {$x + $gx}] [expr {$y + $gy}]
+    }
+}
+
+proc stack {first last x y {width 0.4} {height 0.4}} {
+    for {set level $first} {$level <= $last} {incr level} { via $level $x $y $width $height }
+}
+
+# tap strip on a 0.17 um contact line, painted as the kit's subconn_draw does
+proc tap {kind x1 y1 x2 y2} {
+    set diff [dict get {p psd n nsd} $kind]
+    set contact [dict get {p psc n nsc} $kind]
+    rect $contact $x1 $y1 $x2 $y2
+    if {abs($x2 - $x1) > abs($y2 - $y1)} {
+        rect li [expr {$x1 - 0.08}] $y1 [expr {$x2 + 0.08}] $y2
+        rect $diff [expr {$x1 - 0.12}] $y1 [expr {$x2 + 0.12}] $y2
+    } else {
+        rect li $x1 [expr {$y1 - 0.08}] $x2 [expr {$y2 + 0.08}]
+        rect $diff $x1 [expr {$y1 - 0.12}] $x2 [expr {$y2 + 0.12}]
+    }
+}
+
+proc tap_ring {kind x1 y1 x2 y2} {
+    tap $kind [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y1 + 0.085}]
+    tap $kind [expr {$x1 - 0.085}] [expr {$y2 - 0.085}] [expr {$x2 + 0.085}] [expr {$y2 + 0.085}]
+    tap $kind [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x1 + 0.085}] [expr {$y2 + 0.085}]
+    tap $kind [expr {$x2 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y2 + 0.085}]
+}
+
+proc mcon {x1 y1 x2 y2} {
+    rect mcon $x1 $y1 $x2 $y2
+    rect m1 [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
+}
+
+# Metal 1 is widened under a via on a 0.23 um strip, because a cut must
+# overhang the strip on two opposite sides (via.5a).
+proc strip_via {x y1 y2} {
+    rect via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+    rect m1 [expr {$x - 0.16}] $y1 [expr {$x + 0.16}] $y2
+}
+
+proc grow {rectangle by} {
+    lassign $rectangle x1 y1 x2 y2
+    list [expr {$x1 - $by}] [expr {$y1 - $by}] [expr {$x2 + $by}] [expr {$y2 + $by}]
+}
+
+# frame between two rectangles
+proc frame {layer outer inner} {
+    lassign $outer ox1 oy1 ox2 oy2
+    lassign $inner ix1 iy1 ix2 iy2
+    rect $layer $ox1 $oy1 $ox2 $iy1
+    rect $layer $ox1 $iy2 $ox2 $oy2
+    rect $layer $ox1 $iy1 $ix1 $iy2
+    rect $layer $ix2 $iy1 $ox2 $iy2
+}
+
+proc well_report {name rectangle} {
+    lassign $rectangle x1 y1 x2 y2
+    set width [expr {$x2 - $x1}]
+    set height [expr {$y2 - $y1}]
+    puts [format "WELL %s area_um2=%.2f perim_um=%.2f" $name [expr {$width * $height}] [expr {2 * ($width + $height)}]]
+}
+
+proc pin {net layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    place_box $x1 $y1 $x2 $y2
+    label $net FreeSans 0.4um 0 0 0 c $layer
+    port make
+}
+
+# DEVICES
+# The kit's generator draws each device once into a cell of its own, centred
+# on the cell's origin, and the cell is placed by that origin.
+proc device {name kind parameters} {
+    cellname create $name
+    load $name
+    box values 0 0 0 0
+    sky130::${kind}_draw [dict merge [sky130::${kind}_defaults] $parameters]
+    return $name
+}
+
+proc put {name x y} {
+    lassign $::origin ox oy
+    getcell $name child 0 0 parent [fix [expr {$ox + $x}]]um [fix [expr {$oy + $y}]]um
+}
+
+device m1_fingers sky130_fd_pr__nfet_01v8_lvt {w 5 l 0.2 nf 27 guard 0}
+device m1_ends sky130_fd_pr__nfet_01v8_lvt {w 5 l 0.2 nf 3 guard 0}
+device m2_fingers sky130_fd_pr__pfet_01v8 {w 1 l 0.15 nf 58 guard 0}
+device mirror_p sky130_fd_pr__pfet_01v8 {w 1 l 0.15 nf 28 guard 0}
+foreach {name side} {cbn 30 cg 27.5 cdec 20 c1 13 cfold 5.28 c2 3.65} {
+    device mim_$name sky130_fd_pr__cap_mim_m3_1 [list w $side l $side]
+}
+
+# Resistors in the order of the row: segments, segment length, and the nets at
+# the two ends of the chain. A chain starts at the bottom of its first segment
+# and ends at the bottom of its last for an even count, at the top for an odd one.
+set resistors {
+    rgn 4 12.5 rf_pad iref_n
+    rbn 8 12.5 pw tapn
+    rn2 19 15 tapn vss
+    rn1 2 7.5 tapn vdd
+    rp1 18 16 vdd tapp
+    rp2 5 6.4 tapp vss
+    rbp 8 12.5 tapp nw
+    rgp 2 10 iref_p gate2
+}
+foreach {name count length first last} $resistors {
+    device res_$name sky130_fd_pr__res_high_po_0p35 [list w 0.35 l $length nx $count guard 0]
+}
+
+cellname create lna_core
+load lna_core
+
+# M1 AND MIRROR_N
+# Two rows of 27 fingers in the isolated p-well. The rows are 6.09 um apart, so
+# that the bottom gate contacts of row A and the top ones of row B share one
+# metal 1 channel. Each row ends in a group of three fingers: in row A the middle
+# one is a mirror_n unit, and every other end finger is a dummy.
+at 18 44
+set pitch 0.49
+set row_a 3.045
+set row_b -3.045
+set strip0 -6.615
+set group_left -8.645
+set group_right 7.175
+proc strip {k} { expr {$::strip0 + $::pitch * $k} }
+
+foreach y [list $row_a $row_b] {
+    put m1_fingers 0 $y
+    put m1_ends -7.91 $y
+    put m1_ends 7.91 $y
+
+    # gate bars
+    rect m1 [expr {[strip 1] + 0.1}] [expr {$y + 2.66}] [expr {[strip 25] + 0.39}] [expr {$y + 2.89}]
+    rect m1 [expr {[strip 0] + 0.1}] [expr {$y - 2.89}] [expr {[strip 26] + 0.39}] [expr {$y - 2.66}]
+
+    # drains on the upper strap, sources on the lower
+    for {set k 0} {$k <= 27} {incr k} {
+        set x [strip $k]
+        if {$k % 2 == 0} {
+            strip_via $x [expr {$y + 0.65}] [expr {$y + 2.15}]
+        } else {
+            strip_via $x [expr {$y - 2.15}] [expr {$y - 0.65}]
+        }
+    }
+    rect m2 [expr {[strip 0] - 0.2}] [expr {$y + 0.6}] [expr {[strip 27] + 0.2}] [expr {$y + 2.2}]
+    rect m2 [expr {[strip 0] - 0.2}] [expr {$y - 2.2}] [expr {[strip 27] + 0.2}] [expr {$y - 0.6}]
+}
+
+# gate channel, outer rails and side rails
+rect m1 [expr {[strip 0] + 0.1}] [expr {$row_b + 2.66}] [expr {[strip 26] + 0.39}] [expr {$row_a - 2.66}]
+rect m1 [expr {[strip 1] + 0.1}] [expr {$row_a + 2.66}] [expr {[strip 25] + 0.39}] 6.645
+rect m1 -9.6 6.095 9.6 6.645
+rect m1 [expr {[strip 0] + 0.1}] -6.645 [expr {[strip 26] + 0.39}] [expr {$row_b - 2.66}]
+rect m1 -9.6 -6.645 9.6 -6.095
+rect m1 -9.6 -6.645 -9.1 6.645
+rect m1 9.1 -6.645 9.6 6.645
+via 1 -6.27 0
+via 1 -9.35 0
+via 1 6.27 0
+via 1 9.35 0
+rect m2 -9.41 -0.19 -6.21 0.19
+rect m2 6.21 -0.19 9.41 0.19
+
+# End groups in metal 1. A dummy takes the net of the diffusion it shares, so its
+# gate, source and drain meet and LVS drops it.
+proc group_fill {x1 x2 y1 y2} { rect m1 [expr {$x1 - 0.115}] $y1 [expr {$x2 + 0.115}] $y2 }
+set g $group_left
+set h $group_right
+set y $row_a
+group_fill $g [expr {$g + 0.49}] [expr {$y - 2.89}] [expr {$y - 2.5}]
+group_fill [expr {$g + 0.98}] [expr {$g + 1.47}] [expr {$y - 2.89}] [expr {$y - 2.5}]
+group_fill [expr {$g + 0.98}] [expr {$g + 1.47}] [expr {$y + 2.5}] [expr {$y + 2.89}]
+rect m1 [expr {$g + 0.59}] [expr {$y + 2.66}] [expr {$g + 1.585}] [expr {$y + 2.89}]
+group_fill $h [expr {$h + 0.49}] [expr {$y - 2.89}] [expr {$y - 2.5}]
+group_fill $h [expr {$h + 0.49}] [expr {$y + 2.5}] [expr {$y + 2.89}]
+rect m1 [expr {$h - 0.115}] [expr {$y + 2.66}] [expr {$h + 0.88}] [expr {$y + 2.89}]
+group_fill [expr {$h + 0.98}] [expr {$h + 1.47}] [expr {$y - 2.89}] [expr {$y - 2.5}]
+set y $row_b
+foreach x [list $g $h] {
+    group_fill $x [expr {$x + 1.47}] [expr {$y - 2.89}] [expr {$y - 2.5}]
+    group_fill $x [expr {$x + 1.47}] [expr {$y + 2.5}] [expr {$y + 2.89}]
+}
+
+# end group exits: iref_n on the upper strap, vss on the lower
+foreach {x side} [list $g -1 $h 1] {
+    set outer [expr {$side < 0 ? -20.3 : 20.4}]
+    set y $row_a
+    if {$side < 0} { set iref [list 2 3]; set ground [list 0 1] } else { set iref [list 0 1]; set ground [list 2 3] }
+    foreach j $iref {
+        set xs [expr {$x + 0.49 * $j}]
+        strip_via $xs [expr {$y + 0.65}] [expr {$y + 2.15}]
+    }
+    set inner [expr {$x + 0.49 * [lindex $iref [expr {$side < 0}]] - $side * 0.2}]
+    rect m2 $inner [expr {$y + 0.6}] [expr {$side * 13.9}] [expr {$y + 2.2}]
+    foreach j $ground {
+        set xs [expr {$x + 0.49 * $j}]
+        strip_via $xs [expr {$y - 2.15}] [expr {$y - 0.65}]
+    }
+    set inner [expr {$x + 0.49 * [lindex $ground [expr {$side < 0}]] - $side * 0.2}]
+    rect m2 $inner [expr {$y - 2.2}] $outer [expr {$y - 0.6}]
+    set y $row_b
+    foreach j {0 1 2 3} {
+        set xs [expr {$x + 0.49 * $j}]
+        strip_via $xs [expr {$y - 2.15}] [expr {$y - 0.65}]
+    }
+    rect m2 [expr {$x + ($side < 0 ? 1.67 : -0.2)}] [expr {$y - 2.2}] $outer [expr {$y - 0.6}]
+}
+
+# iref_n bridge in metal 4, on to Cdec's top plate
+foreach x {-13.5 13.5} {
+    stack 2 3 $x [expr {$row_a + 1.4}] 0.6 1.2
+}
+rect m4 -15.2 [expr {$row_a + 0.7}] 21.5 [expr {$row_a + 2.1}]
+
+# right vss exits onto Cdec's bottom plate
+rect m3 19.2 [expr {$row_b - 2.4}] 20.6 [expr {$row_a - 0.4}]
+foreach y [list $row_a $row_b] { via 2 19.9 [expr {$y - 1.4}] 0.28 1.3 }
+
+# rf_pad exit
+via 1 -9.35 [expr {$row_b + 1.4}] 0.26 1.2 0
+rect m2 -17.4 [expr {$row_b + 0.6}] -9.35 [expr {$row_b + 2.2}]
+stack 2 3 -16.95 [expr {$row_b + 1.4}] 0.6 1.2
+
+# fold and src columns in metal 3
+set fold_columns {-4.9 -1.6 1.6 4.9}
+set src_columns {-6.4 -3.25 0 3.25 6.4}
+foreach x $fold_columns {
+    rect m3 [expr {$x - 0.4}] [expr {$row_b + 0.6}] [expr {$x + 0.4}] 13.0
+    foreach y [list $row_a $row_b] { via 2 $x [expr {$y + 1.4}] 0.28 1.3 0 }
+}
+foreach x $src_columns {
+    rect m3 [expr {$x - 0.4}] -13.8 [expr {$x + 0.4}] [expr {$row_a - 0.6}]
+    foreach y [list $row_a $row_b] { via 2 $x [expr {$y - 1.4}] 0.28 1.3 0 }
+}
+
+# Wells. The n-well ring overlaps the deep n-well by 1.1 um inside and 0.5 um
+# outside, and the p-well is what the ring leaves of the deep n-well.
+set pwell {-11.2 -8.1 11.2 8.1}
+tap_ring p -10.2 -7.1 10.2 7.1
+frame nwell [grow $pwell 1.6] $pwell
+rect dnwell {*}[grow $pwell 1.1]
+tap_ring n -12.0 -8.9 12.0 8.9
+
+# M2 AND MIRROR_P
+# Twelve rows of 58 fingers at a pitch of 2.2 um, so that the top gate contacts
+# of one row and the bottom ones of the next share a channel. The thirteenth row
+# holds mirror_p's 13 units and a dummy at each end.
+at 18 60.2
+set pitch 0.48
+set rows 12
+set row_pitch 2.2
+set mirror_row 26.8
+proc pstrip {k} { expr {-13.92 + 0.48 * $k} }
+proc ustrip {k} { expr {-6.72 + 0.48 * $k} }
+
+for {set r 0} {$r < $rows} {incr r} {
+    set y [expr {$r * $row_pitch}]
+    put m2_fingers 0 $y
+    for {set k 0} {$k <= 58} {incr k} {
+        set x [pstrip $k]
+        if {$k % 2 == 0} {
+            strip_via $x [expr {$y - 0.43}] [expr {$y - 0.17}]
+        } else {
+            strip_via $x [expr {$y + 0.17}] [expr {$y + 0.43}]
+        }
+    }
+    # fold straps to the left bus, tank straps to the right
+    rect m2 -16.6 [expr {$y - 0.48}] [expr {[pstrip 58] + 0.2}] [expr {$y - 0.12}]
+    rect m2 [expr {[pstrip 1] - 0.2}] [expr {$y + 0.12}] 16.6 [expr {$y + 0.48}]
+    via 2 -16.1 [expr {$y - 0.3}] 0.6 0.28 0
+    via 2 16.1 [expr {$y + 0.3}] 0.6 0.28 0
+    # gate channel
+    set top [expr {$r == $rows - 1 ? $y + 0.935 : $y + $row_pitch - 0.705}]
+    rect m1 -14.75 [expr {$y + 0.705}] 14.75 $top
+}
+set last [expr {($rows - 1) * $row_pitch}]
+rect m1 -14.75 -0.935 14.75 -0.705
+rect m1 -14.75 -0.935 -14.25 [expr {$last + 0.935}]
+rect m1 14.25 -0.935 14.75 [expr {$last + 0.935}]
+rect m3 -16.6 -4.0 -15.6 [expr {$last + 0.48}]
+rect m3 15.6 -0.2 16.6 [expr {$last + 0.48}]
+
+# gate2 strap in metal 4 over the right rail
+for {set r 0} {$r < $rows - 1} {incr r} {
+    stack 1 3 14.5 [expr {$r * $row_pitch + 1.1}]
+}
+rect m4 14.2 0.9 14.8 [expr {($rows - 2) * $row_pitch + 1.3}]
+
+# Mirror row. iref_p is on the odd strips and on both end strips, so the
+# dummies at the ends are shorted.
+set y $mirror_row
+put mirror_p 0 $y
+rect m1 [expr {[ustrip 1] + 0.095}] [expr {$y + 0.705}] [expr {[ustrip 27] + 0.385}] [expr {$y + 0.935}]
+rect m1 [expr {[ustrip 0] + 0.095}] [expr {$y - 0.935}] [expr {[ustrip 26] + 0.385}] [expr {$y - 0.705}]
+foreach k {0 27} {
+    rect m1 [expr {[ustrip $k] - 0.115}] [expr {$y + 0.5}] [expr {[ustrip [expr {$k + 1}]] + 0.115}] [expr {$y + 0.935}]
+    rect m1 [expr {[ustrip $k] - 0.115}] [expr {$y - 0.935}] [expr {[ustrip [expr {$k + 1}]] + 0.115}] [expr {$y - 0.5}]
+}
+for {set k 0} {$k <= 28} {incr k} {
+    set x [ustrip $k]
+    if {$k % 2 == 1 || $k == 0 || $k == 28} {
+        strip_via $x [expr {$y + 0.17}] [expr {$y + 0.43}]
+    } else {
+        strip_via $x [expr {$y - 0.43}] [expr {$y - 0.17}]
+    }
+}
+foreach k {0 1 27 28} {
+    set x [ustrip $k]
+    rect m1 [expr {$x - 0.16}] [expr {$y + 0.17}] [expr {$x + 0.16}] [expr {$y + 0.935}]
+}
+rect m2 [expr {[ustrip 0] - 0.2}] [expr {$y + 0.12}] 19.4 [expr {$y + 0.48}]
+rect m2 [expr {[ustrip 2] - 0.2}] [expr {$y - 0.48}] 18.0 [expr {$y - 0.12}]
+
+# n-well and its taps
+set nwell {-15.8 -2.3 15.8 29.1}
+tap_ring n -15.1 -1.6 15.1 28.4
+rect nwell {*}$nwell
+
+# MIM CAPACITORS
+# A unit's cell is centred on its bounding box, so the plate sits 0.73 um left
+# of the origin and the bottom plate's metal 4 contact strip lies on its right.
+at 0 0
+proc mim {name x y} { put mim_$name $x $y }
+
+# Cbn under M1, with the src columns on its bottom plate
+mim cbn 18.4 15.2
+
+# small units beside the transistors
+mim cdec 49.5 44
+mim cfold 44.5 58.4
+mim c1 47 70
+mim c2 52 80.5
+
+# Cg2 and Cbp on one vss bottom plate
+set unit_pitch 28.4
+for {set k 0} {$k < 4} {incr k} {
+    set y [expr {13.95 + $k * $unit_pitch}]
+    mim cg 76.7 $y
+    mim cg 106.2 $y
+    if {$k > 0} {
+        foreach x {76.7 106.2} {
+            rect m4 [expr {$x - 5}] [expr {$y - $unit_pitch + 13.5}] [expr {$x + 5}] [expr {$y - 13.5}]
+        }
+    }
+}
+rect m3 61.9 -2.5 121.0 113.1
+rect m3 58.8 -2.5 62.2 82.0
+
+# Cfold reaches the vss spine through its metal 4 contact strip, because a
+# metal 3 bridge would pass within 1.34 um of Cdec's plate (capm.11).
+rect m4 47.6 57.6 60.0 58.4
+via 3 59.6 58.0 0.6 0.6
+rect m3 54.7 79.0 58.9 82.0
+
+# RESISTORS
+# Straight segments at the generator's pitch, in series through metal 1
+at 0 0
+set res_pitch 0.83
+set res_x0 1.0
+set res_bottom 96.0
+set index 0
+array set res_end {}
+foreach {name count length first last} $resistors {
+    set body [expr {$length - 0.16}]
+    put res_$name [expr {$res_x0 + $res_pitch * ($index + ($count - 1) / 2.0)}] [expr {$res_bottom + $body / 2.0}]
+    set top [expr {$res_bottom + $body}]
+    for {set j 0} {$j < $count - 1} {incr j} {
+        set x [expr {$res_x0 + $res_pitch * ($index + $j)}]
+        if {$j % 2 == 0} {
+            rect m1 [expr {$x - 0.125}] [expr {$top + 1.5}] [expr {$x + $res_pitch + 0.125}] [expr {$top + 2.1}]
+        } else {
+            rect m1 [expr {$x - 0.125}] [expr {$res_bottom - 2.1}] [expr {$x + $res_pitch + 0.125}] [expr {$res_bottom - 1.5}]
+        }
+    }
+    set res_end($first,$name) [list [expr {$res_x0 + $res_pitch * $index}] bottom]
+    set res_end($last,$name) [list [expr {$res_x0 + $res_pitch * ($index + $count - 1)}] [expr {$count % 2 ? "top" : "bottom"}] $top]
+    incr index $count
+}
+
+# ends that meet between neighbouring resistors
+foreach {net a b} {tapn rbn rn2 vdd rn1 rp1 tapp rp1 rp2} {
+    set x1 [lindex $res_end($net,$a) 0]
+    set x2 [lindex $res_end($net,$b) 0]
+    rect m1 [expr {$x1 - 0.125}] [expr {$res_bottom - 2.1}] [expr {$x2 + 0.125}] [expr {$res_bottom - 1.5}]
+}
+
+# metal 2 tracks under the row
+set track(tapn) 93.2
+set track(tapp) 93.2
+set track(vdd) 92.4
+set track(nw) 91.6
+set track(iref_p) 90.8
+set track(gate2) 90.0
+set track(rf_pad) 92.4
+set track(iref_n) 92.4
+set track(pw) 91.4
+proc drop {net name} {
+    set x [lindex $::res_end($net,$name) 0]
+    set y $::track($net)
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$::res_bottom - 1.5}]
+    via 1 $x $y 0.26 0.26 0.07
+    return $x
+}
+foreach {net a b} {tapn rbn rn1 tapp rp2 rbp} {
+    set x1 [drop $net $a]
+    set x2 [drop $net $b]
+    rect m2 [expr {$x1 - 0.2}] [expr {$track($net) - 0.2}] [expr {$x2 + 0.2}] [expr {$track($net) + 0.2}]
+}
+foreach {net name} {rf_pad rgn iref_n rgn pw rbn vdd rn1 nw rbp iref_p rgp gate2 rgp} {
+    drop $net $name
+}
+
+# vss ends up to the ring
+foreach name {rn2 rp2} {
+    lassign $res_end(vss,$name) x side top
+    rect m1 [expr {$x - 0.13}] [expr {$top + 1.5}] [expr {$x + 0.13}] 115.3
+}
+
+# ROUTES
+at 0 0
+
+# fold: M1 columns to M2's bus, and to Cfold
+rect m3 1.4 56.2 23.3 57.0
+via 3 22.9 56.6 0.6 0.6
+rect m4 22.6 56.2 42.0 57.0
+
+# tank to C1
+via 3 34.1 70.0 0.6 0.6
+rect m4 33.8 69.5 40.5 70.5
+
+# rf_out from C1 to C2
+rect m4 53.93 76.5 54.41 77.8
+rect m4 50.5 77.3 54.41 77.8
+rect m4 50.5 77.3 51.5 79.2
+
+# gate2 to Cg2 and Rgp
+rect m4 32.2 61.1 32.8 90.3
+rect m4 32.2 85.5 63.0 87.0
+stack 2 3 32.5 $track(gate2)
+rect m2 32.3 [expr {$track(gate2) - 0.2}] [lindex $res_end(gate2,rgp) 0] [expr {$track(gate2) + 0.2}]
+
+# rf_pad and iref_n to Rgn
+rect m4 0.6 41.8 1.5 $track(rf_pad)
+stack 2 3 1.05 $track(rf_pad)
+rect m2 [lindex $res_end(rf_pad,rgn) 0] [expr {$track(rf_pad) - 0.2}] 1.2 [expr {$track(rf_pad) + 0.2}]
+rect m4 2.8 47.7 3.8 $track(iref_n)
+stack 2 3 3.3 $track(iref_n)
+rect m2 3.1 [expr {$track(iref_n) - 0.2}] [lindex $res_end(iref_n,rgn) 0] [expr {$track(iref_n) + 0.2}]
+
+# pw to Cbn, and in metal 5 to Rbn
+mcon 9.415 36.815 9.585 36.985
+stack 1 3 9.5 36.9
+rect m4 9.0 29.8 10.0 37.5
+rect m4 4.3 36.3 10.0 37.5
+via 4 5.1 36.9 1.18 1.18 0
+rect m4 4.45 36.25 5.75 37.55
+rect m5 4.3 36.1 5.9 92.2
+via 4 5.1 $track(pw) 1.18 1.18 0
+rect m4 4.45 [expr {$track(pw) - 0.65}] 5.75 [expr {$track(pw) + 0.65}]
+stack 2 3 5.1 $track(pw) 0.4 0.4
+rect m2 [lindex $res_end(pw,rbn) 0] [expr {$track(pw) - 0.2}] 5.3 [expr {$track(pw) + 0.2}]
+
+# vdd from the deep n-well ring and mirror_p to the resistors
+mcon 29.915 52.815 30.085 52.985
+via 1 30.0 52.9 0.3 0.3
+rect m2 29.8 52.6 36.0 53.2
+rect m3 35.2 52.5 36.0 $track(vdd)
+via 2 35.6 52.9 0.4 0.4
+via 2 35.6 86.7 0.4 0.28
+via 2 35.6 $track(vdd) 0.4 0.28
+rect m2 [lindex $res_end(vdd,rn1) 0] [expr {$track(vdd) - 0.2}] 35.8 [expr {$track(vdd) + 0.2}]
+
+# iref_p to Rgp
+rect m3 36.6 87.0 37.4 $track(iref_p)
+via 2 37.0 87.3 0.4 0.28
+via 2 37.0 $track(iref_p) 0.4 0.28
+rect m2 36.8 [expr {$track(iref_p) - 0.2}] [lindex $res_end(iref_p,rgp) 0] [expr {$track(iref_p) + 0.2}]
+
+# nw to Rbp, and in metal 5 to Cbp. The via 4 lands on a tab above the top
+# unit, because it may not overlap the contact inside the MIM cell.
+mcon 33.015 88.515 33.185 88.685
+rect m1 32.95 88.45 33.25 [expr {$track(nw) + 0.2}]
+via 1 33.1 $track(nw) 0.26 0.26 0.07
+rect m2 32.9 [expr {$track(nw) - 0.2}] [lindex $res_end(nw,rbp) 0] [expr {$track(nw) + 0.2}]
+stack 2 3 40.0 $track(nw)
+rect m4 39.3 [expr {$track(nw) - 0.71}] 40.7 [expr {$track(nw) + 0.71}]
+via 4 40.0 $track(nw) 1.18 1.18 0
+rect m5 39.2 [expr {$track(nw) - 0.8}] 102.8 [expr {$track(nw) + 0.8}]
+rect m5 101.2 [expr {$track(nw) - 0.8}] 102.8 114.6
+rect m4 100.5 112.6 103.5 114.5
+via 4 102.0 113.55 1.18 1.18 0
+
+# SUBSTRATE RING
+set ring {-2.0 -2.0 122.5 115.0}
+lassign $ring x1 y1 x2 y2
+tap_ring p $x1 $y1 $x2 $y2
+foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2  $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
+    rect mcon [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
+    rect m1 [expr {$a - 0.5}] [expr {$b - 0.5}] [expr {$c + 0.5}] [expr {$d + 0.5}]
+}
+foreach x {60.0 70.0 80.0 90.0 100.0 110.0 120.0} {
+    stack 1 2 $x $y1 0.6 0.6
+}
+foreach y [list [expr {$row_a + 44 - 1.4}] [expr {$row_b + 44 - 1.4}]] {
+    via 1 -2.0 $y 0.26 1.2 0
+}
+
+# PORTS
+pin rf_pad m4 0.6 50.0 1.5 51.0
+pin rf_out m4 53.93 70.0 54.41 71.0
+pin vdd m3 35.2 60.0 36.0 61.0
+pin vss m1 -2.5 50.0 -1.5 51.0
+pin iref_n m4 2.8 60.0 3.8 61.0
+pin iref_p m3 36.6 88.0 37.4 89.0
+pin src m3 3.0 10.0 4.0 11.0
+pin fold m3 5.0 56.2 6.0 57.0
+pin tank m3 33.6 75.0 34.6 76.0
+pin pw m5 4.3 70.0 5.9 71.0
+pin nw m2 45.0 [expr {$track(nw) - 0.2}] 46.0 [expr {$track(nw) + 0.2}]
+pin tapn m2 15.0 [expr {$track(tapn) - 0.2}] 16.0 [expr {$track(tapn) + 0.2}]
+pin tapp m2 45.0 [expr {$track(tapp) - 0.2}] 46.0 [expr {$track(tapp) + 0.2}]
+
+# WELLS
+well_report pwell $pwell
+well_report nwell $nwell
+
+gds write [file join $out lna_core.gds]
+quit -noprompt
