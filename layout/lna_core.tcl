@@ -154,7 +154,8 @@ load lna_core
 # that the bottom gate contacts of row A and the top ones of row B share one
 # metal 1 channel. Each row ends in a group of three fingers: in row A the middle
 # one is a mirror_n unit, and every other end finger is a dummy.
-at 18 44
+set m1_origin {18 44}
+at {*}$m1_origin
 set pitch 0.49
 set row_a 3.045
 set row_b -3.045
@@ -285,7 +286,6 @@ tap_ring n -12.0 -8.9 12.0 8.9
 # of one row and the bottom ones of the next share a channel. The thirteenth row
 # holds mirror_p's 13 units and a dummy at each end.
 at 18 60.2
-set pitch 0.48
 set rows 12
 set row_pitch 2.2
 set mirror_row 26.8
@@ -540,8 +540,8 @@ foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2  $x1 $y1 $x1 $y2  $x2 $
 foreach x {60.0 70.0 80.0 90.0 100.0 110.0 120.0} {
     stack 1 2 $x $y1 0.6 0.6
 }
-foreach y [list [expr {$row_a + 44 - 1.4}] [expr {$row_b + 44 - 1.4}]] {
-    via 1 -2.0 $y 0.26 1.2 0
+foreach y [list $row_a $row_b] {
+    via 1 -2.0 [expr {[lindex $m1_origin 1] + $y - 1.4}] 0.26 1.2 0
 }
 
 # PORTS

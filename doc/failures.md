@@ -35,3 +35,12 @@ The level sweep at tt (`make linearity`, runs/linearity.md) follows a 3:1 slope 
 
 - Cause, not yet proven: the step follows the n-well's forward bias. With the n-well tap moved from 0.063 V to 0.078 V the step moved to between -40 and -35 dBm, and at 0.13 V the sweep stayed on one line (IIP3 near -8.8 dBm) up to -35 dBm (`signoff sim signoff/clinicfold.toml twotone --corner tt --at pin=...` on each variant). M2 then runs with about 0.53 V of forward bias on its source junction, past the range in which the kit qualifies its model, and the fold swing moves it further.
 - Not fixed. Both variants cost a met row elsewhere: at 0.078 V IIP3 at ss_cold fell to -18.005 dBm, and at 0.13 V the reference pin iref_p fell below 0.1 V at tt. The n-well stays at 0.065 V, and the item is listed in signoff/pending.
+
+## First drawn core failed four layout rules
+
+The first passes of `make layout` failed Magic's full rules or the kit's KLayout deck (`signoff run` with `--only drc,lvs` on a copy of signoff/lna_core.toml that names build/layout/lna_core.gds) in four places:
+
+- Via 1 on the 0.23 um source and drain strips of the generators (via.5a). A cut must be overhung on two opposite sides, and the strip is narrower than the 0.26 um via tile. Fix: metal 1 is widened to 0.32 um under each via.
+- Cfold stood 0.96 um from Cdec's capm, and capm.11 asks 1.34 um to unrelated metal 3. Fix: Cfold moved up by 0.6 um.
+- A via 4 on a Cbp top plate overlapped the contact inside the MIM cell, which Magic refuses between cells. Fix: the via lands on a metal 4 tab above the top unit.
+- The shared vss plate of Cg2 and Cbp started 0.08 um inside the units' own plates and left a notch that the KLayout deck read as 0.5 um between bottom plates (capm.2b, 1.2 um). Fix: the shared plate covers the units' edges.
