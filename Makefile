@@ -13,7 +13,7 @@ STAMP := build/python.stamp
 sim: $(STAMP)
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; done
 
-test: $(STAMP)
+test: $(STAMP) layout
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
@@ -48,8 +48,10 @@ python: $(STAMP)
 
 # The drawn core, from the kit's device generators, as build/layout/lna_core.gds
 layout:
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lna_core.tcl < /dev/null
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lna_core.tcl < /dev/null > build/layout/lna_core.log
 	test -s build/layout/lna_core.gds
+	grep "^WELL" build/layout/lna_core.log
 
 $(STAMP): requirements.txt
 	mkdir -p build

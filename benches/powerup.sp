@@ -23,10 +23,17 @@ vtone emf 0 dc 0 sin(0 {amplitude} 2.44g {tone_start})
 rsource emf rf_in 50
 rload rf_out 0 50
 
-* A 100 kohm feed resistor like Rbn and Rbp, biased alone, gives their value
-* at the corner for the body current.
-vfeed feed_top 0 0.1
-xfeed feed_top 0 0 sky130_fd_pr__res_high_po w=0.35 l=100
+* Copies of the well feeds Rbn (two 5 um segments) and Rbp (four 12.5 um
+* segments), biased alone, give their values at the corner for the body current.
+* They must follow spice/body_bias.spice.
+vfeedn feedn_top 0 0.1
+xfeedn1 feedn_top feedn_mid 0 sky130_fd_pr__res_high_po w=0.35 l=5
+xfeedn2 feedn_mid 0 0 sky130_fd_pr__res_high_po w=0.35 l=5
+vfeedp feedp_top 0 0.1
+xfeedp1 feedp_top feedp_1 0 sky130_fd_pr__res_high_po w=0.35 l=12.5
+xfeedp2 feedp_1 feedp_2 0 sky130_fd_pr__res_high_po w=0.35 l=12.5
+xfeedp3 feedp_2 feedp_3 0 sky130_fd_pr__res_high_po w=0.35 l=12.5
+xfeedp4 feedp_3 0 0 sky130_fd_pr__res_high_po w=0.35 l=12.5
 
 * Breakpoints every 5 ps from the tone on, so the tone window gets fine
 * steps while the ramp runs on coarse ones.
@@ -43,7 +50,7 @@ end
 foreach n 1 2 3 4 5 6 7 8 9
   save @q.xlna.xwells.xqp{$n}.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic]
 end
-save v(rf_out) v(vdd) i(vdd) i(vsense_n) v(iref_n) v(iref_p) i(vfeed)
+save v(rf_out) v(vdd) i(vdd) i(vsense_n) v(iref_n) v(iref_p) i(vfeedn) i(vfeedp)
 save v(xlna.tapn) v(xlna.pw) v(xlna.tapp) v(xlna.nw)
 tran 1n 5.036u
 write powerup.raw v(rf_out)
@@ -59,7 +66,8 @@ meas tran tap_n avg v(xlna.tapn) from=4.8u to=5u
 meas tran well_n avg v(xlna.pw) from=4.8u to=5u
 meas tran tap_p avg v(xlna.tapp) from=4.8u to=5u
 meas tran well_p avg v(xlna.nw) from=4.8u to=5u
-meas tran feed_a avg i(vfeed) from=4.8u to=5u
+meas tran feedn_a avg i(vfeedn) from=4.8u to=5u
+meas tran feedp_a avg i(vfeedp) from=4.8u to=5u
 
 * the reference branch of mirror_n is fed from the bench, so it is added
 let power_mw = (reference_a - supply_a) * supply_v * 1e3
@@ -77,7 +85,7 @@ meas tran collector_a avg collector from=4.8u to=5u
 * The two wells draw currents of opposite sign, so magnitudes are summed. The
 * feeds carry the bipolars' base currents, so adding their collector currents
 * counts each bipolar with its whole emitter current.
-let feed_ua = (abs(tap_n - well_n) + abs(tap_p - well_p)) * abs(feed_a) / 0.1 * 1e6
+let feed_ua = (abs(tap_n - well_n) * abs(feedn_a) + abs(tap_p - well_p) * abs(feedp_a)) / 0.1 * 1e6
 let bipolar_ua = collector_a * 1e6
 let body_ua = feed_ua + bipolar_ua
 print power_mw iref_n_headroom feed_ua bipolar_ua body_ua

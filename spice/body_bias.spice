@@ -1,25 +1,63 @@
 * Forward bias of both wells from res_high_po dividers
 .subckt body_bias vdd src pw nw tapn tapp vss
 
+* Every resistor is written as the straight segments that are drawn, because
+* each segment adds its end resistance.
+
 * P-WELL
-* 19:1 sets the open-circuit p-well at 0.57 V from 0.6 V with 2 uA in the divider.
-* M1's source junction clamps it near 0.53 V at typical.
-xrn1 vdd tapn vss sky130_fd_pr__res_high_po w=0.35 l=15
-xrn2 tapn vss vss sky130_fd_pr__res_high_po w=0.35 l=285
+* The divider opens near 0.95 vdd with about 5 uA in it. The forward-biased
+* sources and the vss dummies in the p-well draw about 1 uA at typical, so the
+* feed is short and the well sits near 0.535 V.
+xrn11 vdd rn1_1 vss sky130_fd_pr__res_high_po w=0.35 l=2
+xrn12 rn1_1 tapn vss sky130_fd_pr__res_high_po w=0.35 l=2
+xrn21 tapn rn2_1 vss sky130_fd_pr__res_high_po w=0.35 l=25
+xrn22 rn2_1 rn2_2 vss sky130_fd_pr__res_high_po w=0.35 l=25
+xrn23 rn2_2 rn2_3 vss sky130_fd_pr__res_high_po w=0.35 l=25
+xrn24 rn2_3 rn2_4 vss sky130_fd_pr__res_high_po w=0.35 l=25
+xrn25 rn2_4 rn2_5 vss sky130_fd_pr__res_high_po w=0.35 l=25
+xrn26 rn2_5 rn2_6 vss sky130_fd_pr__res_high_po w=0.35 l=25
+xrn27 rn2_6 rn2_7 vss sky130_fd_pr__res_high_po w=0.35 l=25
+xrn28 rn2_7 rn2_8 vss sky130_fd_pr__res_high_po w=0.35 l=25
+xrn29 rn2_8 vss vss sky130_fd_pr__res_high_po w=0.35 l=25
 
-* well feed, also limits the junction current when hot and fast.
-* Rbn and Rbp are equal, and the power-up testbench measures one copy of them.
-xrbn tapn pw vss sky130_fd_pr__res_high_po w=0.35 l=100
+* well feed, also limits the junction current when hot and fast
+xrbn1 tapn rbn_1 vss sky130_fd_pr__res_high_po w=0.35 l=5
+xrbn2 rbn_1 pw vss sky130_fd_pr__res_high_po w=0.35 l=5
 
-* body follows the degenerated source at RF, bottom plate on src
-xcbn pw src sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* body follows the degenerated source at RF, bottom plate on the damping side
+xcbn pw damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* About 100 ohm in series with Cbn damps Ls against the p-well junction, which
+* otherwise turns the source capacitive from 8 GHz and takes |S11| past 1.
+xrdamp damp src vss sky130_fd_pr__res_high_po w=5.73 l=0.5
 
 * N-WELL
-* 1:9 sets the open-circuit n-well 0.54 V below the rail, and M2's source junction
-* clamps it
-xrp1 vdd tapp vss sky130_fd_pr__res_high_po w=0.35 l=288
-xrp2 tapp vss vss sky130_fd_pr__res_high_po w=0.35 l=32
-xrbp tapp nw vss sky130_fd_pr__res_high_po w=0.35 l=100
+* 1:18 sets the open-circuit n-well 0.57 V below the rail. M2's source junction
+* pulls the well up to about 65 mV at typical, which keeps the drain (the tank,
+* near 9 mV) reverse biased against it for tank swings up to about 55 mV.
+xrp11 vdd rp1_1 vss sky130_fd_pr__res_high_po w=0.35 l=16
+xrp12 rp1_1 rp1_2 vss sky130_fd_pr__res_high_po w=0.35 l=16
+xrp13 rp1_2 rp1_3 vss sky130_fd_pr__res_high_po w=0.35 l=16
+xrp14 rp1_3 rp1_4 vss sky130_fd_pr__res_high_po w=0.35 l=16
+xrp15 rp1_4 rp1_5 vss sky130_fd_pr__res_high_po w=0.35 l=16
+xrp16 rp1_5 rp1_6 vss sky130_fd_pr__res_high_po w=0.35 l=16
+xrp17 rp1_6 rp1_7 vss sky130_fd_pr__res_high_po w=0.35 l=16
+xrp18 rp1_7 rp1_8 vss sky130_fd_pr__res_high_po w=0.35 l=16
+xrp19 rp1_8 rp1_9 vss sky130_fd_pr__res_high_po w=0.35 l=16
+xrp110 rp1_9 rp1_10 vss sky130_fd_pr__res_high_po w=0.35 l=16
+xrp111 rp1_10 rp1_11 vss sky130_fd_pr__res_high_po w=0.35 l=16
+xrp112 rp1_11 rp1_12 vss sky130_fd_pr__res_high_po w=0.35 l=16
+xrp113 rp1_12 rp1_13 vss sky130_fd_pr__res_high_po w=0.35 l=16
+xrp114 rp1_13 rp1_14 vss sky130_fd_pr__res_high_po w=0.35 l=16
+xrp115 rp1_14 rp1_15 vss sky130_fd_pr__res_high_po w=0.35 l=16
+xrp116 rp1_15 rp1_16 vss sky130_fd_pr__res_high_po w=0.35 l=16
+xrp117 rp1_16 rp1_17 vss sky130_fd_pr__res_high_po w=0.35 l=16
+xrp118 rp1_17 tapp vss sky130_fd_pr__res_high_po w=0.35 l=16
+xrp21 tapp vss vss sky130_fd_pr__res_high_po w=0.35 l=16
+xrbp1 tapp rbp_1 vss sky130_fd_pr__res_high_po w=0.35 l=12.5
+xrbp2 rbp_1 rbp_2 vss sky130_fd_pr__res_high_po w=0.35 l=12.5
+xrbp3 rbp_2 rbp_3 vss sky130_fd_pr__res_high_po w=0.35 l=12.5
+xrbp4 rbp_3 nw vss sky130_fd_pr__res_high_po w=0.35 l=12.5
 
 * grounds the n-well at RF, so gmb2 adds to gm2. The drain junction of M2 couples
 * the tank swing into the well, so the bypass is large (four 27.5 um units).

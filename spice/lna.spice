@@ -9,10 +9,10 @@ xwells pw nw vdd vss src fold wells
 
 * DC block and gate coil on the board, the other coils lumped beside the core
 xblock rf_in board board_cap
-xlg board rf_pad coil ind=7.6n q=30
+xlg board rf_pad coil ind=7.87n q=30
 xls src vss coil ind=1.1n q=8
-xlm vdd fold coil ind=4.55n q=8
-xlo tank vss coil ind=6.825n q=8
+xlm vdd fold coil ind=4.11n q=8
+xlo tank vss coil ind=6.64n q=8
 
 * PAD AND ROUTES
 * RF pad with its ESD-free landing, and the coil routes

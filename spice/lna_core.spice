@@ -15,6 +15,6 @@ xbias vdd src pw nw tapn tapp vss body_bias
 * C1 and C2 reflect the 50 ohm load up to the output tank's own loss.
 * C1's bottom plate is on rf_out, where the load swamps it.
 xc1 tank rf_out sky130_fd_pr__cap_mim_m3_1 w=13 l=13
-xc2 rf_out vss sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
+xc2 rf_out vss sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65
 
 .ends lna_core

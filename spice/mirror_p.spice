@@ -2,22 +2,23 @@
 .subckt mirror_p vdd iref_p gate2 nw vss
 
 * 13 units of two 1 um fingers against M2's 696 fingers, 1:27 from 25 uA
-xr1 iref_p iref_p vdd nw sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 as=0.58 ad=0.29 ps=3.16 pd=0.58
-xr2 iref_p iref_p vdd nw sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 as=0.58 ad=0.29 ps=3.16 pd=0.58
-xr3 iref_p iref_p vdd nw sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 as=0.58 ad=0.29 ps=3.16 pd=0.58
-xr4 iref_p iref_p vdd nw sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 as=0.58 ad=0.29 ps=3.16 pd=0.58
-xr5 iref_p iref_p vdd nw sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 as=0.58 ad=0.29 ps=3.16 pd=0.58
-xr6 iref_p iref_p vdd nw sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 as=0.58 ad=0.29 ps=3.16 pd=0.58
-xr7 iref_p iref_p vdd nw sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 as=0.58 ad=0.29 ps=3.16 pd=0.58
-xr8 iref_p iref_p vdd nw sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 as=0.58 ad=0.29 ps=3.16 pd=0.58
-xr9 iref_p iref_p vdd nw sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 as=0.58 ad=0.29 ps=3.16 pd=0.58
-xr10 iref_p iref_p vdd nw sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 as=0.58 ad=0.29 ps=3.16 pd=0.58
-xr11 iref_p iref_p vdd nw sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 as=0.58 ad=0.29 ps=3.16 pd=0.58
-xr12 iref_p iref_p vdd nw sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 as=0.58 ad=0.29 ps=3.16 pd=0.58
-xr13 iref_p iref_p vdd nw sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 as=0.58 ad=0.29 ps=3.16 pd=0.58
+xr1 iref_p iref_p vdd nw sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 as=0.33 ad=0.77 ps=2.66 pd=6.23
+xr2 iref_p iref_p vdd nw sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 as=0.33 ad=0.77 ps=2.66 pd=6.23
+xr3 iref_p iref_p vdd nw sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 as=0.33 ad=0.77 ps=2.66 pd=6.23
+xr4 iref_p iref_p vdd nw sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 as=0.33 ad=0.77 ps=2.66 pd=6.23
+xr5 iref_p iref_p vdd nw sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 as=0.33 ad=0.77 ps=2.66 pd=6.23
+xr6 iref_p iref_p vdd nw sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 as=0.33 ad=0.77 ps=2.66 pd=6.23
+xr7 iref_p iref_p vdd nw sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 as=0.33 ad=0.77 ps=2.66 pd=6.23
+xr8 iref_p iref_p vdd nw sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 as=0.33 ad=0.77 ps=2.66 pd=6.23
+xr9 iref_p iref_p vdd nw sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 as=0.33 ad=0.77 ps=2.66 pd=6.23
+xr10 iref_p iref_p vdd nw sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 as=0.33 ad=0.77 ps=2.66 pd=6.23
+xr11 iref_p iref_p vdd nw sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 as=0.33 ad=0.77 ps=2.66 pd=6.23
+xr12 iref_p iref_p vdd nw sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 as=0.33 ad=0.77 ps=2.66 pd=6.23
+xr13 iref_p iref_p vdd nw sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 as=0.33 ad=0.77 ps=2.66 pd=6.23
 
 * gate feed of M2
-xrgp iref_p gate2 vss sky130_fd_pr__res_high_po w=0.35 l=20
+xrgp1 iref_p rgp_1 vss sky130_fd_pr__res_high_po w=0.35 l=10
+xrgp2 rgp_1 gate2 vss sky130_fd_pr__res_high_po w=0.35 l=10
 
 * M2's gate is AC ground for the common-gate stage. The tank swing reaches it
 * through Cgd of the 696 um device, so the bypass is large (four 27.5 um units).

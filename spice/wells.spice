@@ -1,11 +1,11 @@
 * Junctions of the two biased wells, outside the drawn cell
 .subckt wells pw nw vdd vss src fold
 
-* p-well of M1 and mirror_n over the deep n-well, floorplan 21 x 16 um
-xdpw pw vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=336 perim=74
+* p-well of M1 and mirror_n over the deep n-well, as drawn (22.4 x 16.2 um)
+xdpw pw vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=362.88 perim=77.2
 
-* n-well of M2 and mirror_p over the substrate, floorplan 32 x 34 um
-xdnw vss nw sky130_fd_pr__model__parasitic__diode_pd2nw area=1088 perim=132
+* n-well of M2 and mirror_p over the substrate, as drawn (31.6 x 31.4 um)
+xdnw vss nw sky130_fd_pr__model__parasitic__diode_pd2nw area=992.24 perim=126
 
 * VERTICAL BIPOLARS
 * The forward-biased n+ sources of M1 emit into the p-well and the deep n-well

@@ -9,7 +9,7 @@ The floorplan sets the well areas in spice/wells.spice and the wire loads in spi
 - The fold bus runs between the two wells, from M1's drains to M2's sources and to the fold port.
 - Cbn (one 30 um unit) sits beside M1 between src and the p-well tap. Cdec (one 20 um unit) sits beside mirror_n.
 - Cbp and Cg2 are each four 27.5 um units, placed as a 2 x 4 array on the right, with their bottom plates on vss.
-- C1 (13 um), C2 (11.5 um) and Cfold (5.28 um) sit between M2's drains and the tank and rf_out ports.
+- C1 (13 um), C2 (3.65 um) and Cfold (5.28 um) sit between M2's drains and the tank and rf_out ports.
 - The res_high_po dividers, feeds and gate resistors are straight segments of 0.35 um width in series, about 890 um in all, in one block between the wells and the MIM array.
 
 ## MIM units and bottom plates
@@ -22,7 +22,7 @@ The floorplan sets the well areas in spice/wells.spice and the wire loads in spi
 | Cdec | 1 x 20 um | iref_n | vss | none |
 | Cfold | 1 x 5.28 um | fold | vss | none |
 | C1 | 1 x 13 um | tank | rf_out | 4 fF on rf_out |
-| C2 | 1 x 11.5 um | rf_out | vss | none |
+| C2 | 1 x 3.65 um | rf_out | vss | none |
 
 The DC block at the input is a board capacitor beside the gate coil (spice/coil.spice), so the pad is M1's gate and no MIM plate loads it.
 
