@@ -78,10 +78,50 @@ and that the item is listed in ``signoff/pending``.
    * - B1
      - The forward-biased sources form vertical bipolars (n+ source, p-well, deep n-well and p+ source, n-well, substrate) whose collector current body_ua does not count.
      - Minor here
-     - A hand run of the kit's pnp_05v5 and npn_05v5 at ff_hot, sized to M2's and M1's source areas and biased at the wells' measured voltages, gives 0.52 uA and 0.18 uA of emitter current (runs/bipolar_ff_hot.md). The transistors are not in wells.spice yet.
-     - Pending ``bipolar_body_current``.
+     - The kit's npn_05v5 (20 units of 2 um2 for M1's 41 um2 of source) and pnp_05v5 (nine units of 11.6 um2 for M2's 101 um2) sit in wells.spice, and the power-up bench adds their collector currents to the feed currents, so each counts with its emitter current.
+     - ``body_current`` at ff_hot (0.46 uA of the 10 uA at ff_hot come from the bipolars, schematic).
    * - B2
      - A signed model error passes however low the model reads.
      - Serious
      - iip3_error_db is to be the magnitude of model minus two-tone IIP3, tested with the model 3 dB high and 3 dB low.
      - Pending ``model_error_magnitude``.
+   * - R13
+     - IM3 steps up by 22 dB between -42 and -40 dBm per tone at tt.
+     - Serious
+     - Found: M2's drain (the tank, near 9 mV) swings above its own n-well (near 65 mV) on the envelope peaks, where the kit's pfet_01v8 model changes sharply. Shown by a linear M2 (step gone), a linear M1 (step kept) and M2 alone driven at its drain against two n-well levels. Not mended, because more drain-to-well bias costs IIP3 and S21 at ss_cold. The bench level sits 3.5 dB below the step.
+     - ``make linearity`` at tt and ss_cold (runs/linearity_tt.md, runs/linearity_ss_cold.md), runs/m2_drain_twotone.md, doc/failures.md. Pending ``linearity_regime``.
+   * - R14
+     - The two-tone window is not in steady state.
+     - Serious
+     - The drift of the bias nodes was a truncation error that halves with the time step. The bench now steps at 0.5 ps throughout, and one 4 us run at tt and at ss_cold with the same steps checks it.
+     - runs/twotone_long.md, doc/failures.md.
+   * - R15
+     - The drawn p-well makes K fall below 1 through Ls and the well junction.
+     - Serious
+     - 5 um fingers at L = 0.2 um halve the well (363 um2 drawn), and about 100 ohm in series with Cbn damps the resonance (K 6.2 at tt with the drawn junctions). K was checked to 20 GHz once.
+     - ``rollett_k`` at every corner, runs/wideband_k.md. The extracted core is judged in signoff/lna_core.toml.
+   * - R16
+     - MIM bottom plates take the gain and match margins.
+     - Serious
+     - The DC block moved off-chip beside the gate coil, every plate not on vss is placed and counted, and the match was recentred on five corners and three crossings.
+     - ``s21_typ``, ``s21`` and ``s11``, doc/floorplan.md.
+   * - R17
+     - The kit's MIM generator clamps at 30 um.
+     - Minor
+     - Cbp and Cg2 are four 27.5 um units each, in the schematic as drawn. No unit is above 30 um.
+     - ``lvs`` in signoff/lna_core.toml.
+   * - R18
+     - The power-up bench probes inner nets, which a flat extraction renames.
+     - Minor
+     - tapn and tapp are ports of lna_core, and the bench probes ports and the nets of lna.spice only.
+     - ``body_current`` at ff_hot.
+   * - R19
+     - The circuit fault goes quiet once the core is drawn.
+     - Minor
+     - The circuit faults patch spice/lna.spice (Ls entered as 11 nH, caught by s11) and spice/wells.spice (the deep n-well on vss, not caught and listed as a miss).
+     - ``faults`` in signoff/clinicfold.toml.
+   * - R20
+     - The reference pins leave their margin at the slow corners.
+     - Minor
+     - Three attempts recorded (lower M1 density, p-well divider open to vdd, n-well feed to vss), none inside 0.1 V at ss_cold. The rows stay listed as out of reach.
+     - ``iref_n_headroom`` and ``iref_p_level``, doc/failures.md.

@@ -13,7 +13,7 @@ The p-well solved at 0.12 V where its divider and feed set 0.44 V, and the node'
 
 The first bench sources (pfet_01v8_lvt and nfet_01v8_lvt, W = 50 um, L = 0.5 um) gave 19.8 uA in place of 30 uA into iref_n at 0.48 V, since drain-induced lowering at L = 0.5 um left them short of saturation with 0.12 V across.
 
-- Fix: W = 400 um and L = 2 um, which hold 25 uA at 0.1 V across. The reference into iref_n is now 25.3 uA at tt.
+- Fix: W = 400 um and L = 2 um, which hold 25 uA at 0.1 V across. The NMOS side is now set to 35.5 uA, so that about 30 uA reaches iref_n at tt (29.5 uA in the power-up bench).
 
 ## First cut short of the typical gain
 
@@ -25,16 +25,52 @@ The first cut (M1 302 um, I1 0.46 mA, p-well 0.45 V, coils from the budget) gave
 
 The first cut lands away from the budget point: I1 is 0.76 mA and I2 0.63 mA against 0.70 mA and 0.55 mA, the supply power is 0.86 mW against 0.78 mW (the limit is 1.2 mW), and S21 is 9.15 dB against the budget's 10.5 dB. The Q of 8 of the fold and output coils costs most of the gain. With ideal coils the same circuit gives 13.4 dB, so the margin on the 9 dB row is only 0.15 dB.
 
+## Floorplan parasitics in the first cut
+
+The first cut planned 352 um2 of p-well where 480 fingers of 0.5 um draw about 700 um2, and a 5 pF Cin whose bottom plate put about 48 fF on the gate. With these in the schematic S21 fell to 7.4 dB at tt (`signoff sim signoff/clinicfold.toml sp --corner tt`).
+
+- M1 moved to 5 um fingers, which carry the same current density as 0.5 um fingers at half the drawn area per um, so the p-well is 363 um2 as drawn. At L = 0.25 um they cost 0.7 GHz of fT against the 0.5 um fingers (6.96 against 7.65 GHz at 3.1 uA/um), while at L = 0.2 um they give 8.1 GHz and gm/Id of 18, so M1 is 54 fingers of 5 um at L = 0.2 um. Hand sweeps of one device at tt and ss_cold chose the finger (ngspice on the kit's models, not recorded in runs/).
+- The DC block moved off-chip beside the gate coil, which frees 2,500 um2 of MIM and its plate on the gate, and Cadd went to zero in the match.
+- The coils and the tap were recentred on all five corners and the three crossings at once, for the least margin over S21 and S11.
+
 ## Reference pins leave the rails at slow corners
 
-At ss_cold, iref_n sits 0.047 V below vdd and iref_p 0.012 V above vss (`signoff run signoff/clinicfold.toml`, values in build/signoff/clinicfold/spec/values.csv). The kit devices at slow and cold need more gate drive than the rail leaves (runs/device_sweep.md: pfet_01v8 gives 0.042 uA/um at ss_cold with 0.45 V on the n-well against 0.52 uA/um at tt). Open, and listed in signoff/pending. No attempt at a fix is recorded yet.
+At ss_cold, iref_n sits 0.048 V below vdd and iref_p 0.014 V above vss (`signoff run signoff/clinicfold.toml`, runs/signoff_table.md), against the project's own 0.1 V rows. The kit devices at slow and cold need more gate drive than the rail leaves. With its gate at 0.11 V, pfet_01v8 carries 0.064 uA/um at ss_cold against 0.9 uA/um at tt, and nfet_01v8_lvt at the same gate voltage carries about half its typical density. Three attempts were run on the schematic of the floorplanned circuit (`signoff sim signoff/clinicfold.toml sp powerup --corner tt,ss_cold,ss_hot,ff_hot --samples 0` on a copy of the project with each change):
 
-## IM3 steps up between -42 and -40 dBm per tone
+1. M1 at lower density, 81 fingers with three mirror units (ratio kept at 27). The iref_n headroom at ss_cold rose from 0.046 to 0.059 V, and S21 at tt fell to 6.9 dB before retuning because Ctot grew by half.
+2. The p-well divider opened to vdd (lower leg removed). The headroom at ss_cold rose to 0.051 V, with 2.8 uA of body current at ff_hot.
+3. The n-well feed returned to vss (upper leg removed). iref_p rose from 0.012 to 0.019 V at ss_cold and from 0.088 to 0.101 V at ss_hot, and S21 at ss_cold rose by 1.4 dB. The n-well then sits at 18 mV at tt, below the tank's swing, which moves the IM3 onset of the next note far below the testbench level.
 
-The level sweep at tt (`make linearity`, runs/linearity.md) follows a 3:1 slope with IIP3 near -8.4 dBm up to -42 dBm per tone, then IM3 rises 22 dB over the next 2 dB and settles on a second 3:1 line with IIP3 near -16.5 dBm. The step does not move with tighter tolerances (maximum step 1 ps and reltol 1e-5 give -7.6 dBm at -45 dBm and -16.3 dBm at -40 dBm).
+No change of density or well bias inside the rail brings either pin 0.1 V inside the rails at ss_cold. M1 would need about four times and M2 about fourteen times less current density (runs/device_sweep.md), so both rows stay listed as out of reach. Part of attempt 3 was kept: the n-well divider's lower leg is now 16 um in place of 32 um, which adds 0.2 dB of S21 at ss_cold.
 
-- Cause, not yet proven: the step follows the n-well's forward bias. With the n-well tap moved from 0.063 V to 0.078 V the step moved to between -40 and -35 dBm, and at 0.13 V the sweep stayed on one line (IIP3 near -8.8 dBm) up to -35 dBm (`signoff sim signoff/clinicfold.toml twotone --corner tt --at pin=...` on each variant). M2 then runs with about 0.53 V of forward bias on its source junction, past the range in which the kit qualifies its model, and the fold swing moves it further.
-- Not fixed. Both variants cost a met row elsewhere: at 0.078 V IIP3 at ss_cold fell to -18.005 dBm, and at 0.13 V the reference pin iref_p fell below 0.1 V at tt. The n-well stays at 0.065 V, and the item is listed in signoff/pending.
+## IM3 steps up when the tank swing reaches the n-well
+
+The level sweep at tt rises 20 dB in IM3 between -42 and -41 dBm per tone and settles on a second line near -16.5 dBm (runs/linearity_tt.md). At ss_cold, where the gain is 3 dB lower, the sweep stays on one 3:1 line up to -38 dBm (runs/linearity_ss_cold.md).
+
+- Cause: M2's drain, the tank, swings above its own n-well. The tank sits near 9 mV (I2 through Lo's loss) and the n-well near 65 mV, so the drain is reverse biased against its body by only about 55 mV. Above -41.5 dBm per tone the envelope peaks cross zero drain-to-body bias, and the kit's BSIM4 model of pfet_01v8 changes sharply there.
+- Shown by block runs: with M2 replaced by a linear source of its own gm, gmb and gds the step vanishes (IIP3 -5.4 dBm flat from -50 to -35 dBm), while a linear M1 keeps it. M2 alone with two tones on its drain (runs/m2_drain_twotone.md, `PYTHONPATH=. python3 scripts/m2_drain_twotone.py`) shows IM3 jumping 33 dB between 30 and 35 mV per tone, where the drain peak passes the n-well at 65.6 mV, with or without the drain junction in the model, and no jump up to 50 mV per tone with the n-well at 120 mV. Removing GIDL (agidl = 0) or the drain junction capacitances does not move it, so the change lies in the intrinsic model.
+- Why holding the p-well at its DC value removed it: it cut the gain by 1.7 dB, so the tank peak stayed below the n-well at -40 dBm.
+- Not mended. Raising the n-well to 0.096 V moves the step at tt above -38 dBm, but IIP3 at ss_cold falls to -18.8 dBm and S21 at ss_cold to 6.17 dB, both rows of the specification. A lower tank swing costs gain that the typical row does not have. The bench level of -45 dBm sits 3.5 dB below the step at tt, and the strong-blocker gain step that the specification plans for is the place to take larger inputs.
+
+## The two-tone window depends on the time step
+
+At tt the IM3 at -45 dBm lies 80 dB below the tones, and the two-tone bench read IIP3 -6.8 dBm with 2 ps steps, -5.7 dBm with 1 ps, -5.1 dBm with 0.5 ps and -4.8 dBm with 0.25 ps (hand runs of the bench deck at tt with each maximum step). Forcing the steps with breakpoints every 0.5 ps made it worse, because ngspice restarts its integration at each breakpoint, which left a floor near -146 dBm of IM3. A 4 us run with 10 ps steps before the window showed the n-well falling 21 mV and IIP3 moving to -17.8 dBm. With 4 ps steps the well fell 9 mV, and over 250 ns it fell 2.4, 1.2, 0.6 and 0.3 mV at 4, 2, 1 and 0.5 ps, so the drift is a truncation error that halves with the step and no bias shift of the circuit.
+
+- Fix: the bench takes steps of at most 0.5 ps from the start, with no breakpoints, and the long run that checks it does the same for 4 us (runs/twotone_long.md).
+
+## The drawn junctions load the p-well
+
+The first extraction of the drawn core put the p-well at 0.49 V against 0.55 V on the schematic, and iref_n 0.09 V below vdd at tt. Magic counts the gate edges into each finger's perimeter (5.29 um for a 5 um finger), so M1's source perimeter came to 296 um against 26 um in the schematic, and the shorted dummies at the row ends add 25 um2 and 185 um of n+ on vss inside the forward-biased p-well.
+
+- Fix: rf_pair.spice, mirror_n.spice and mirror_p.spice carry the extracted areas and perimeters, and mirror_n lists the dummies, which LVS drops. The p-well divider now opens near 0.95 vdd with about 5 uA in it and the feed Rbn is 10 um long, so the p-well sits at 0.546 V at tt and the body current at ff_hot is 10 uA.
+
+## The damped source network
+
+With the drawn junctions the schematic fell to K = -0.8 at 9.8 GHz, where Ls resonates with the p-well junction through Cbn and |S11| passes 1. A resistor of about 100 ohm (res_high_po, 5.73 um wide) in series with Cbn took K back to 6.2 at tt and cost no gain, since the p-well still follows src within 3% at 2.44 GHz.
+
+## Wire loads inside the drawn cell
+
+The floorplan's wire loads were ideal capacitors inside lna_core, and lvs refuses a schematic that holds ideal elements. They left lna_core once the core was drawn, and the extraction now carries the wiring.
 
 ## First drawn core failed four layout rules
 

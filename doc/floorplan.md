@@ -1,39 +1,31 @@
 # lna_core floorplan
 
-The floorplan sets the well areas in spice/wells.spice and the wire loads in spice/lna_core.spice until the core is drawn. Sizes come from the kit's Magic device generators (sky130A.tcl, drawn without guard rings), and the loads use 0.2 fF/um for routes of metal 1 to 3 and, for MIM units, 12.4 aF/um2 and 41 aF/um of edge from the met3 bottom plate to substrate.
+The floorplan set the well areas in spice/wells.spice and the wire loads of the schematic before the core was drawn. Sizes came from the kit's Magic device generators (sky130A.tcl, drawn without guard rings). The drawing in layout/lna_core.tcl follows it, and spice/wells.spice now holds the well areas that the script prints.
 
 ## Placement
 
-- M1 sits in an isolated p-well over deep n-well at the lower left, beside the rf_pad and src ports. It is drawn as two rows of 27 fingers (each row 13.5 x 5.9 um). mirror_n's two units sit at the row ends with a dummy finger outside each, so the second row carries dummies only at its ends. The p-well with its tap ring is about 21 x 16 um (336 um2, 74 um of perimeter).
-- M2 sits in its own n-well above M1, as 12 rows of 58 one-micron fingers (each row 28.5 x 2.0 um). mirror_p's 13 units form a 13th row, with a dummy at each end. The n-well with its tap ring is about 32 x 34 um (1088 um2, 132 um of perimeter).
-- The fold bus runs between the two wells, from M1's drains to M2's sources and to the fold port.
-- Cbn (one 30 um unit) sits beside M1 between src and the p-well tap. Cdec (one 20 um unit) sits beside mirror_n.
-- Cbp and Cg2 are each four 27.5 um units, placed as a 2 x 4 array on the right, with their bottom plates on vss.
-- C1 (13 um), C2 (3.65 um) and Cfold (5.28 um) sit between M2's drains and the tank and rf_out ports.
-- The res_high_po dividers, feeds and gate resistors are straight segments of 0.35 um width in series, about 890 um in all, in one block between the wells and the MIM array.
+- M1 sits in an isolated p-well over deep n-well on the left, as two rows of 27 fingers (each row 13.5 x 5.9 um). Each row ends in a group of three fingers. In the upper row the middle finger of each group is a mirror_n unit, and every other end finger is a shorted dummy. The p-well inside its n-well ring is 22.4 x 16.2 um (363 um2, 77 um of perimeter), against 336 um2 planned.
+- Cbn (one 30 um unit) sits under M1, with the damping resistor between its bottom plate and the src columns.
+- M2 sits in its own n-well above M1, as 12 rows of 58 one-micron fingers (each row 28.5 x 2.0 um). mirror_p's 13 units form a 13th row, with a dummy at each end. The n-well is 31.6 x 31.4 um (992 um2, 126 um of perimeter), against 1088 um2 planned.
+- The fold runs in metal 3 from M1's drains to M2's source bus and on in metal 4 to Cfold.
+- The res_high_po segments stand in one row across the top of the core.
+- Cbp and Cg2 are each four 27.5 um units, placed as a 2 x 4 array on the right, with their bottom plates on one vss plate.
+- Cdec, Cfold, C1 and C2 sit between the transistors and the MIM array.
 
 ## MIM units and bottom plates
 
-| capacitor | units | top plate | bottom plate | load of the bottom plate |
-|---|---|---|---|---|
-| Cbn | 1 x 30 um | pw | src | 16 fF on src |
-| Cbp | 4 x 27.5 um | nw | vss | none |
-| Cg2 | 4 x 27.5 um | gate2 | vss | none |
-| Cdec | 1 x 20 um | iref_n | vss | none |
-| Cfold | 1 x 5.28 um | fold | vss | none |
-| C1 | 1 x 13 um | tank | rf_out | 4 fF on rf_out |
-| C2 | 1 x 3.65 um | rf_out | vss | none |
+| capacitor | units | top plate | bottom plate |
+|---|---|---|---|
+| Cbn | 1 x 30 um | pw | damp (Rdamp to src) |
+| Cbp | 4 x 27.5 um | nw | vss |
+| Cg2 | 4 x 27.5 um | gate2 | vss |
+| Cdec | 1 x 20 um | iref_n | vss |
+| Cfold | 1 x 5.28 um | fold | vss |
+| C1 | 1 x 13 um | tank | rf_out |
+| C2 | 1 x 3.65 um | rf_out | vss |
 
 The DC block at the input is a board capacitor beside the gate coil (spice/coil.spice), so the pad is M1's gate and no MIM plate loads it.
 
-## Wire loads
+## Wire loads before the drawing
 
-| net | route | plates | total in lna_core.spice |
-|---|---|---|---|
-| rf_pad (gate) | 8 fF | | 8 fF |
-| src | 7 fF | Cbn 16 fF | 23 fF |
-| fold | 20 fF | | 20 fF |
-| tank | 20 fF | | 20 fF |
-| rf_out | 5 fF | C1 4 fF | 9 fF |
-| gate2 | 10 fF | | 10 fF |
-| pw, nw | 5 fF each | | 5 fF each |
+Until the core was drawn, lna_core carried estimated loads: 8 fF on the gate, 23 fF on src (16 fF of Cbn's plate), 20 fF each on fold and tank, 9 fF on rf_out, 10 fF on gate2 and 5 fF each on the wells. The extraction of the drawing (`signoff extract signoff/lna_core.toml lna_core`) replaced them. It found far more on the RF nets, mostly coupling between nets that the estimate had put to ground (doc/failures.md).
