@@ -132,19 +132,23 @@ foreach {name side} {cbn 30 cg 27.5 cdec 20 c1 13 cfold 5.28 c2 3.65} {
 # Resistors in the order of the row: segments, segment length, and the nets at
 # the two ends of the chain. A chain starts at the bottom of its first segment
 # and ends at the bottom of its last for an even count, at the top for an odd one.
+# Rn2's 25 um segments are too tall for the row, so it stands apart.
 set resistors {
     rgn 4 12.5 rf_pad iref_n
-    rbn 8 12.5 pw tapn
-    rn2 19 15 tapn vss
-    rn1 2 7.5 tapn vdd
+    rbn 2 5 pw tapn
+    rn1 2 2 tapn vdd
     rp1 18 16 vdd tapp
-    rp2 5 6.4 tapp vss
-    rbp 8 12.5 tapp nw
+    rp2 1 16 tapp vss
+    rbp 4 12.5 tapp nw
     rgp 2 10 iref_p gate2
 }
-foreach {name count length first last} $resistors {
+set rn2 {rn2 9 25 tapn vss}
+foreach {name count length first last} [concat $resistors $rn2] {
     device res_$name sky130_fd_pr__res_high_po_0p35 [list w 0.35 l $length nx $count guard 0]
 }
+# Magic reads a 0.5 um body as 0.34 um of xhrpoly and flags P+ poly.1a, which
+# l = 0.52 clears. Rdamp is drawn at the schematic's 0.5 um so that LVS matches.
+device res_rdamp sky130_fd_pr__res_high_po_5p73 {w 5.73 l 0.5 guard 0}
 
 cellname create lna_core
 load lna_core
@@ -269,9 +273,18 @@ foreach x $fold_columns {
     foreach y [list $row_a $row_b] { via 2 $x [expr {$y + 1.4}] 0.28 1.3 0 }
 }
 foreach x $src_columns {
-    rect m3 [expr {$x - 0.4}] -13.8 [expr {$x + 0.4}] [expr {$row_a - 0.6}]
+    rect m3 [expr {$x - 0.4}] -11.4 [expr {$x + 0.4}] [expr {$row_a - 0.6}]
     foreach y [list $row_a $row_b] { via 2 $x [expr {$y - 1.4}] 0.28 1.3 0 }
 }
+
+# Src bus and Rdamp between M1 and Cbn. The bus keeps 1.34 um from Cbn's capm
+# (capm.11), and Rdamp's lower contact reaches the bottom plate through a metal 3
+# tab that keeps its via 2 off the capm.
+rect m3 [expr {[lindex $src_columns 0] - 0.4}] -11.4 [expr {[lindex $src_columns end] + 0.4}] -10.6
+put res_rdamp 0 -12.4
+stack 1 2 0 -11.0 4.8 0.8
+stack 1 2 0 -13.3 4.8 0.28
+rect m3 -3.0 -13.8 3.0 -13.04
 
 # Wells. The n-well ring overlaps the deep n-well by 1.1 um inside and 0.5 um
 # outside, and the p-well is what the ring leaves of the deep n-well.
@@ -361,7 +374,7 @@ rect nwell {*}$nwell
 at 0 0
 proc mim {name x y} { put mim_$name $x $y }
 
-# Cbn under M1, with the src columns on its bottom plate
+# Cbn under M1, with its bottom plate on damp
 mim cbn 18.4 15.2
 
 # small units beside the transistors
@@ -392,40 +405,45 @@ via 3 59.6 58.0 0.6 0.6
 rect m3 54.7 79.0 58.9 82.0
 
 # RESISTORS
-# Straight segments at the generator's pitch, in series through metal 1
+# Straight segments at the generator's pitch, in series through metal 1. An end
+# is kept as its x and the edge of its metal 1 link, from which it is routed.
 at 0 0
 set res_pitch 0.83
-set res_x0 1.0
-set res_bottom 96.0
-set index 0
 array set res_end {}
-foreach {name count length first last} $resistors {
+proc chain {name count length first last x0 bottom} {
     set body [expr {$length - 0.16}]
-    put res_$name [expr {$res_x0 + $res_pitch * ($index + ($count - 1) / 2.0)}] [expr {$res_bottom + $body / 2.0}]
-    set top [expr {$res_bottom + $body}]
+    set top [expr {$bottom + $body}]
+    put res_$name [expr {$x0 + $::res_pitch * ($count - 1) / 2.0}] [expr {$bottom + $body / 2.0}]
     for {set j 0} {$j < $count - 1} {incr j} {
-        set x [expr {$res_x0 + $res_pitch * ($index + $j)}]
+        set x [expr {$x0 + $::res_pitch * $j}]
         if {$j % 2 == 0} {
-            rect m1 [expr {$x - 0.125}] [expr {$top + 1.5}] [expr {$x + $res_pitch + 0.125}] [expr {$top + 2.1}]
+            rect m1 [expr {$x - 0.125}] [expr {$top + 1.5}] [expr {$x + $::res_pitch + 0.125}] [expr {$top + 2.1}]
         } else {
-            rect m1 [expr {$x - 0.125}] [expr {$res_bottom - 2.1}] [expr {$x + $res_pitch + 0.125}] [expr {$res_bottom - 1.5}]
+            rect m1 [expr {$x - 0.125}] [expr {$bottom - 2.1}] [expr {$x + $::res_pitch + 0.125}] [expr {$bottom - 1.5}]
         }
     }
-    set res_end($first,$name) [list [expr {$res_x0 + $res_pitch * $index}] bottom]
-    set res_end($last,$name) [list [expr {$res_x0 + $res_pitch * ($index + $count - 1)}] [expr {$count % 2 ? "top" : "bottom"}] $top]
-    incr index $count
+    set ::res_end($first,$name) [list $x0 [expr {$bottom - 1.5}]]
+    set xlast [expr {$x0 + $::res_pitch * ($count - 1)}]
+    set ::res_end($last,$name) [list $xlast [expr {$count % 2 ? $top + 1.5 : $bottom - 1.5}]]
 }
 
+set res_bottom 96.0
+set x0 1.0
+foreach {name count length first last} $resistors {
+    chain $name $count $length $first $last $x0 $res_bottom
+    set x0 [expr {$x0 + $res_pitch * $count}]
+}
+chain {*}$rn2 41.5 87.0
+
 # ends that meet between neighbouring resistors
-foreach {net a b} {tapn rbn rn2 vdd rn1 rp1 tapp rp1 rp2} {
-    set x1 [lindex $res_end($net,$a) 0]
+foreach {net a b} {tapn rbn rn1 vdd rn1 rp1 tapp rp1 rp2 tapp rp2 rbp} {
+    lassign $res_end($net,$a) x1 y
     set x2 [lindex $res_end($net,$b) 0]
-    rect m1 [expr {$x1 - 0.125}] [expr {$res_bottom - 2.1}] [expr {$x2 + 0.125}] [expr {$res_bottom - 1.5}]
+    rect m1 [expr {$x1 - 0.125}] [expr {$y - 0.6}] [expr {$x2 + 0.125}] $y
 }
 
 # metal 2 tracks under the row
 set track(tapn) 93.2
-set track(tapp) 93.2
 set track(vdd) 92.4
 set track(nw) 91.6
 set track(iref_p) 90.8
@@ -433,26 +451,27 @@ set track(gate2) 90.0
 set track(rf_pad) 92.4
 set track(iref_n) 92.4
 set track(pw) 91.4
-proc drop {net name} {
-    set x [lindex $::res_end($net,$name) 0]
-    set y $::track($net)
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$::res_bottom - 1.5}]
+proc drop {net name {y {}}} {
+    lassign $::res_end($net,$name) x edge
+    if {$y eq {}} { set y $::track($net) }
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] $edge
     via 1 $x $y 0.26 0.26 0.07
     return $x
-}
-foreach {net a b} {tapn rbn rn1 tapp rp2 rbp} {
-    set x1 [drop $net $a]
-    set x2 [drop $net $b]
-    rect m2 [expr {$x1 - 0.2}] [expr {$track($net) - 0.2}] [expr {$x2 + 0.2}] [expr {$track($net) + 0.2}]
 }
 foreach {net name} {rf_pad rgn iref_n rgn pw rbn vdd rn1 nw rbp iref_p rgp gate2 rgp} {
     drop $net $name
 }
 
+# tapn from the row over to Rn2's lower end
+set x1 [drop tapn rn1]
+set x2 [drop tapn rn2 84.4]
+rect m2 [expr {$x1 - 0.2}] [expr {$track(tapn) - 0.2}] [expr {$x2 + 0.2}] [expr {$track(tapn) + 0.2}]
+rect m2 [expr {$x2 - 0.2}] 84.2 [expr {$x2 + 0.2}] [expr {$track(tapn) + 0.2}]
+
 # vss ends up to the ring
 foreach name {rn2 rp2} {
-    lassign $res_end(vss,$name) x side top
-    rect m1 [expr {$x - 0.13}] [expr {$top + 1.5}] [expr {$x + 0.13}] 115.3
+    lassign $res_end(vss,$name) x edge
+    rect m1 [expr {$x - 0.13}] $edge [expr {$x + 0.13}] 115.3
 }
 
 # ROUTES
@@ -520,7 +539,7 @@ rect m2 36.8 [expr {$track(iref_p) - 0.2}] [lindex $res_end(iref_p,rgp) 0] [expr
 mcon 33.015 88.515 33.185 88.685
 rect m1 32.95 88.45 33.25 [expr {$track(nw) + 0.2}]
 via 1 33.1 $track(nw) 0.26 0.26 0.07
-rect m2 32.9 [expr {$track(nw) - 0.2}] [lindex $res_end(nw,rbp) 0] [expr {$track(nw) + 0.2}]
+rect m2 [expr {[lindex $res_end(nw,rbp) 0] - 0.2}] [expr {$track(nw) - 0.2}] 40.26 [expr {$track(nw) + 0.2}]
 stack 2 3 40.0 $track(nw)
 rect m4 39.3 [expr {$track(nw) - 0.71}] 40.7 [expr {$track(nw) + 0.71}]
 via 4 40.0 $track(nw) 1.18 1.18 0
@@ -551,13 +570,13 @@ pin vdd m3 35.2 60.0 36.0 61.0
 pin vss m1 -2.5 50.0 -1.5 51.0
 pin iref_n m4 2.8 60.0 3.8 61.0
 pin iref_p m3 36.6 88.0 37.4 89.0
-pin src m3 3.0 10.0 4.0 11.0
+pin src m3 11.2 32.6 12.2 33.4
 pin fold m3 5.0 56.2 6.0 57.0
 pin tank m3 33.6 75.0 34.6 76.0
 pin pw m5 4.3 70.0 5.9 71.0
-pin nw m2 45.0 [expr {$track(nw) - 0.2}] 46.0 [expr {$track(nw) + 0.2}]
+pin nw m2 34.0 [expr {$track(nw) - 0.2}] 35.0 [expr {$track(nw) + 0.2}]
 pin tapn m2 15.0 [expr {$track(tapn) - 0.2}] 16.0 [expr {$track(tapn) + 0.2}]
-pin tapp m2 45.0 [expr {$track(tapp) - 0.2}] 46.0 [expr {$track(tapp) + 0.2}]
+pin tapp m1 22.0 93.9 23.0 94.5
 
 # WELLS
 well_report pwell $pwell

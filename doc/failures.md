@@ -80,3 +80,10 @@ The first passes of `make layout` failed Magic's full rules or the kit's KLayout
 - Cfold stood 0.96 um from Cdec's capm, and capm.11 asks 1.34 um to unrelated metal 3. Fix: Cfold moved up by 0.6 um.
 - A via 4 on a Cbp top plate overlapped the contact inside the MIM cell, which Magic refuses between cells. Fix: the via lands on a metal 4 tab above the top unit.
 - The shared vss plate of Cg2 and Cbp started 0.08 um inside the units' own plates and left a notch that the KLayout deck read as 0.5 um between bottom plates (capm.2b, 1.2 um). Fix: the shared plate covers the units' edges.
+
+## Rdamp at l = 0.5 um fails Magic's full rules
+
+Drawn as the schematic gives it (sky130_fd_pr__res_high_po_5p73, w = 5.73 um, l = 0.5 um), Rdamp fails P+ poly.1a in Magic's full rules (`signoff run signoff/lna_core.toml --only drc,lvs`). Magic reads a body of length l as l - 0.16 um of xhrpoly and applies the 0.35 um width rule in both directions, so the kit's own generator fails at its minimum length. The KLayout deck passes it.
+
+- Drawn at l = 0.52 um, the core passes both decks and LVS fails on Rdamp's length alone.
+- Not fixed. The schematic's Rdamp needs l of at least 0.51 um (0.52 um adds about 1 ohm). Until then lna_core fails DRC on this one item.
