@@ -298,6 +298,9 @@ tap_ring n -12.0 -8.9 12.0 8.9
 # Twelve rows of 58 fingers at a pitch of 2.2 um, so that the top gate contacts
 # of one row and the bottom ones of the next share a channel. The thirteenth row
 # holds mirror_p's 13 units and a dummy at each end.
+# The fold and tank straps sit on different metals at the two edges of the
+# diffusion, and the gate channels are thin spines between the contact rows, to
+# keep fold, tank and gate2 apart.
 at 18 60.2
 set rows 12
 set row_pitch 2.2
@@ -311,26 +314,25 @@ for {set r 0} {$r < $rows} {incr r} {
     for {set k 0} {$k <= 58} {incr k} {
         set x [pstrip $k]
         if {$k % 2 == 0} {
-            strip_via $x [expr {$y - 0.43}] [expr {$y - 0.17}]
+            strip_via $x [expr {$y - 0.5}] [expr {$y - 0.24}]
         } else {
-            strip_via $x [expr {$y + 0.17}] [expr {$y + 0.43}]
+            strip_via $x [expr {$y + 0.25}] [expr {$y + 0.51}]
+            via 2 $x [expr {$y + 0.38}] 0.28 0.28 0.045
         }
     }
-    # fold straps to the left bus, tank straps to the right
-    rect m2 -16.6 [expr {$y - 0.48}] [expr {[pstrip 58] + 0.2}] [expr {$y - 0.12}]
-    rect m2 [expr {[pstrip 1] - 0.2}] [expr {$y + 0.12}] 16.6 [expr {$y + 0.48}]
-    via 2 -16.1 [expr {$y - 0.3}] 0.6 0.28 0
-    via 2 16.1 [expr {$y + 0.3}] 0.6 0.28 0
+    # fold straps in metal 2 to the left bus, tank straps in metal 3 to the right
+    rect m2 -16.6 [expr {$y - 0.5}] [expr {[pstrip 58] + 0.2}] [expr {$y - 0.24}]
+    rect m3 [expr {[pstrip 1] - 0.2}] [expr {$y + 0.23}] 16.6 [expr {$y + 0.53}]
+    via 2 -16.1 [expr {$y - 0.37}] 0.6 0.26 0
     # gate channel
-    set top [expr {$r == $rows - 1 ? $y + 0.935 : $y + $row_pitch - 0.705}]
-    rect m1 -14.75 [expr {$y + 0.705}] 14.75 $top
+    rect m1 -14.75 [expr {$y + 0.935}] 14.75 [expr {$y + 1.265}]
 }
 set last [expr {($rows - 1) * $row_pitch}]
-rect m1 -14.75 -0.935 14.75 -0.705
-rect m1 -14.75 -0.935 -14.25 [expr {$last + 0.935}]
-rect m1 14.25 -0.935 14.75 [expr {$last + 0.935}]
-rect m3 -16.6 -4.0 -15.6 [expr {$last + 0.48}]
-rect m3 15.6 -0.2 16.6 [expr {$last + 0.48}]
+rect m1 -14.75 -1.265 14.75 -0.935
+rect m1 -14.75 -1.265 -14.25 [expr {$last + 1.265}]
+rect m1 14.25 -1.265 14.75 [expr {$last + 1.265}]
+rect m3 -16.6 -4.0 -15.6 [expr {$last + 0.53}]
+rect m3 15.6 -0.2 16.6 [expr {$last + 0.53}]
 
 # gate2 strap in metal 4 over the right rail
 for {set r 0} {$r < $rows - 1} {incr r} {
