@@ -1,7 +1,7 @@
 * Reference currents for the bench, from kit transistors on a supply that follows vdd.
 * Each output device runs in weak inversion, so it holds its current down to about
 * 0.1 V across it and collapses beyond that, as an on-chip reference would.
-* About 30 uA reaches iref_n and 25 uA leaves iref_p at typical.
+* About 29 uA reaches iref_n and 25 uA leaves iref_p at typical.
 .subckt bench_refs supply iref_n iref_p
 .param iref_n=35.5u iref_p=30u
 

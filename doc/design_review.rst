@@ -18,13 +18,13 @@ and that the item is listed in ``signoff/pending``.
    * - R1
      - At -35 dBm per tone the folded envelope peak (0.36 mA) exceeded I2 (0.30 mA), so M2 cut off and the bench was not in the cubic region.
      - Serious
-     - I2 kept close to I1 (0.63 mA against 0.76 mA at tt), tones at -45 dBm, and a recorded level sweep.
-     - ``twotone`` at every corner; ``make linearity`` (runs/linearity.md). The sweep shows a 3:1 slope up to -42 dBm and a 22 dB step in IM3 between -42 and -40 dBm that follows the n-well bias (pending ``linearity_regime``).
+     - I2 kept close to I1, tones at -45 dBm, and recorded level sweeps at tt and ss_cold.
+     - ``twotone`` at every corner; ``make linearity`` (runs/linearity_tt.md, runs/linearity_ss_cold.md), one 3:1 line from -60 to -35 dBm at both corners.
    * - R2
      - The p-well junction to the deep n-well hangs on src through Cbn and resonates with Ls below 10 GHz, where Re(Zin) turns negative.
      - Serious
      - The kit's pw2dn and pd2nw diodes with the planned well areas sit in wells.spice, on the core's pw and nw pins.
-     - ``rollett_k`` and ``rollett_delta`` at every corner (least K 5.7 at ff_hot, schematic). Extracted runs are pending ``layout``.
+     - ``rollett_k`` and ``rollett_delta`` at every corner (least K 4.7 at ff_hot, schematic). The extracted core is not stable yet (pending ``lna_core:spec:s21``).
    * - R3
      - Cgs of M1 is device charge, not a netlist capacitor, and the fold's distortion was left out of the model, which moves predicted IIP3 past the 2 dB row.
      - Serious
@@ -33,13 +33,13 @@ and that the item is listed in ``signoff/pending``.
    * - R4
      - The typical gain budget omitted coil loss and ro and came to 8.6 to 9.2 dB against 9 dB.
      - Serious
-     - Tanks tuned after the device capacitances were known, I1 0.76 mA and I2 0.63 mA. Typical S21 is 9.15 dB with 0.15 dB margin.
+     - Tanks tuned after the device capacitances were known, then recentred on five corners and three crossings. Typical S21 is 9.15 dB with 0.15 dB margin on the schematic.
      - ``s21_typ`` and ``function_typ`` at tt, ``s21`` at every corner.
    * - R5
      - Ideal bench references with shunts drive the mirror pins past the rails, and every row still passes.
      - Serious
      - Bench references are kit transistors in weak inversion with 0.1 V compliance, and the project's rows hold both pins 0.1 V inside the rails. DC sweeps before sizing are in runs/device_sweep.md.
-     - ``iref_n_headroom`` and ``iref_p_level`` at every corner. Both miss at ss_cold and ss_hot (pending).
+     - ``iref_n_headroom`` and ``iref_p_level`` at every corner. Both miss at ss_cold and ss_hot and are marked out of reach (R20).
    * - R6
      - The forward body bias runs past the range over which the kit's MOS models are qualified.
      - Serious
@@ -49,7 +49,7 @@ and that the item is listed in ``signoff/pending``.
      - Four leaf cells leave the single drawn core with no cell, and listing lna_core hides M1 from the model.
      - Serious
      - rf_pair, mirror_n, mirror_p and body_bias are listed now, and the decks include lna_core.spice and lna.spice.
-     - ``signoff run``. The listing after the layout is pending ``layout``.
+     - ``signoff run``. lna_core is listed with its layout in signoff/lna_core.toml. clinicfold.toml keeps the four blocks until the extracted core is stable (pending ``corners_extracted``).
    * - R8
      - The stretch rows do not close in the budget.
      - Minor

@@ -146,9 +146,9 @@ set rn2 {rn2 9 25 tapn vss}
 foreach {name count length first last} [concat $resistors $rn2] {
     device res_$name sky130_fd_pr__res_high_po_0p35 [list w 0.35 l $length nx $count guard 0]
 }
-# Magic reads a 0.5 um body as 0.34 um of xhrpoly and flags P+ poly.1a, which
-# l = 0.52 clears. Rdamp is drawn at the schematic's 0.5 um so that LVS matches.
-device res_rdamp sky130_fd_pr__res_high_po_5p73 {w 5.73 l 0.5 guard 0}
+# Magic reads a body of length l as l - 0.16 um of xhrpoly and checks its 0.35 um
+# width both ways, so Rdamp is 0.52 um long, not the generator's 0.5 um minimum.
+device res_rdamp sky130_fd_pr__res_high_po_5p73 {w 5.73 l 0.52 guard 0}
 
 cellname create lna_core
 load lna_core

@@ -29,7 +29,7 @@ xcbn pw damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * About 100 ohm in series with Cbn damps Ls against the p-well junction, which
 * otherwise turns the source capacitive from 8 GHz and takes |S11| past 1.
-xrdamp damp src vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+xrdamp damp src vss sky130_fd_pr__res_high_po w=5.73 l=0.52
 
 * N-WELL
 * 1:18 sets the open-circuit n-well 0.57 V below the rail. M2's source junction

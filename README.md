@@ -1,84 +1,106 @@
 # clinicfold
 
-clinicfold is a 2.4 GHz low-noise amplifier IP on SKY130 for the receiver of an implantable or body-worn medical radio. It runs from a 0.6 V rail. A source-degenerated common-source nfet_01v8_lvt in an isolated p-well is folded into a common-gate pfet_01v8 in its own n-well, so each RF device has the whole rail across it. Both wells are forward biased from res_high_po dividers, which lowers the thresholds far enough for the devices to conduct in moderate inversion. Its main figure is input IIP3 at under 1 mW of supply power (0.86 mW at typical).
+clinicfold is a 2.4 GHz low-noise amplifier IP on SKY130 for the receiver of an implantable or body-worn medical radio. It runs from a 0.6 V rail. A source-degenerated common-source nfet_01v8_lvt in an isolated p-well is folded into a common-gate pfet_01v8 in its own n-well, so each RF device has the whole rail across it. Both wells are forward biased from res_high_po dividers, which lowers the thresholds far enough for the devices to conduct in moderate inversion. Its main figure is input IIP3 at under 1 mW of supply power (0.91 mW at typical).
 
-This is a first cut on transistors, simulated on the schematic at every corner. The core is not drawn yet and the model is not built yet.
+The four blocks meet every row of the specification on the schematic at the five corners, with the well areas, junctions and resistor segments of the drawing. The core is drawn by one Magic script and is clean in DRC and LVS, but the extracted core is not stable yet, so the rows are not judged extracted (see Results). The model is not built yet.
 
 ## Block diagram
 
 ```
-             off-chip                       lna_core (to be drawn)                      lumped
- rf_in ──50Ω── Lg 8.1 nH ── rf_pad ── Cin ── gate ── M1 nfet_01v8_lvt 240/0.25 (p-well over DNW)
-                                                      │ drain = fold ── Lm 5.4 nH ── vdd
-                                                      │ source = src ── Ls 1.1 nH ── vss
-                                                   fold ── M2 pfet_01v8 696/0.15 source (n-well)
-                                                           M2 drain = tank ── Lo 6.9 nH ── vss
-                                                           tank ── C1 ── rf_out ── C2 ── vss
- iref_n ── mirror_n (in M1's p-well) ── Rgn ── gate      body_bias ── Rbn ── p-well, Cbn to src
- iref_p ── mirror_p (in M2's n-well) ── Rgp ── M2 gate   body_bias ── Rbp ── n-well, Cbp to vss
+            board                           lna_core (drawn)                           lumped
+ rf_in ──50Ω── Cblock 10 pF ── Lg 7.87 nH ── rf_pad = gate ── M1 nfet_01v8_lvt 270/0.2 (p-well over DNW)
+                                                 │ drain = fold ── Lm 4.11 nH ── vdd
+                                                 │ source = src ── Ls 1.1 nH ── vss
+                                              fold ── M2 pfet_01v8 696/0.15 source (n-well)
+                                                      M2 drain = tank ── Lo 6.64 nH ── vss
+                                                      tank ── C1 ── rf_out ── C2 ── vss
+ iref_n ── mirror_n (in M1's p-well) ── Rgn ── gate     body_bias ── Rbn ── p-well, Cbn + Rdamp to src
+ iref_p ── mirror_p (in M2's n-well) ── Rgp ── M2 gate  body_bias ── Rbp ── n-well, Cbp to vss
 ```
+
+The DC block is a board capacitor beside the gate coil (10 pF C0G 0402, modelled with 0.4 nH and 0.25 ohm), so the pad is M1's gate and no MIM plate loads it. Its loss is part of every figure below.
 
 | file | contents |
 |---|---|
-| spice/rf_pair.spice | M1, M2, Cadd and the fold capacitor |
-| spice/mirror_n.spice | NMOS reference (8 repeated units), gate feed Rgn, decoupling |
+| spice/rf_pair.spice | M1 (54 fingers of 5 um), M2 (696 fingers of 1 um), the fold capacitor |
+| spice/mirror_n.spice | NMOS reference (two units of M1's finger) and the shorted dummies of M1's rows, gate feed Rgn, decoupling |
 | spice/mirror_p.spice | PMOS reference (13 repeated units), gate feed Rgp, bypass Cg2 |
-| spice/body_bias.spice | both well dividers, feeds Rbn and Rbp, bypasses Cbn and Cbp |
-| spice/lna_core.spice | the four blocks, Cin, the output tap C1 and C2, wire loads |
-| spice/coil.spice | lumped coil with its Q at 2.44 GHz (gate coil 30, the others 8) |
-| spice/wells.spice | the kit's p-well and n-well junction diodes with the planned well areas |
-| spice/lna.spice | lna_core, wells, coils, pad and route loads |
+| spice/body_bias.spice | both well dividers and feeds as drawn segments, Cbn with its damping resistor, Cbp |
+| spice/lna_core.spice | the four blocks and the output divider C1 and C2 (the drawn cell) |
+| spice/coil.spice | lumped coil with its Q at 2.44 GHz (gate coil 30, the others 8), and the board DC block |
+| spice/wells.spice | the kit's p-well and n-well junction diodes with the drawn well areas, and the vertical bipolars of the forward-biased sources |
+| spice/lna.spice | lna_core, wells, board parts, coils, pad and route loads |
+| layout/lna_core.tcl | the Magic script that draws lna_core from the kit's device generators |
+
+The junction areas and perimeters in the schematic follow Magic's extraction of the drawing, which counts the gate edges, and every res_high_po is written as the segments that are drawn, because each segment adds its end resistance.
 
 ## Ports
 
 | pin | direction | description |
 |---|---|---|
-| rf_in | input | antenna side of the gate coil, 50 ohm |
+| rf_in | input | antenna side of the board DC block, 50 ohm |
 | rf_out | output | tap into the 50 ohm mixer stand-in |
 | vdd | supply | 0.6 V nominal, 0.57 V to 0.63 V, also ties the deep n-well |
 | vss | supply | ground and substrate |
-| iref_n | input | about 25 uA into the NMOS mirror, at least 0.1 V below vdd |
+| iref_n | input | about 29 uA into the NMOS mirror, at least 0.1 V below vdd |
 | iref_p | output | about 25 uA out of the PMOS mirror, at least 0.1 V above vss |
+
+lna_core also brings out rf_pad, src, fold and tank for the board and lumped parts, pw and nw for the well junctions, and tapn and tapp, the divider taps that the power-up testbench probes.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/clinicfold.toml` on the schematic (no layout is extracted yet), as recorded in runs/signoff_table.md. The typical corner is 0.60 V and 27 C, ss_cold is 0.57 V and 0 C, ss_hot 0.57 V and 70 C, ff_cold 0.63 V and 0 C, ff_hot 0.63 V and 70 C.
+Every figure below comes from `signoff run signoff/clinicfold.toml` on the schematic, as recorded in runs/signoff_table.md and build/signoff/clinicfold/spec/values.csv. The typical corner is 0.60 V and 27 C, ss_cold is 0.57 V and 0 C, ss_hot 0.57 V and 70 C, ff_cold 0.63 V and 0 C, ff_hot 0.63 V and 70 C.
 
-| figure | limit | tt | worst corner | source |
-|---|---|---|---|---|
-| S21 at 2.44 GHz (dB) | 9 at tt, 6 at every corner | 9.15 | 6.33 (ss_cold) | schematic |
-| S21 over 20 mismatch samples (dB) | 6 | 8.93 lowest | | schematic |
-| worst S11, 2.400 to 2.4835 GHz (dB) | -8 | -9.48 | -8.14 (ff_hot) | schematic |
-| least Rollett K, 0.1 to 10 GHz | 1 | 7.94 | 5.75 (ff_hot) | schematic |
-| largest \|Delta\|, 0.1 to 10 GHz | 1 | 0.998 | 0.998 | schematic |
-| NF at 2.44 GHz (dB) | 5.5 | 3.29 | 4.14 (ss_hot) | schematic |
-| IIP3, -45 dBm per tone (dBm) | -18, stretch -13 at tt | -8.4 | -17.1 (ss_cold) | schematic |
-| supply power (mW) | 1.2 | 0.86 | | schematic |
-| body current at ff_hot (uA) | 20 | | 1.54 | schematic |
-| gain after power-up (dB) | 9 at tt, 6 at every corner | 9.12 | 6.31 (ss_cold) | schematic |
-| vdd less v(iref_n) (V) | 0.1 | 0.104 | 0.047 (ss_cold), missed | schematic |
-| v(iref_p) (V) | 0.1 | 0.110 | 0.012 (ss_cold), missed | schematic |
+| figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | source |
+|---|---|---|---|---|---|---|---|
+| S21 at 2.44 GHz (dB) | 9 at tt, 6 | 9.15 | 6.16 | 7.02 | 9.59 | 8.88 | schematic |
+| worst S11 in band (dB) | -8 | -9.95 | -9.45 | -8.44 | -9.90 | -8.79 | schematic |
+| least Rollett K, 0.1 to 10 GHz | 1 | 6.23 | 8.44 | 8.24 | 4.78 | 4.72 | schematic |
+| largest \|Delta\| | 1 | 0.998 | 0.998 | 0.998 | 0.998 | 0.998 | schematic |
+| NF at 2.44 GHz (dB) | 5.5 | 3.11 | 3.51 | 3.99 | 2.76 | 3.35 | schematic |
+| IIP3 at -45 dBm per tone (dBm) | -18, stretch -13 at tt | -3.9 | -14.3 | -7.0 | -7.3 | -6.0 | schematic |
+| gain after power-up (dB) | 9 at tt, 6 | 9.11 | 6.11 | 6.96 | 9.57 | 8.85 | schematic |
+| vdd less v(iref_n) (V) | 0.1 | 0.101 | 0.048 | 0.058 | 0.155 | 0.160 | schematic, out of reach |
+| v(iref_p) (V) | 0.1 | 0.111 | 0.014 | 0.075 | 0.177 | 0.271 | schematic, out of reach |
 
-An operating point run by hand at tt (ngspice on lna.spice with the testbench references, not recorded in runs/) gives I1 = 0.76 mA and I2 = 0.63 mA, the p-well at 0.53 V and the n-well at 0.066 V, 0.52 V below M2's source at 0.586 V.
+Supply power is 0.914 mW at typical (limit 1.2 mW) and the summed body current 10.0 uA at ff_hot (limit 20 uA), of which 0.46 uA is the bipolars' collector current. The lowest S21 over 20 mismatch samples at typical is 8.79 dB (runs/mismatch.md). K stays above 4.7 to 20 GHz at every corner (runs/wideband_k.md).
 
-Note that the two-tone level sweep at tt (runs/linearity.md, `make linearity`) shows IM3 rising 22 dB between -42 and -40 dBm per tone. IIP3 reads -8.4 dBm at -42 dBm and below, and -16.5 dBm at -40 and -35 dBm. The step follows the n-well's forward bias (doc/failures.md), and until it is understood the -8.4 dBm figure holds only below -42 dBm per tone.
+The margins are thin: 0.15 dB on S21 at typical, 0.16 dB at ss_cold, and 0.44 dB on S11 at ss_hot. The two reference-pin rows are the project's own. Three attempts did not bring them 0.1 V inside the rails at the slow corners, so they are marked out of reach (doc/failures.md).
+
+The level sweeps at tt and ss_cold follow one 3:1 line from -60 to -35 dBm per tone (runs/linearity_tt.md, runs/linearity_ss_cold.md). Earlier versions showed an IM3 step near -41 dBm at tt, where the tank swing reached M2's n-well. With the drawn drain junction in the model it no longer appears (doc/failures.md, runs/m2_drain_twotone.md). The long two-tone runs that check the 20 ns settling of the bench are recorded in runs/twotone_long.md.
+
+### The drawn core
+
+lna_core is 14,809 um2 (`signoff run signoff/lna_core.toml`, figure lna_core.area_um2). It has zero DRC errors in the kit's KLayout deck and Magic's full rules, and LVS matches the schematic. Its p-well is 363 um2 and its n-well 992 um2, as spice/wells.spice holds them.
+
+![lna_core](doc/lna_core_layout.png)
+
+The extracted core is not yet signed off. In signoff/lna_core.toml, S21 extracted is 9.06 dB at tt, 1.86 dB at ss_cold and 11.66 dB at ff_hot, and K falls to between -2.4 and -1.7 from 5 to 7 GHz at all three corners. Magic extracts M2 finger by finger, and the 696 devices each carry the model's body resistance network in parallel, which gives more gain and a negative output resistance. The coils are also still tuned for the schematic. Until this is closed, signoff/clinicfold.toml judges the schematic and lists the extracted corners as pending.
 
 ## Sign-off
 
 The project needs the `signoff` command, which is installed on the machine and is not part of this repository. It judges every row of the specification from the testbenches in benches/. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending, which lists each row not met, with its best figure, and each part not built yet.
 
-The locked limits in signoff/clinicfold.limits.toml are a copy of the specification's and are never edited here.
+| configuration | kind | what it judges |
+|---|---|---|
+| signoff/clinicfold.toml | models | every row of the specification, on the schematic of the four blocks, and two planted circuit faults |
+| signoff/lna_core.toml | analog | the drawn core: DRC, LVS, S21 of the amplifier on the extracted core at tt, ss_cold and ff_hot, and one planted layout fault |
+
+The locked limits in signoff/clinicfold.limits.toml and signoff/lna_core.limits.toml are copies of the specification's and are never edited here.
 
 ## Usage
 
 | command | what it does |
 |---|---|
-| `make test` | pytest on the measurement package, then `signoff run` on every configuration in signoff/ (this is the test command that CI runs) |
+| `make test` | draws the core, runs pytest, then `signoff run` on every configuration in signoff/ (this is the test command that CI runs) |
 | `make sim` | every testbench at tt, printing its figures |
-| `make linearity` | the two-tone testbench from -60 to -30 dBm at tt, recorded in runs/linearity.md |
+| `make layout` | draws lna_core into build/layout/lna_core.gds and prints the well areas |
+| `make linearity` | the two-tone testbench from -60 to -35 dBm at tt and ss_cold, recorded in runs/ |
+| `make corners`, `make mismatch` | every testbench at the five corners, and S21 over 20 fixed-seed samples at tt, recorded in runs/ |
+| `make crossings` | the testbenches at slow and cold with low passives, fast and hot at 0.57 V, and fast with high passives, recorded in runs/ |
 | `make record` | copies the last run's table into runs/signoff_table.md |
 
-The Python packages (numpy, scipy, scikit-rf, matplotlib, pytest) are installed by `make` from requirements.txt. ngspice 45, the sky130A kit under $PDK_ROOT and `signoff` must be on the machine.
+The Python packages (numpy, scipy, scikit-rf, matplotlib, pytest) are installed by `make` from requirements.txt. ngspice 45, Magic, netgen, the sky130A kit under $PDK_ROOT and `signoff` must be on the machine.
 
 ## Testbenches
 
@@ -86,13 +108,14 @@ The Python packages (numpy, scipy, scikit-rf, matplotlib, pytest) are installed 
 |---|---|---|
 | sp | .sp from 0.1 to 10 GHz and on a 0.5 MHz grid across the band | s21_db, s11_db, k_min, delta_max |
 | noise | .noise at 2.44 GHz, source resistor held at 290 K, noiseless load | nf_db |
-| twotone | 2.42 and 2.46 GHz at -45 dBm each, 20 ns settling, 50 ns coherent window | iip3_dbm, im3_dbc |
+| twotone | 2.42 and 2.46 GHz at -45 dBm each, 20 ns settling and a 50 ns coherent window, steps of at most 0.5 ps | iip3_dbm, im3_dbc |
 | powerup | vdd and references ramp in 1 us, a -45 dBm tone at 2.44 GHz from 5 us | power_mw, body_ua, gain_db, v_iref_n, v_iref_p, iref_n_headroom |
 
-The reference currents come from kit transistors in weak inversion on a supply that follows vdd, so a mirror pin that leaves the rails loses its current as it would on chip. Every testbench sets `rs = 0` on the kit's two well-diode models, whose series resistance is otherwise a few picoohms and breaks the operating point (doc/failures.md).
+The reference currents come from kit transistors in weak inversion on a supply that follows vdd, so a mirror pin that leaves the rails loses its current as it would on chip. Every testbench sets `rs = 0` on the kit's two well-diode models, whose series resistance is otherwise a few picoohms and breaks the operating point (doc/failures.md). The power-up testbench counts the body current as the drop across each well feed, divided by a copy of that feed, plus the collector current of every vertical bipolar.
 
 ## Documents
 
 - doc/design_review.rst: the review's cases with their fixes and coverage.
 - doc/failures.md: design failures met so far, with cause and fix.
-- runs/: recorded runs (device sweeps, level sweep, the bipolar check, the sign-off table).
+- doc/floorplan.md: placement, MIM units and bottom plates of lna_core.
+- runs/: recorded runs (sign-off table, corners, mismatch, crossings, level sweeps, long two-tone runs, K to 20 GHz, the M2 block run, device sweeps, the bipolar check).

@@ -13,7 +13,7 @@ The p-well solved at 0.12 V where its divider and feed set 0.44 V, and the node'
 
 The first bench sources (pfet_01v8_lvt and nfet_01v8_lvt, W = 50 um, L = 0.5 um) gave 19.8 uA in place of 30 uA into iref_n at 0.48 V, since drain-induced lowering at L = 0.5 um left them short of saturation with 0.12 V across.
 
-- Fix: W = 400 um and L = 2 um, which hold 25 uA at 0.1 V across. The NMOS side is now set to 35.5 uA, so that about 30 uA reaches iref_n at tt (29.5 uA in the power-up bench).
+- Fix: W = 400 um and L = 2 um, which hold 25 uA at 0.1 V across. The NMOS side is now set to 35.5 uA, so that about 29 uA reaches iref_n at tt in the power-up testbench (29.4 uA, `signoff run signoff/clinicfold.toml`).
 
 ## First cut short of the typical gain
 
@@ -45,12 +45,13 @@ No change of density or well bias inside the rail brings either pin 0.1 V inside
 
 ## IM3 steps up when the tank swing reaches the n-well
 
-The level sweep at tt rises 20 dB in IM3 between -42 and -41 dBm per tone and settles on a second line near -16.5 dBm (runs/linearity_tt.md). At ss_cold, where the gain is 3 dB lower, the sweep stays on one 3:1 line up to -38 dBm (runs/linearity_ss_cold.md).
+With the floorplanned circuit the level sweep at tt rose 20 dB in IM3 between -42 and -41 dBm per tone and settled on a second line near -16.5 dBm (`make linearity` before the drawn junctions entered the schematic). At ss_cold, where the gain is 3 dB lower, it stayed on one 3:1 line up to -38 dBm.
 
 - Cause: M2's drain, the tank, swings above its own n-well. The tank sits near 9 mV (I2 through Lo's loss) and the n-well near 65 mV, so the drain is reverse biased against its body by only about 55 mV. Above -41.5 dBm per tone the envelope peaks cross zero drain-to-body bias, and the kit's BSIM4 model of pfet_01v8 changes sharply there.
 - Shown by block runs: with M2 replaced by a linear source of its own gm, gmb and gds the step vanishes (IIP3 -5.4 dBm flat from -50 to -35 dBm), while a linear M1 keeps it. M2 alone with two tones on its drain (runs/m2_drain_twotone.md, `PYTHONPATH=. python3 scripts/m2_drain_twotone.py`) shows IM3 jumping 33 dB between 30 and 35 mV per tone, where the drain peak passes the n-well at 65.6 mV, with or without the drain junction in the model, and no jump up to 50 mV per tone with the n-well at 120 mV. Removing GIDL (agidl = 0) or the drain junction capacitances does not move it, so the change lies in the intrinsic model.
 - Why holding the p-well at its DC value removed it: it cut the gain by 1.7 dB, so the tank peak stayed below the n-well at -40 dBm.
-- Not mended. Raising the n-well to 0.096 V moves the step at tt above -38 dBm, but IIP3 at ss_cold falls to -18.8 dBm and S21 at ss_cold to 6.17 dB, both rows of the specification. A lower tank swing costs gain that the typical row does not have. The bench level of -45 dBm sits 3.5 dB below the step at tt, and the strong-blocker gain step that the specification plans for is the place to take larger inputs.
+- Raising the n-well to 0.096 V moved the step at tt above -38 dBm, but IIP3 at ss_cold fell to -18.8 dBm and S21 at ss_cold to 6.17 dB, both rows of the specification, so the circuit was not changed for it.
+- The drawn drain junction removes it. Magic counts the gate edges into M2's drain perimeter (926 um against 202 um before), and with that junction on the drain the block run stays smooth through the crossing (last column of runs/m2_drain_twotone.md). With the drawn junctions in the schematic, the sweeps at tt and ss_cold follow one 3:1 line from -60 to -35 dBm (runs/linearity_tt.md, runs/linearity_ss_cold.md). The sweep is rerun whenever M2, its junctions or the n-well bias change, because the step returns if the junction model on the drain does.
 
 ## The two-tone window depends on the time step
 
@@ -85,5 +86,13 @@ The first passes of `make layout` failed Magic's full rules or the kit's KLayout
 
 Drawn as the schematic gives it (sky130_fd_pr__res_high_po_5p73, w = 5.73 um, l = 0.5 um), Rdamp fails P+ poly.1a in Magic's full rules (`signoff run signoff/lna_core.toml --only drc,lvs`). Magic reads a body of length l as l - 0.16 um of xhrpoly and applies the 0.35 um width rule in both directions, so the kit's own generator fails at its minimum length. The KLayout deck passes it.
 
-- Drawn at l = 0.52 um, the core passes both decks and LVS fails on Rdamp's length alone.
-- Not fixed. The schematic's Rdamp needs l of at least 0.51 um (0.52 um adds about 1 ohm). Until then lna_core fails DRC on this one item.
+- Fix: Rdamp is 0.52 um long in the schematic and the drawing, which adds about 1 ohm.
+
+## The extracted core is unstable
+
+Extracted (`signoff run signoff/lna_core.toml`), the amplifier shows K between -2.4 and -1.7 from 5 to 7 GHz at tt, ss_cold and ff_hot, with |S22| up to 1.013, and S21 of 9.06, 1.86 and 11.66 dB. Hand runs of the extracted sp deck at tt, each with one change, show two causes:
+
+- Magic extracts M2 as 696 one-finger devices. Each carries the model's body resistance network (rbodymod = 1, 50 ohm per branch), so in parallel the body of M2 sees about 0.07 ohm, where the schematic's single device with nf = 696 sees 50 ohm. The extracted deck with M2 put back as one device gives K = 2.07 and S21 = 7.2 dB, which the schematic with the extracted wiring capacitances reproduces (K = 2.1, S21 = 7.2 dB). The small-signal parameters of one finger times 696 equal those of the single device at the operating point, so the difference lies in the body network alone.
+- The fold and tank couple through 149 fF in the drawing, of which 108 fF are the generator's own source and drain contacts. With that coupling removed from the extracted deck, K is 1.36.
+
+Neither the wells' own resistance under the fingers nor the ring taps are extracted, so which body network is nearer the silicon is not known here. Not fixed. A narrower M2 at higher forward bias, a resistive gate2 bypass and a shunt on the tank were tried on the extracted deck and none reached K = 1 with the gain of the typical row. The coils are still tuned for the schematic, and the extracted rows stay listed.

@@ -8,7 +8,7 @@ The floorplan set the well areas in spice/wells.spice and the wire loads of the 
 - Cbn (one 30 um unit) sits under M1, with the damping resistor between its bottom plate and the src columns.
 - M2 sits in its own n-well above M1, as 12 rows of 58 one-micron fingers (each row 28.5 x 2.0 um). mirror_p's 13 units form a 13th row, with a dummy at each end. The n-well is 31.6 x 31.4 um (992 um2, 126 um of perimeter), against 1088 um2 planned.
 - The fold runs in metal 3 from M1's drains to M2's source bus and on in metal 4 to Cfold.
-- The res_high_po segments stand in one row across the top of the core.
+- The res_high_po segments stand in one row across the top of the core, with the nine 25 um segments of Rn2 in a block of their own.
 - Cbp and Cg2 are each four 27.5 um units, placed as a 2 x 4 array on the right, with their bottom plates on one vss plate.
 - Cdec, Cfold, C1 and C2 sit between the transistors and the MIM array.
 
