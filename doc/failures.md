@@ -95,4 +95,4 @@ Extracted (`signoff run signoff/lna_core.toml`), the amplifier shows K between -
 - Magic extracts M2 as 696 one-finger devices. Each carries the model's body resistance network (rbodymod = 1, 50 ohm per branch), so in parallel the body of M2 sees about 0.07 ohm, where the schematic's single device with nf = 696 sees 50 ohm. The extracted deck with M2 put back as one device gives K = 2.07 and S21 = 7.2 dB, which the schematic with the extracted wiring capacitances reproduces (K = 2.1, S21 = 7.2 dB). The small-signal parameters of one finger times 696 equal those of the single device at the operating point, so the difference lies in the body network alone.
 - The fold and tank couple through 149 fF in the drawing, of which 108 fF are the generator's own source and drain contacts. On the first extraction (176 fF, before the straps were moved apart) with the damping resistor added, removing that coupling from the deck raised K from -2.7 to 1.36.
 
-Neither the wells' own resistance under the fingers nor the ring taps are extracted, so which body network is nearer the silicon is not known here. Not fixed. On the extracted deck at tt, without retuning the coils, two thirds and one half of M2's fingers gave K = -1.04 and -0.25, 100 ohm between gate2 and its bypass gave K = 1.15 at 5.6 dB of S21, and 500 ohm across the tank gave K = 1.74 at 5.4 dB. The coils are still tuned for the schematic, and the extracted rows stay listed.
+Neither the wells' own resistance under the fingers nor the ring taps are extracted, so which body network is nearer the silicon is not known here. Not fixed. At tt, without retuning the coils, two thirds and one half of M2's fingers in the present extraction gave K = -1.04 and -0.25. On the first extraction with the damping resistor, 100 ohm between gate2 and its bypass gave K = 1.15 at 5.6 dB of S21, and 500 ohm across the tank gave K = 1.74 at 5.4 dB. The coils are still tuned for the schematic, and the extracted rows stay listed.
