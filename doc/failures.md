@@ -35,7 +35,7 @@ The first cut planned 352 um2 of p-well where 480 fingers of 0.5 um draw about 7
 
 ## Reference pins leave the rails at slow corners
 
-At ss_cold, iref_n sits 0.048 V below vdd and iref_p 0.014 V above vss (`signoff run signoff/clinicfold.toml`, runs/signoff_table.md), against the project's own 0.1 V rows. The kit devices at slow and cold need more gate drive than the rail leaves. With its gate at 0.11 V, pfet_01v8 carries 0.064 uA/um at ss_cold against 0.9 uA/um at tt, and nfet_01v8_lvt at the same gate voltage carries about half its typical density. Three attempts were run on the schematic of the floorplanned circuit (`signoff sim signoff/clinicfold.toml sp powerup --corner tt,ss_cold,ss_hot,ff_hot --samples 0` on a copy of the project with each change):
+At ss_cold, iref_n sits 0.048 V below vdd and iref_p 0.014 V above vss (`signoff run signoff/clinicfold.toml`, runs/signoff_table.md), against the project's own 0.1 V rows. The kit devices at slow and cold need more gate drive than the rail leaves. With its gate at 0.11 V, pfet_01v8 carries 0.064 uA/um at ss_cold against 0.9 uA/um at tt, and nfet_01v8_lvt at the same gate voltage carries about half its typical density. Three attempts were run on the schematic of the floorplanned circuit (`signoff sim signoff/clinicfold.toml sp powerup --corner tt,ss_cold,ss_hot,ff_hot --samples 0` on a copy of the project with each change, recorded in runs/reference_pins/):
 
 1. M1 at lower density, 81 fingers with three mirror units (ratio kept at 27). The iref_n headroom at ss_cold rose from 0.046 to 0.059 V, and S21 at tt fell to 6.9 dB before retuning because Ctot grew by half.
 2. The p-well divider opened to vdd (lower leg removed). The headroom at ss_cold rose to 0.051 V, with 2.8 uA of body current at ff_hot.
