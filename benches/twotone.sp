@@ -7,14 +7,16 @@ clinicfold two-tone intercept at 2.42 and 2.46 GHz
 .param amplitude={sqrt(8*50*1e-3*pow(10, pin/10))}
 
 * SETTLING
-* 20 ns from the operating point, then a 50 ns window that holds a whole number
-* of cycles of both tones and of both IM3 products. A long run sets settle to
-* five of the slowest bias time constants (4 us).
+* 100 ns from the operating point, then a 50 ns window that holds a whole number
+* of cycles of both tones and of both IM3 products. At tt the IIP3 of a window
+* that starts at 20 ns lies 0.7 dB from that of a 4 us run, and from 100 ns on
+* within 0.15 dB. A long run sets settle to five of the slowest bias time
+* constants (4 us).
 * Steps stay at 0.5 ps or less throughout. At typical the IM3 moved 1.7 dB
 * between 2 ps and 0.5 ps steps and 0.3 dB more at 0.25 ps, and the n-well
 * drifts in proportion to the step (0.3 mV in 250 ns at 0.5 ps), so coarser
 * steps before the window would move the bias that the window sees.
-.param settle=20n
+.param settle=100n
 .tran 1p {settle+50n} 0 0.5p
 
 vdd vdd 0 {vdd}
@@ -31,6 +33,8 @@ rload rf_out 0 50
 altermod xlna.xwells.xdpw:diodeint rs = 0
 altermod xlna.xwells.xdnw:diodeint rs = 0
 
+* every other vector would be kept too, which takes 12 GB in a 4 us run
+save v(rf_out)
 run
 linearize v(rf_out)
 write twotone.raw v(rf_out)

@@ -93,7 +93,7 @@ and that the item is listed in ``signoff/pending``.
    * - R14
      - The two-tone window is not in steady state.
      - Serious
-     - The drift of the bias nodes was a truncation error that halves with the time step. The bench now steps at 0.5 ps throughout, and one 4 us run at tt and at ss_cold with the same steps checks it.
+     - The drift of the bias nodes was a truncation error that halves with the time step. The bench now steps at 0.5 ps throughout and settles for 100 ns, because a window from 20 ns read 0.7 dB low against a 4 us run at tt. One 4 us run at tt and at ss_cold with the same steps checks it.
      - runs/twotone_long.md, doc/failures.md.
    * - R15
      - The drawn p-well makes K fall below 1 through Ls and the well junction.

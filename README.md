@@ -58,7 +58,7 @@ Every figure below comes from `signoff run signoff/clinicfold.toml` on the schem
 | least Rollett K, 0.1 to 10 GHz | 1 | 6.23 | 8.44 | 8.24 | 4.78 | 4.72 | schematic |
 | largest \|Delta\| | 1 | 0.998 | 0.998 | 0.998 | 0.998 | 0.998 | schematic |
 | NF at 2.44 GHz (dB) | 5.5 | 3.11 | 3.51 | 3.99 | 2.76 | 3.35 | schematic |
-| IIP3 at -45 dBm per tone (dBm) | -18, stretch -13 at tt | -3.9 | -14.3 | -7.0 | -7.3 | -6.0 | schematic |
+| IIP3 at -45 dBm per tone (dBm) | -18, stretch -13 at tt | -3.2 | -14.3 | -7.3 | -6.9 | -5.7 | schematic |
 | gain after power-up (dB) | 9 at tt, 6 | 9.11 | 6.11 | 6.96 | 9.57 | 8.85 | schematic |
 | vdd less v(iref_n) (V) | 0.1 | 0.101 | 0.048 | 0.058 | 0.155 | 0.160 | schematic, out of reach |
 | v(iref_p) (V) | 0.1 | 0.111 | 0.014 | 0.075 | 0.177 | 0.271 | schematic, out of reach |
@@ -67,7 +67,7 @@ Supply power is 0.914 mW at typical (limit 1.2 mW) and the summed body current 1
 
 The margins are thin: 0.15 dB on S21 at typical, 0.16 dB at ss_cold, and 0.44 dB on S11 at ss_hot. The two reference-pin rows are the project's own. Three attempts did not bring them 0.1 V inside the rails at the slow corners, so they are marked out of reach (doc/failures.md).
 
-The level sweeps at tt and ss_cold follow one 3:1 line from -60 to -35 dBm per tone (runs/linearity_tt.md, runs/linearity_ss_cold.md). Earlier versions showed an IM3 step near -41 dBm at tt, where the tank swing reached M2's n-well. With the drawn drain junction in the model it no longer appears (doc/failures.md, runs/m2_drain_twotone.md). The long two-tone runs that check the 20 ns settling of the bench are recorded in runs/twotone_long.md.
+The level sweeps at tt and ss_cold follow one 3:1 line from -60 to -35 dBm per tone (runs/linearity_tt.md, runs/linearity_ss_cold.md). Earlier versions showed an IM3 step near -41 dBm at tt, where the tank swing reached M2's n-well. With the drawn drain junction in the model it no longer appears (doc/failures.md, runs/m2_drain_twotone.md). The long two-tone runs that check the settling of the bench are recorded in runs/twotone_long.md. A window that started after 20 ns read IIP3 0.7 dB low at tt, so the bench now settles for 100 ns.
 
 ### The drawn core
 
@@ -108,7 +108,7 @@ The Python packages (numpy, scipy, scikit-rf, matplotlib, pytest) are installed 
 |---|---|---|
 | sp | .sp from 0.1 to 10 GHz and on a 0.5 MHz grid across the band | s21_db, s11_db, k_min, delta_max |
 | noise | .noise at 2.44 GHz, source resistor held at 290 K, noiseless load | nf_db |
-| twotone | 2.42 and 2.46 GHz at -45 dBm each, 20 ns settling and a 50 ns coherent window, steps of at most 0.5 ps | iip3_dbm, im3_dbc |
+| twotone | 2.42 and 2.46 GHz at -45 dBm each, 100 ns settling and a 50 ns coherent window, steps of at most 0.5 ps | iip3_dbm, im3_dbc |
 | powerup | vdd and references ramp in 1 us, a -45 dBm tone at 2.44 GHz from 5 us | power_mw, body_ua, gain_db, v_iref_n, v_iref_p, iref_n_headroom |
 
 The reference currents come from kit transistors in weak inversion on a supply that follows vdd, so a mirror pin that leaves the rails loses its current as it would on chip. Every testbench sets `rs = 0` on the kit's two well-diode models, whose series resistance is otherwise a few picoohms and breaks the operating point (doc/failures.md). The power-up testbench counts the body current as the drop across each well feed, divided by a copy of that feed, plus the collector current of every vertical bipolar.

@@ -59,6 +59,10 @@ At tt the IM3 at -45 dBm lies 80 dB below the tones, and the two-tone bench read
 
 - Fix: the bench takes steps of at most 0.5 ps from the start, with no breakpoints, and the long run that checks it does the same for 4 us (runs/twotone_long.md).
 
+The long run at tt then read IIP3 -3.16 dBm against -3.90 dBm from the bench, 0.74 dB apart. Windows taken along the long run read -3.89 dBm from 20 ns, -3.17 dBm from 100 ns, between -3.03 and -3.16 dBm from 200 ns to 4 us, so the bench's 20 ns had not let a fast transient of the tones die out.
+
+- Fix: the bench settles for 100 ns before its window.
+
 ## The drawn junctions load the p-well
 
 The first extraction of the drawn core put the p-well at 0.49 V against 0.55 V on the schematic, and iref_n 0.09 V below vdd at tt. Magic counts the gate edges into each finger's perimeter (5.29 um for a 5 um finger), so M1's source perimeter came to 296 um against 26 um in the schematic, and the shorted dummies at the row ends add 25 um2 and 185 um of n+ on vss inside the forward-biased p-well.
