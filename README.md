@@ -63,7 +63,7 @@ Every figure below comes from `signoff run signoff/clinicfold.toml` on the schem
 | vdd less v(iref_n) (V) | 0.1 | 0.101 | 0.048 | 0.058 | 0.155 | 0.160 | schematic, out of reach |
 | v(iref_p) (V) | 0.1 | 0.111 | 0.014 | 0.075 | 0.177 | 0.271 | schematic, out of reach |
 
-Supply power is 0.914 mW at typical (limit 1.2 mW) and the summed body current 10.0 uA at ff_hot (limit 20 uA), of which 0.46 uA is the bipolars' collector current. The lowest S21 over 20 mismatch samples at typical is 8.79 dB (runs/mismatch.md). K stays above 4.7 to 20 GHz at every corner (runs/wideband_k.md).
+Supply power is 0.914 mW at typical (limit 1.2 mW) and the summed body current 10.0 uA at ff_hot (limit 20 uA), of which 0.46 uA is the bipolars' collector current. The lowest S21 over 20 mismatch samples at typical is 8.79 dB (sigma 0.24 dB) (runs/mismatch.md). K stays above 4.7 to 20 GHz at every corner (runs/wideband_k.md).
 
 The margins are thin: 0.15 dB on S21 at typical, 0.16 dB at ss_cold, and 0.44 dB on S11 at ss_hot. The two reference-pin rows are the project's own. Three attempts did not bring them 0.1 V inside the rails at the slow corners, so they are marked out of reach (doc/failures.md).
 
