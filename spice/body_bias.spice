@@ -7,7 +7,7 @@
 * P-WELL
 * The divider opens near 0.95 vdd with about 5 uA in it. The forward-biased
 * sources and the vss dummies in the p-well draw about 1 uA at typical, so the
-* feed is short and the well sits near 0.535 V.
+* feed is short and the well sits near 0.545 V.
 xrn11 vdd rn1_1 vss sky130_fd_pr__res_high_po w=0.35 l=2
 xrn12 rn1_1 tapn vss sky130_fd_pr__res_high_po w=0.35 l=2
 xrn21 tapn rn2_1 vss sky130_fd_pr__res_high_po w=0.35 l=25

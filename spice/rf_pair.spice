@@ -2,7 +2,7 @@
 .subckt rf_pair gate src fold gate2 tank pw nw vss
 
 * 5 um fingers at L = 0.2 give fT near 8 GHz and gm/Id of 18 at 2.6 uA/um with
-* the p-well near 0.53 V (tt), above 0.5 um fingers at L = 0.25, at half their
+* the p-well near 0.54 V (tt), above 0.5 um fingers at L = 0.25, at half their
 * drawn area per um, so the p-well and its junction on src stay small.
 * 54 fingers. Junction areas and perimeters (gate edges included) follow the
 * drawing's extraction, since the forward-biased sources set the body current.
