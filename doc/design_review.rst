@@ -24,7 +24,7 @@ and that the item is listed in ``signoff/pending``.
      - The p-well junction to the deep n-well hangs on src through Cbn and resonates with Ls below 10 GHz, where Re(Zin) turns negative.
      - Serious
      - The kit's pw2dn and pd2nw diodes with the planned well areas sit in wells.spice, on the core's pw and nw pins.
-     - ``rollett_k`` and ``rollett_delta`` at every corner (least K 4.7 at ff_hot, schematic). The extracted core is not stable yet (pending ``lna_core:spec:s21``).
+     - ``rollett_k`` and ``rollett_delta`` at every corner on the extracted core, and K to 20 GHz in runs/wideband_k.md.
    * - R3
      - Cgs of M1 is device charge, not a netlist capacitor, and the fold's distortion was left out of the model, which moves predicted IIP3 past the 2 dB row.
      - Serious
@@ -33,7 +33,7 @@ and that the item is listed in ``signoff/pending``.
    * - R4
      - The typical gain budget omitted coil loss and ro and came to 8.6 to 9.2 dB against 9 dB.
      - Serious
-     - Tanks tuned after the device capacitances were known, then recentred on five corners and three crossings. Typical S21 is 9.15 dB with 0.15 dB margin on the schematic.
+     - Tanks tuned after the device capacitances were known, then recentred on the extracted core at five corners and three crossings. Typical S21 is 9.82 dB extracted.
      - ``s21_typ`` and ``function_typ`` at tt, ``s21`` at every corner.
    * - R5
      - Ideal bench references with shunts drive the mirror pins past the rails, and every row still passes.
@@ -48,8 +48,8 @@ and that the item is listed in ``signoff/pending``.
    * - R7
      - Four leaf cells leave the single drawn core with no cell, and listing lna_core hides M1 from the model.
      - Serious
-     - rf_pair, mirror_n, mirror_p and body_bias are listed now, and the decks include lna_core.spice and lna.spice.
-     - ``signoff run``. lna_core is listed with its layout in signoff/lna_core.toml. clinicfold.toml keeps the four blocks until the extracted core is stable (pending ``corners_extracted``).
+     - The four blocks stay one file each and make up lna_core.spice, which LVS matches with the drawing. signoff/clinicfold.toml lists lna_core with its layout, and the decks include lna.spice.
+     - ``signoff run``. lna_core is listed with its layout in both configurations, and clinicfold.toml judges every row on its extraction. The model will sweep the four blocks from their schematics (pending ``model``).
    * - R8
      - The stretch rows do not close in the budget.
      - Minor
@@ -88,8 +88,8 @@ and that the item is listed in ``signoff/pending``.
    * - R13
      - IM3 steps up by 22 dB between -42 and -40 dBm per tone at tt.
      - Serious
-     - Found: M2's drain (the tank, near 9 mV) swings above its own n-well (near 65 mV) on the envelope peaks, where the kit's pfet_01v8 model changes sharply. Shown by a linear M2 (step gone), a linear M1 (step kept) and M2 alone driven at its drain against two n-well levels. Not mended, because more drain-to-well bias costs IIP3 and S21 at ss_cold. The bench level sits 3.5 dB below the step.
-     - ``make linearity`` at tt and ss_cold (runs/linearity_tt.md, runs/linearity_ss_cold.md), runs/m2_drain_twotone.md, doc/failures.md. Pending ``linearity_regime``.
+     - Found: M2's drain (the tank, near 9 mV) swings above its own n-well (near 65 mV) on the envelope peaks, where the kit's pfet_01v8 model changes sharply. Shown by a linear M2 (step gone), a linear M1 (step kept) and M2 alone driven at its drain against two n-well levels. With the drawn drain junction in the schematic the step no longer appears, and the sweeps follow one 3:1 line from -60 to -35 dBm.
+     - ``make linearity`` at tt and ss_cold on the schematic (runs/linearity_tt.md, runs/linearity_ss_cold.md), runs/m2_drain_twotone.md, doc/failures.md. Not rerun on the extracted core, where one two-tone run takes about 40 minutes.
    * - R14
      - The two-tone window is not in steady state.
      - Serious
@@ -98,13 +98,13 @@ and that the item is listed in ``signoff/pending``.
    * - R15
      - The drawn p-well makes K fall below 1 through Ls and the well junction.
      - Serious
-     - 5 um fingers at L = 0.2 um halve the well (363 um2 drawn), and about 100 ohm in series with Cbn damps the resonance (K 6.2 at tt with the drawn junctions). K was checked to 20 GHz once.
-     - ``rollett_k`` at every corner, runs/wideband_k.md. The extracted core is judged in signoff/lna_core.toml.
+     - 5 um fingers at L = 0.2 um halve the well (363 um2 drawn), and about 100 ohm in series with Cbn damps the resonance (K 6.2 at tt with the drawn junctions). Extracted, M2's fold-tank coupling gave a negative output from 5 to 8 GHz: M2's strips are contacted at one end only, and Rs under C2 makes the output lossy above the band. K was checked to 20 GHz once on the extracted core.
+     - ``rollett_k`` at every corner on the extracted core, runs/wideband_k.md, doc/failures.md.
    * - R16
      - MIM bottom plates take the gain and match margins.
      - Serious
-     - The DC block moved off-chip beside the gate coil, every plate not on vss is placed and counted, and the match was recentred on five corners and three crossings.
-     - ``s21_typ``, ``s21`` and ``s11``, doc/floorplan.md.
+     - The DC block moved off-chip beside the gate coil, every plate not on vss is placed and counted, and the coils were recentred on the extracted core at five corners.
+     - ``s21_typ``, ``s21`` and ``s11`` on the extracted core, doc/floorplan.md.
    * - R17
      - The kit's MIM generator clamps at 30 um.
      - Minor
@@ -118,7 +118,7 @@ and that the item is listed in ``signoff/pending``.
    * - R19
      - The circuit fault goes quiet once the core is drawn.
      - Minor
-     - The circuit faults patch spice/lna.spice (Ls entered as 11 nH, caught by s11) and spice/wells.spice (the deep n-well on vss, not caught and listed as a miss).
+     - The circuit faults patch spice/lna.spice (Ls entered as 11.9 nH, caught by s11) and spice/wells.spice (the deep n-well on vss, not caught and listed as a miss).
      - ``faults`` in signoff/clinicfold.toml.
    * - R20
      - The reference pins leave their margin at the slow corners.

@@ -123,9 +123,9 @@ proc put {name x y} {
 
 device m1_fingers sky130_fd_pr__nfet_01v8_lvt {w 5 l 0.2 nf 27 guard 0}
 device m1_ends sky130_fd_pr__nfet_01v8_lvt {w 5 l 0.2 nf 3 guard 0}
-device m2_fingers sky130_fd_pr__pfet_01v8 {w 1 l 0.15 nf 58 guard 0}
+device m2_fingers sky130_fd_pr__pfet_01v8 {w 1 l 0.15 nf 58 guard 0 viasrc -1 viadrn +1}
 device mirror_p sky130_fd_pr__pfet_01v8 {w 1 l 0.15 nf 28 guard 0}
-foreach {name side} {cbn 30 cg 27.5 cdec 20 c1 13 cfold 5.28 c2 3.65} {
+foreach {name side} {cbn 30 cg 27.5 cdec 20 c1 13 cfold 5.28 c2 8} {
     device mim_$name sky130_fd_pr__cap_mim_m3_1 [list w $side l $side]
 }
 
@@ -149,6 +149,7 @@ foreach {name count length first last} [concat $resistors $rn2] {
 # Magic reads a body of length l as l - 0.16 um of xhrpoly and checks its 0.35 um
 # width both ways, so Rdamp is 0.52 um long, not the generator's 0.5 um minimum.
 device res_rdamp sky130_fd_pr__res_high_po_5p73 {w 5.73 l 0.52 guard 0}
+device res_rs sky130_fd_pr__res_generic_po {w 1 l 1.65 guard 0}
 
 cellname create lna_core
 load lna_core
@@ -242,12 +243,17 @@ foreach {x side} [list $g -1 $h 1] {
     }
     set inner [expr {$x + 0.49 * [lindex $ground [expr {$side < 0}]] - $side * 0.2}]
     rect m2 $inner [expr {$y - 2.2}] $outer [expr {$y - 0.6}]
+    # row B's end groups are dummies alone, tied to the p-well at its tap ring,
+    # so that their junctions carry no bias
     set y $row_b
     foreach j {0 1 2 3} {
         set xs [expr {$x + 0.49 * $j}]
         strip_via $xs [expr {$y - 2.15}] [expr {$y - 0.65}]
     }
-    rect m2 [expr {$x + ($side < 0 ? 1.67 : -0.2)}] [expr {$y - 2.2}] $outer [expr {$y - 0.6}]
+    set ring [expr {$side * 10.2}]
+    rect m2 [expr {$x + ($side < 0 ? 1.67 : -0.2)}] [expr {$y - 2.2}] $ring [expr {$y - 0.6}]
+    mcon [expr {$ring - 0.085}] [expr {$y - 1.485}] [expr {$ring + 0.085}] [expr {$y - 1.315}]
+    via 1 $ring [expr {$y - 1.4}]
 }
 
 # iref_n bridge in metal 4, on to Cdec's top plate
@@ -258,7 +264,7 @@ rect m4 -15.2 [expr {$row_a + 0.7}] 21.5 [expr {$row_a + 2.1}]
 
 # right vss exits onto Cdec's bottom plate
 rect m3 19.2 [expr {$row_b - 2.4}] 20.6 [expr {$row_a - 0.4}]
-foreach y [list $row_a $row_b] { via 2 19.9 [expr {$y - 1.4}] 0.28 1.3 }
+via 2 19.9 [expr {$row_a - 1.4}] 0.28 1.3
 
 # rf_pad exit
 via 1 -9.35 [expr {$row_b + 1.4}] 0.26 1.2 0
@@ -383,7 +389,7 @@ mim cbn 18.4 15.2
 mim cdec 49.5 44
 mim cfold 44.5 58.4
 mim c1 47 70
-mim c2 52 80.5
+mim c2 53 82.1
 
 # Cg2 and Cbp on one vss bottom plate
 set unit_pitch 28.4
@@ -404,7 +410,6 @@ rect m3 58.8 -2.5 62.2 82.0
 # metal 3 bridge would pass within 1.34 um of Cdec's plate (capm.11).
 rect m4 47.6 57.6 60.0 58.4
 via 3 59.6 58.0 0.6 0.6
-rect m3 54.7 79.0 58.9 82.0
 
 # RESISTORS
 # Straight segments at the generator's pitch, in series through metal 1. An end
@@ -488,6 +493,14 @@ rect m4 22.6 56.2 42.0 57.0
 via 3 34.1 70.0 0.6 0.6
 rect m4 33.8 69.5 40.5 70.5
 
+# Rs from C2's bottom plate to the vss spine, beside C1
+put res_rs 56.6 72.5
+stack 1 3 56.6 74.4
+rect m4 56.3 74.0 57.91 74.8
+rect m4 57.43 74.0 57.91 78.0
+stack 1 2 56.6 70.6
+rect m3 56.3 70.2 58.9 71.0
+
 # rf_out from C1 to C2
 rect m4 53.93 76.5 54.41 77.8
 rect m4 50.5 77.3 54.41 77.8
@@ -495,7 +508,7 @@ rect m4 50.5 77.3 51.5 79.2
 
 # gate2 to Cg2 and Rgp
 rect m4 32.2 61.1 32.8 90.3
-rect m4 32.2 85.5 63.0 87.0
+rect m4 32.2 88.5 63.0 90.0
 stack 2 3 32.5 $track(gate2)
 rect m2 32.3 [expr {$track(gate2) - 0.2}] [lindex $res_end(gate2,rgp) 0] [expr {$track(gate2) + 0.2}]
 
@@ -561,9 +574,7 @@ foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2  $x1 $y1 $x1 $y2  $x2 $
 foreach x {60.0 70.0 80.0 90.0 100.0 110.0 120.0} {
     stack 1 2 $x $y1 0.6 0.6
 }
-foreach y [list $row_a $row_b] {
-    via 1 -2.0 [expr {[lindex $m1_origin 1] + $y - 1.4}] 0.26 1.2 0
-}
+via 1 -2.0 [expr {[lindex $m1_origin 1] + $row_a - 1.4}] 0.26 1.2 0
 
 # PORTS
 pin rf_pad m4 0.6 50.0 1.5 51.0

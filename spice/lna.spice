@@ -7,12 +7,14 @@
 xcore rf_pad rf_out vdd vss iref_n iref_p src fold tank pw nw tapn tapp lna_core
 xwells pw nw vdd vss src fold wells
 
-* DC block and gate coil on the board, the other coils lumped beside the core
+* DC block and gate coil on the board, the other coils lumped beside the core.
+* The values are centred on the extracted core over the five corners and the
+* three crossings, for the least margin on S21 and S11.
 xblock rf_in board board_cap
-xlg board rf_pad coil ind=7.87n q=30
-xls src vss coil ind=1.1n q=8
-xlm vdd fold coil ind=4.11n q=8
-xlo tank vss coil ind=6.64n q=8
+xlg board rf_pad coil ind=7.36n q=30
+xls src vss coil ind=1.29n q=8
+xlm vdd fold coil ind=3.96n q=8
+xlo tank vss coil ind=5.29n q=8
 
 * PAD AND ROUTES
 * RF pad with its ESD-free landing, and the coil routes

@@ -7,18 +7,20 @@ xr1 iref_n iref_n vss pw sky130_fd_pr__nfet_01v8_lvt w=5 l=0.2 nf=1 as=0.725 ad=
 xr2 iref_n iref_n vss pw sky130_fd_pr__nfet_01v8_lvt w=5 l=0.2 nf=1 as=0.725 ad=2 ps=5.29 pd=14.6
 
 * DUMMIES
-* The end fingers of M1's rows are shorted dummies, which LVS drops. They stay
-* here because their junctions on vss are forward biased with the p-well.
+* The end fingers of M1's rows are shorted dummies, which LVS drops. Row A's
+* share the units' diffusion, so two sit on vss with their junctions forward
+* biased by the p-well, and stay here for that current. Row B's six are tied to
+* the p-well, so their junctions carry no bias.
 xd1 iref_n iref_n iref_n pw sky130_fd_pr__nfet_01v8_lvt w=5 l=0.2 nf=1 as=1.35 ad=1.35 ps=9.9 pd=9.9
 xd2 iref_n iref_n iref_n pw sky130_fd_pr__nfet_01v8_lvt w=5 l=0.2 nf=1 as=1.35 ad=1.35 ps=9.9 pd=9.9
 xd3 vss vss vss pw sky130_fd_pr__nfet_01v8_lvt w=5 l=0.2 nf=1 as=1.586 ad=1.586 ps=11.57 pd=11.57
 xd4 vss vss vss pw sky130_fd_pr__nfet_01v8_lvt w=5 l=0.2 nf=1 as=1.586 ad=1.586 ps=11.57 pd=11.57
-xd5 vss vss vss pw sky130_fd_pr__nfet_01v8_lvt w=5 l=0.2 nf=1 as=1.586 ad=1.586 ps=11.57 pd=11.57
-xd6 vss vss vss pw sky130_fd_pr__nfet_01v8_lvt w=5 l=0.2 nf=1 as=1.586 ad=1.586 ps=11.57 pd=11.57
-xd7 vss vss vss pw sky130_fd_pr__nfet_01v8_lvt w=5 l=0.2 nf=1 as=1.586 ad=1.586 ps=11.57 pd=11.57
-xd8 vss vss vss pw sky130_fd_pr__nfet_01v8_lvt w=5 l=0.2 nf=1 as=1.586 ad=1.586 ps=11.57 pd=11.57
-xd9 vss vss vss pw sky130_fd_pr__nfet_01v8_lvt w=5 l=0.2 nf=1 as=1.586 ad=1.586 ps=11.57 pd=11.57
-xd10 vss vss vss pw sky130_fd_pr__nfet_01v8_lvt w=5 l=0.2 nf=1 as=1.586 ad=1.586 ps=11.57 pd=11.57
+xd5 pw pw pw pw sky130_fd_pr__nfet_01v8_lvt w=5 l=0.2 nf=1 as=1.586 ad=1.586 ps=11.57 pd=11.57
+xd6 pw pw pw pw sky130_fd_pr__nfet_01v8_lvt w=5 l=0.2 nf=1 as=1.586 ad=1.586 ps=11.57 pd=11.57
+xd7 pw pw pw pw sky130_fd_pr__nfet_01v8_lvt w=5 l=0.2 nf=1 as=1.586 ad=1.586 ps=11.57 pd=11.57
+xd8 pw pw pw pw sky130_fd_pr__nfet_01v8_lvt w=5 l=0.2 nf=1 as=1.586 ad=1.586 ps=11.57 pd=11.57
+xd9 pw pw pw pw sky130_fd_pr__nfet_01v8_lvt w=5 l=0.2 nf=1 as=1.586 ad=1.586 ps=11.57 pd=11.57
+xd10 pw pw pw pw sky130_fd_pr__nfet_01v8_lvt w=5 l=0.2 nf=1 as=1.586 ad=1.586 ps=11.57 pd=11.57
 
 * gate feed, over 100 times the gate node's impedance, so its noise and loss stay small
 xrgn1 iref_n rgn_1 vss sky130_fd_pr__res_high_po w=0.35 l=12.5

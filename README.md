@@ -1,19 +1,19 @@
 # clinicfold
 
-clinicfold is a 2.4 GHz low-noise amplifier IP on SKY130 for the receiver of an implantable or body-worn medical radio. It runs from a 0.6 V rail. A source-degenerated common-source nfet_01v8_lvt in an isolated p-well is folded into a common-gate pfet_01v8 in its own n-well, so each RF device has the whole rail across it. Both wells are forward biased from res_high_po dividers, which lowers the thresholds far enough for the devices to conduct in moderate inversion. Its main figure is input IIP3 at under 1 mW of supply power (0.91 mW at typical).
+clinicfold is a 2.4 GHz low-noise amplifier IP on SKY130 for the receiver of an implantable or body-worn medical radio. It runs from a 0.6 V rail. A source-degenerated common-source nfet_01v8_lvt in an isolated p-well is folded into a common-gate pfet_01v8 in its own n-well, so each RF device has the whole rail across it. Both wells are forward biased from res_high_po dividers, which lowers the thresholds far enough for the devices to conduct in moderate inversion. Its main figure is input IIP3 at under 1 mW of supply power (0.92 mW at typical).
 
-The four blocks meet every row of the specification on the schematic at the five corners, with the well areas, junctions and resistor segments of the drawing. The core is drawn by one Magic script and is clean in DRC and LVS, but the extracted core is not stable yet, so the rows are not judged extracted (see Results). The model is not built yet.
+The core is drawn by one Magic script, is clean in DRC and LVS, and every row of the specification is judged on its extraction at the five corners (see Results). The model is not built yet.
 
 ## Block diagram
 
 ```
             board                           lna_core (drawn)                           lumped
- rf_in ──50Ω── Cblock 10 pF ── Lg 7.87 nH ── rf_pad = gate ── M1 nfet_01v8_lvt 270/0.2 (p-well over DNW)
-                                                 │ drain = fold ── Lm 4.11 nH ── vdd
-                                                 │ source = src ── Ls 1.1 nH ── vss
+ rf_in ──50Ω── Cblock 10 pF ── Lg 7.36 nH ── rf_pad = gate ── M1 nfet_01v8_lvt 270/0.2 (p-well over DNW)
+                                                 │ drain = fold ── Lm 3.96 nH ── vdd
+                                                 │ source = src ── Ls 1.29 nH ── vss
                                               fold ── M2 pfet_01v8 696/0.15 source (n-well)
-                                                      M2 drain = tank ── Lo 6.64 nH ── vss
-                                                      tank ── C1 ── rf_out ── C2 ── vss
+                                                      M2 drain = tank ── Lo 5.29 nH ── vss
+                                                      tank ── C1 ── rf_out ── C2 ── Rs ── vss
  iref_n ── mirror_n (in M1's p-well) ── Rgn ── gate     body_bias ── Rbn ── p-well, Cbn + Rdamp to src
  iref_p ── mirror_p (in M2's n-well) ── Rgp ── M2 gate  body_bias ── Rbp ── n-well, Cbp to vss
 ```
@@ -26,7 +26,7 @@ The DC block is a board capacitor beside the gate coil (10 pF C0G 0402, modelled
 | spice/mirror_n.spice | NMOS reference (two units of M1's finger) and the shorted dummies of M1's rows, gate feed Rgn, decoupling |
 | spice/mirror_p.spice | PMOS reference (13 repeated units), gate feed Rgp, bypass Cg2 |
 | spice/body_bias.spice | both well dividers and feeds as drawn segments, Cbn with its damping resistor, Cbp |
-| spice/lna_core.spice | the four blocks and the output divider C1 and C2 (the drawn cell) |
+| spice/lna_core.spice | the four blocks, the output divider C1 and C2, and Rs, which damps the output above the band (the drawn cell) |
 | spice/coil.spice | lumped coil with its Q at 2.44 GHz (gate coil 30, the others 8), and the board DC block |
 | spice/wells.spice | the kit's p-well and n-well junction diodes with the drawn well areas, and the vertical bipolars of the forward-biased sources |
 | spice/lna.spice | lna_core, wells, board parts, coils, pad and route loads |
@@ -49,33 +49,37 @@ lna_core also brings out rf_pad, src, fold and tank for the board and lumped par
 
 ## Results
 
-Every figure below comes from `signoff run signoff/clinicfold.toml` on the schematic, as recorded in runs/signoff_table.md and build/signoff/clinicfold/spec/values.csv. The typical corner is 0.60 V and 27 C, ss_cold is 0.57 V and 0 C, ss_hot 0.57 V and 70 C, ff_cold 0.63 V and 0 C, ff_hot 0.63 V and 70 C.
+Every figure below comes from `signoff run signoff/clinicfold.toml` on lna_core extracted from its layout by `signoff extract` (Magic, capacitance only, M1 and M2 finger by finger), with the board parts, coils, pad and well junctions of spice/lna.spice around it. The table is recorded in runs/signoff_table.md and build/signoff/clinicfold/spec/values.csv. The typical corner is 0.60 V and 27 C, ss_cold is 0.57 V and 0 C, ss_hot 0.57 V and 70 C, ff_cold 0.63 V and 0 C, ff_hot 0.63 V and 70 C. Every figure is extracted; the model column waits on the model.
 
-| figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | source |
-|---|---|---|---|---|---|---|---|
-| S21 at 2.44 GHz (dB) | 9 at tt, 6 | 9.15 | 6.16 | 7.02 | 9.59 | 8.88 | schematic |
-| worst S11 in band (dB) | -8 | -9.95 | -9.45 | -8.44 | -9.90 | -8.79 | schematic |
-| least Rollett K, 0.1 to 10 GHz | 1 | 6.23 | 8.44 | 8.24 | 4.78 | 4.72 | schematic |
-| largest \|Delta\| | 1 | 0.998 | 0.998 | 0.998 | 0.998 | 0.998 | schematic |
-| NF at 2.44 GHz (dB) | 5.5 | 3.11 | 3.51 | 3.99 | 2.76 | 3.35 | schematic |
-| IIP3 at -45 dBm per tone (dBm) | -18, stretch -13 at tt | -3.2 | -14.3 | -7.3 | -6.9 | -5.7 | schematic |
-| gain after power-up (dB) | 9 at tt, 6 | 9.11 | 6.11 | 6.96 | 9.57 | 8.85 | schematic |
-| vdd less v(iref_n) (V) | 0.1 | 0.101 | 0.048 | 0.058 | 0.155 | 0.160 | schematic, out of reach |
-| v(iref_p) (V) | 0.1 | 0.111 | 0.014 | 0.075 | 0.177 | 0.271 | schematic, out of reach |
+| figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| S21 at 2.44 GHz (dB) | 9 at tt, 6 | 9.82 | 6.56 | 8.20 | 9.33 | 8.29 |
+| worst S11 in band (dB) | -8 | -9.54 | -10.36 | -8.65 | -9.85 | -9.08 |
+| least Rollett K, 0.1 to 10 GHz | 1 | 2.67 | 3.13 | 3.26 | 2.21 | 2.34 |
+| largest \|Delta\| | 1 | 0.998 | 0.998 | 0.998 | 0.998 | 0.998 |
+| NF at 2.44 GHz (dB) | 5.5 | 3.26 | 3.90 | 4.21 | 2.86 | 3.49 |
+| IIP3 at -45 dBm per tone (dBm) | -18, stretch -13 at tt | -4.1 | -17.0 | -5.7 | -5.5 | -4.6 |
+| gain after power-up (dB) | 9 at tt, 6 | 9.78 | 6.51 | 8.14 | 9.31 | 8.27 |
+| supply power (mW) | 1.2 at tt | 0.917 | 0.467 | 0.725 | 1.107 | 1.232 |
+| body current (uA) | 20 at ff_hot | 2.45 | 0.77 | 5.13 | 2.57 | 9.44 |
+| vdd less v(iref_n) (V) | 0.1 | 0.103 | 0.047 | 0.059 | 0.151 | 0.162 |
+| v(iref_p) (V) | 0.1 | 0.111 | 0.013 | 0.071 | 0.180 | 0.274 |
 
-Supply power is 0.914 mW at typical (limit 1.2 mW) and the summed body current 10.0 uA at ff_hot (limit 20 uA), of which 0.46 uA is the bipolars' collector current. The lowest S21 over 20 mismatch samples at typical is 8.79 dB (sigma 0.24 dB) (runs/mismatch.md). K stays above 4.7 to 20 GHz at every corner (runs/wideband_k.md).
+Supply power is 0.917 mW at typical (limit 1.2 mW), and the summed body current 9.44 uA at ff_hot (limit 20 uA), of which 0.61 uA is the bipolars' collector current. The power and body current of the other corners are listed for reference; the specification sets them at typical and at ff_hot. The lowest S21 over 20 mismatch samples at typical is 9.47 dB (sigma 0.19 dB, runs/mismatch.md). K stays above 2.2 to 20 GHz at every corner, with its minimum between 2.3 and 2.9 GHz (runs/wideband_k.md). At the three crossings (slow and cold with low passives, fast and hot at 0.57 V, fast and cold with high passives) S21, S11, K, NF, power and body current stay met (runs/crossings.md); the two-tone bench was not run there.
 
-The margins are thin: 0.15 dB on S21 at typical, 0.16 dB at ss_cold, and 0.44 dB on S11 at ss_hot. The two reference-pin rows are the project's own. Three attempts did not bring them 0.1 V inside the rails at the slow corners, so they are marked out of reach (doc/failures.md).
+The least margins are 0.56 dB on S21 at ss_cold, 0.65 dB on S11 at ss_hot, 0.82 dB on S21 at typical and 1.0 dB on IIP3 at ss_cold. On the extracted core the two-tone bench takes about 43 minutes a corner (the five corners side by side took 44 minutes), and the whole `signoff run signoff/clinicfold.toml` took 49 minutes on this 8-core machine.
 
-The level sweeps at tt and ss_cold follow one 3:1 line from -60 to -35 dBm per tone (runs/linearity_tt.md, runs/linearity_ss_cold.md). Earlier versions showed an IM3 step near -41 dBm at tt, where the tank swing reached M2's n-well. With the drawn drain junction in the model it no longer appears (doc/failures.md, runs/m2_drain_twotone.md). The long two-tone runs that check the settling of the bench are recorded in runs/twotone_long.md. A window that started after 20 ns read IIP3 0.7 dB low at tt, so the bench now settles for 100 ns.
+The two reference-pin rows are the project's own. Three attempts did not bring them 0.1 V inside the rails at the slow corners, so they are marked out of reach (doc/failures.md).
+
+The level sweeps at tt and ss_cold follow one 3:1 line from -60 to -35 dBm per tone (runs/linearity_tt.md, runs/linearity_ss_cold.md), and the long two-tone runs that check the settling of the bench are in runs/twotone_long.md. Both were run on the schematic of the four blocks before the core was drawn, and were not rerun extracted: one two-tone run of the extracted core takes about 40 minutes, and a 4 us run would take about a day. Earlier versions showed an IM3 step near -41 dBm at tt, where the tank swing reached M2's n-well. With the drawn drain junction in the model it no longer appears (doc/failures.md, runs/m2_drain_twotone.md). A window that started after 20 ns read IIP3 0.7 dB low at tt, so the bench settles for 100 ns.
 
 ### The drawn core
 
-lna_core is 14,809 um2 (`signoff run signoff/lna_core.toml`, figure lna_core.area_um2). It has zero DRC errors in the kit's KLayout deck and Magic's full rules, and LVS matches the schematic. Its p-well is 363 um2 and its n-well 992 um2, as spice/wells.spice holds them.
+lna_core is 14,809 um2 (`signoff run signoff/lna_core.toml`, figure lna_core.area_um2), and that configuration ends in SIGNOFF PASS. It has zero DRC errors in the kit's KLayout deck and Magic's full rules, and LVS matches the schematic. Its p-well is 363 um2 and its n-well 992 um2, as spice/wells.spice holds them.
 
 ![lna_core](doc/lna_core_layout.png)
 
-The extracted core is not yet signed off. In signoff/lna_core.toml, S21 extracted is 9.06 dB at tt, 1.86 dB at ss_cold and 11.66 dB at ff_hot, and K falls to between -2.4 and -1.7 from 5 to 7 GHz at all three corners. Magic extracts M2 finger by finger, and the 696 devices each carry the model's body resistance network in parallel, which gives more gain and a negative output resistance. The coils are also still tuned for the schematic. Until this is closed, signoff/clinicfold.toml judges the schematic and lists the extracted corners as pending.
+Two changes made the extracted core stable (doc/failures.md). Each source and drain strip of M2 is contacted in metal 1 at one end only, which halves the fold-tank coupling to 79 fF, and Rs (about 80 ohm) under C2's bottom plate makes the output lossy far above the band. Without them M2, which Magic extracts as 696 one-finger devices with their bodies grounded finger by finger, gave a negative output from 5 to 8 GHz. Row B's end dummies in M1's p-well are tied to the well, because Magic writes zero area on dummies that share a diffusion and the kit's models then give each of them a body current of about 0.3 uA at ss_cold.
 
 ## Sign-off
 
@@ -83,7 +87,7 @@ The project needs the `signoff` command, which is installed on the machine and i
 
 | configuration | kind | what it judges |
 |---|---|---|
-| signoff/clinicfold.toml | models | every row of the specification, on the schematic of the four blocks, and two planted circuit faults |
+| signoff/clinicfold.toml | models | every row of the specification, on lna_core extracted from its layout, and two planted circuit faults |
 | signoff/lna_core.toml | analog | the drawn core: DRC, LVS, S21 of the amplifier on the extracted core at tt, ss_cold and ff_hot, and one planted layout fault |
 
 The locked limits in signoff/clinicfold.limits.toml and signoff/lna_core.limits.toml are copies of the specification's and are never edited here.
@@ -96,8 +100,8 @@ The locked limits in signoff/clinicfold.limits.toml and signoff/lna_core.limits.
 | `make sim` | every testbench at tt, printing its figures |
 | `make layout` | draws lna_core into build/layout/lna_core.gds and prints the well areas |
 | `make linearity` | the two-tone testbench from -60 to -35 dBm at tt and ss_cold, recorded in runs/ |
-| `make corners`, `make mismatch` | every testbench at the five corners, and S21 over 20 fixed-seed samples at tt, recorded in runs/ |
-| `make crossings` | the testbenches at slow and cold with low passives, fast and hot at 0.57 V, and fast with high passives, recorded in runs/ |
+| `make corners`, `make mismatch` | every testbench at the five corners, and S21 over 20 fixed-seed samples at tt, recorded in runs/ (on the extracted core the two-tone bench takes about 40 minutes a corner) |
+| `make crossings` | the sp, noise and power-up testbenches at slow and cold with low passives, fast and hot at 0.57 V, and fast with high passives, recorded in runs/ |
 | `make record` | copies the last run's table into runs/signoff_table.md |
 
 The Python packages (numpy, scipy, scikit-rf, matplotlib, pytest) are installed by `make` from requirements.txt. ngspice 45, Magic, netgen, the sky130A kit under $PDK_ROOT and `signoff` must be on the machine.

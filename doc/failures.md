@@ -99,4 +99,21 @@ Extracted (`signoff run signoff/lna_core.toml`), the amplifier shows K between -
 - Magic extracts M2 as 696 one-finger devices. Each carries the model's body resistance network (rbodymod = 1, 50 ohm per branch), so in parallel the body of M2 sees about 0.07 ohm, where the schematic's single device with nf = 696 sees 50 ohm. The extracted deck with M2 put back as one device gives K = 2.07 and S21 = 7.2 dB, which the schematic with the extracted wiring capacitances reproduces (K = 2.1, S21 = 7.2 dB). The small-signal parameters of one finger times 696 equal those of the single device at the operating point, so the difference lies in the body network alone.
 - The fold and tank couple through 149 fF in the drawing, of which 108 fF are the generator's own source and drain contacts. On the first extraction (176 fF, before the straps were moved apart) with the damping resistor added, removing that coupling from the deck raised K from -2.7 to 1.36.
 
-Neither the wells' own resistance under the fingers nor the ring taps are extracted, so which body network is nearer the silicon is not known here. Not fixed. At tt, without retuning the coils, two thirds and one half of M2's fingers in the present extraction gave K = -1.04 and -0.25. On the first extraction with the damping resistor, 100 ohm between gate2 and its bypass gave K = 1.15 at 5.6 dB of S21, and 500 ohm across the tank gave K = 1.74 at 5.4 dB. The coils are still tuned for the schematic, and the extracted rows stay listed.
+Neither the wells' own resistance under the fingers nor the ring taps are extracted, so which body network is nearer the silicon is not known here, and the core must be stable with the extracted one. At tt, without retuning the coils, two thirds and one half of M2's fingers in the present extraction gave K = -1.04 and -0.25. On the first extraction with the damping resistor, 100 ohm between gate2 and its bypass gave K = 1.15 at 5.6 dB of S21, and 500 ohm across the tank gave K = 1.74 at 5.4 dB.
+
+The mechanism: above the fold's resonance the fold is capacitive, so a drain swing coupled onto M2's source through the fold-tank capacitance comes back from M2 as a negative conductance at the drain, about -gm2 Cft / (Cft + Cfold). With the body of every finger grounded, gm2 + gmb2 is large enough to take the output past |S22| = 1 from 5 to 7 GHz. Away from that, both ports are nearly lossless reactances at 10 GHz (|S11| = 0.999, |S22| near 1), so K stays low there even with the coupling gone (K = 1.49 at 10.7 GHz in a deck with the coupling removed).
+
+Hand runs of the extracted sp deck (tt unless named, coils of the schematic):
+
+1. Contacts at the strip ends. The generator put metal 1 along every source and drain strip of M2. Drawn with the metal 1 contact at one end of each strip (viasrc -1, viadrn +1: fold at the bottom, tank at the top), adjacent strips face each other only in local interconnect. The fold-tank coupling fell from 149 to 78.5 fF (0.155 to 0.071 fF a finger, Magic on one row). K = -0.01 at 10 GHz, S21 9.43 dB. Kept.
+2. A 20 ohm res_generic_po between M2's gates and Cg2. K = 1.64 at 10 GHz at tt, but S21 fell 0.6 dB at tt and 0.7 dB at ss_cold, and ss_cold could no longer reach 6 dB with the coils retuned (5.66 dB at best). Dropped.
+3. Rs in series with C2, C2 enlarged to 8 um. A resistor of 50 to 100 ohm under C2's bottom plate makes the output lossy far above the band (C2 is several hundred ohm at 2.44 GHz) and cost under 0.1 dB in band in these runs. K rose to between 2.1 and 2.6 at all five corners, with its minimum moved into the band (2.5 to 2.9 GHz). Kept: Rs is res_generic_po 1 x 1.65 um (about 80 ohm).
+
+- Fix: items 1 and 3, with the coils recentred on the extracted core over the five corners and the three crossings (Lg 7.36 nH, Ls 1.29 nH, Lm 3.96 nH, Lo 5.29 nH). signoff/clinicfold.toml now lists lna_core with its layout, so every row is judged extracted.
+
+## Zero-area dummies in the extraction draw body current
+
+Extracted, the p-well sat 31 mV lower than on the schematic at ss_cold (0.519 against 0.550 V), and S21 there was 3 dB lower. The p-well fed 1.9 uA against 0.33 uA. Splitting the p-well's loads in the extracted deck found 0.39 uA in each of six shorted dummies and nearly nothing in M1. Magic gives the whole n+ area of a net's shared diffusion to one device (as = 17.4 um2 on one vss dummy) and writes as = 0 and ps = 0 on the others. The kit's BSIM4 cards (perMod = 1) take the gate edge off a perimeter that was given, and with ps = 0 a device at vbs = 0.52 V then carries 265 nA against 2 nA for the same device with its own area (one device, ss, 0 C).
+
+- Fix: row B's six end dummies share no diffusion with a mirror unit, so their strips and gates are tied to the p-well at its tap ring. Their junctions carry no bias, which also takes about 19 um2 of forward-biased n+ off the body current. Row A keeps its two vss dummies beside the mirror units, and one of them still extracts with ps = 0.
+
