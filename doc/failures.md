@@ -103,7 +103,7 @@ Neither the wells' own resistance under the fingers nor the ring taps are extrac
 
 The mechanism: above the fold's resonance the fold is capacitive, so a drain swing coupled onto M2's source through the fold-tank capacitance comes back from M2 as a negative conductance at the drain, about -gm2 Cft / (Cft + Cfold). With the body of every finger grounded, gm2 + gmb2 is large enough to take the output past |S22| = 1 from 5 to 7 GHz. Away from that, both ports are nearly lossless reactances at 10 GHz (|S11| = 0.999, |S22| near 1), so K stays low there even with the coupling gone (K = 1.49 at 10.7 GHz in a deck with the coupling removed).
 
-Hand runs of the extracted sp deck (tt unless named, coils of the schematic):
+Hand runs of the extracted sp deck (the deck that `signoff sim signoff/lna_core.toml sp` writes, edited by hand from a158592 on and not kept; tt unless named, coils of the schematic):
 
 1. Contacts at the strip ends. The generator put metal 1 along every source and drain strip of M2. Drawn with the metal 1 contact at one end of each strip (viasrc -1, viadrn +1: fold at the bottom, tank at the top), adjacent strips face each other only in local interconnect. The fold-tank coupling fell from 149 to 78.5 fF (0.155 to 0.071 fF a finger, Magic on one row). K = -0.01 at 10 GHz, S21 9.43 dB. Kept.
 2. A 20 ohm res_generic_po between M2's gates and Cg2. K = 1.64 at 10 GHz at tt, but S21 fell 0.6 dB at tt and 0.7 dB at ss_cold, and ss_cold could no longer reach 6 dB with the coils retuned (5.66 dB at best). Dropped.
@@ -113,7 +113,7 @@ Hand runs of the extracted sp deck (tt unless named, coils of the schematic):
 
 ## Zero-area dummies in the extraction draw body current
 
-Extracted, the p-well sat 31 mV lower than on the schematic at ss_cold (0.519 against 0.550 V), and S21 there was 3 dB lower. The p-well fed 1.9 uA against 0.33 uA. Splitting the p-well's loads in the extracted deck found 0.39 uA in each of six shorted dummies and nearly nothing in M1. Magic gives the whole n+ area of a net's shared diffusion to one device (as = 17.4 um2 on one vss dummy) and writes as = 0 and ps = 0 on the others. The kit's BSIM4 cards (perMod = 1) take the gate edge off a perimeter that was given, and with ps = 0 a device at vbs = 0.52 V then carries 265 nA against 2 nA for the same device with its own area (one device, ss, 0 C).
+Extracted, the p-well sat 31 mV lower than on the schematic at ss_cold (0.519 against 0.550 V), and S21 there was 3 dB lower. The p-well fed 1.9 uA against 0.33 uA. Splitting the p-well's loads in the extracted deck (a hand edit of the sp deck at ss_cold, not kept) found 0.39 uA in each of six shorted dummies and nearly nothing in M1. Magic gives the whole n+ area of a net's shared diffusion to one device (as = 17.4 um2 on one vss dummy) and writes as = 0 and ps = 0 on the others. The kit's BSIM4 cards (perMod = 1) take the gate edge off a perimeter that was given, and with ps = 0 a device at vbs = 0.52 V then carries 265 nA against 2 nA for the same device with its own area (one device, ss, 0 C).
 
 - Fix: row B's six end dummies share no diffusion with a mirror unit, so their strips and gates are tied to the p-well at its tap ring. Their junctions carry no bias, which also takes about 19 um2 of forward-biased n+ off the body current. Row A keeps its two vss dummies beside the mirror units, and one of them still extracts with ps = 0.
 
