@@ -103,7 +103,7 @@ and that the item is listed in ``signoff/pending``.
    * - R16
      - MIM bottom plates take the gain and match margins.
      - Serious
-     - The DC block moved off-chip beside the gate coil, every plate not on vss is placed and counted, and the coils were recentred on the extracted core at five corners.
+     - The DC block moved off-chip beside the gate coil, every plate not on vss is placed and counted, and the coils were recentred on the extracted core at five corners and three crossings.
      - ``s21_typ``, ``s21`` and ``s11`` on the extracted core, doc/floorplan.md.
    * - R17
      - The kit's MIM generator clamps at 30 um.
@@ -118,7 +118,7 @@ and that the item is listed in ``signoff/pending``.
    * - R19
      - The circuit fault goes quiet once the core is drawn.
      - Minor
-     - The circuit faults patch spice/lna.spice (Ls entered as 11.9 nH, caught by s11) and spice/wells.spice (the deep n-well on vss, not caught and listed as a miss).
+     - The circuit faults patch spice/lna.spice (Ls entered as 12.9 nH, caught by s11) and spice/wells.spice (the deep n-well on vss, not caught and listed as a miss).
      - ``faults`` in signoff/clinicfold.toml.
    * - R20
      - The reference pins leave their margin at the slow corners.
