@@ -1,11 +1,13 @@
 import numpy as np
+from spicelib import RawRead, SpiceReadException
 
 
 class RawFileError(ValueError):
     pass
 
 
-REQUIRED_KEYS = ("Flags", "No. Variables", "No. Points")
+# spicelib needs the Plotname line
+REQUIRED_KEYS = ("Plotname", "Flags", "No. Variables", "No. Points")
 
 
 def _split_header(data, path):
@@ -59,49 +61,29 @@ def _integer(header, key, path):
     return value
 
 
-def _parse_ascii_value(token, complex_data, path):
-    try:
-        if complex_data:
-            real, comma, imag = token.partition(",")
-            if not comma:
-                raise ValueError
-            return complex(float(real), float(imag))
-        return float(token)
-    except ValueError:
-        raise RawFileError(f"{path}: bad value {token!r} in the Values section") from None
-
-
-def _read_ascii(body, points, variable_count, complex_data, path):
+def _check_ascii(body, points, variable_count, path):
+    # spicelib drops bytes that do not decode and ignores a tail of under 20 bytes
     try:
         text = body.decode("ascii")
     except UnicodeDecodeError:
         raise RawFileError(f"{path}: non-text byte in the Values section") from None
 
-    # The next plot, if any, starts at its Title line
-    lines = text.split("\n")
-    tokens = []
-    for line in lines:
+    fields = 0
+    for line in text.split("\n"):
+        # The next plot, if any, starts at its Title line
         if line.startswith("Title:"):
             break
-        tokens.extend(line.split())
+        fields += len(line.split())
 
     expected = points * (variable_count + 1)
-    if len(tokens) != expected:
+    if fields != expected:
         raise RawFileError(
-            f"{path}: Values section holds {len(tokens)} fields, expected {expected} "
+            f"{path}: Values section holds {fields} fields, expected {expected} "
             f"({points} points of an index and {variable_count} values)")
 
-    values = np.empty((points, variable_count), dtype=complex if complex_data else float)
-    for point in range(points):
-        row = tokens[point * (variable_count + 1):(point + 1) * (variable_count + 1)]
-        if row[0] != str(point):
-            raise RawFileError(f"{path}: point index {row[0]!r} where {point} was expected")
-        for column, token in enumerate(row[1:]):
-            values[point, column] = _parse_ascii_value(token, complex_data, path)
-    return values
 
-
-def _read_binary(body, points, variable_count, complex_data, path):
+def _check_binary(body, points, variable_count, complex_data, path):
+    # spicelib reads stray bytes, or the next plot's header after a short plot, as data
     width = 16 if complex_data else 8
     size = points * variable_count * width
     if len(body) < size:
@@ -112,10 +94,18 @@ def _read_binary(body, points, variable_count, complex_data, path):
     if rest and not rest.lstrip().startswith(b"Title:"):
         raise RawFileError(f"{path}: {len(rest)} stray bytes after the Binary section")
 
-    raw = np.frombuffer(body[:size], dtype="<f8")
-    if complex_data:
-        raw = raw[0::2] + 1j * raw[1::2]
-    return raw.reshape(points, variable_count)
+
+def _read_plot(path, variables, kind):
+    try:
+        plot = RawRead(path, traces_to_read=None, dialect="ngspice", verbose=False).plots[0]
+        plot.read_trace_data(variables)
+        # get_wave() returns the absolute value of a time axis, so the stored data is taken
+        return {name: np.array(plot.get_trace(name).data) for name in variables}
+    except (SpiceReadException, ValueError, KeyError, IndexError) as error:
+        if kind == "values":
+            raise RawFileError(
+                f"{path}: bad value or point index in the Values section ({error})") from None
+        raise RawFileError(f"{path}: spicelib cannot read the plot ({error})") from None
 
 
 def read_raw(path):
@@ -124,10 +114,14 @@ def read_raw(path):
         data = handle.read()
     if not data:
         raise RawFileError(f"{path}: empty file")
+    # spicelib reports a missing Title line as an unknown encoding
+    if not data.startswith(b"Title:"):
+        raise RawFileError(f"{path}: file does not begin with a Title line")
 
     header, variables, kind, offset = _split_header(data, path)
 
     # HEADER CHECKS
+    # spicelib accepts a wrong variable count, unknown flags and, in a Values file, a repeated name
     for key in REQUIRED_KEYS:
         if key not in header:
             raise RawFileError(f"{path}: header has no {key!r} line")
@@ -150,16 +144,20 @@ def read_raw(path):
     else:
         raise RawFileError(f"{path}: unknown Flags {header['Flags']!r}")
 
-    # DATA
+    # LENGTH CHECKS
     body = data[offset:]
     if kind == "values":
-        values = _read_ascii(body, points, variable_count, complex_data, path)
+        _check_ascii(body, points, variable_count, path)
     else:
-        values = _read_binary(body, points, variable_count, complex_data, path)
-    if not np.all(np.isfinite(values)):
-        raise RawFileError(f"{path}: non-finite value in the data")
+        _check_binary(body, points, variable_count, complex_data, path)
 
-    return {name: values[:, column].copy() for column, name in enumerate(variables)}
+    # DATA
+    vectors = _read_plot(path, variables, kind)
+    # spicelib passes nan and inf through
+    for name, values in vectors.items():
+        if not np.all(np.isfinite(values)):
+            raise RawFileError(f"{path}: non-finite value in {name!r}")
+    return vectors
 
 
 def vector(vectors, name, path=""):

@@ -1,5 +1,6 @@
 import math
 import warnings
+from pathlib import Path
 
 import numpy as np
 import skrf
@@ -15,8 +16,8 @@ class TouchstoneError(ValueError):
     pass
 
 
-def _parse(path):
-    """Own strict parse of a wrs2p file, as (frequency, S[points, 2, 2])."""
+def _check_layout(path):
+    """Return the number of data rows after checking the option line and the columns."""
     try:
         with open(path, encoding="ascii") as handle:
             lines = handle.read().splitlines()
@@ -24,12 +25,13 @@ def _parse(path):
         raise TouchstoneError(f"{path}: not a text file") from None
 
     option = None
-    rows = []
+    rows = 0
     for number, line in enumerate(lines, start=1):
         text = line.split("!", 1)[0].strip()
         if not text:
             continue
         if text.startswith("#"):
+            # skrf ignores a second option line, applies a late one to every row and takes any unit
             if option is not None:
                 raise TouchstoneError(f"{path}:{number}: second option line")
             if rows:
@@ -39,54 +41,44 @@ def _parse(path):
                 raise TouchstoneError(
                     f"{path}:{number}: option line {text!r}, expected '# Hz S RI R 50'")
             continue
+        # skrf reads a file without an option line as GHz, MA and 50 ohm
         if option is None:
             raise TouchstoneError(f"{path}:{number}: data before the option line")
-        fields = text.split()
-        if len(fields) != COLUMNS:
+        # skrf rejects a short or long row too, but with a reshape error that names no line
+        fields = len(text.split())
+        if fields != COLUMNS:
             raise TouchstoneError(
-                f"{path}:{number}: {len(fields)} columns, expected {COLUMNS}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise TouchstoneError(f"{path}:{number}: non-numeric field in {text!r}") from None
+                f"{path}:{number}: {fields} columns, expected {COLUMNS}")
+        rows += 1
 
     if option is None:
         raise TouchstoneError(f"{path}: no option line")
+    # skrf fails on a file without data with an IndexError that names no cause
     if not rows:
         raise TouchstoneError(f"{path}: no data")
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise TouchstoneError(f"{path}: non-finite value in the data")
-    frequency = table[:, 0]
-    if np.any(frequency < 0) or np.any(np.diff(frequency) <= 0):
-        raise TouchstoneError(f"{path}: frequencies are not positive and increasing")
-
-    # Touchstone 2-port order is S11 S21 S12 S22
-    pairs = table[:, 1::2] + 1j * table[:, 2::2]
-    s = np.empty((len(rows), 2, 2), dtype=complex)
-    s[:, 0, 0] = pairs[:, 0]
-    s[:, 1, 0] = pairs[:, 1]
-    s[:, 0, 1] = pairs[:, 2]
-    s[:, 1, 1] = pairs[:, 3]
-    return frequency, s
+    return rows
 
 
 def read_network(path):
-    """Read a 2-port Touchstone file with skrf after checking it strictly."""
-    frequency, s = _parse(path)
-    with warnings.catch_warnings():
-        warnings.simplefilter("ignore")
-        network = skrf.Network(str(path))
+    """Read a 2-port Touchstone file with skrf after checking its layout."""
+    rows = _check_layout(path)
 
-    # skrf and the strict parse must agree on every point
-    if network.nports != 2 or network.f.shape != frequency.shape:
-        raise TouchstoneError(f"{path}: skrf read {network.nports} ports, {len(network.f)} points")
-    if not np.allclose(network.f, frequency, rtol=1e-12, atol=0):
-        raise TouchstoneError(f"{path}: skrf frequencies differ from the file")
-    if not np.allclose(network.s, s, rtol=1e-9, atol=1e-12):
-        raise TouchstoneError(f"{path}: skrf S-parameters differ from the file")
-    if not np.allclose(network.z0, 50):
-        raise TouchstoneError(f"{path}: reference impedance is not 50 ohm")
+    # skrf.Network(path) tries to unpickle the file first, so the Touchstone reader is called alone
+    network = skrf.Network(name=Path(path).stem)
+    try:
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore")
+            network.read_touchstone(str(path))
+    except ValueError as error:
+        raise TouchstoneError(f"{path}: non-numeric field or unreadable file ({error})") from None
+
+    # skrf takes a falling frequency as the start of noise data and drops the rows from there
+    frequency = network.f
+    if len(frequency) != rows or np.any(frequency < 0) or np.any(np.diff(frequency) <= 0):
+        raise TouchstoneError(f"{path}: frequencies are not positive and increasing")
+    # skrf passes nan and inf through
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(network.s))):
+        raise TouchstoneError(f"{path}: non-finite value in the data")
     return network
 
 

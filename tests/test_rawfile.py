@@ -97,6 +97,23 @@ def test_only_first_plot(tmp_path):
     assert list(read_raw(path)) == ["time", "v(out)"]
 
 
+@pytest.mark.parametrize("binary", [True, False])
+def test_plot_without_axis(tmp_path, binary):
+    path = tmp_path / "total.raw"
+    written = {"inoise_total": np.array([2.5e-6]), "onoise_total": np.array([7.5e-6])}
+    write_raw(path, written, binary=binary, plotname="Integrated Noise")
+    vectors = read_raw(path)
+    assert list(vectors) == list(written)
+    np.testing.assert_array_equal(vectors["onoise_total"], written["onoise_total"])
+
+
+def test_time_as_stored(tmp_path):
+    # spicelib's get_wave() returns the absolute value of a time axis, an LTspice workaround
+    path = tmp_path / "time.raw"
+    write_raw(path, {"time": np.array([-1e-12, 0.0, 1e-12]), "v(out)": VOLTS})
+    np.testing.assert_array_equal(read_raw(path)["time"], [-1e-12, 0.0, 1e-12])
+
+
 # DAMAGED FILES
 
 def test_truncated_binary(tmp_path):
@@ -168,4 +185,53 @@ def test_empty_file(tmp_path):
     path = tmp_path / "empty.raw"
     path.write_bytes(b"")
     with pytest.raises(RawFileError, match="empty"):
+        read_raw(path)
+
+
+def test_no_title_line(tmp_path):
+    path = tmp_path / "untitled.raw"
+    body = np.column_stack([TIME, VOLTS]).astype("<f8").tobytes()
+    path.write_bytes(header().replace(b"Title: synthetic\n", b"") + body)
+    with pytest.raises(RawFileError, match="Title"):
+        read_raw(path)
+
+
+def test_unknown_flags(tmp_path):
+    path = tmp_path / "flags.raw"
+    body = np.column_stack([TIME, VOLTS]).astype("<f8").tobytes()
+    path.write_bytes(header(flags="double") + body)
+    with pytest.raises(RawFileError, match="unknown Flags"):
+        read_raw(path)
+
+
+def test_repeated_name(tmp_path):
+    path = tmp_path / "twice.raw"
+    path.write_bytes(header(names=("time", "time"), data_line="Values:") + ASCII_REAL)
+    with pytest.raises(RawFileError, match="repeated"):
+        read_raw(path)
+
+
+def test_short_plot_before_the_next(tmp_path):
+    path = tmp_path / "short_then_next.raw"
+    body = np.column_stack([TIME, VOLTS]).astype("<f8").tobytes()
+    second = header(names=("frequency", "onoise_total"), points=1) + np.zeros(2).tobytes()
+    path.write_bytes(header() + body[:-8] + second)
+    with pytest.raises(RawFileError, match="stray"):
+        read_raw(path)
+
+
+def test_non_text_byte_in_values(tmp_path):
+    path = tmp_path / "byte.raw"
+    body = ASCII_REAL.replace(b"5.000000000000000e-01", b"5.000000000000000e-01\xff")
+    path.write_bytes(header(data_line="Values:") + body)
+    with pytest.raises(RawFileError, match="non-text"):
+        read_raw(path)
+
+
+@pytest.mark.parametrize("value", [np.nan, np.inf])
+def test_non_finite_value(tmp_path, value):
+    path = tmp_path / "nan.raw"
+    body = np.column_stack([TIME, [0.5, value, 1.0]]).astype("<f8").tobytes()
+    path.write_bytes(header() + body)
+    with pytest.raises(RawFileError, match="non-finite"):
         read_raw(path)

@@ -98,6 +98,10 @@ def test_unilateral_k_is_infinite(tmp_path):
     ("garbled_field.s2p", "non-numeric"),
     ("garbled_empty.s2p", "no data"),
     ("garbled_no_option.s2p", "before the option line"),
+    ("garbled_late_option.s2p", "before the option line"),
+    ("garbled_second_option.s2p", "second option line"),
+    ("garbled_nan.s2p", "non-finite"),
+    ("garbled_repeated_frequency.s2p", "increasing"),
 ])
 def test_garbled_touchstone(name, message):
     with pytest.raises(TouchstoneError, match=message):
