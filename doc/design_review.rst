@@ -28,8 +28,8 @@ and that the item is listed in ``signoff/pending``.
    * - R3
      - Cgs of M1 is device charge, not a netlist capacitor, and the fold's distortion was left out of the model, which moves predicted IIP3 past the 2 dB row.
      - Serious
-     - Cgs and Cgd from AC block runs, sweeps of M2 driven at its source, the fold loss in the model.
-     - Pending ``model``.
+     - Each device's terminal charges (Cgs, Cgd and their derivatives) and junctions come from block runs of rf_pair, M2 is swept from its source, and the fold tank with its loss is part of the network functions that AC runs of the whole extracted amplifier give.
+     - ``model_iip3`` at every corner (the model bench's own two-tone run), runs/model.md, tests/test_model.py.
    * - R4
      - The typical gain budget omitted coil loss and ro and came to 8.6 to 9.2 dB against 9 dB.
      - Serious
@@ -49,12 +49,12 @@ and that the item is listed in ``signoff/pending``.
      - Four leaf cells leave the single drawn core with no cell, and listing lna_core hides M1 from the model.
      - Serious
      - The four blocks stay one file each and make up lna_core.spice, which LVS matches with the drawing. signoff/clinicfold.toml lists lna_core with its layout, and the decks include lna.spice.
-     - ``signoff run``. lna_core is listed with its layout in both configurations, and clinicfold.toml judges every row on its extraction. The model will sweep the four blocks from their schematics (pending ``model``).
+     - ``signoff run``. lna_core is listed with its layout in both configurations, and clinicfold.toml judges every row on its extraction. rf_pair stays listed as a schematic cell, and the model bench sweeps it while its network and two-tone runs use the extracted core.
    * - R8
      - The stretch rows do not close in the budget.
      - Minor
      - Stated. SFDR needs IIP3 of at least NF - 18 dBm at every corner.
-     - ``sfdr_stretch`` (pending ``model``).
+     - ``sfdr_stretch``, from the model. It is missed at ss_cold (60.0 dB, runs/model.md), where IIP3 is -17 dBm.
    * - R9
      - A fine-step power-up run took 58 times the two-tone bench.
      - Minor
@@ -83,8 +83,8 @@ and that the item is listed in ``signoff/pending``.
    * - B2
      - A signed model error passes however low the model reads.
      - Serious
-     - iip3_error_db is to be the magnitude of model minus two-tone IIP3, tested with the model 3 dB high and 3 dB low.
-     - Pending ``model_error_magnitude``.
+     - iip3_error_db is the magnitude of model minus two-tone IIP3, tested with the model 3 dB high and 3 dB low.
+     - ``model_iip3``, tests/test_model.py.
    * - R13
      - IM3 steps up by 22 dB between -42 and -40 dBm per tone at tt.
      - Serious
@@ -118,7 +118,7 @@ and that the item is listed in ``signoff/pending``.
    * - R19
      - The circuit fault goes quiet once the core is drawn.
      - Minor
-     - The circuit faults patch spice/lna.spice (Ls entered as 12.9 nH, caught by s11) and spice/wells.spice (the deep n-well on vss, not caught and listed as a miss).
+     - The circuit faults patch spice/lna.spice (Ls entered as 12.9 nH, caught by s11), spice/rf_pair.spice, which the model sweeps (M2 lengthened to 0.18 um in the schematic alone, caught by model_iip3), and spice/wells.spice (the deep n-well on vss, not caught and listed as a miss).
      - ``faults`` in signoff/clinicfold.toml.
    * - R20
      - The reference pins leave their margin at the slow corners.

@@ -1,0 +1,742 @@
+import itertools
+import json
+import math
+import os
+import subprocess
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from clinicfold import cli
+
+BOLTZMANN = 1.380649e-23
+T0 = 290.0
+RS = 50.0
+F0 = 2.44e9
+F1 = 2.42e9
+F2 = 2.46e9
+
+# CONTROL VOLTAGES
+# Each device's current and charges are polynomials in three voltages taken
+# from its source. The order here is the order of every control vector.
+CONTROLS = ("vgs1", "vbs1", "vds1", "vsg2", "vsb2", "vsd2")
+
+# Unit currents injected into the amplifier's network, each from one device
+# terminal into that device's source
+INJECTIONS = {
+    "d1": ("fold", "src"),
+    "g1": ("rf_pad", "src"),
+    "b1": ("pw", "src"),
+    "d2": ("tank", "fold"),
+    "g2": ("gate2", "fold"),
+    "b2": ("nw", "fold"),
+    "s0": ("src", "0"),
+    "f0": ("fold", "0"),
+    "t0": ("tank", "0"),
+}
+
+PROBES = ("rf_pad", "src", "fold", "gate2", "tank", "pw", "nw", "rf_out")
+
+
+def control_vector(v):
+    """Control voltages from the node voltages of PROBES."""
+    return np.array([
+        v["rf_pad"] - v["src"], v["pw"] - v["src"], v["fold"] - v["src"],
+        v["fold"] - v["gate2"], v["fold"] - v["nw"], v["fold"] - v["tank"]])
+
+
+# TAYLOR TENSORS
+# A polynomial's second- and third-order parts as symmetric tensors, so that
+# the second-order current of two phasors u and v is u G2 v and the cubic one
+# G3[u, v, w]
+
+
+@dataclass
+class Element:
+    """One nonlinear current (kind "i") or charge (kind "q") of a device."""
+    name: str
+    kind: str
+    g2: np.ndarray
+    g3: np.ndarray
+    weights: dict = field(default_factory=dict)  # injection name -> sign
+
+
+def symmetric_tensors(coefficients, axes, size=len(CONTROLS)):
+    """Tensors from monomial coefficients {(i, j, k): c} over the given control axes."""
+    g2 = np.zeros((size, size))
+    g3 = np.zeros((size, size, size))
+    for powers, value in coefficients.items():
+        order = sum(powers)
+        if order not in (2, 3):
+            continue
+        indices = [axes[axis] for axis, power in enumerate(powers) for _ in range(power)]
+        orderings = set(itertools.permutations(indices))
+        target = g2 if order == 2 else g3
+        for index in orderings:
+            target[index] += value / len(orderings)
+    return g2, g3
+
+
+def junction_tensors(q2, q3, direction, size=len(CONTROLS)):
+    """Tensors of a one-port polynomial q2 u^2 + q3 u^3 with u = direction . x."""
+    u = np.zeros(size)
+    for axis, sign in direction.items():
+        u[axis] += sign
+    return q2 * np.einsum("p,q->pq", u, u), q3 * np.einsum("p,q,r->pqr", u, u, u)
+
+
+# NETWORK FUNCTIONS
+
+
+@dataclass
+class Network:
+    """Phasor responses of the linearised amplifier at one corner.
+
+    source[f] holds the control vector and rf_out per volt of source EMF,
+    injection[name][f] the same per ampere injected by INJECTIONS[name].
+    """
+    source: dict
+    injection: dict
+
+    def response(self, table, frequency):
+        if frequency >= 0:
+            return table[frequency]
+        controls, output = table[-frequency]
+        return np.conj(controls), np.conj(output)
+
+
+def _key(frequency):
+    return float(round(frequency))
+
+
+def intermodulation(network, elements, f1, f2, emf):
+    """Output amplitudes at f1, f2, 2f1-f2 and 2f2-f1 for EMF amplitude emf per tone.
+
+    Method of nonlinear currents: first-order control phasors drive every
+    element's second-order current, which the network turns into second-order
+    control phasors at the tone spacing and near twice the carrier; the cubic
+    terms and the mixing of first- and second-order phasors give the
+    third-order currents, which the network carries to rf_out.
+    """
+    first = {}
+    for frequency in (f1, f2):
+        controls, _ = network.source[_key(frequency)]
+        first[_key(frequency)] = controls * emf / 2
+        first[_key(-frequency)] = np.conj(controls) * emf / 2
+    tones = list(first)
+
+    def current(element, frequency, value):
+        return 2j * math.pi * frequency * value if element.kind == "q" else value
+
+    second = {}
+    for a, b in itertools.product(tones, tones):
+        frequency = _key(a + b)
+        if frequency == 0:
+            continue
+        for index, element in enumerate(elements):
+            value = current(element, frequency, first[a] @ element.g2 @ first[b])
+            second.setdefault(frequency, np.zeros(len(elements), complex))[index] += value
+
+    controls_second = {}
+    for frequency, currents in second.items():
+        total = 0
+        for element, value in zip(elements, currents):
+            for name, sign in element.weights.items():
+                controls, _ = network.response(network.injection[name], frequency)
+                total = total + sign * value * controls
+        controls_second[frequency] = total
+
+    amplitudes = {}
+    for target in (_key(2 * f1 - f2), _key(2 * f2 - f1)):
+        output = 0j
+        for element in elements:
+            value = 0j
+            for a, b, c in itertools.product(tones, tones, tones):
+                if _key(a + b + c) == target:
+                    value += np.einsum("pqr,p,q,r->", element.g3, first[a], first[b], first[c])
+            for a in tones:
+                rest = _key(target - a)
+                if rest in controls_second:
+                    value += 2 * first[a] @ element.g2 @ controls_second[rest]
+            value = current(element, target, value)
+            for name, sign in element.weights.items():
+                _, out = network.injection[name][target]
+                output += sign * out * value
+        amplitudes[target] = 2 * abs(output)
+
+    fundamentals = [abs(network.source[_key(f)][1]) * emf for f in (f1, f2)]
+    return fundamentals, [amplitudes[_key(2 * f1 - f2)], amplitudes[_key(2 * f2 - f1)]]
+
+
+def iip3_dbm(network, elements, f1=F1, f2=F2, pin_dbm=-45.0):
+    """Input IIP3 from the larger IM3 product, as the two-tone bench reads it."""
+    emf = math.sqrt(8 * RS * 1e-3 * 10 ** (pin_dbm / 10))
+    fundamentals, products = intermodulation(network, elements, f1, f2, emf)
+    fundamental_db = np.mean([20 * math.log10(value) for value in fundamentals])
+    worst_db = max(20 * math.log10(value) for value in products)
+    return pin_dbm - (worst_db - fundamental_db) / 2
+
+
+# SIMULATION DECKS
+# Every deck includes the corner's header and the cells' netlist, so the block
+# sweeps see the schematic rf_pair and the network runs the extracted core.
+
+
+def _ngspice(folder, name, text):
+    path = os.path.join(folder, name)
+    with open(path, "w") as handle:
+        handle.write(text)
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    log = path[:-3] + ".log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    text = open(log).read()
+    if result.returncode != 0 or "\nError" in text or text.startswith("Error"):
+        raise RuntimeError(f"ngspice failed on {path} (see {log})")
+
+
+def _wrdata(path, complex_values):
+    if not os.path.exists(path):
+        raise RuntimeError(f"{path}: ngspice wrote no data")
+    rows = np.atleast_2d(np.loadtxt(path))
+    if complex_values:
+        return rows[:, 1::3] + 1j * rows[:, 2::3]
+    return rows[:, 1::2]
+
+
+def amplifier_netlist(root):
+    """spice/lna.spice as a subcircuit with its inner nets brought out.
+
+    gate2 is a net inside lna_core, so it is added to the core's ports too.
+    """
+    text = open(os.path.join(root, "spice", "lna.spice")).read()
+    head = ".subckt lna rf_in rf_out vdd vss iref_n iref_p"
+    core = "xcore rf_pad rf_out vdd vss iref_n iref_p src fold tank pw nw tapn tapp lna_core"
+    if head not in text or ".ends lna" not in text or core not in text:
+        raise RuntimeError("spice/lna.spice: the lna subcircuit or its core instance was not found")
+    body = text.split(head, 1)[1].split(".ends lna", 1)[0].replace(core, core[:-9] + " gate2 lna_core")
+    return f"{head} rf_pad src fold tank pw nw gate2{body}.ends lna\n"
+
+
+def core_netlist(netlist):
+    """The cells' netlist with gate2 added to lna_core's ports."""
+    text = open(netlist).read()
+    head = ".subckt lna_core rf_pad rf_out vdd vss iref_n iref_p src fold tank pw nw tapn tapp"
+    if text.count(head) != 1:
+        raise RuntimeError(f"{netlist}: lna_core's port line was not found once")
+    return text.replace(head, head + " gate2")
+
+
+def network_deck(root, header, frequencies_source, frequencies_injection, scale=None):
+    probes = " ".join(f"v({name})" for name in PROBES)
+    lines = [
+        "altermod xlna.xwells.xdpw:diodeint rs = 0",
+        "altermod xlna.xwells.xdnw:diodeint rs = 0",
+        "op",
+        f"wrdata op.txt {probes} i(vdd) i(vbench)",
+    ]
+    for index, frequency in enumerate(frequencies_source):
+        lines += [f"ac lin 1 {frequency:.6g} {frequency:.6g}", f"wrdata source_{index}.txt {probes}"]
+    lines.append("alter vin acmag = 0")
+    for name in INJECTIONS:
+        lines.append(f"alter i{name} acmag = 1")
+        for index, frequency in enumerate(frequencies_injection):
+            lines += [f"ac lin 1 {frequency:.6g} {frequency:.6g}", f"wrdata {name}_{index}.txt {probes}"]
+        lines.append(f"alter i{name} acmag = 0")
+    sources = "\n".join(f"i{name} {plus} {minus} dc 0 ac 0" for name, (plus, minus) in INJECTIONS.items())
+    refs = os.path.join(root, "benches", "refs.spice")
+    # the header comes after refs.spice, so that a parameter swept by signoff
+    # overrides the default that refs.spice sets
+    return f"""clinicfold model network
+.include {refs}
+.include {os.path.abspath(header)}
+.include network_cells.spice
+.include {os.path.join(root, "spice", "coil.spice")}
+.include {os.path.join(root, "spice", "wells.spice")}
+{amplifier_netlist(root)}
+vdd vdd 0 {{vdd}}
+vbench supply 0 {{vdd}}
+xrefs supply iref_n iref_p bench_refs
+xlna rf_in rf_out vdd 0 iref_n iref_p rf_pad src fold tank pw nw gate2 lna
+vin emf 0 dc 0 ac 1
+rsource emf rf_in 50
+rload rf_out 0 50
+{sources}
+.control
+""" + "\n".join(lines) + "\n.endc\n.end\n"
+
+
+def run_network(folder, root, header, netlist, f1=F1, f2=F2):
+    """Operating point and network functions of the whole amplifier."""
+    with open(os.path.join(folder, "network_cells.spice"), "w") as handle:
+        handle.write(core_netlist(netlist))
+    source = [F0, f1, f2]
+    injection = [f2 - f1, 2 * f1, 2 * f2, f1 + f2, 2 * f1 - f2, 2 * f2 - f1, F0]
+    _ngspice(folder, "network.sp", network_deck(root, header, source, injection))
+
+    values = _wrdata(os.path.join(folder, "op.txt"), False)[0]
+    operating = dict(zip(PROBES + ("i_vdd", "i_vbench"), values))
+
+    def read(name):
+        row = _wrdata(os.path.join(folder, name), True)[0]
+        voltages = dict(zip(PROBES, row))
+        return control_vector(voltages), voltages["rf_out"]
+
+    network = Network(
+        source={_key(f): read(f"source_{i}.txt") for i, f in enumerate(source)},
+        injection={name: {_key(f): read(f"{name}_{i}.txt") for i, f in enumerate(injection)}
+                   for name in INJECTIONS})
+    return operating, network
+
+
+# BLOCK SWEEPS
+# rf_pair is held at the amplifier's operating point by ideal sources, and three
+# terminal voltages of one device step over a 7 x 7 x 7 grid of 10 mV around it.
+# A fifth-order fit over +-30 mV gives the second and third derivatives.
+
+STEP = 0.01
+HALF = 3
+FIT_ORDER = 5
+QUANTITIES = ("id", "qg", "qd", "qb", "ibs", "ibd", "capbs", "capbd", "cgs", "cgd", "cgso", "cgdo")
+
+DEVICES = {
+    "m1": {"instance": "m.xpair.xm1.msky130_fd_pr__nfet_01v8_lvt",
+           "swept": ("gate", "pw", "fold"), "sign": 1, "axes": (0, 1, 2)},
+    "m2": {"instance": "m.xpair.xm2.msky130_fd_pr__pfet_01v8",
+           "swept": ("gate2", "nw", "tank"), "sign": -1, "axes": (3, 4, 5)},
+}
+TERMINALS = ("gate", "src", "fold", "gate2", "tank", "pw", "nw")
+
+
+def sweep_deck(header, netlist, operating, device):
+    spec = DEVICES[device]
+    first, second, third = spec["swept"]
+    bias = {name: operating["rf_pad" if name == "gate" else name] for name in TERMINALS}
+    lines = ["clinicfold model block sweep", f".include {os.path.abspath(header)}", f".include {os.path.abspath(netlist)}"]
+    lines += [f"v{name} {name} 0 {bias[name]:.9g}" for name in TERMINALS]
+    lines += ["xpair gate src fold gate2 tank pw nw 0 rf_pair", ".control"]
+    saved = " ".join(f"@{spec['instance']}[{quantity}]" for quantity in QUANTITIES)
+    lines.append(f"save {saved}")
+    span = HALF * STEP
+    for index in range(2 * HALF + 1):
+        lines.append(f"alter v{third} dc = {bias[third] + (index - HALF) * STEP:.9g}")
+        lines.append(f"dc v{first} {bias[first] - span:.9g} {bias[first] + span + STEP / 2:.9g} {STEP:g} "
+                     f"v{second} {bias[second] - span:.9g} {bias[second] + span + STEP / 2:.9g} {STEP:g}")
+        lines.append(f"wrdata sweep_{device}_{index}.txt {saved}")
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def run_sweep(folder, header, netlist, operating, device):
+    """Grid of every QUANTITY, indexed [quantity, first, second, third]."""
+    _ngspice(folder, f"sweep_{device}.sp", sweep_deck(header, netlist, operating, device))
+    points = 2 * HALF + 1
+    grid = np.zeros((len(QUANTITIES), points, points, points))
+    for index in range(points):
+        rows = _wrdata(os.path.join(folder, f"sweep_{device}_{index}.txt"), False)
+        if rows.shape != (points * points, len(QUANTITIES)):
+            raise RuntimeError(f"sweep of {device}: {rows.shape} values, expected {(points * points, len(QUANTITIES))}")
+        # the first source runs fastest
+        grid[:, :, :, index] = rows.T.reshape(len(QUANTITIES), points, points).transpose(0, 2, 1)
+    return grid
+
+
+def polynomial_fit(values, order=FIT_ORDER):
+    """Monomial coefficients {(i, j, k): c} of a grid over the three swept offsets, in V."""
+    offsets = (np.arange(2 * HALF + 1) - HALF).astype(float)
+    a, b, c = np.meshgrid(offsets, offsets, offsets, indexing="ij")
+    powers = [(i, j, k) for i in range(order + 1) for j in range(order + 1) for k in range(order + 1)
+              if i + j + k <= order]
+    matrix = np.stack([a.ravel() ** i * b.ravel() ** j * c.ravel() ** k for i, j, k in powers], axis=1)
+    coefficients, *_ = np.linalg.lstsq(matrix, values.ravel(), rcond=None)
+    return {p: value / STEP ** sum(p) for p, value in zip(powers, coefficients)}
+
+
+def line_fit(voltage, values, order=FIT_ORDER):
+    """Coefficients of a one-port function of voltage offsets, lowest first."""
+    return np.polynomial.polynomial.polyfit(voltage.ravel(), values.ravel(), order)
+
+
+# DEVICE ELEMENTS
+
+
+def device_elements(device, grid):
+    """Nonlinear elements of one device from its swept grid, in CONTROLS order."""
+    spec = DEVICES[device]
+    axes = spec["axes"]
+    nmos = device == "m1"
+    offsets = (np.arange(2 * HALF + 1) - HALF) * STEP
+    first, second, third = np.meshgrid(offsets, offsets, offsets, indexing="ij")
+    fits = {}
+    for index, quantity in enumerate(QUANTITIES):
+        coefficients = polynomial_fit(grid[index])
+        # M2 is swept by its gate, well and drain, so each order of its
+        # source-referred voltages takes the sign (-1)^order
+        fits[quantity] = {p: value * spec["sign"] ** sum(p) for p, value in coefficients.items()}
+
+    # ngspice reports the PMOS terminal charges with the NMOS sign
+    charge_sign = 1.0
+    if fits["qg"][(1, 0, 0)] * (1 if nmos else -1) < 0:
+        charge_sign = -1.0
+
+    drain, gate, bulk = ("d1", "g1", "b1") if nmos else ("d2", "g2", "b2")
+    elements = [Element(f"{device}.id", "i", *symmetric_tensors(fits["id"], axes), {drain: 1 if nmos else -1})]
+    for quantity, injection in (("qg", gate), ("qd", drain), ("qb", bulk)):
+        scaled = {p: charge_sign * value for p, value in fits[quantity].items()}
+        elements.append(Element(f"{device}.{quantity}", "q", *symmetric_tensors(scaled, axes), {injection: 1}))
+
+    # Junctions: the source junction's forward voltage is the body-source
+    # voltage (M1) or the source-body voltage (M2), the drain junction's that
+    # less the drain-source voltage. Each carries its DC current and the
+    # charge integrated from its capacitance.
+    if nmos:
+        source_forward, source_direction = second, {axes[1]: 1}
+        drain_forward, drain_direction = second - third, {axes[1]: 1, axes[2]: -1}
+        source_weights, drain_weights = {bulk: 1}, {bulk: 1, drain: -1}
+    else:
+        source_forward, source_direction = -second, {axes[1]: 1}
+        drain_forward, drain_direction = -second + third, {axes[1]: 1, axes[2]: -1}
+        source_weights, drain_weights = {bulk: -1}, {bulk: -1, drain: 1}
+    index = {quantity: QUANTITIES.index(quantity) for quantity in QUANTITIES}
+    for label, forward, direction, weights in (
+            ("bs", source_forward, source_direction, source_weights),
+            ("bd", drain_forward, drain_direction, drain_weights)):
+        current = line_fit(forward, grid[index["i" + label]])
+        capacitance = line_fit(forward, grid[index["cap" + label]])
+        elements.append(Element(f"{device}.i{label}", "i",
+                                *junction_tensors(current[2], current[3], direction), dict(weights)))
+        elements.append(Element(f"{device}.q{label}", "q",
+                                *junction_tensors(capacitance[1] / 2, capacitance[2] / 3, direction), dict(weights)))
+    return elements, fits
+
+
+# NOISE
+# rf_pair is held at the operating point as for the sweeps, and each device's
+# channel noise is read as the drop across a milliohm in its source (M1) or
+# drain (M2) lead. The coils' and the board part's loss resistors are taken
+# from the netlist; every other resistor and device of the core is left out.
+
+SENSE = 1e-3
+
+
+def noise_deck(header, netlist, operating):
+    bias = {name: operating["rf_pad" if name == "gate" else name] for name in TERMINALS}
+    lines = ["clinicfold model block noise", f".include {os.path.abspath(header)}", f".include {os.path.abspath(netlist)}"]
+    for name in TERMINALS:
+        node = {"src": "src_lead", "tank": "tank_lead"}.get(name, name)
+        lines.append(f"v{name} {node} 0 {bias[name]:.9g}" + (" ac 1" if name == "gate" else ""))
+    lines += [f"rsrc src src_lead {SENSE:g} noisy=0", f"rtank tank tank_lead {SENSE:g} noisy=0",
+              "xpair gate src fold gate2 tank pw nw 0 rf_pair", ".control"]
+    for plot, node in ((1, "src"), (2, "tank")):
+        lines += [f"noise v({node}) vgate lin 1 {F0:g} {F0:g}", f"setplot noise{plot}",
+                  f"wrdata noise_{node}.txt onoise_spectrum"]
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def run_noise(folder, header, netlist, operating):
+    """Channel noise current densities of M1 and M2 in A^2/Hz."""
+    _ngspice(folder, "noise.sp", noise_deck(header, netlist, operating))
+    densities = {}
+    for device, node in (("m1", "src"), ("m2", "tank")):
+        rows = _wrdata(os.path.join(folder, f"noise_{node}.txt"), False)
+        densities[device] = float(rows[0, 0]) ** 2 / SENSE ** 2
+    return densities
+
+
+def spice_number(text):
+    scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+    text = text.lower()
+    for suffix in ("meg", "t", "g", "k", "m", "u", "n", "p", "f"):
+        if text.endswith(suffix):
+            return float(text[: -len(suffix)]) * scale[suffix]
+    return float(text)
+
+
+def coil_losses(root):
+    """Series loss resistor of each coil in spice/lna.spice, by the node it loads."""
+    losses = {}
+    for line in open(os.path.join(root, "spice", "lna.spice")):
+        fields = line.split()
+        if len(fields) == 6 and fields[3] == "coil":
+            inductance = spice_number(fields[4].split("=")[1])
+            quality = spice_number(fields[5].split("=")[1])
+            losses[fields[1]] = (inductance, 2 * math.pi * F0 * inductance / quality)
+    return losses
+
+
+def noise_figure(network, densities, losses, temperature):
+    """NF at F0 from the source, both channels and the coils' loss resistors."""
+    key = _key(F0)
+    gain = abs(network.source[key][1])
+    source = 4 * BOLTZMANN * T0 * RS * gain ** 2
+    kt = 4 * BOLTZMANN * (temperature + 273.15)
+    added = {
+        "m1": densities["m1"] * abs(network.injection["d1"][key][1]) ** 2,
+        "m2": densities["m2"] * abs(network.injection["d2"][key][1]) ** 2,
+    }
+    # the gate coil and the board part sit in the source loop, so their noise
+    # reaches rf_out as the source's does; the others shunt src, fold and tank
+    for node, injection in (("board", None), ("src", "s0"), ("vdd", "f0"), ("tank", "t0")):
+        if node not in losses:
+            raise ValueError(f"spice/lna.spice: no coil on {node}")
+        inductance, resistance = losses[node]
+        if injection is None:
+            added[f"coil_{node}"] = kt * (resistance + BOARD_LOSS) * gain ** 2
+        else:
+            norton = kt * resistance / abs(resistance + 2j * math.pi * F0 * inductance) ** 2
+            added[f"coil_{node}"] = norton * abs(network.injection[injection][key][1]) ** 2
+    return 10 * math.log10(1 + sum(added.values()) / source), {k: v / source for k, v in added.items()}
+
+
+BOARD_LOSS = 0.25
+
+
+# EXTRACTED WIRING
+# Magic writes each wire capacitance as a C card between two nets of lna_core
+
+
+def wiring_capacitance(netlist, net, other=None):
+    """Sum of the extracted C cards on a net (to one other net, if given), in F."""
+    total = 0.0
+    found = False
+    for line in open(netlist):
+        fields = line.split()
+        if len(fields) != 4 or not fields[0].upper().startswith("C"):
+            continue
+        found = True
+        ends = fields[1:3]
+        if net in ends and (other is None or other in ends):
+            total += spice_number(fields[3])
+    if not found:
+        raise ValueError(f"{netlist}: no extracted capacitance cards")
+    return total
+
+
+# FIT AND PREDICTION
+
+
+def fit(folder, root, header, netlist, temperature):
+    """Every model parameter at one corner, as a flat dictionary."""
+    operating, network = run_network(folder, root, header, netlist)
+    elements = []
+    parameters = {}
+    for device in DEVICES:
+        grid = run_sweep(folder, header, netlist, operating, device)
+        device_parts, fits = device_elements(device, grid)
+        elements += device_parts
+        # ngspice gives dQg/dVs and dQg/dVd without the overlap capacitances
+        centre = {quantity: grid[QUANTITIES.index(quantity), HALF, HALF, HALF] for quantity in QUANTITIES}
+        parameters.update({
+            f"i_{device}_ma": fits["id"][(0, 0, 0)] * 1e3,
+            f"gm_{device}_ms": fits["id"][(1, 0, 0)] * 1e3,
+            f"gmb_{device}_ms": fits["id"][(0, 1, 0)] * 1e3,
+            f"gds_{device}_ms": fits["id"][(0, 0, 1)] * 1e3,
+            f"g2_{device}": fits["id"][(2, 0, 0)],
+            f"g3_{device}": fits["id"][(3, 0, 0)],
+            f"cgs_{device}_ff": (centre["cgso"] - centre["cgs"]) * 1e15,
+            f"cgd_{device}_ff": (centre["cgdo"] - centre["cgd"]) * 1e15,
+        })
+    for net in ("rf_pad", "src", "fold", "tank"):
+        parameters[f"c_{net}_wiring_ff"] = wiring_capacitance(netlist, net) * 1e15
+    parameters["c_fold_tank_ff"] = wiring_capacitance(netlist, "fold", "tank") * 1e15
+    densities = run_noise(folder, header, netlist, operating)
+    nf, shares = noise_figure(network, densities, coil_losses(root), temperature)
+    key = _key(F0)
+    parameters.update({
+        "s21_db": 20 * math.log10(2 * abs(network.source[key][1])),
+        "nf_db": nf,
+        "iip3_dbm": iip3_dbm(network, elements),
+        "iip3_channels_dbm": iip3_dbm(network, [e for e in elements if e.name.endswith(".id")]),
+        "noise_m1_pa2": densities["m1"] * 1e24,
+        "noise_m2_pa2": densities["m2"] * 1e24,
+    })
+    return parameters, network, elements, operating
+
+
+def sfdr_db(iip3, nf, bandwidth):
+    """Spurious-free dynamic range, input-referred, in a bandwidth in Hz."""
+    floor = -174 + nf + 10 * math.log10(bandwidth)
+    return 2 / 3 * (iip3 - floor)
+
+
+def predict(parameters, pin_dbm, bandwidth):
+    """Figures at an input level per tone (dBm) and a bandwidth (Hz)."""
+    gain = parameters["s21_db"]
+    iip3 = parameters["iip3_dbm"]
+    floor = -174 + parameters["nf_db"] + 10 * math.log10(bandwidth)
+    return {
+        "gain_db": gain,
+        "noise_floor_dbm": floor,
+        "iip3_dbm": iip3,
+        "im3_out_dbm": 3 * pin_dbm - 2 * iip3 + gain,
+        "sfdr_db": sfdr_db(iip3, parameters["nf_db"], bandwidth),
+    }
+
+
+# TWO-TONE TRANSIENT
+# The model's own run of the two-tone bench's deck on the same netlist
+
+
+def twotone_deck(root, header, netlist):
+    deck = open(os.path.join(root, "benches", "twotone.sp")).read()
+    amplifier = open(os.path.join(root, "spice", "lna.spice")).read()
+    includes = [line for line in amplifier.splitlines() if line.startswith(".include")]
+    if includes != [".include lna_core.spice", ".include coil.spice", ".include wells.spice"]:
+        raise RuntimeError(f"spice/lna.spice: unexpected includes {includes}")
+    amplifier = "\n".join(line for line in amplifier.splitlines() if not line.startswith(".include"))
+    for old in (".include ../spice/lna.spice\n", ".include refs.spice\n"):
+        if old not in deck:
+            raise RuntimeError(f"benches/twotone.sp: '{old.strip()}' not found")
+    cells = "\n".join([
+        f".include {os.path.abspath(header)}", f".include {os.path.abspath(netlist)}",
+        f".include {os.path.join(root, 'spice', 'coil.spice')}",
+        f".include {os.path.join(root, 'spice', 'wells.spice')}", amplifier, ""])
+    deck = deck.replace(".include ../spice/lna.spice\n", cells)
+    return deck.replace(".include refs.spice\n", f".include {os.path.join(root, 'benches', 'refs.spice')}\n")
+
+
+def run_twotone(folder, root, header, netlist, pin_dbm=-45.0):
+    from clinicfold import rawfile, twotone
+    _ngspice(folder, "twotone.sp", twotone_deck(root, header, netlist))
+    path = os.path.join(folder, "twotone.raw")
+    vectors = rawfile.read_raw(path)
+    time = rawfile.vector(vectors, "time", path)
+    volts = rawfile.vector(vectors, "v(rf_out)", path)
+    step = (time[-1] - time[0]) / (len(time) - 1)
+    stop = time[-1] + step
+    return twotone.from_waveform(time, volts, F1, F2, pin_dbm, stop - 50e-9, stop).iip3_dbm
+
+
+def iip3_error_db(model_dbm, twotone_dbm):
+    """Magnitude of the model's IIP3 error against the two-tone transient."""
+    return abs(model_dbm - twotone_dbm)
+
+
+# COMMANDS
+
+
+def _environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_CORNER")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise RuntimeError(f"not run by signoff: {' '.join(missing)} unset")
+    return {name: os.environ[name] for name in names}
+
+
+def bench(args):
+    env = _environment()
+    root = os.getcwd()
+    folder = env["SIGNOFF_DIR"]
+    parameters, *_ = fit(folder, root, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], float(env["SIGNOFF_TEMP"]))
+    parameters["corner"] = env["SIGNOFF_CORNER"]
+    figures = {
+        "s21_model_db": parameters["s21_db"],
+        "nf_model_db": parameters["nf_db"],
+        "iip3_model_dbm": parameters["iip3_dbm"],
+        "sfdr_db": sfdr_db(parameters["iip3_dbm"], parameters["nf_db"], args.bandwidth),
+    }
+    if os.environ.get("SIGNOFF_TRANSIENT", "1") not in ("0", "0.0"):
+        twotone_dbm = run_twotone(folder, root, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
+        parameters["iip3_twotone_dbm"] = twotone_dbm
+        figures["iip3_twotone_dbm"] = twotone_dbm
+        figures["iip3_error_db"] = iip3_error_db(parameters["iip3_dbm"], twotone_dbm)
+    with open(os.path.join(folder, "model.json"), "w") as handle:
+        json.dump(parameters, handle, indent=1, sort_keys=True)
+    cli.report(**figures)
+
+
+COLUMNS = (
+    "corner", "s21_db", "nf_db", "iip3_dbm", "iip3_channels_dbm",
+    "i_m1_ma", "gm_m1_ms", "gmb_m1_ms", "gds_m1_ms", "g2_m1", "g3_m1", "cgs_m1_ff", "cgd_m1_ff",
+    "i_m2_ma", "gm_m2_ms", "gmb_m2_ms", "gds_m2_ms", "g2_m2", "g3_m2", "cgs_m2_ff", "cgd_m2_ff",
+    "noise_m1_pa2", "noise_m2_pa2",
+    "c_rf_pad_wiring_ff", "c_src_wiring_ff", "c_fold_wiring_ff", "c_tank_wiring_ff", "c_fold_tank_ff")
+
+
+def table(args):
+    rows = []
+    for path in args.fits:
+        with open(path) as handle:
+            parameters = json.load(handle)
+        missing = [name for name in COLUMNS if name not in parameters]
+        if missing:
+            raise ValueError(f"{path}: no {', '.join(missing)}")
+        rows.append(parameters)
+    if not rows:
+        raise ValueError("no fits given")
+    lines = [f"| {' | '.join(COLUMNS)} |", "|" + "---|" * len(COLUMNS)]
+    for parameters in rows:
+        cells = [parameters["corner"]] + [f"{parameters[name]:.4g}" for name in COLUMNS[1:]]
+        lines.append(f"| {' | '.join(cells)} |")
+    print("\n".join(lines))
+
+
+def read_table(path):
+    """Rows of a model table by corner, as floats."""
+    if not os.path.exists(path):
+        raise ValueError(f"{path} does not exist (make model writes it)")
+    rows = {}
+    header = None
+    for line in open(path):
+        if not line.startswith("|") or line.startswith("|---"):
+            continue
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if header is None:
+            header = cells
+            continue
+        if len(cells) != len(header):
+            raise ValueError(f"{path}: a row has {len(cells)} cells against {len(header)} columns")
+        row = dict(zip(header, cells))
+        try:
+            rows[row["corner"]] = {name: float(value) for name, value in row.items() if name != "corner"}
+        except (KeyError, ValueError) as error:
+            raise ValueError(f"{path}: unreadable row {line.strip()!r} ({error})") from None
+    if not rows:
+        raise ValueError(f"{path}: no model rows")
+    return rows
+
+
+def _number(name, text):
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} must be a number, got {text!r}") from None
+    if not math.isfinite(value):
+        raise ValueError(f"{name} must be finite, got {text!r}")
+    return value
+
+
+def predict_command(args):
+    pin = _number("PIN", args.pin)
+    bandwidth = _number("BW", args.bw)
+    if bandwidth <= 0:
+        raise ValueError(f"BW must be positive, got {args.bw!r}")
+    rows = read_table(args.table)
+    if args.corner not in rows:
+        raise ValueError(f"unknown corner {args.corner!r}; {args.table} holds {', '.join(rows)}")
+    figures = predict(rows[args.corner], pin, bandwidth)
+    print(f"model at {args.corner}, {pin:g} dBm per tone, {bandwidth:g} Hz ({args.table})")
+    cli.report(**figures)
+
+
+def main():
+    parser = cli.Parser(prog="clinicfold.model")
+    commands = parser.add_subparsers(dest="command", required=True)
+    run = commands.add_parser("bench", help="fit, predict and compare with a two-tone run, under signoff")
+    run.add_argument("--bandwidth", type=float, default=2e6)
+    run.set_defaults(action=bench)
+    collect = commands.add_parser("table", help="a Markdown table of fitted parameters")
+    collect.add_argument("fits", nargs="*")
+    collect.set_defaults(action=table)
+    figures = commands.add_parser("predict", help="gain, noise floor, IIP3, IM3 and SFDR")
+    figures.add_argument("--pin", default="")
+    figures.add_argument("--bw", default="")
+    figures.add_argument("--corner", default="tt")
+    figures.add_argument("--table", default="runs/model.md")
+    figures.set_defaults(action=predict_command)
+    args = parser.parse_args()
+    args.action(args)
+
+
+if __name__ == "__main__":
+    cli.run(main, "clinicfold.model")

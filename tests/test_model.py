@@ -1,0 +1,174 @@
+import math
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from clinicfold import model
+
+CASES = "tests/cases"
+
+# SYNTHETIC STAGE
+# One device with i = g1 v + g2 v^2 + g3 v^3 in its gate-source voltage, its
+# source returned through Zs and its gate driven straight from the EMF. Its
+# drain current into 1 ohm is the output.
+
+G1, G2, G3 = 20e-3, 0.1, 0.4
+
+
+def inductive(frequency):
+    return 5 + 2j * math.pi * frequency * 1.5e-9
+
+
+def capacitive(frequency):
+    return 5 + 1 / (2j * math.pi * frequency * 2e-12)
+
+
+def stage(impedance, g2=G2, g3=G3):
+    def unit(value):
+        vector = np.zeros(len(model.CONTROLS), complex)
+        vector[0] = value
+        return vector
+
+    frequencies = [model.F1, model.F2, model.F2 - model.F1, 2 * model.F1, 2 * model.F2,
+                   model.F1 + model.F2, 2 * model.F1 - model.F2, 2 * model.F2 - model.F1]
+    source, injection = {}, {}
+    for frequency in frequencies:
+        loop = 1 + G1 * impedance(frequency)
+        source[model._key(frequency)] = (unit(1 / loop), G1 / loop)
+        injection[model._key(frequency)] = (unit(-impedance(frequency) / loop), 1 / loop)
+    network = model.Network(source=source, injection={"d1": injection})
+    coefficients = {(2, 0, 0): g2, (3, 0, 0): g3}
+    element = model.Element("m1.id", "i", *model.symmetric_tensors(coefficients, (0, 1, 2)), {"d1": 1})
+    return network, [element]
+
+
+def closed_form_iip3(impedance, pin=-45.0, g2=G2, g3=G3):
+    """Input IIP3 of the degenerated stage (Wambacq and Sansen, Distortion Analysis
+    of Analog Integrated Circuits, the inductively degenerated common-source stage)."""
+    def feedback(frequency):
+        return impedance(frequency) / (1 + G1 * impedance(frequency))
+
+    emf = math.sqrt(8 * model.RS * 1e-3 * 10 ** (pin / 10))
+    products = []
+    for high, low in ((model.F1, model.F2), (model.F2, model.F1)):
+        epsilon = g3 - 2 / 3 * g2 ** 2 * (2 * feedback(high - low) + feedback(2 * high))
+        v_high = emf / abs(1 + G1 * impedance(high))
+        v_low = emf / abs(1 + G1 * impedance(low))
+        product = 3 / 4 * abs(epsilon) * v_high ** 2 * v_low / abs(1 + G1 * impedance(2 * high - low))
+        products.append(20 * math.log10(product))
+    fundamentals = [20 * math.log10(G1 * emf / abs(1 + G1 * impedance(f))) for f in (model.F1, model.F2)]
+    return pin - (max(products) - np.mean(fundamentals)) / 2
+
+
+@pytest.mark.parametrize("impedance", [inductive, capacitive])
+def test_stage_meets_closed_form(impedance):
+    network, elements = stage(impedance)
+    assert model.iip3_dbm(network, elements) == pytest.approx(closed_form_iip3(impedance), abs=0.01)
+
+
+@pytest.mark.parametrize("impedance", [inductive, capacitive])
+def test_stage_catches_factor_of_two(impedance):
+    expected = closed_form_iip3(impedance)
+    for wrong in (stage(impedance, g3=2 * G3), stage(impedance, g2=math.sqrt(2) * G2)):
+        assert abs(model.iip3_dbm(*wrong) - expected) > 0.5
+
+
+def test_second_order_term_follows_reactance():
+    shifts = []
+    for impedance in (inductive, capacitive):
+        without = model.iip3_dbm(*stage(impedance, g2=0.0))
+        assert without == pytest.approx(closed_form_iip3(impedance, g2=0.0), abs=0.01)
+        shifts.append(model.iip3_dbm(*stage(impedance)) - without)
+    assert abs(shifts[0] - shifts[1]) > 0.5
+
+
+def test_level_does_not_move_intercept():
+    network, elements = stage(inductive)
+    assert model.iip3_dbm(network, elements, pin_dbm=-60) == pytest.approx(
+        model.iip3_dbm(network, elements, pin_dbm=-30), abs=1e-6)
+
+
+# ERROR MAGNITUDE
+
+
+@pytest.mark.parametrize("offset", [3.0, -3.0])
+def test_error_is_a_magnitude(offset):
+    error = model.iip3_error_db(-4.1 + offset, -4.1)
+    assert error == pytest.approx(3.0)
+    assert error > 2.0
+
+
+# PREDICTION
+
+
+def test_predict_figures():
+    figures = model.predict({"s21_db": 10.0, "nf_db": 3.0, "iip3_dbm": -5.0}, -30.0, 2e6)
+    floor = -174 + 3 + 10 * math.log10(2e6)
+    assert figures["noise_floor_dbm"] == pytest.approx(floor)
+    assert figures["im3_out_dbm"] == pytest.approx(-90 + 10 + 10)
+    assert figures["sfdr_db"] == pytest.approx(2 / 3 * (-5 - floor))
+
+
+def predict(*arguments):
+    return subprocess.run([sys.executable, "-m", "clinicfold.model", "predict", "--table",
+                           f"{CASES}/model_table.md", *arguments], capture_output=True, text=True)
+
+
+def test_predict_command():
+    result = predict("--pin", "-30", "--bw", "2e6")
+    assert result.returncode == 0, result.stderr
+    assert "sfdr_db = " in result.stdout
+    assert "model at tt" in result.stdout
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--bw", "2e6"], "PIN must be a number"),
+    (["--pin", "-30"], "BW must be a number"),
+    (["--pin", "low", "--bw", "2e6"], "PIN must be a number"),
+    (["--pin", "-30", "--bw", "wide"], "BW must be a number"),
+    (["--pin", "nan", "--bw", "2e6"], "PIN must be finite"),
+    (["--pin", "-30", "--bw", "0"], "BW must be positive"),
+    (["--pin", "-30", "--bw", "2e6", "--corner", "nokit_hot"], "unknown corner"),
+])
+def test_predict_rejects_bad_arguments(arguments, message):
+    result = predict(*arguments)
+    assert result.returncode != 0
+    lines = result.stderr.strip().splitlines()
+    assert len(lines) == 1 and message in lines[0]
+    assert result.stdout == ""
+
+
+def test_predict_needs_the_table(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "clinicfold.model", "predict", "--pin", "-30", "--bw", "2e6",
+                             "--table", str(tmp_path / "none.md")], capture_output=True, text=True)
+    assert result.returncode != 0 and "does not exist" in result.stderr
+
+
+def test_make_predict_rejects_a_missing_pin():
+    result = subprocess.run(["make", "-s", "predict", "BW=2e6", "MODEL_TABLE=tests/cases/model_table.md"],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "clinicfold.model: error: PIN must be a number" in result.stderr
+
+
+def test_garbled_table(tmp_path):
+    path = tmp_path / "model.md"
+    path.write_text("| corner | s21_db | nf_db | iip3_dbm |\n|---|---|---|---|\n| tt | 9.8 | 3.1 |\n")
+    with pytest.raises(ValueError, match="cells against"):
+        model.read_table(str(path))
+    path.write_text("| corner | s21_db | nf_db | iip3_dbm |\n|---|---|---|---|\n| tt | 9.8 | three | -4 |\n")
+    with pytest.raises(ValueError, match="unreadable row"):
+        model.read_table(str(path))
+
+
+def test_wiring_capacitance(tmp_path):
+    path = tmp_path / "core.spice"
+    path.write_text(".subckt core fold tank src\nCw0 fold tank 7.85e-14\nCw1 fold src 2f\nC2 tank vss 0.1p\n.ends core\n")
+    assert model.wiring_capacitance(str(path), "fold") == pytest.approx(80.5e-15)
+    assert model.wiring_capacitance(str(path), "fold", "tank") == pytest.approx(78.5e-15)
+    empty = tmp_path / "schematic.spice"
+    empty.write_text(".subckt core fold tank\nxm1 fold tank nfet\n.ends core\n")
+    with pytest.raises(ValueError, match="no extracted capacitance"):
+        model.wiring_capacitance(str(empty), "fold")

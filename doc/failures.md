@@ -117,3 +117,10 @@ Extracted, the p-well sat 31 mV lower than on the schematic at ss_cold (0.519 ag
 
 - Fix: row B's six end dummies share no diffusion with a mirror unit, so their strips and gates are tied to the p-well at its tap ring. Their junctions carry no bias, which also takes about 19 um2 of forward-biased n+ off the body current. Row A keeps its two vss dummies beside the mirror units, and one of them still extracts with ps = 0.
 
+
+## The channels alone miss the intercept
+
+The first model held only the drain currents of M1 and M2 as nonlinear, with their second and third derivatives from the block sweeps and the network of the extracted amplifier. It read IIP3 -6.3 dBm at tt against -4.1 dBm from the two-tone bench, 2.2 dB off, and -5.6 dBm on the schematic core against -0.3 dBm (hand runs of the model's decks on the netlists of `signoff sim signoff/clinicfold.toml twotone --corner tt`, with and without `--schematic`).
+
+- Cause: M2's gate and drain charges and its source junction, which the n-well biases forward by about 0.53 V, carry IM3 currents of the same size as the channels, and they partly cancel. Taking one element out at a time at tt moves the intercept from -4.1 dBm to between -3.6 and -7.7 dBm. A schematic two-tone run with M2's junction areas set to zero read -1.5 dBm against -0.3 dBm.
+- Fix: the block sweeps also record each device's terminal charges, its junction currents and its junction capacitances, and the model carries every one of them as a nonlinear current or charge at its terminals. It then reads -4.11 dBm at tt and lies within 1.4 dB of the two-tone bench at every corner (runs/model.md against runs/signoff_table.md).
