@@ -8,7 +8,7 @@ JOBS ?=
 PYTHON ?= python3
 STAMP := build/python.stamp
 
-.PHONY: sim test linearity longtone corners mismatch crossings python record layout
+.PHONY: sim test linearity longtone corners mismatch crossings python record layout datasheet sparams noise_sweep power_sweep
 
 sim: $(STAMP)
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; done
@@ -78,6 +78,29 @@ $(STAMP): requirements.txt
 	mkdir -p build
 	$(PYTHON) -m pip install -q -r requirements.txt
 	touch $@
+
+# DATASHEET
+# doc/datasheet.md, its plots and doc/clinicfold_tt.s2p, from the records in
+# runs/ alone, so it runs no simulation.
+datasheet: $(STAMP)
+	MPLBACKEND=Agg PYTHONPATH=. $(PYTHON) scripts/datasheet.py
+
+# Records of the datasheet, on the extracted core and outside CI. sparams
+# reruns the sp testbench to 20 GHz at the five corners (about a minute),
+# noise_sweep the noise testbench across the band at tt and ss_hot, and
+# power_sweep the sp, noise and power-up testbenches at tt over iref_scale
+# (about 5 minutes a point for the power-up testbench).
+sparams: $(STAMP) layout
+	PYTHONPATH=. $(PYTHON) scripts/sparams_record.py
+	cat runs/operating_point.md
+
+noise_sweep: $(STAMP) layout
+	PYTHONPATH=. $(PYTHON) scripts/noise_record.py
+	cat runs/noise_sweep.md
+
+power_sweep: $(STAMP) layout
+	PYTHONPATH=. $(PYTHON) scripts/power_record.py
+	cat runs/power_sweep.md
 
 # The table that the last `signoff run` wrote, kept as a record
 record:

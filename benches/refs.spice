@@ -2,8 +2,12 @@
 * Each output device runs in weak inversion, so it holds its current down to about
 * 0.1 V across it and collapses beyond that, as an on-chip reference would.
 * About 29 uA reaches iref_n and 25 uA leaves iref_p at typical.
+
+* Scales both references for the power sweep (signoff sim --at iref_scale=0.8)
+.param iref_scale=1
+
 .subckt bench_refs supply iref_n iref_p
-.param iref_n=35.5u iref_p=30u
+.param iref_n={35.5u*iref_scale} iref_p={30u*iref_scale}
 
 * PMOS source into iref_n
 bsetn setn 0 i={iref_n}*max(min(v(supply)/{vdd},1),0)
