@@ -535,7 +535,10 @@ def fit(folder, root, header, netlist, temperature):
             f"g3_{device}": fits["id"][(3, 0, 0)],
             f"cgs_{device}_ff": (centre["cgso"] - centre["cgs"]) * 1e15,
             f"cgd_{device}_ff": (centre["cgdo"] - centre["cgd"]) * 1e15,
+            f"i_source_junction_{device}_ua": centre["ibs"] * 1e6,
         })
+    parameters["v_forward_m1"] = operating["pw"] - operating["src"]
+    parameters["v_forward_m2"] = operating["fold"] - operating["nw"]
     for net in ("rf_pad", "src", "fold", "tank"):
         parameters[f"c_{net}_wiring_ff"] = wiring_capacitance(netlist, net) * 1e15
     parameters["c_fold_tank_ff"] = wiring_capacitance(netlist, "fold", "tank") * 1e15
@@ -671,8 +674,8 @@ def table(args):
     print("\n".join(lines))
 
 
-def read_table(path):
-    """Rows of a model table by corner, as floats."""
+def read_table(path, key="corner"):
+    """Rows of a Markdown table by their key column, the other cells as floats."""
     if not os.path.exists(path):
         raise ValueError(f"{path} does not exist (make model writes it)")
     rows = {}
@@ -688,11 +691,12 @@ def read_table(path):
             raise ValueError(f"{path}: a row has {len(cells)} cells against {len(header)} columns")
         row = dict(zip(header, cells))
         try:
-            rows[row["corner"]] = {name: float(value) for name, value in row.items() if name != "corner"}
+            name = row[key] if key == "corner" else float(row[key])
+            rows[name] = {column: float(value) for column, value in row.items() if column != "corner"}
         except (KeyError, ValueError) as error:
             raise ValueError(f"{path}: unreadable row {line.strip()!r} ({error})") from None
     if not rows:
-        raise ValueError(f"{path}: no model rows")
+        raise ValueError(f"{path}: no rows")
     return rows
 
 

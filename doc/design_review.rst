@@ -43,8 +43,8 @@ and that the item is listed in ``signoff/pending``.
    * - R6
      - The forward body bias runs past the range over which the kit's MOS models are qualified.
      - Serious
-     - No fix keeps the technique inside that range. The p-well runs near 0.53 V and the n-well 0.52 V below M2's source at tt, and every such use is to be stated in the datasheet.
-     - Pending ``datasheet``. The junction cross-check with the kit's diodes is pending with it.
+     - No fix keeps the technique inside that range. The p-well runs near 0.55 V and the n-well 0.53 V below M2's source at tt (runs/operating_point.md), and doc/datasheet.md states every such use at each corner.
+     - doc/datasheet.md (``make datasheet``). The junction cross-check with the kit's diodes is in runs/junction_check.md.
    * - R7
      - Four leaf cells leave the single drawn core with no cell, and listing lna_core hides M1 from the model.
      - Serious

@@ -1,4 +1,5 @@
 import argparse
+import math
 import pathlib
 import re
 import tomllib
@@ -380,6 +381,11 @@ def build(root, runs, out):
             raise RecordError(f"{model_path}: no tt row")
         model = {name: number(tt_rows[0][name], model_path, name) for name in ("s21_db", "nf_db", "iip3_dbm")}
         model_line = provenance(model_text)
+        model_corners = {row["corner"]: {name: number(row[name], model_path, name)
+                                         for name in ("s21_db", "nf_db", "iip3_dbm")} for row in rows}
+        missing = [corner for corner in CORNERS if corner not in model_corners]
+        if missing:
+            raise RecordError(f"{model_path}: no row for {', '.join(missing)}")
 
     # POWER SWEEP
     power_path = runs / "power_sweep.md"
@@ -400,6 +406,10 @@ def build(root, runs, out):
     # MISMATCH
     mismatch_path = runs / "mismatch.md"
     mismatch_text = records.text("mismatch.md", "make mismatch")
+    junction_text = records.text("junction_check.md", "make junction_check")
+    junction_table = [line for line in junction_text.splitlines() if line.startswith("|")]
+    if len(junction_table) < 3:
+        raise RecordError(f"{runs / 'junction_check.md'}: no table")
     match = re.search(r"^sp tt mismatch: s21_db=(\S+?)\.\.(\S+?)\(sigma (\S+?)\)", mismatch_text, re.M)
     if not match:
         raise RecordError(f"{mismatch_path}: no S21 spread line")
@@ -588,6 +598,28 @@ def build(root, runs, out):
                  [[f"{p[0]:g}", fmt(p[1]), fmt(p[2]), fmt(p[3])] for p in points]) + "\n")
     add(f"*Two-tone, {caption}, runs/linearity_tt.md.*\n")
 
+    if model:
+        add("## Model\n")
+        add("The model (clinicfold/model.py) carries the drain currents, terminal charges and junctions of M1 and "
+            "M2 from block runs of rf_pair as nonlinear elements, on the network of the extracted amplifier, and "
+            "reads IIP3 from the larger IM3 product as the two-tone bench does. The specification holds its IIP3 "
+            "within 2 dB of the two-tone transient at every corner. SFDR is 2/3 (IIP3 - (-174 dBm + NF + 63 dB)) "
+            "in 2 MHz, from the model's IIP3 and NF.\n")
+        iip3_row = "IIP3 at -45 dBm per tone (dBm)"
+        model_rows = []
+        for corner in CORNERS:
+            fit = model_corners[corner]
+            twotone = float(results[iip3_row][corner])
+            floor = -174 + fit["nf_db"] + 10 * math.log10(2e6)
+            model_rows.append([corner, f"{twotone:.1f}", f"{fit['iip3_dbm']:.1f}",
+                               f"{abs(fit['iip3_dbm'] - twotone):.1f}", fmt(fit["nf_db"]),
+                               f"{2 / 3 * (fit['iip3_dbm'] - floor):.1f}"])
+        add(markdown(["corner", "IIP3, two-tone (dBm)", "IIP3, model (dBm)", "difference (dB)", "NF, model (dB)",
+                      "SFDR in 2 MHz, model (dB)"], model_rows) + "\n")
+        add("*Two-tone extracted, `signoff run signoff/clinicfold.toml` (README Results). Model, `make model`, "
+            "runs/model.md. The difference uses the two-tone figure rounded to 0.1 dB. In CI the model bench runs "
+            "its own two-tone transient and prints iip3_error_db.*\n")
+
     add("## Supply power\n")
     add("The reference currents at iref_n and iref_p set the bias of both mirrors, so supply power follows them. "
         "The sweep scales both bench references together (iref_scale in benches/refs.spice) at tt, "
@@ -612,7 +644,8 @@ def build(root, runs, out):
     add(markdown(["row", "limit", *CORNERS, "worst", "at", "margin", "status"], corner_rows) + "\n")
     add("*Extracted. `signoff run signoff/clinicfold.toml`, runs/signoff_table.md and README (Results).*\n")
     add("The two reference-pin rows are the project's own. They miss at the slow corners, and after three recorded "
-        "attempts they are marked out of reach (doc/failures.md). The two model rows wait on the model.\n")
+        "attempts they are marked out of reach (doc/failures.md)."
+        + (" The two model rows wait on the model." if not model else "") + "\n")
 
     add("### Mismatch\n")
     add(markdown(["figure", "samples", "nominal", "least", "greatest", "sigma"], [
@@ -650,6 +683,13 @@ def build(root, runs, out):
     add("*Extracted, from the operating point of the sp testbench. `make sparams`, runs/operating_point.md. "
         f"Limits V_BS at most +{NMOS_VBS_MAX:g} V (NMOS) and at least {PMOS_VBS_MIN:g} V (PMOS).*\n")
 
+    add("The source junctions carry the body current. The kit's own diodes, given the source areas and perimeters "
+        "of M1 and M2, bracket the MOS cards' junction currents: with the gate edges taken off the perimeter they "
+        "carry about as much, and with the gate edges counted as field sidewall several times more, which at ff_hot "
+        "would take the body current past its 20 uA row. The MOS cards' figure is the one that the row judges.\n")
+    add("\n".join(junction_table) + "\n")
+    add("*Device models at the extracted operating point. `make junction_check`, runs/junction_check.md.*\n")
+
     add("## Layout\n")
     add(f"lna_core is {area[1]} um2 (`{area[2]}`, figure lna_core.area_um2, README). "
         f"Its p-well is {wells_drawn[1]} um2 and its n-well {wells_drawn[2]} um2.\n")
@@ -674,7 +714,6 @@ def build(root, runs, out):
         "The crossings of the corner ranges (runs/crossings.md) were run without the two-tone bench.",
         "The coils are lumped with a fixed Q and the board parts are models. No EM simulation of the coils, pad or "
         "routes was run.",
-        "The forward-biased junctions were not cross-checked against the kit's diode models.",
     ]
     add("\n".join(f"- {gap}" for gap in gaps) + "\n")
 

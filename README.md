@@ -66,7 +66,7 @@ Every extracted figure below comes from `signoff run signoff/clinicfold.toml` on
 | vdd less v(iref_n) (V) | 0.1 | 0.103 | | 0.047 | | 0.059 | | 0.151 | | 0.162 | |
 | v(iref_p) (V) | 0.1 | 0.111 | | 0.013 | | 0.071 | | 0.180 | | 0.274 | |
 
-Supply power is 0.917 mW at typical (limit 1.2 mW), and the summed body current 9.44 uA at ff_hot (limit 20 uA), of which 0.61 uA is the bipolars' collector current. The power and body current of the other corners are listed for reference; the specification sets them at typical and at ff_hot. The lowest S21 over 20 mismatch samples at typical is 9.47 dB (sigma 0.19 dB, runs/mismatch.md). K stays above 2.2 to 20 GHz at every corner, with its minimum between 2.3 and 2.9 GHz (runs/wideband_k.md). At the three crossings (slow and cold with low passives, fast and hot at 0.57 V, fast and cold with high passives) S21, S11, K, NF, power and body current stay met (runs/crossings.md); the two-tone bench was not run there.
+Supply power is 0.917 mW at typical (limit 1.2 mW), and the summed body current 9.44 uA at ff_hot (limit 20 uA), of which 0.61 uA is the bipolars' collector current. That figure rests on the junctions of the kit's BSIM4 cards, which run beyond their qualified forward bias (doc/datasheet.md). The kit's own pw2nd and pd2nw diodes, given the source areas and perimeters of M1 and M2 without their gate edges, carry 8.1 uA at ff_hot against 6.6 uA from the MOS cards; counting the gate edges as field sidewall they carry 31 uA, which would exceed the 20 uA row (runs/junction_check.md). The power and body current of the other corners are listed for reference; the specification sets them at typical and at ff_hot. The lowest S21 over 20 mismatch samples at typical is 9.47 dB (sigma 0.19 dB, runs/mismatch.md). K stays above 2.2 to 20 GHz at every corner, with its minimum between 2.3 and 2.9 GHz (runs/wideband_k.md). At the three crossings (slow and cold with low passives, fast and hot at 0.57 V, fast and cold with high passives) S21, S11, K, NF, power and body current stay met (runs/crossings.md); the two-tone bench was not run there.
 
 The least margins are 0.56 dB on S21 at ss_cold, 0.65 dB on S11 at ss_hot, 0.82 dB on S21 at typical and 1.0 dB on IIP3 at ss_cold. On the extracted core the two-tone bench takes about 43 minutes a corner (the five corners side by side took 44 minutes), and the whole `signoff run signoff/clinicfold.toml` took 49 minutes on this 8-core machine.
 
@@ -132,6 +132,8 @@ The locked limits in signoff/clinicfold.limits.toml and signoff/lna_core.limits.
 | `make record` | copies the last run's table into runs/signoff_table.md |
 | `make model` | fits the model at the five corners and writes runs/model.md |
 | `make predict PIN=-30 BW=2e6` | gain, noise floor, IIP3, output IM3 and SFDR from runs/model.md, at tt or `CORNER=` |
+| `make datasheet` | doc/datasheet.md, its plots and doc/clinicfold_tt.s2p from the records in runs/, with no simulation |
+| `make sparams`, `make noise_sweep`, `make power_sweep`, `make power_model` | the datasheet's records: S-parameters to 20 GHz and the well voltages at five corners, NF across the band, and S21, NF, power and the model's IIP3 over the reference current at tt |
 
 The Python packages (numpy, scipy, scikit-rf, spicelib, matplotlib, pytest) are installed by `make` from requirements.txt. scikit-rf reads the Touchstone files and spicelib the ngspice raw files, each after the package's own checks of the truncated and garbled files that those readers accept (clinicfold/sparams.py, clinicfold/rawfile.py). spicelib is licensed under the GPL 3.0 and serves only these measurement scripts, never the delivered netlists or layout. ngspice 45, Magic, netgen, the sky130A kit under $PDK_ROOT and `signoff` must be on the machine.
 
@@ -149,7 +151,8 @@ The reference currents come from kit transistors in weak inversion on a supply t
 
 ## Documents
 
+- doc/datasheet.md: the datasheet, with its plots and the Touchstone file doc/clinicfold_tt.s2p (written by `make datasheet` from the records in runs/).
 - doc/design_review.rst: the review's cases with their fixes and coverage.
 - doc/failures.md: design failures met so far, with cause and fix.
 - doc/floorplan.md: placement, MIM units and bottom plates of lna_core.
-- runs/: recorded runs (sign-off table, corners, mismatch, crossings, level sweeps, long two-tone runs, K to 20 GHz, the M2 block run, device sweeps, the bipolar check).
+- runs/: recorded runs (sign-off table, model fits, corners, mismatch, crossings, level sweeps, long two-tone runs, K to 20 GHz, the datasheet's sweeps, the M2 block run, device sweeps, the bipolar and junction checks).
