@@ -19,7 +19,7 @@ and that the item is listed in ``signoff/pending``.
      - At -35 dBm per tone the folded envelope peak (0.36 mA) exceeded I2 (0.30 mA), so M2 cut off and the bench was not in the cubic region.
      - Serious
      - I2 kept close to I1, tones at -45 dBm, and recorded level sweeps at tt and ss_cold.
-     - ``twotone`` at every corner; ``make linearity`` (runs/linearity_tt.md, runs/linearity_ss_cold.md), one 3:1 line from -60 to -35 dBm at both corners.
+     - ``twotone`` at every corner; ``make linearity``, one 3:1 line from -60 to -30 dBm at tt on the extracted core (runs/linearity_tt.md) and from -60 to -35 dBm at ss_cold on the schematic (runs/linearity_ss_cold.md).
    * - R2
      - The p-well junction to the deep n-well hangs on src through Cbn and resonates with Ls below 10 GHz, where Re(Zin) turns negative.
      - Serious
@@ -89,7 +89,7 @@ and that the item is listed in ``signoff/pending``.
      - IM3 steps up by 22 dB between -42 and -40 dBm per tone at tt.
      - Serious
      - Found: M2's drain (the tank, near 9 mV) swings above its own n-well (near 65 mV) on the envelope peaks, where the kit's pfet_01v8 model changes sharply. Shown by a linear M2 (step gone), a linear M1 (step kept) and M2 alone driven at its drain against two n-well levels. With the drawn drain junction in the schematic the step no longer appears, and the sweeps follow one 3:1 line from -60 to -35 dBm.
-     - ``make linearity`` at tt and ss_cold on the schematic (runs/linearity_tt.md, runs/linearity_ss_cold.md), runs/m2_drain_twotone.md, doc/failures.md. Not rerun on the extracted core, where one two-tone run takes about 40 minutes.
+     - ``make linearity`` at tt on the extracted core (runs/linearity_tt.md, no step from -60 to -30 dBm) and at ss_cold on the schematic (runs/linearity_ss_cold.md), runs/m2_drain_twotone.md, doc/failures.md.
    * - R14
      - The two-tone window is not in steady state.
      - Serious

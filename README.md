@@ -72,7 +72,7 @@ The least margins are 0.56 dB on S21 at ss_cold, 0.65 dB on S11 at ss_hot, 0.82 
 
 The two reference-pin rows are the project's own. Three attempts did not bring them 0.1 V inside the rails at the slow corners, so they are marked out of reach (doc/failures.md).
 
-The level sweeps at tt and ss_cold follow one 3:1 line from -60 to -35 dBm per tone (runs/linearity_tt.md, runs/linearity_ss_cold.md), and the long two-tone runs that check the settling of the bench are in runs/twotone_long.md. Both were run on the schematic of the four blocks before the core was drawn, and were not rerun extracted: one two-tone run of the extracted core takes about 40 minutes, and a 4 us run would take about a day. Earlier versions showed an IM3 step near -41 dBm at tt, where the tank swing reached M2's n-well. With the drawn drain junction in the model it no longer appears (doc/failures.md, runs/m2_drain_twotone.md). A window that started after 20 ns read IIP3 0.7 dB low at tt, so the bench settles for 100 ns.
+The two-tone level sweep at tt on the extracted core follows one 3:1 line from -60 to -30 dBm per tone, with IIP3 from -4.15 to -3.45 dBm and no numerical floor down to IM3 of -162 dBm (runs/linearity_tt.md), and the model's lines lie on its points (doc/datasheet.md). The sweep at ss_cold (runs/linearity_ss_cold.md) and the long two-tone runs that check the settling of the bench (runs/twotone_long.md) were run on the schematic of the four blocks before the core was drawn, and were not rerun extracted: one two-tone run of the extracted core takes about 45 minutes, and a 4 us run would take about a day. Earlier versions showed an IM3 step near -41 dBm at tt, where the tank swing reached M2's n-well. With the drawn drain junction in the model it no longer appears (doc/failures.md, runs/m2_drain_twotone.md). A window that started after 20 ns read IIP3 0.7 dB low at tt, so the bench settles for 100 ns.
 
 ### The drawn core
 
@@ -126,7 +126,7 @@ The locked limits in signoff/clinicfold.limits.toml and signoff/lna_core.limits.
 | `make test` | draws the core, runs pytest, then `signoff run` on every configuration in signoff/ (this is the test command that CI runs) |
 | `make sim` | every testbench at tt, printing its figures |
 | `make layout` | draws lna_core into build/layout/lna_core.gds and prints the well areas |
-| `make linearity` | the two-tone testbench from -60 to -35 dBm at tt and ss_cold, recorded in runs/ |
+| `make linearity` | the two-tone testbench from -60 to -30 dBm per tone at tt and ss_cold (`LINEARITY_CORNERS=tt` for one), recorded in runs/ |
 | `make corners`, `make mismatch` | every testbench at the five corners, and S21 over 20 fixed-seed samples at tt, recorded in runs/ (on the extracted core the two-tone bench takes about 40 minutes a corner) |
 | `make crossings` | the sp, noise and power-up testbenches at slow and cold with low passives, fast and hot at 0.57 V, and fast with high passives, recorded in runs/ |
 | `make record` | copies the last run's table into runs/signoff_table.md |
