@@ -102,7 +102,7 @@ The tests in tests/test_model.py hold the method to the closed-form intercept of
 | ff_cold | -5.53 | -4.37 | 1.15 | 2.86 | 2.54 | 69.4 |
 | ff_hot | -4.60 | -3.92 | 0.67 | 3.49 | 3.19 | 69.3 |
 
-The two-tone column is the twotone bench of `signoff run signoff/clinicfold.toml` (runs/signoff_table.md), the model columns are `make model` (runs/model.md), and SFDR is 2/3 (IIP3 - (-174 dBm + NF + 63 dB)) from the model's IIP3 and NF. In CI the model bench runs its own two-tone transient on the same netlist and prints iip3_error_db, which the row model_iip3 holds to 2 dB at every corner. The SFDR stretch of 62 dB is missed at ss_cold, where IIP3 falls to -17 dBm with half the typical current.
+The two-tone column is the twotone bench of `signoff run signoff/clinicfold.toml` (runs/signoff_table.md), the model columns are `make model` (runs/model.md), and SFDR is 2/3 (IIP3 - (-174 dBm + NF + 63 dB)) from the model's IIP3 and NF. In CI the model bench runs its own two-tone transient on the same netlist and prints iip3_error_db, which the row model_iip3 holds to 2 dB at every corner. In the run recorded in runs/signoff_table.md the bench's own two-tone runs gave the same IIP3 as the twotone bench at every corner, and iip3_error_db came to 0.01, 0.05, 1.35, 1.15 and 0.67 dB at tt, ss_cold, ss_hot, ff_cold and ff_hot. signoff's table marks the two model rows "on the schematic" because the bench's cells include rf_pair as a schematic cell. Its network runs and its two-tone run use the extracted core. The SFDR stretch of 62 dB is missed at ss_cold, where IIP3 falls to -17 dBm with half the typical current.
 
 The channels alone do not predict IIP3. With only the two drain currents the model reads -6.3 dBm at tt. M2's gate and drain charges and its forward-biased source junction carry IM3 currents of the same size as the channels, and they partly cancel (doc/failures.md).
 

@@ -145,14 +145,14 @@ Every row of the specification, judged on the extracted core. Limit, worst figur
 | body current (uA) | at most 20 |  |  |  |  | 9.44 | 9.4388 | ff_hot | 10.56 | met |
 | gain after power-up, typical (dB) | at least 9 | 9.78 |  |  |  |  | 9.7814 | tt | 0.78 | met |
 | gain after power-up (dB) | at least 6 | 9.78 | 6.51 | 8.14 | 9.31 | 8.27 | 6.5092 | ss_cold | 0.51 | met |
-| model IIP3 error (dB) | at most 2 |  |  |  |  |  |  |  |  | not measured |
-| SFDR in 2 MHz, stretch (dB) | at least 62 |  |  |  |  |  |  |  |  | not measured (stretch) |
+| model IIP3 error (dB) | at most 2 |  |  |  |  |  | 1.3452 | ss_hot | 0.65 | met on the schematic |
+| SFDR in 2 MHz, stretch (dB) | at least 62 |  |  |  |  |  | 59.98 | ss_cold | -2.02 | missed on the schematic (stretch) |
 | vdd less v(iref_n) (V) | at least 0.1 | 0.103 | 0.047 | 0.059 | 0.151 | 0.162 | 0.046732 | ss_cold | -0.053 | missed, out of reach |
 | v(iref_p) (V) | at least 0.1 | 0.111 | 0.013 | 0.071 | 0.180 | 0.274 | 0.013387 | ss_cold | -0.087 | missed, out of reach |
 
 *Extracted. `signoff run signoff/clinicfold.toml`, runs/signoff_table.md and README (Results).*
 
-The two reference-pin rows are the project's own. They miss at the slow corners, and after three recorded attempts they are marked out of reach (doc/failures.md).
+The two reference-pin rows are the project's own. They miss at the slow corners, and after three recorded attempts they are marked out of reach (doc/failures.md). The model rows read "on the schematic" because the model bench lists rf_pair as a schematic cell for its block runs, while its network and two-tone runs use the extracted core.
 
 ### Mismatch
 
