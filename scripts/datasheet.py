@@ -644,10 +644,10 @@ def build(root, runs, out):
     add(markdown(["row", "limit", *CORNERS, "worst", "at", "margin", "status"], corner_rows) + "\n")
     add("*Extracted. `signoff run signoff/clinicfold.toml`, runs/signoff_table.md and README (Results).*\n")
     add("The two reference-pin rows are the project's own. They miss at the slow corners, and after three recorded "
-        "attempts they are marked out of reach (doc/failures.md). The model rows read \"on the schematic\" because the "
-        "model bench lists rf_pair as a schematic cell for its block runs, while its network and two-tone runs use "
-        "the extracted core."
-        + (" The two model rows wait on the model." if not model else "") + "\n")
+        "attempts they are marked out of reach (doc/failures.md)."
+        + (" The model rows read \"on the schematic\" because the model bench lists rf_pair as a schematic cell for "
+           "its block runs, while its network and two-tone runs use the extracted core." if model
+           else " The two model rows wait on the model.") + "\n")
 
     add("### Mismatch\n")
     add(markdown(["figure", "samples", "nominal", "least", "greatest", "sigma"], [
