@@ -124,3 +124,10 @@ The first model held only the drain currents of M1 and M2 as nonlinear, with the
 
 - Cause: M2's gate and drain charges and its source junction, which the n-well biases forward by about 0.53 V, carry IM3 currents of the same size as the channels, and they partly cancel. Taking one element out at a time at tt moves the intercept from -4.1 dBm to between -3.6 and -7.7 dBm. A schematic two-tone run with M2's junction areas set to zero read -1.5 dBm against -0.3 dBm.
 - Fix: the block sweeps also record each device's terminal charges, its junction currents and its junction capacitances, and the model carries every one of them as a nonlinear current or charge at its terminals. It then reads -4.11 dBm at tt and lies within 1.4 dB of the two-tone bench at every corner (runs/model.md against runs/signoff_table.md).
+
+## The planted model fault ran out of time in CI
+
+In the CI run of a fresh clone at bfc35ee (`bash .ci/run`, 8,297 s, exit 2), the fault m2_length_schematic_only ended in an error: signoff had not finished its run after 60 minutes. The spec group and the other faults behaved as listed.
+
+- Cause: signoff gives each fault run 60 minutes at patience 1. This fault reruns the model bench at the five corners, and the bench's own two-tone transient on the extracted core takes about 45 minutes on one core. With the fit, the extraction and a loaded machine, that is more than the hour.
+- Fix: `patience = 3` in signoff/clinicfold.toml, which triples every time-out. No row and no limit changed. That the fault is caught rests on a hand fit at tt (model IIP3 -9.2 dBm against -4.1 dBm from the two-tone) until a CI run finishes it.
