@@ -12,12 +12,14 @@ clinicfold two-tone intercept at 2.42 and 2.46 GHz
 * that starts at 20 ns lies 0.7 dB from that of a 4 us run, and from 100 ns on
 * within 0.15 dB. A long run sets settle to five of the slowest bias time
 * constants (4 us).
-* Steps stay at 0.5 ps or less throughout. At typical the IM3 moved 1.7 dB
-* between 2 ps and 0.5 ps steps and 0.3 dB more at 0.25 ps, and the n-well
-* drifts in proportion to the step (0.3 mV in 250 ns at 0.5 ps), so coarser
-* steps before the window would move the bias that the window sees.
+* The IM3 at the output is well under a microvolt, so the Newton tolerances are
+* tightened with it. At the default reltol and vntol the n-well drifts in
+* proportion to the step, and the IIP3 wanders by tenths of a dB with the step.
+* With these, 3 ps steps read within 0.1 dB of 0.5 ps steps at every corner and
+* take about a quarter of the iterations of 0.5 ps steps at the defaults.
+.options reltol=1e-6 vntol=1e-10
 .param settle=100n
-.tran 1p {settle+50n} 0 0.5p
+.tran 1p {settle+50n} 0 3p
 
 vdd vdd 0 {vdd}
 vbench supply 0 {vdd}

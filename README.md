@@ -68,11 +68,11 @@ Every extracted figure below comes from `signoff run signoff/clinicfold.toml` on
 
 Supply power is 0.917 mW at typical (limit 1.2 mW), and the summed body current 9.44 uA at ff_hot (limit 20 uA), of which 0.61 uA is the bipolars' collector current. That figure rests on the junctions of the kit's BSIM4 cards, which run beyond their qualified forward bias (doc/datasheet.md). The kit's own pw2nd and pd2nw diodes, given the source areas and perimeters of M1 and M2 without their gate edges, carry 8.1 uA at ff_hot against 6.6 uA from the MOS cards; counting the gate edges as field sidewall they carry 31 uA, which would exceed the 20 uA row (runs/junction_check.md). The power and body current of the other corners are listed for reference; the specification sets them at typical and at ff_hot. The lowest S21 over 20 mismatch samples at typical is 9.47 dB (sigma 0.19 dB, runs/mismatch.md). K stays above 2.2 to 20 GHz at every corner, with its minimum between 2.3 and 2.9 GHz (runs/wideband_k.md). At the three crossings (slow and cold with low passives, fast and hot at 0.57 V, fast and cold with high passives) S21, S11, K, NF, power and body current stay met (runs/crossings.md); the two-tone bench was not run there.
 
-The least margins are 0.56 dB on S21 at ss_cold, 0.65 dB on S11 at ss_hot, 0.82 dB on S21 at typical and 1.0 dB on IIP3 at ss_cold. On the extracted core the two-tone bench takes about 43 minutes a corner (the five corners side by side took 44 minutes), and the whole `signoff run signoff/clinicfold.toml` took 49 minutes on this 8-core machine.
+The least margins are 0.56 dB on S21 at ss_cold, 0.65 dB on S11 at ss_hot, 0.82 dB on S21 at typical and 1.0 dB on IIP3 at ss_cold. On the extracted core the two-tone bench takes about 10 minutes a corner on a quiet machine and about 20 minutes with the machine full. Its Newton tolerances are tightened, because the IM3 at the output is under a microvolt, and at the defaults the IIP3 moved by up to 0.5 dB with the steps and the netlist's order (doc/failures.md).
 
 The two reference-pin rows are the project's own. Three attempts did not bring them 0.1 V inside the rails at the slow corners, so they are marked out of reach (doc/failures.md).
 
-The two-tone level sweep at tt on the extracted core follows one 3:1 line from -60 to -30 dBm per tone, with IIP3 from -4.15 to -3.45 dBm and no numerical floor down to IM3 of -162 dBm (runs/linearity_tt.md), and the model's lines lie on its points (doc/datasheet.md). The sweep at ss_cold (runs/linearity_ss_cold.md) and the long two-tone runs that check the settling of the bench (runs/twotone_long.md) were run on the schematic of the four blocks before the core was drawn, and were not rerun extracted: one two-tone run of the extracted core takes about 45 minutes, and a 4 us run would take about a day. Earlier versions showed an IM3 step near -41 dBm at tt, where the tank swing reached M2's n-well. With the drawn drain junction in the model it no longer appears (doc/failures.md, runs/m2_drain_twotone.md). A window that started after 20 ns read IIP3 0.7 dB low at tt, so the bench settles for 100 ns.
+The two-tone level sweep at tt on the extracted core follows one 3:1 line from -60 to -30 dBm per tone, with IIP3 from -4.15 to -3.45 dBm and no numerical floor down to IM3 of -162 dBm (runs/linearity_tt.md), and the model's lines lie on its points (doc/datasheet.md). The sweep at ss_cold (runs/linearity_ss_cold.md) and the long two-tone runs that check the settling of the bench (runs/twotone_long.md) were run on the schematic of the four blocks before the core was drawn, and were not rerun extracted: a 4 us run of the extracted core would take about five hours. runs/linearity_tt.md was made before the bench's Newton tolerances were tightened, when the bench read IIP3 0.05 dB higher at tt. Earlier versions showed an IM3 step near -41 dBm at tt, where the tank swing reached M2's n-well. With the drawn drain junction in the model it no longer appears (doc/failures.md, runs/m2_drain_twotone.md). A window that started after 20 ns read IIP3 0.7 dB low at tt, so the bench settles for 100 ns.
 
 ### The drawn core
 
@@ -127,7 +127,7 @@ The locked limits in signoff/clinicfold.limits.toml and signoff/lna_core.limits.
 | `make sim` | every testbench at tt, printing its figures |
 | `make layout` | draws lna_core into build/layout/lna_core.gds and prints the well areas |
 | `make linearity` | the two-tone testbench from -60 to -30 dBm per tone at tt and ss_cold (`LINEARITY_CORNERS=tt` for one), recorded in runs/ |
-| `make corners`, `make mismatch` | every testbench at the five corners, and S21 over 20 fixed-seed samples at tt, recorded in runs/ (on the extracted core the two-tone bench takes about 40 minutes a corner) |
+| `make corners`, `make mismatch` | every testbench at the five corners, and S21 over 20 fixed-seed samples at tt, recorded in runs/ (on the extracted core the two-tone bench takes about 10 minutes a corner) |
 | `make crossings` | the sp, noise and power-up testbenches at slow and cold with low passives, fast and hot at 0.57 V, and fast with high passives, recorded in runs/ |
 | `make record` | copies the last run's table into runs/signoff_table.md |
 | `make model` | fits the model at the five corners and writes runs/model.md |
@@ -143,7 +143,7 @@ The Python packages (numpy, scipy, scikit-rf, spicelib, matplotlib, pytest) are 
 |---|---|---|
 | sp | .sp from 0.1 to 10 GHz and on a 0.5 MHz grid across the band | s21_db, s11_db, k_min, delta_max |
 | noise | .noise at 2.44 GHz, source resistor held at 290 K, noiseless load | nf_db |
-| twotone | 2.42 and 2.46 GHz at -45 dBm each, 100 ns settling and a 50 ns coherent window, steps of at most 0.5 ps | iip3_dbm, im3_dbc |
+| twotone | 2.42 and 2.46 GHz at -45 dBm each, 100 ns settling and a 50 ns coherent window, steps of at most 3 ps with reltol 1e-6 and vntol 1e-10 | iip3_dbm, im3_dbc |
 | powerup | vdd and references ramp in 1 us, a -45 dBm tone at 2.44 GHz from 5 us | power_mw, body_ua, gain_db, v_iref_n, v_iref_p, iref_n_headroom |
 | model | command bench (`python3 -m clinicfold.model bench`): block runs of rf_pair, network runs of the whole amplifier, the model's fit and its own two-tone transient on the same netlist | iip3_error_db, sfdr_db, iip3_model_dbm, iip3_twotone_dbm, s21_model_db, nf_model_db |
 

@@ -63,6 +63,8 @@ The long run at tt then read IIP3 -3.16 dBm against -3.90 dBm from the bench, 0.
 
 - Fix: the bench settles for 100 ns before its window.
 
+The drift with the step came from the Newton tolerances, and the bench now tightens them (CI ran past its two hours).
+
 ## The drawn junctions load the p-well
 
 The first extraction of the drawn core put the p-well at 0.49 V against 0.55 V on the schematic, and iref_n 0.09 V below vdd at tt. Magic counts the gate edges into each finger's perimeter (5.29 um for a 5 um finger), so M1's source perimeter came to 296 um against 26 um in the schematic, and the shorted dummies at the row ends add 25 um2 and 185 um of n+ on vss inside the forward-biased p-well.
@@ -131,3 +133,24 @@ In the CI run of a fresh clone at bfc35ee (`bash .ci/run`, 8,297 s, exit 2), the
 
 - Cause: signoff gives each fault run 60 minutes at patience 1. This fault reruns the model bench at the five corners, and the bench's own two-tone transient on the extracted core takes about 45 minutes on one core. With the fit, the extraction and a loaded machine, that is more than the hour.
 - Fix: `patience = 3` in signoff/clinicfold.toml, which triples every time-out. No row and no limit changed. That the fault is caught rests on a hand fit at tt (model IIP3 -9.2 dBm against -4.1 dBm from the two-tone) until a CI run finishes it.
+
+That fix was not enough (next note).
+
+## CI ran past its two hours
+
+The CI run of a fresh clone at 3f1387a did not finish within its 7,200 s. In the run of bfc35ee the spec group alone took 4,656 s, and the fault m2_length_schematic_only, which signoff runs two corners at a time, had reached four of its five corners after an hour.
+
+- Cause: the two-tone transient of the extracted core. Magic extracts M2 as 696 one-finger devices, and the bench took 300,000 steps of 0.5 ps with two Newton iterations each, about 44 minutes a corner with the machine full. The IM3 at rf_out is under a microvolt, and the default Newton tolerances (reltol 1e-3, vntol 1 uV) stop short of it. The small steps only hid that: at those tolerances the n-well drifts in proportion to the step (previous note but two), the IIP3 moves by up to 0.15 dB between 0.5 and 2 ps, and the same netlist with M2's fingers merged into one instance with m= reads about 0.4 dB apart at the outer corners, although its equations are the same.
+- Fix: the bench sets reltol 1e-6 and vntol 1e-10 and takes steps of at most 3 ps. That costs about 166,000 iterations, against 600,000 before. The IIP3 then agrees within 0.05 dB between the merged and the drawn netlist, and within 0.1 dB of the finest steps at every corner. The figures below are IIP3 in dBm from hand runs of the bench deck as `signoff sim` wrote it, extracted, with the .options and .tran lines changed. All but the last column use the merged netlist for speed.
+
+| corner | defaults, 0.5 ps | defaults, 2 ps | tight, 0.5 ps | tight, 2 ps | tight, 3 ps | tight, 4 ps | tight, 3 ps, drawn netlist |
+|---|---|---|---|---|---|---|---|
+| tt | -4.12 | -4.09 | -4.16 | -4.15 | -4.16 | -4.13 | -4.17 |
+| ss_cold | -17.39 | -17.25 | -17.44 | -17.45 | -17.50 | -17.65 | -17.50 |
+| ss_hot | -6.13 | -6.00 | -6.19 | -6.23 | -6.26 | -6.31 | -6.23 |
+| ff_cold | -5.94 | -5.79 | -5.97 | -5.94 | -5.88 | -5.92 | -5.92 |
+| ff_hot | -4.98 | -5.11 | -4.92 | -4.87 | -4.82 | -4.78 | -4.86 |
+
+- An intermediate reltol of 1e-5 with vntol 1e-9 was not enough. At ss_hot it read -6.17 dBm at 4 ps and -6.94 dBm at 0.5 ps, with the bias nodes the same within 2 uV, and at ff_hot -4.93 and -4.24 dBm.
+- The drawn netlist at the defaults read 0.3 to 0.5 dB higher than the tight runs at the four outer corners in CI (-17.03 dBm at ss_cold, runs/signoff_table.md of bfc35ee). The margin of IIP3 at ss_cold is therefore about 0.5 dB, not 1 dB, and the model's error at ss_hot grows to about 1.8 dB.
+- `patience = 2` replaces 3, and the benches' own time-outs go back to signoff's default. The bench at tt through `signoff sim signoff/clinicfold.toml twotone --corner tt` read -4.17 dBm in about 10 minutes on a quiet machine.
