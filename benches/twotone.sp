@@ -14,7 +14,7 @@ clinicfold two-tone intercept at 2.42 and 2.46 GHz
 * constants (4 us).
 * The IM3 at the output is well under a microvolt, so the Newton tolerances are
 * tightened with it. At the default reltol and vntol the n-well drifts in
-* proportion to the step, and the IIP3 wanders by tenths of a dB with the step.
+* proportion to the step, and the IIP3 moves by up to 0.2 dB with the step.
 * With these, 3 ps steps read within 0.1 dB of 0.5 ps steps at every corner and
 * take about a quarter of the iterations of 0.5 ps steps at the defaults.
 .options reltol=1e-6 vntol=1e-10

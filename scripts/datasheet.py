@@ -580,6 +580,12 @@ def build(root, runs, out):
     if linearity_line:
         add(f"The two-tone points are marked {linearity_mark}. Their record, runs/linearity_tt.md, states: "
             f"\"{linearity_line}\"\n")
+        at_bench_level = [point for point in points if point[0] == -45]
+        if at_bench_level and "iip3_typ_stretch" in worst:
+            bench_iip3 = worst["iip3_typ_stretch"][0]
+            add(f"At -45 dBm per tone the sweep reads IIP3 {at_bench_level[0][3]:.2f} dBm, and the twotone bench of "
+                f"runs/signoff_table.md reads {bench_iip3:.2f} dBm at tt. Where the two differ, the bench has changed "
+                "since the sweep was recorded, and `make linearity` records it again.\n")
     else:
         add("The two-tone points come from runs/linearity_tt.md (`make linearity`). That record states no "
             "provenance line, so this note cannot mark its points schematic or extracted.\n")
@@ -702,7 +708,7 @@ def build(root, runs, out):
     gaps = []
     if linearity_mark != "extracted":
         gaps.append("The two-tone level sweep in this note is not marked extracted. One two-tone run of the extracted "
-                    "core takes about 45 minutes a corner.")
+                    "core takes about 10 minutes a corner.")
     if not model:
         gaps.append("The model is not built, so the linearity plot has no model lines and the model rows "
                     "(model IIP3 error, SFDR) are not measured.")

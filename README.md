@@ -2,7 +2,7 @@
 
 clinicfold is a 2.4 GHz low-noise amplifier IP on SKY130 for the receiver of an implantable or body-worn medical radio. It runs from a 0.6 V rail. A source-degenerated common-source nfet_01v8_lvt in an isolated p-well is folded into a common-gate pfet_01v8 in its own n-well, so each RF device has the whole rail across it. Both wells are forward biased from res_high_po dividers, which lowers the thresholds far enough for the devices to conduct in moderate inversion. Its main figure is input IIP3 at under 1 mW of supply power (0.92 mW at typical).
 
-The core is drawn by one Magic script, is clean in DRC and LVS, and every row of the specification is judged on its extraction at the five corners (see Results). A Python model of the amplifier's distortion, fitted at each corner from block runs, predicts its IIP3 within 1.4 dB of the two-tone transient at every corner (see Model), and doc/datasheet.md is the datasheet.
+The core is drawn by one Magic script, is clean in DRC and LVS, and every row of the specification is judged on its extraction at the five corners (see Results). A Python model of the amplifier's distortion, fitted at each corner from block runs, predicts its IIP3 within 1.5 dB of the two-tone transient at every corner (see Model), and doc/datasheet.md is the datasheet.
 
 ## Block diagram
 
@@ -58,7 +58,7 @@ Every extracted figure below comes from `signoff run signoff/clinicfold.toml` on
 | least Rollett K, 0.1 to 10 GHz | 1 | 2.67 | | 3.13 | | 3.26 | | 2.21 | | 2.34 | |
 | largest \|Delta\| | 1 | 0.998 | | 0.998 | | 0.998 | | 0.998 | | 0.998 | |
 | NF at 2.44 GHz (dB) | 5.5 | 3.26 | 3.08 | 3.90 | 4.04 | 4.21 | 4.21 | 2.86 | 2.54 | 3.49 | 3.19 |
-| IIP3 at -45 dBm per tone (dBm) | -18, stretch -13 at tt | -4.1 | -4.1 | -17.0 | -17.0 | -5.7 | -4.4 | -5.5 | -4.4 | -4.6 | -3.9 |
+| IIP3 at -45 dBm per tone (dBm) | -18, stretch -13 at tt | -4.2 | -4.1 | -17.2 | -17.0 | -5.9 | -4.4 | -5.5 | -4.4 | -4.5 | -3.9 |
 | SFDR in 2 MHz (dB) | stretch 62 | | 69.2 | | 60.0 | | 68.3 | | 69.4 | | 69.3 |
 | gain after power-up (dB) | 9 at tt, 6 | 9.78 | | 6.51 | | 8.14 | | 9.31 | | 8.27 | |
 | supply power (mW) | 1.2 at tt | 0.917 | | 0.467 | | 0.725 | | 1.107 | | 1.232 | |
@@ -68,7 +68,7 @@ Every extracted figure below comes from `signoff run signoff/clinicfold.toml` on
 
 Supply power is 0.917 mW at typical (limit 1.2 mW), and the summed body current 9.44 uA at ff_hot (limit 20 uA), of which 0.61 uA is the bipolars' collector current. That figure rests on the junctions of the kit's BSIM4 cards, which run beyond their qualified forward bias (doc/datasheet.md). The kit's own pw2nd and pd2nw diodes, given the source areas and perimeters of M1 and M2 without their gate edges, carry 8.1 uA at ff_hot against 6.6 uA from the MOS cards; counting the gate edges as field sidewall they carry 31 uA, which would exceed the 20 uA row (runs/junction_check.md). The power and body current of the other corners are listed for reference; the specification sets them at typical and at ff_hot. The lowest S21 over 20 mismatch samples at typical is 9.47 dB (sigma 0.19 dB, runs/mismatch.md). K stays above 2.2 to 20 GHz at every corner, with its minimum between 2.3 and 2.9 GHz (runs/wideband_k.md). At the three crossings (slow and cold with low passives, fast and hot at 0.57 V, fast and cold with high passives) S21, S11, K, NF, power and body current stay met (runs/crossings.md); the two-tone bench was not run there.
 
-The least margins are 0.56 dB on S21 at ss_cold, 0.65 dB on S11 at ss_hot, 0.82 dB on S21 at typical and 1.0 dB on IIP3 at ss_cold. On the extracted core the two-tone bench takes about 10 minutes a corner on a quiet machine and about 20 minutes with the machine full. Its Newton tolerances are tightened, because the IM3 at the output is under a microvolt, and at the defaults the IIP3 moved by up to 0.5 dB with the steps and the netlist's order (doc/failures.md).
+The least margins are 0.56 dB on S21 at ss_cold, 0.65 dB on S11 at ss_hot, 0.82 dB on S21 at typical and 0.84 dB on IIP3 at ss_cold. On the extracted core the two-tone bench takes about 11 minutes a corner with the five corners side by side, and the CI run of 8853b55 (`bash .ci/run` in a fresh clone) took 56 minutes. Its Newton tolerances are tightened, because the IM3 at the output is under a microvolt, and at the defaults the IIP3 moved by up to 0.2 dB with the step (doc/failures.md).
 
 The two reference-pin rows are the project's own. Three attempts did not bring them 0.1 V inside the rails at the slow corners, so they are marked out of reach (doc/failures.md).
 
@@ -96,13 +96,13 @@ The tests in tests/test_model.py hold the method to the closed-form intercept of
 
 | corner | IIP3, two-tone (dBm) | IIP3, model (dBm) | error (dB) | NF, .noise (dB) | NF, model (dB) | SFDR in 2 MHz (dB) |
 |---|---|---|---|---|---|---|
-| tt | -4.12 | -4.11 | 0.01 | 3.26 | 3.08 | 69.2 |
-| ss_cold | -17.03 | -16.98 | 0.05 | 3.90 | 4.04 | 60.0 |
-| ss_hot | -5.74 | -4.40 | 1.35 | 4.21 | 4.21 | 68.3 |
-| ff_cold | -5.53 | -4.37 | 1.15 | 2.86 | 2.54 | 69.4 |
-| ff_hot | -4.60 | -3.92 | 0.67 | 3.49 | 3.19 | 69.3 |
+| tt | -4.17 | -4.11 | 0.06 | 3.26 | 3.08 | 69.2 |
+| ss_cold | -17.16 | -16.98 | 0.17 | 3.90 | 4.04 | 60.0 |
+| ss_hot | -5.88 | -4.40 | 1.48 | 4.21 | 4.21 | 68.3 |
+| ff_cold | -5.48 | -4.37 | 1.10 | 2.86 | 2.54 | 69.4 |
+| ff_hot | -4.49 | -3.92 | 0.56 | 3.49 | 3.19 | 69.3 |
 
-The two-tone column is the twotone bench of `signoff run signoff/clinicfold.toml` (runs/signoff_table.md), the model columns are `make model` (runs/model.md), and SFDR is 2/3 (IIP3 - (-174 dBm + NF + 63 dB)) from the model's IIP3 and NF. In CI the model bench runs its own two-tone transient on the same netlist and prints iip3_error_db, which the row model_iip3 holds to 2 dB at every corner. In the run recorded in runs/signoff_table.md the bench's own two-tone runs gave the same IIP3 as the twotone bench at every corner, and iip3_error_db came to 0.01, 0.05, 1.35, 1.15 and 0.67 dB at tt, ss_cold, ss_hot, ff_cold and ff_hot. signoff's table marks the two model rows "on the schematic" because the bench's cells include rf_pair as a schematic cell. Its network runs and its two-tone run use the extracted core. The SFDR stretch of 62 dB is missed at ss_cold, where IIP3 falls to -17 dBm with half the typical current.
+The two-tone column is the twotone bench of `signoff run signoff/clinicfold.toml` (runs/signoff_table.md), the model columns are `make model` (runs/model.md), and SFDR is 2/3 (IIP3 - (-174 dBm + NF + 63 dB)) from the model's IIP3 and NF. In CI the model bench runs its own two-tone transient on the same netlist and prints iip3_error_db, which the row model_iip3 holds to 2 dB at every corner. In the run recorded in runs/signoff_table.md the bench's own two-tone runs gave the same IIP3 as the twotone bench at every corner, and iip3_error_db came to 0.06, 0.17, 1.48, 1.10 and 0.56 dB at tt, ss_cold, ss_hot, ff_cold and ff_hot. signoff's table marks the two model rows "on the schematic" because the bench's cells include rf_pair as a schematic cell. Its network runs and its two-tone run use the extracted core. The SFDR stretch of 62 dB is missed at ss_cold, where IIP3 falls to -17 dBm with half the typical current.
 
 The channels alone do not predict IIP3. With only the two drain currents the model reads -6.3 dBm at tt. M2's gate and drain charges and its forward-biased source junction carry IM3 currents of the same size as the channels, and they partly cancel (doc/failures.md).
 

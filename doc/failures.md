@@ -63,7 +63,7 @@ The long run at tt then read IIP3 -3.16 dBm against -3.90 dBm from the bench, 0.
 
 - Fix: the bench settles for 100 ns before its window.
 
-The drift with the step came from the Newton tolerances, and the bench now tightens them (CI ran past its two hours).
+The step dependence came with the default Newton tolerances, and the bench now tightens them (CI ran past its two hours).
 
 ## The drawn junctions load the p-well
 
@@ -140,17 +140,19 @@ That fix was not enough (next note).
 
 The CI run of a fresh clone at 3f1387a did not finish within its 7,200 s. In the run of bfc35ee the spec group alone took 4,656 s, and the fault m2_length_schematic_only, which signoff runs two corners at a time, had reached four of its five corners after an hour.
 
-- Cause: the two-tone transient of the extracted core. Magic extracts M2 as 696 one-finger devices, and the bench took 300,000 steps of 0.5 ps with two Newton iterations each, about 44 minutes a corner with the machine full. The IM3 at rf_out is under a microvolt, and the default Newton tolerances (reltol 1e-3, vntol 1 uV) stop short of it. The small steps only hid that: at those tolerances the n-well drifts in proportion to the step (previous note but two), the IIP3 moves by up to 0.15 dB between 0.5 and 2 ps, and the same netlist with M2's fingers merged into one instance with m= reads about 0.4 dB apart at the outer corners, although its equations are the same.
-- Fix: the bench sets reltol 1e-6 and vntol 1e-10 and takes steps of at most 3 ps. That costs about 166,000 iterations, against 600,000 before. The IIP3 then agrees within 0.05 dB between the merged and the drawn netlist, and within 0.1 dB of the finest steps at every corner. The figures below are IIP3 in dBm from hand runs of the bench deck as `signoff sim` wrote it, extracted, with the .options and .tran lines changed. All but the last column use the merged netlist for speed.
+- Cause: the two-tone transient of the extracted core. Magic extracts M2 as 696 one-finger devices, and the bench took 300,000 steps of 0.5 ps with two Newton iterations each, about 44 minutes a corner with the machine full. The IM3 at rf_out is under a microvolt, and the default Newton tolerances (reltol 1e-3, vntol 1 uV) stop short of it. The small steps only hid that. At those tolerances the n-well drifts in proportion to the step (The two-tone window depends on the time step), and the IIP3 moved by up to 0.18 dB between 0.5 and 2 ps.
+- Fix: the bench sets reltol 1e-6 and vntol 1e-10 and takes steps of at most 3 ps. That costs about 165,000 iterations, against 600,000 before, and at 3 ps the IIP3 lies within 0.09 dB of 0.5 ps steps at the same tolerances at every corner.
 
-| corner | defaults, 0.5 ps | defaults, 2 ps | tight, 0.5 ps | tight, 2 ps | tight, 3 ps | tight, 4 ps | tight, 3 ps, drawn netlist |
+The figures are IIP3 in dBm from hand runs of the bench deck as `signoff sim` wrote it, extracted, with the .options and .tran lines changed and signoff's .spiceinit. For speed the hand runs merge M2's identical fingers into instances with m=. At the defaults and 0.5 ps they give the CI figures of bfc35ee to the fourth decimal, and the last column is the drawn netlist in the CI run of 8853b55.
+
+| corner | defaults, 0.5 ps | defaults, 2 ps | tight, 0.5 ps | tight, 2 ps | tight, 3 ps | tight, 4 ps | tight, 3 ps, CI |
 |---|---|---|---|---|---|---|---|
-| tt | -4.12 | -4.09 | -4.16 | -4.15 | -4.16 | -4.13 | -4.17 |
-| ss_cold | -17.39 | -17.25 | -17.44 | -17.45 | -17.50 | -17.65 | -17.50 |
-| ss_hot | -6.13 | -6.00 | -6.19 | -6.23 | -6.26 | -6.31 | -6.23 |
-| ff_cold | -5.94 | -5.79 | -5.97 | -5.94 | -5.88 | -5.92 | -5.92 |
-| ff_hot | -4.98 | -5.11 | -4.92 | -4.87 | -4.82 | -4.78 | -4.86 |
+| tt | -4.12 | -4.09 | -4.16 | -4.19 | -4.14 | -4.14 | -4.17 |
+| ss_cold | -17.03 | -16.89 | -17.09 | -17.10 | -17.15 | -17.32 | -17.16 |
+| ss_hot | -5.74 | -5.60 | -5.81 | -5.85 | -5.86 | -5.97 | -5.88 |
+| ff_cold | -5.53 | -5.35 | -5.57 | -5.52 | -5.48 | -5.50 | -5.48 |
+| ff_hot | -4.60 | -4.75 | -4.53 | -4.49 | -4.45 | -4.36 | -4.49 |
 
-- An intermediate reltol of 1e-5 with vntol 1e-9 was not enough. At ss_hot it read -6.17 dBm at 4 ps and -6.94 dBm at 0.5 ps, with the bias nodes the same within 2 uV, and at ff_hot -4.93 and -4.24 dBm.
-- The drawn netlist at the defaults read 0.3 to 0.5 dB higher than the tight runs at the four outer corners in CI (-17.03 dBm at ss_cold, runs/signoff_table.md of bfc35ee). The margin of IIP3 at ss_cold is therefore about 0.5 dB, not 1 dB, and the model's error at ss_hot grows to about 1.8 dB.
-- `patience = 2` replaces 3, and the benches' own time-outs go back to signoff's default. The bench at tt through `signoff sim signoff/clinicfold.toml twotone --corner tt` read -4.17 dBm in about 10 minutes on a quiet machine.
+- The IIP3 margin at ss_cold is 0.84 dB (it was 0.97 dB), and the model's error at ss_hot is 1.48 dB (it was 1.35 dB). No row changed state.
+- Hand runs of a deck that signoff wrote need its .spiceinit (HSPICE compatibility, one thread), which signoff passes through SPICE_USERINIT_DIR. Without it the four outer corners read 0.3 to 0.5 dB lower, and the first version of this table was made that way.
+- `patience = 2` replaces 3, and the benches' own time-outs go back to signoff's default. The CI run of 8853b55 took 3,332 s, with 1,465 s for the spec group and 1,831 s for the faults.
