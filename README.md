@@ -72,7 +72,7 @@ The least margins are 0.56 dB on S21 at ss_cold, 0.65 dB on S11 at ss_hot, 0.82 
 
 The two reference-pin rows are the project's own. Three attempts did not bring them 0.1 V inside the rails at the slow corners, so they are marked out of reach (doc/failures.md).
 
-The two-tone level sweep at tt on the extracted core follows one 3:1 line from -60 to -30 dBm per tone, with IIP3 from -4.15 to -3.45 dBm and no numerical floor down to IM3 of -162 dBm (runs/linearity_tt.md), and the model's lines lie on its points (doc/datasheet.md). The sweep at ss_cold (runs/linearity_ss_cold.md) and the long two-tone runs that check the settling of the bench (runs/twotone_long.md) were run on the schematic of the four blocks before the core was drawn, and were not rerun extracted: a 4 us run of the extracted core would take about five hours. runs/linearity_tt.md was made before the bench's Newton tolerances were tightened, when the bench read IIP3 0.05 dB higher at tt. Earlier versions showed an IM3 step near -41 dBm at tt, where the tank swing reached M2's n-well. With the drawn drain junction in the model it no longer appears (doc/failures.md, runs/m2_drain_twotone.md). A window that started after 20 ns read IIP3 0.7 dB low at tt, so the bench settles for 100 ns.
+The two-tone level sweep at tt on the extracted core follows one 3:1 line from -60 to -30 dBm per tone, with IIP3 from -4.15 to -3.45 dBm and no numerical floor down to IM3 of -162 dBm (runs/linearity_tt.md), and the model's lines lie on its points (doc/datasheet.md). The sweep at ss_cold (runs/linearity_ss_cold.md) and the long two-tone runs that check the settling of the bench (runs/twotone_long.md) were run on the schematic of the four blocks before the core was drawn, and were not rerun extracted: a 4 us run of the extracted core would take about five hours. runs/linearity_tt.md was made before the bench's Newton tolerances were tightened, when the bench read IIP3 0.05 dB higher at tt. The bench as it stands has a numerical IM3 floor near -143 dBm, so it does not serve for sweeps below -50 dBm per tone (doc/failures.md). Earlier versions showed an IM3 step near -41 dBm at tt, where the tank swing reached M2's n-well. With the drawn drain junction in the model it no longer appears (doc/failures.md, runs/m2_drain_twotone.md). A window that started after 20 ns read IIP3 0.7 dB low at tt, so the bench settles for 100 ns.
 
 ### The drawn core
 
