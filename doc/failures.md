@@ -159,8 +159,8 @@ The figures are IIP3 in dBm from hand runs of the bench deck as `signoff sim` wr
 
 ## The faster two-tone bench has an IM3 floor
 
-`make linearity LINEARITY_CORNERS=tt` with the bench of 8853b55 (extracted, run at 97f4f68) read IIP3 -4.17 dBm at -45 dBm per tone, but IM3 only fell to -142.6 dBm at -60 dBm, where the earlier bench read -161.9 dBm. IIP3 there read -13.8 dBm, and the IM3 slope from -60 to -50 dBm was 1.14.
+`make linearity JOBS="-j 6"` with the bench of 8853b55 (extracted, run at 97f4f68) read IIP3 -4.17 dBm at -45 dBm per tone, but IM3 only fell to -142.6 dBm at -60 dBm, where the earlier bench read -161.9 dBm. IIP3 there read -13.8 dBm, and the IM3 slope from -60 to -50 dBm was 1.14. The same `make linearity` run at ss_cold read -17.16 dBm at -45 dBm and -18.77 dBm at -60 dBm, where the floor lifts IM3 by about 3 dB above its 3:1 line. Neither sweep was kept as a record, so runs/linearity_tt.md and runs/linearity_ss_cold.md stay the earlier sweeps.
 
 - Cause: ngspice's `linearize` puts the output on a 1 ps grid by linear interpolation. With 3 ps steps that grid falls between the simulator's points, and the local truncation control shortens a step now and then, so the interpolation error changes pattern along the run and spreads over the spectrum, near 92 dB below the tones. With 0.5 ps steps every other output point lay on a simulator point.
 - Shown by hand runs of the deck at -60 dBm on the merged netlist at tt: 3 ps steps read IM3 -142.9 dBm, 2.5 ps steps on a 2.5 ps grid -148.3 dBm, and 2 ps steps on the 1 ps grid -161.9 dBm, with no step shortened. 0.5 ps at the default tolerances read -161.9 dBm. At -45 dBm the 2 ps run shortened about 2,300 steps, up to the end of the window, and still read within 0.05 dB of 0.5 ps.
-- Not fixed yet. The bench's figure at -45 dBm lies within 0.09 dB of 0.5 ps steps (previous note), and runs/linearity_tt.md stays the sweep of the earlier bench. The likely fix is 2 ps steps, which cost about 45% more time.
+- Not fixed yet. The bench's figure at -45 dBm lies within 0.09 dB of 0.5 ps steps (previous note). The likely fix is 2 ps steps, which cost about 45% more time.
