@@ -22,7 +22,8 @@ test: $(STAMP) layout
 
 # Two-tone level sweeps at typical and slow-cold, recorded in runs/. signoff sim
 # exits 1 where a level misses a row, so the sweep is judged by its parse alone.
-# On the extracted core each level takes about 10 minutes.
+# On the extracted core each level takes about 10 minutes. The -60 dBm level
+# lies on the bench's IM3 floor near -143 dBm (doc/failures.md).
 linearity: $(STAMP)
 	@for corner in $(LINEARITY_CORNERS); do \
 	  signoff sim $(CONFIG) twotone --corner $$corner --out build/linearity_$$corner $(JOBS) --at pin=$(LEVELS) > build/linearity_$$corner.log; \

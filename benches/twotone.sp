@@ -17,6 +17,8 @@ clinicfold two-tone intercept at 2.42 and 2.46 GHz
 * proportion to the step, and the IIP3 moves by up to 0.2 dB with the step.
 * With these, 3 ps steps read within 0.1 dB of 0.5 ps steps at every corner and
 * take about a quarter of the iterations of 0.5 ps steps at the defaults.
+* Below -50 dBm per tone the IM3 meets a floor near -143 dBm, which linearize
+* leaves by interpolating between 3 ps steps onto the 1 ps grid.
 .options reltol=1e-6 vntol=1e-10
 .param settle=100n
 .tran 1p {settle+50n} 0 3p
