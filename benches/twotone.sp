@@ -15,13 +15,12 @@ clinicfold two-tone intercept at 2.42 and 2.46 GHz
 * The IM3 at the output is well under a microvolt, so the Newton tolerances are
 * tightened with it. At the default reltol and vntol the n-well drifts in
 * proportion to the step, and the IIP3 moves by up to 0.2 dB with the step.
-* With these, 3 ps steps read within 0.1 dB of 0.5 ps steps at every corner and
-* take about a quarter of the iterations of 0.5 ps steps at the defaults.
-* Below -50 dBm per tone the IM3 meets a floor near -143 dBm, which linearize
-* leaves by interpolating between 3 ps steps onto the 1 ps grid.
+* With these, 3 ps steps read within 0.1 dB of 0.5 ps steps at every corner.
+* The step is held at 2 ps, because linearize interpolates onto the 1 ps grid
+* and 3 ps steps left an IM3 floor near -143 dBm there.
 .options reltol=1e-6 vntol=1e-10
 .param settle=100n
-.tran 1p {settle+50n} 0 3p
+.tran 1p {settle+50n} 0 2p
 
 vdd vdd 0 {vdd}
 vbench supply 0 {vdd}

@@ -1,3 +1,5 @@
+import math
+import os
 import re
 import sys
 
@@ -39,6 +41,63 @@ def slopes(points, name):
     return levels[:-1], levels[1:], np.diff(powers) / np.diff(levels)
 
 
+def departure(points, reference=-45.0, by_db=1.0):
+    """Input level per tone where IM3 leaves its 3:1 line through the reference level by by_db.
+
+    Returns (level, True) where the sweep crosses it, by linear interpolation
+    between levels, or (highest level, False) where it never does.
+    """
+    if reference not in points:
+        raise ValueError(f"the sweep holds no level at {reference:g} dBm, the reference of its 3:1 line")
+    anchor = points[reference]["im3_dbm"]
+    above = [(level, point["im3_dbm"] - anchor - 3 * (level - reference)) for level, point in points.items() if level >= reference]
+    if len(above) < 2:
+        raise ValueError(f"the sweep holds no level above {reference:g} dBm")
+    for (low, low_error), (high, high_error) in zip(above, above[1:]):
+        if abs(high_error) >= by_db:
+            # the error grows from low_error at low to high_error at high
+            target = math.copysign(by_db, high_error)
+            if abs(low_error) >= by_db or high_error == low_error:
+                return low, True
+            return low + (high - low) * (target - low_error) / (high_error - low_error), True
+    return above[-1][0], False
+
+
+def departure_line(points, reference=-45.0):
+    level, crossed = departure(points, reference)
+    if crossed:
+        return f"IM3 leaves its 3:1 line through {reference:g} dBm by 1 dB at {level:.1f} dBm per tone"
+    return f"IM3 stays within 1 dB of its 3:1 line through {reference:g} dBm up to {level:g} dBm per tone, the highest level swept"
+
+
+def read_record(path):
+    """The levels of a recorded sweep (runs/linearity_CORNER.md), as read_sweep gives them."""
+    if not os.path.exists(path):
+        raise ValueError(f"{path} does not exist (make linearity writes it)")
+    points = {}
+    header = None
+    for line in open(path):
+        if not line.startswith("|") or line.startswith("|---"):
+            continue
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if cells[0] == "Pin per tone (dBm)":
+            header = cells
+            continue
+        if header is None or cells[0] == "from (dBm)":
+            header = None
+            continue
+        if len(cells) != 4:
+            raise ValueError(f"{path}: unreadable row {line.strip()!r}")
+        try:
+            level, fund, im3, iip3 = (float(cell) for cell in cells)
+        except ValueError:
+            raise ValueError(f"{path}: unreadable row {line.strip()!r}") from None
+        points[level] = {"iip3_dbm": iip3, "fund_dbm": fund, "im3_dbm": im3}
+    if len(points) < 3:
+        raise ValueError(f"{path}: the sweep holds {len(points)} levels, at least 3 are needed")
+    return dict(sorted(points.items()))
+
+
 def report(points, corner):
     lines = [f"# Two-tone level sweep at {corner}", "",
              "| Pin per tone (dBm) | fundamental out (dBm) | larger IM3 out (dBm) | IIP3 (dBm) |", "|---|---|---|---|"]
@@ -55,7 +114,7 @@ def report(points, corner):
     else:
         first = int(np.argmax(cubic)) if cubic.any() else len(cubic)
         floor = f"IM3 leaves the 3:1 slope below {high[first - 1] if first else low[0]:g} dBm per tone"
-    lines += ["", f"- {floor}"]
+    lines += ["", f"- {floor}", f"- {departure_line(points)}"]
     return "\n".join(lines) + "\n"
 
 

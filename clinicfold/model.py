@@ -718,6 +718,14 @@ def predict_command(args):
     rows = read_table(args.table)
     if args.corner not in rows:
         raise ValueError(f"unknown corner {args.corner!r}; {args.table} holds {', '.join(rows)}")
+    # Above the level where the extracted sweep leaves its 3:1 line by 1 dB
+    # the cubic model no longer describes the amplifier.
+    from clinicfold import linearity
+    record = args.linearity.format(corner=args.corner)
+    highest, _ = linearity.departure(linearity.read_record(record))
+    if pin > highest:
+        raise ValueError(f"PIN {pin:g} dBm per tone lies above {highest:.1f} dBm, where the two-tone sweep "
+                         f"at {args.corner} leaves its 3:1 line by 1 dB ({record}); the model holds only below it")
     figures = predict(rows[args.corner], pin, bandwidth)
     print(f"model at {args.corner}, {pin:g} dBm per tone, {bandwidth:g} Hz ({args.table})")
     cli.report(**figures)
@@ -737,6 +745,7 @@ def main():
     figures.add_argument("--bw", default="")
     figures.add_argument("--corner", default="tt")
     figures.add_argument("--table", default="runs/model.md")
+    figures.add_argument("--linearity", default="runs/linearity_{corner}.md")
     figures.set_defaults(action=predict_command)
     args = parser.parse_args()
     args.action(args)

@@ -45,3 +45,43 @@ def test_corner_titles_the_report():
 def test_mixed_corners_fail():
     with pytest.raises(ValueError, match="one corner"):
         linearity.sweep_corner(sweep(-100) + "\ntwotone ss_cold pin=-35.0: iip3_dbm=0, im3_dbc=0, fund_dbm=0, im3_dbm=0")
+
+
+def levels(errors, reference=-45):
+    """A sweep whose IM3 lies the given dB off its 3:1 line at -45, -40, -35 and -30 dBm."""
+    return {level: {"iip3_dbm": 0.0, "fund_dbm": level + 10.0, "im3_dbm": 3 * level + 20.0 + error}
+            for level, error in zip((-45, -40, -35, -30), errors)}
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_departure_by_one_db_either_way(sign):
+    level, crossed = linearity.departure(levels([0, 0.2 * sign, 0.6 * sign, 1.6 * sign]))
+    assert crossed and level == pytest.approx(-35 + 5 * 0.4)
+
+
+def test_departure_within_the_line_gives_the_highest_level():
+    level, crossed = linearity.departure(levels([0, 0.1, -0.3, 0.9]))
+    assert not crossed and level == -30
+    assert "up to -30 dBm" in linearity.departure_line(levels([0, 0.1, -0.3, 0.9]))
+
+
+def test_departure_needs_its_reference_level():
+    with pytest.raises(ValueError, match="no level at -45"):
+        linearity.departure({level: point for level, point in levels([0, 0, 0, 0]).items() if level != -45})
+
+
+def test_record_reads_back(tmp_path):
+    text = linearity.report(levels([0, 0, 0.5, 2.5]), "tt")
+    path = tmp_path / "linearity_tt.md"
+    path.write_text(text)
+    points = linearity.read_record(str(path))
+    assert list(points) == [-45, -40, -35, -30]
+    assert linearity.departure(points)[0] == pytest.approx(-33.75)
+    assert "leaves its 3:1 line through -45 dBm by 1 dB at -33.8 dBm" in text
+
+
+def test_garbled_record_fails(tmp_path):
+    path = tmp_path / "linearity_tt.md"
+    path.write_text(linearity.report(levels([0, 0, 0.5, 2.5]), "tt").replace("| -40 |", "| minus forty |"))
+    with pytest.raises(ValueError, match="unreadable row"):
+        linearity.read_record(str(path))

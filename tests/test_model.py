@@ -113,7 +113,8 @@ def test_predict_figures():
 
 def predict(*arguments):
     return subprocess.run([sys.executable, "-m", "clinicfold.model", "predict", "--table",
-                           f"{CASES}/model_table.md", *arguments], capture_output=True, text=True)
+                           f"{CASES}/model_table.md", "--linearity", f"{CASES}/linearity_{{corner}}.md", *arguments],
+                          capture_output=True, text=True)
 
 
 def test_predict_command():
@@ -138,6 +139,26 @@ def test_predict_rejects_bad_arguments(arguments, message):
     lines = result.stderr.strip().splitlines()
     assert len(lines) == 1 and message in lines[0]
     assert result.stdout == ""
+
+
+def test_predict_holds_up_to_the_departure_from_three_to_one():
+    assert predict("--pin", "-28.8", "--bw", "2e6").returncode == 0
+    result = predict("--pin", "-28.7", "--bw", "2e6")
+    assert result.returncode != 0 and result.stdout == ""
+    assert "above -28.8 dBm" in result.stderr
+
+
+def test_predict_needs_the_level_sweep(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "clinicfold.model", "predict", "--pin", "-30", "--bw", "2e6",
+                             "--table", f"{CASES}/model_table.md", "--linearity", str(tmp_path / "none_{corner}.md")],
+                            capture_output=True, text=True)
+    assert result.returncode != 0 and "make linearity writes it" in result.stderr
+
+
+def test_make_predict_refuses_plus_20_dbm():
+    result = subprocess.run(["make", "-s", "predict", "PIN=20", "BW=2e6"], capture_output=True, text=True)
+    assert result.returncode != 0 and result.stdout == ""
+    assert "PIN 20 dBm per tone lies above" in result.stderr
 
 
 def test_predict_needs_the_table(tmp_path):
