@@ -179,7 +179,8 @@ def iip3_dbm(network, elements, f1=F1, f2=F2, pin_dbm=-45.0):
 
 # SIMULATION DECKS
 # Every deck includes the corner's header and the cells' netlist, so the block
-# sweeps see the schematic rf_pair and the network runs the extracted core.
+# sweeps see the schematic rf_pair (written as fingers, see finger_netlist) and
+# the network runs the extracted core.
 
 
 def _ngspice(folder, name, text):
@@ -288,6 +289,70 @@ def run_network(folder, root, header, netlist, f1=F1, f2=F2):
         injection={name: {_key(f): read(f"{name}_{i}.txt") for i, f in enumerate(injection)}
                    for name in INJECTIONS})
     return operating, network
+
+
+# FINGERS
+# The kit's corner shift of the threshold scales with each instance's own width
+# (delvto of nfet_01v8_lvt and pfet_01v8), so one instance of w = nf x finger
+# does not read as the nf one-finger devices that Magic extracts. At ss_hot the
+# schematic M2 carries 9% more current than its fingers at the same bias. The
+# block is therefore swept with every device of rf_pair written as m = nf
+# single fingers, which matches the extracted fingers.
+
+FINGER_SCALED = ("w", "as", "ad", "ps", "pd")
+
+
+def finger_line(line):
+    """One device line with nf > 1 as m = nf fingers of its own share."""
+    fields = line.split()
+    parameters = {}
+    for item in fields[1:]:
+        if "=" in item:
+            name, value = item.split("=", 1)
+            parameters[name.lower()] = value
+    fingers = parameters.get("nf")
+    if fingers is None or spice_number(fingers) <= 1:
+        return line
+    count = spice_number(fingers)
+    if count != int(count):
+        raise ValueError(f"{fields[0]}: nf={fingers} is not a whole number")
+    parameters["nf"] = "1"
+    for name in FINGER_SCALED:
+        if name in parameters:
+            parameters[name] = f"{spice_number(parameters[name]) / count:.10g}"
+    parameters["m"] = f"{spice_number(parameters.get('m', '1')) * count:.10g}"
+    nodes = [item for item in fields if "=" not in item]
+    return " ".join(nodes + [f"{name}={value}" for name, value in parameters.items()])
+
+
+def finger_netlist(text, cell="rf_pair"):
+    """The netlist text with every multi-finger device of one cell written as fingers."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    inside = False
+    found = False
+    for index, line in enumerate(lines):
+        words = line.lower().split()
+        if words[:2] == [".subckt", cell]:
+            inside = found = True
+        elif words[:1] == [".ends"]:
+            inside = False
+        elif inside and words and words[0].startswith(("x", "m")):
+            lines[index] = finger_line(line)
+    if not found:
+        raise ValueError(f"the netlist holds no subcircuit {cell}")
+    return "\n".join(lines) + "\n"
+
+
+def write_fingers(folder, netlist):
+    path = os.path.join(folder, "finger_cells.spice")
+    with open(path, "w") as handle:
+        handle.write(finger_netlist(open(netlist).read()))
+    return path
 
 
 # BLOCK SWEEPS
@@ -518,10 +583,11 @@ def wiring_capacitance(netlist, net, other=None):
 def fit(folder, root, header, netlist, temperature):
     """Every model parameter at one corner, as a flat dictionary."""
     operating, network = run_network(folder, root, header, netlist)
+    fingers = write_fingers(folder, netlist)
     elements = []
     parameters = {}
     for device in DEVICES:
-        grid = run_sweep(folder, header, netlist, operating, device)
+        grid = run_sweep(folder, header, fingers, operating, device)
         device_parts, fits = device_elements(device, grid)
         elements += device_parts
         # ngspice gives dQg/dVs and dQg/dVd without the overlap capacitances
@@ -542,7 +608,7 @@ def fit(folder, root, header, netlist, temperature):
     for net in ("rf_pad", "src", "fold", "tank"):
         parameters[f"c_{net}_wiring_ff"] = wiring_capacitance(netlist, net) * 1e15
     parameters["c_fold_tank_ff"] = wiring_capacitance(netlist, "fold", "tank") * 1e15
-    densities = run_noise(folder, header, netlist, operating)
+    densities = run_noise(folder, header, fingers, operating)
     nf, shares = noise_figure(network, densities, coil_losses(root), temperature)
     key = _key(F0)
     parameters.update({
