@@ -321,6 +321,8 @@ def finger_line(line):
         if name in parameters:
             parameters[name] = f"{spice_number(parameters[name]) / count:.10g}"
     parameters["m"] = f"{spice_number(parameters.get('m', '1')) * count:.10g}"
+    # the kit scales mismatch by 1/sqrt(l w mult), so the fingers keep the whole device's spread
+    parameters["mult"] = parameters["m"]
     nodes = [item for item in fields if "=" not in item]
     return " ".join(nodes + [f"{name}={value}" for name, value in parameters.items()])
 

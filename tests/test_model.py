@@ -195,9 +195,9 @@ def test_fingers_of_the_drawn_pair():
     text = open("spice/rf_pair.spice").read()
     lines = {line.split()[0]: line for line in model.finger_netlist(text).splitlines() if line.startswith("xm")}
     m1, m2 = parameters(lines["xm1"]), parameters(lines["xm2"])
-    assert m1 == pytest.approx({"w": 5, "l": 0.2, "nf": 1, "m": 54, "as": 40.6 / 54, "ad": 40.6 / 54,
+    assert m1 == pytest.approx({"w": 5, "l": 0.2, "nf": 1, "m": 54, "mult": 54, "as": 40.6 / 54, "ad": 40.6 / 54,
                                 "ps": 296.24 / 54, "pd": 296.24 / 54}, rel=1e-9)
-    assert m2 == pytest.approx({"w": 1, "l": 0.15, "nf": 1, "m": 696, "as": 0.17, "ad": 0.165,
+    assert m2 == pytest.approx({"w": 1, "l": 0.15, "nf": 1, "m": 696, "mult": 696, "as": 0.17, "ad": 0.165,
                                 "ps": 956.64 / 696, "pd": 1.33}, rel=1e-9)
     assert lines["xm1"].split()[:6] == ["xm1", "fold", "gate", "src", "pw", "sky130_fd_pr__nfet_01v8_lvt"]
 
@@ -210,7 +210,7 @@ def test_fingers_keep_the_totals_and_other_cells():
     assert lines[1] == "xr1 a a b b sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 as=0.33"
     assert lines[5] == "xc a b sky130_fd_pr__cap_mim_m3_1 w=5 l=5"
     fingers = parameters(lines[4])
-    assert fingers["m"] == 12 and fingers["nf"] == 1
+    assert fingers["m"] == 12 and fingers["mult"] == 12 and fingers["nf"] == 1
     assert fingers["m"] * fingers["w"] == pytest.approx(36)
     assert fingers["m"] * fingers["as"] == pytest.approx(3 * 2.4)
     assert fingers["m"] * fingers["ps"] == pytest.approx(3 * 16)
