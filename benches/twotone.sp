@@ -16,11 +16,13 @@ clinicfold two-tone intercept at 2.42 and 2.46 GHz
 * tightened with it. At the default reltol and vntol the n-well drifts in
 * proportion to the step, and the IIP3 moves by up to 0.2 dB with the step.
 * With these, 3 ps steps read within 0.1 dB of 0.5 ps steps at every corner.
-* The step is held at 2 ps, because linearize interpolates onto the 1 ps grid
-* and 3 ps steps left an IM3 floor near -143 dBm there.
+* The step is held at 1 ps, the grid that linearize interpolates onto. 3 ps
+* steps left an IM3 floor near -143 dBm, and 2 ps steps an error near -147 dBm
+* that took IIP3 0.9 dB low at -55 dBm per tone (tt).
 .options reltol=1e-6 vntol=1e-10
 .param settle=100n
-.tran 1p {settle+50n} 0 2p
+.param step=1p
+.tran 1p {settle+50n} 0 {step}
 
 vdd vdd 0 {vdd}
 vbench supply 0 {vdd}

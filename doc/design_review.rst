@@ -125,3 +125,38 @@ and that the item is listed in ``signoff/pending``.
      - Minor
      - Three attempts recorded (lower M1 density, p-well divider open to vdd, n-well feed to vss), none inside 0.1 V at ss_cold. The rows stay listed as out of reach.
      - ``iref_n_headroom`` and ``iref_p_level``, doc/failures.md.
+   * - R24
+     - One extracted two-tone run took about 11 minutes and CI 56 minutes, because Magic extracts M2 as 696 one-finger devices.
+     - Serious
+     - The benches simulate the project's own netlist, merged by scripts/pex.py from signoff's extraction and named by the ``extracted`` key (21 instances against 790). The four benches at five corners take 171 CPU-seconds against 4,958, every figure agrees with the flat netlist to the printed digit and IIP3 within 0.04 dB. M2 was not redrawn with wider fingers (doc/failures.md).
+     - runs/pex_compare.md (``make pex_compare``), CI wall time on 8 cores and pinned to 2.
+   * - R25
+     - ``make sim`` stopped in a fresh clone until ``make layout`` had run, and ``make lvs`` and ``make pex`` did not exist.
+     - Serious
+     - Every target that simulates depends on the merged netlist, which draws and extracts the core. ``make lvs`` runs DRC and LVS through signoff, ``make pex`` the extraction and every testbench at tt.
+     - ``.ci/run`` runs ``make sim`` in its clean clone before ``make test``.
+   * - R26
+     - ``make predict`` accepted any level and printed an IM3 above the fundamental at +20 dBm.
+     - Minor
+     - It refuses a level above the one where that corner's extracted level sweep leaves its 3:1 line through -45 dBm by 1 dB, and the README gives the range.
+     - tests/test_model.py (PIN=+20 and a written sweep), tests/test_linearity.py, runs/linearity_*.md.
+   * - R27
+     - The wells' capacitance was counted twice, and 300 um of n+ and 722 um of p+ forward-biased gate edge carried no current.
+     - Minor
+     - Magic's copies of the well junctions are left out of the merged netlist and the kit diodes of wells.spice stay. The gate edges stay without current, as the kit's MOS cards give them, and their upper bound as kit diodes is stated with the body current: 11.95 uA at ff_hot, with the gain after power-up at ss_cold falling to 5.77 dB.
+     - ``body_current`` and ``s21``, runs/gate_edges.md (``make gate_edges``), doc/failures.md.
+   * - R28
+     - Records lagged the drawn core, and the README ran to 3,350 words with no verdict and an unlabelled layout picture.
+     - Minor
+     - runs/corners.md, the level sweeps at the five corners and the long two-tone runs at tt and ss_cold are rerun on the extracted core. The README keeps the design, its tables and the verdict, the model went to doc/model.md, and the layout picture labels the blocks with a scale bar.
+     - ``make corners``, ``make linearity``, ``make longtone``, ``make layout_png``.
+   * - R29
+     - The model read IIP3 0.06 to 1.48 dB above the two-tone testbench at every corner.
+     - Minor
+     - The block sweeps held each RF device as one wide instance, and the kit scales the corner shift of the threshold with each instance's width. The model now sweeps single fingers, and the error is at most 0.05 dB except 0.47 dB at ff_hot, where the vertical PNP on fold is not modelled.
+     - ``model_iip3`` at every corner, doc/model.md, doc/failures.md.
+   * - R35
+     - Merged fingers with m alone draw one finger's mismatch.
+     - Minor
+     - Every merged instance carries mult equal to its m, in the netlist of the benches and in the model's finger sweeps. Over the 20 samples the merged netlist's sigma of S21 is 0.18 dB against 0.19 dB flat.
+     - ``s21_mismatch``, runs/pex_compare.md.

@@ -528,7 +528,8 @@ def build(root, runs, out):
         "are lumped parts beside the core with a Q of 8 at 2.44 GHz (30 for the gate coil). "
         "Every figure below includes them, as spice/lna.spice places them.\n")
     add("Each figure and table is marked model, schematic or extracted. Extracted means lna_core extracted from its "
-        "layout by Magic (capacitance only) inside the board parts, coils, pad and well junctions of spice/lna.spice.\n")
+        "layout by Magic (capacitance only), with identical fingers merged and Magic's copies of the well junctions "
+        "left out (make pex), inside the board parts, coils, pad and well junctions of spice/lna.spice.\n")
 
     add("## Typical performance\n")
     add("At tt (0.60 V, 27 C), extracted, from `signoff run signoff/clinicfold.toml` "

@@ -83,7 +83,9 @@ def main():
     lines += ["", "| figure | largest difference, merged less flat |", "|---|---|"]
     lines += [f"| {figure} | {worst[figure]:.4f} |" for _, figure in FIGURES]
 
-    lines += ["", "S21 at 2.44 GHz (dB) over the 20 fixed-seed mismatch samples at tt:", "",
+    lines += ["", "S21 at 2.44 GHz (dB) over the 20 fixed-seed mismatch samples at tt. A merged instance draws one "
+              "mismatch for its group with the spread of its whole width, so a sample draws differently on the two "
+              "netlists and only the spread compares.", "",
               "| sample | merged | flat |", "|---|---|---|"]
     for sample in sorted(samples["merged"]):
         lines.append(f"| {sample} | {samples['merged'][sample]:.4f} | {samples['flat'][sample]:.4f} |")

@@ -163,4 +163,37 @@ The figures are IIP3 in dBm from hand runs of the bench deck as `signoff sim` wr
 
 - Cause: ngspice's `linearize` puts the output on a 1 ps grid by linear interpolation. With 3 ps steps that grid falls between the simulator's points, and the local truncation control shortens a step now and then, so the interpolation error changes pattern along the run and spreads over the spectrum, near 92 dB below the tones. With 0.5 ps steps every other output point lay on a simulator point.
 - Shown by hand runs of the deck at -60 dBm on the merged netlist at tt: 3 ps steps read IM3 -142.9 dBm, 2.5 ps steps on a 2.5 ps grid -148.3 dBm, and 2 ps steps on the 1 ps grid -161.9 dBm, with no step shortened. 0.5 ps at the default tolerances read -161.9 dBm. At -45 dBm the 2 ps run shortened about 2,300 steps, up to the end of the window, and still read within 0.05 dB of 0.5 ps.
-- Not fixed yet. The bench's figure at -45 dBm lies within 0.09 dB of 0.5 ps steps (previous note). The likely fix is 2 ps steps, which cost about 45% more time.
+- First fix, 2 ps steps: on the merged netlist (`signoff sim signoff/clinicfold.toml twotone --corner tt,ss_cold --at pin=-60,-45`, at 7dec429) IM3 at tt fell to -161.85 dBm at -60 dBm. The level sweep at the five corners then showed an error near -147 dBm that moved from level to level (IIP3 -4.97 dBm at -55 dBm and -4.28 dBm at -50 dBm, against -4.03 dBm at -45 dBm, at tt).
+- Fix: the bench takes steps of at most 1 ps, the grid that linearize interpolates onto. At tt (`signoff sim signoff/clinicfold.toml twotone --corner tt --at pin=-55,-50 --at step=1p,2p`, at 5b5984e with the step made a parameter) IM3 reads -147.12 and -132.13 dBm at -55 and -50 dBm with 1 ps, on the 3:1 line through -45 dBm within 0.05 dB, against -145.29 and -131.67 dBm with 2 ps. One run takes about 40 s of one core.
+
+## The wells were counted twice
+
+Magic extracts each well's junction as a fixed capacitor (46.5 fF from the p-well to vdd, which is the deep n-well, and 412.8 fF from the n-well to vss), and spice/wells.spice adds the kit's pw2dn and pd2nw diodes with the whole drawn areas, so every extracted run carried both.
+
+- Fix: scripts/pex.py leaves Magic's two capacitors out of the netlist that the benches simulate (`--drop pw:vdd --drop nw:vss` in make pex). The kit diodes stay, because they carry the junctions' forward current and a capacitance that follows the bias.
+- Effect (`signoff sim signoff/clinicfold.toml sp noise` at the five corners on the merged netlist with and without the two capacitors, at 7dec429): S21 moves by -0.05 to +0.01 dB, worst S11 by up to +0.09 dB (-8.57 dB at ss_hot), and NF by under 0.01 dB.
+
+## Gate edges as kit diodes stop the power-up transient
+
+The kit's MOS cards leave the gate-edge saturation current (JSWGS) unset, so 300 um of n+ gate edge on src and vss in the p-well and 722 um of p+ gate edge on fold and vdd in the n-well carry no forward current. We tried to add them to the power-up testbench as the kit's pw2nd_05v5 and pd2nw_05v5 diodes with the edge length as the perimeter (hand edits of the deck that `signoff sim` wrote at tt, run with its .spiceinit).
+
+- The n-well edges ran, and at tt moved the n-well from 63.2 to 87.2 mV and the body current from 2.45 to 2.78 uA. The 30 um on vss in the p-well ran too (2.86 uA with the n-well edges).
+- With the 270 um on src, from the p-well to src or to vss, every run stopped at about 212 ns of the supply ramp with "timestep too small". Gear integration, an area of 1 or 100 um2 in place of 0.001 um2, the kit's lvt variant of the diode and altermod of rs, cj, cjsw, ik and tt did not change that. A small deck showed that altermod leaves those diodes' capacitance unchanged, so the altermod attempts tell nothing.
+- Not fixed. The gate edges stay out of the netlist, and their current is stated beside the body-current figure from the fixed-bias check of the kit diodes (runs/junction_check.md).
+
+## The flat extraction was too slow to change
+
+Magic extracts a kit generator's device as one instance a finger, so the extracted core held 790 BSIM4 devices, 696 of them M2's. The four benches at the five corners took 4,958 CPU-seconds on the flat netlist, and one two-tone run about 11 minutes in CI.
+
+- Choice: the benches simulate the project's own netlist, written by scripts/pex.py from signoff's extraction and named by the `extracted` key of signoff/clinicfold.toml. Identical fingers on the same nets, in the same orientation and with the same junction areas, become one instance with m = N, so M2 is four instances and the core 21. M2 was not redrawn as fewer and wider fingers, because that would change the drawn device (its gate resistance and junctions) and the coil centring of the extracted core, and even 8 um fingers would still extract as 87 devices.
+- The merge is exact for the simulator apart from its step control. In runs/pex_compare.md (make pex_compare at 7dec429) every figure of the sp, noise and power-up benches agrees to the printed digit at the five corners, and IIP3 within 0.033 dB (tt). The four benches took 171 CPU-seconds against 4,958.
+- Mismatch: fingers under one m share one draw, and the kit scales each device's mismatch by 1/sqrt(l w mult), so every merged instance carries mult = N. With m alone a group of 336 fingers would draw one finger's spread, 18 times its own. Over the 20 fixed-seed samples at tt the merged netlist gives S21 from 9.456 to 10.111 dB with a sigma of 0.181 dB, and the flat one from 9.452 to 10.206 dB with 0.194 dB. signoff/clinicfold.toml judges the mismatch row on the merged netlist, and signoff/lna_core.toml still simulates signoff's flat extraction at three corners.
+
+## The model swept a wider device than the core holds
+
+The model read IIP3 above the two-tone bench at every corner, by 1.42 dB at ss_hot and 1.16 dB at ff_cold but 0.04 dB at tt (`signoff sim signoff/clinicfold.toml model --corner C --samples 0 -j 1` at 7dec429). In the ss_hot two-tone deck, with the DC point held within 1 nV, a linear copy of everything in wells.spice moved the bench 0.13 dB away from the model and linear vss dummies moved it by 0.02 dB, so neither is the cause there.
+
+- Cause: the kit scales each instance's corner shift of the threshold (delvto of nfet_01v8_lvt and pfet_01v8) with that instance's own w. The block sweeps held rf_pair as one device of w = nf x finger, while Magic extracts one-finger devices. At the ss_hot operating point the schematic M2 carried 0.684 mA against 0.625 mA for the extracted fingers, and M1 0.617 against 0.597 mA. At tt the shift is zero.
+- Fix: the model sweeps rf_pair with every multi-finger device written as m = nf fingers of its share of w, areas and perimeters (with mult = m), which gives the extracted fingers' currents to six digits. The error is now 0.04, 0.03, 0.05, 0.02 and 0.42 dB at tt, ss_cold, ss_hot, ff_cold and ff_hot (same command at 33742c4).
+- The rest at ff_hot is the vertical PNP from fold into the n-well. A linear copy of it in the ff_hot two-tone deck moved the bench from -4.40 to -4.04 dBm against the model's -3.98 dBm, and the NPN moved it by under 0.01 dB. The PNP is not in the model yet.
+- The model's NF fell with the fingers (3.07 to 2.98 dB at tt, 4.20 to 3.97 dB at ss_hot) and now lies 0.28 and 0.23 dB under the noise bench (3.26 and 4.20 dB).

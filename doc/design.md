@@ -1,0 +1,29 @@
+# Design files and testbenches
+
+| file | contents |
+|---|---|
+| spice/rf_pair.spice | M1 (54 fingers of 5 um), M2 (696 fingers of 1 um), the fold capacitor |
+| spice/mirror_n.spice | NMOS reference, the shorted dummies of M1's rows, gate feed Rgn, decoupling |
+| spice/mirror_p.spice | PMOS reference (13 repeated units), gate feed Rgp, bypass Cg2 |
+| spice/body_bias.spice | both well dividers and feeds as drawn segments, Cbn with Rdamp, Cbp |
+| spice/lna_core.spice | the four blocks, the output divider C1 and C2, and Rs (the drawn cell) |
+| spice/coil.spice | lumped coils with their Q at 2.44 GHz (gate coil 30, the others 8), and the board DC block |
+| spice/wells.spice | the kit's well junction diodes with the drawn areas, and the vertical bipolars of the forward-biased sources |
+| spice/lna.spice | lna_core, wells, board parts, coils, pad and route loads |
+| layout/lna_core.tcl | the Magic script that draws lna_core from the kit's device generators |
+
+## Testbenches
+
+| testbench | what it runs | figures |
+|---|---|---|
+| sp | .sp from 0.1 to 10 GHz and on a 0.5 MHz grid across the band | s21_db, s11_db, k_min, delta_max |
+| noise | .noise at 2.44 GHz, source resistor held at 290 K, noiseless load | nf_db |
+| twotone | 2.42 and 2.46 GHz at -45 dBm each, 100 ns settling and a 50 ns coherent window, steps of at most 1 ps with reltol 1e-6 and vntol 1e-10 | iip3_dbm, im3_dbc |
+| powerup | vdd and references ramp in 1 us, a -45 dBm tone at 2.44 GHz from 5 us | power_mw, body_ua, gain_db, v_iref_n, v_iref_p, iref_n_headroom |
+| model | block runs of rf_pair, network runs of the whole amplifier, the model's fit and its own two-tone transient on the same netlist | iip3_error_db, sfdr_db, iip3_model_dbm, iip3_twotone_dbm, s21_model_db, nf_model_db |
+
+The reference currents come from kit transistors in weak inversion on a supply that follows vdd, so a mirror pin that leaves the rails loses its current as it would on chip. Every testbench sets `rs = 0` on the kit's two well-diode models, whose series resistance is otherwise a few picoohms and breaks the operating point. The power-up testbench counts the body current as the drop across each well feed, divided by a copy of that feed, plus the collector current of every vertical bipolar.
+
+## Packages
+
+The Python packages (numpy, scipy, scikit-rf, spicelib, matplotlib, pytest) are installed by `make` from requirements.txt. scikit-rf reads the Touchstone files and spicelib the ngspice raw files, each after the package's own checks of the truncated and garbled files that those readers accept (clinicfold/sparams.py, clinicfold/rawfile.py). spicelib is licensed under the GPL 3.0 and serves only these measurement scripts, never the delivered netlists or layout. ngspice 45, Magic, netgen, the sky130A kit under $PDK_ROOT and `signoff` must be on the machine.
