@@ -19,7 +19,7 @@ and that the item is listed in ``signoff/pending``.
      - At -35 dBm per tone the folded envelope peak (0.36 mA) exceeded I2 (0.30 mA), so M2 cut off and the bench was not in the cubic region.
      - Serious
      - I2 kept close to I1, tones at -45 dBm, and recorded level sweeps at tt and ss_cold.
-     - ``twotone`` at every corner; ``make linearity``, one 3:1 line from -60 to -30 dBm at tt on the extracted core (runs/linearity_tt.md) and from -60 to -35 dBm at ss_cold on the schematic (runs/linearity_ss_cold.md).
+     - ``twotone`` at every corner; ``make linearity`` on the extracted core at the five corners, each on one 3:1 line from -60 dBm until it leaves it by 1 dB (at -23.0 dBm per tone at tt and -34.7 dBm at ss_cold, runs/linearity_*.md).
    * - R2
      - The p-well junction to the deep n-well hangs on src through Cbn and resonates with Ls below 10 GHz, where Re(Zin) turns negative.
      - Serious
@@ -93,7 +93,7 @@ and that the item is listed in ``signoff/pending``.
    * - R14
      - The two-tone window is not in steady state.
      - Serious
-     - The drift of the bias nodes was a truncation error that halves with the time step. The bench now steps at 0.5 ps throughout and settles for 100 ns, because a window from 20 ns read 0.7 dB low against a 4 us run at tt. One 4 us run at tt and at ss_cold with the same steps checks it.
+     - The drift of the bias nodes was a truncation error that halves with the time step. The bench now sets tight Newton tolerances, steps at 1 ps and settles for 100 ns, because a window from 20 ns read 0.7 dB low against a 4 us run at tt. One 4 us run at tt and at ss_cold with the same steps on the extracted core checks it.
      - runs/twotone_long.md, doc/failures.md.
    * - R15
      - The drawn p-well makes K fall below 1 through Ls and the well junction.
@@ -118,7 +118,7 @@ and that the item is listed in ``signoff/pending``.
    * - R19
      - The circuit fault goes quiet once the core is drawn.
      - Minor
-     - The circuit faults patch spice/lna.spice (Ls entered as 12.9 nH, caught by s11), spice/rf_pair.spice, which the model sweeps (M2 lengthened to 0.18 um in the schematic alone, caught by model_iip3), and spice/wells.spice (the deep n-well on vss, not caught and listed as a miss).
+     - The circuit faults patch spice/lna.spice (Ls entered as 12.9 nH, caught by s11), spice/rf_pair.spice, which the model sweeps (M2's perimeters without the gate edges in the schematic alone, caught by model_iip3, and M2 lengthened to 0.18 um in the schematic alone, which signoff's netlist check refuses and which stays a listed miss), and spice/wells.spice (the deep n-well on vss, not caught and listed as a miss).
      - ``faults`` in signoff/clinicfold.toml.
    * - R20
      - The reference pins leave their margin at the slow corners.
@@ -128,7 +128,7 @@ and that the item is listed in ``signoff/pending``.
    * - R24
      - One extracted two-tone run took about 11 minutes and CI 56 minutes, because Magic extracts M2 as 696 one-finger devices.
      - Serious
-     - The benches simulate the project's own netlist, merged by scripts/pex.py from signoff's extraction and named by the ``extracted`` key (21 instances against 790). The four benches at five corners take 171 CPU-seconds against 4,958, every figure agrees with the flat netlist to the printed digit and IIP3 within 0.04 dB. M2 was not redrawn with wider fingers (doc/failures.md).
+     - The benches simulate the project's own netlist, merged by scripts/pex.py from signoff's extraction and named by the ``extracted`` key (21 instances against 790). The four benches at five corners take 247 CPU-seconds against 8,744, and every figure agrees with the flat netlist to the printed digit. M2 was not redrawn with wider fingers (doc/failures.md).
      - runs/pex_compare.md (``make pex_compare``), CI wall time on 8 cores and pinned to 2.
    * - R25
      - ``make sim`` stopped in a fresh clone until ``make layout`` had run, and ``make lvs`` and ``make pex`` did not exist.

@@ -88,6 +88,8 @@ def main(argv=None):
         lines = handle.readlines()
     if not any(line.startswith(".subckt") for line in lines) or not any(line.startswith(".ends") for line in lines):
         sys.exit(f"pex: {args.extracted} holds no whole subcircuit")
+    if any(line.startswith("+") for line in lines):
+        sys.exit(f"pex: {args.extracted} continues a line, which the merge would split from its device")
     lines, dropped = drop_capacitors(lines, args.drop)
     devices = sum(1 for line in lines if DEVICE.match(line))
     if devices == 0:

@@ -1,6 +1,6 @@
 # clinicfold
 
-clinicfold is a 2.4 GHz low-noise amplifier IP on SKY130 for the receiver of an implantable or body-worn medical radio, on a 0.6 V rail. A source-degenerated common-source nfet_01v8_lvt in an isolated p-well is folded into a common-gate pfet_01v8 in its own n-well, so each RF device has the whole rail across it. Both wells are forward biased from res_high_po dividers, which lowers the thresholds far enough for the devices to conduct in moderate inversion. Its main figure is input IIP3 at typical, -4.0 dBm at 0.917 mW of supply power, extracted.
+clinicfold is a 2.4 GHz low-noise amplifier IP on SKY130 for the receiver of an implantable or body-worn medical radio, on a 0.6 V rail. A source-degenerated common-source nfet_01v8_lvt in an isolated p-well is folded into a common-gate pfet_01v8 in its own n-well, so each RF device has the whole rail across it. res_high_po dividers forward-bias both wells, which lowers the thresholds enough for moderate inversion. Its main figure is input IIP3 at typical, -4.0 dBm at 0.917 mW of supply power, extracted.
 
 The core is drawn by one Magic script, is clean in DRC and LVS, and meets every binding row extracted at the five corners.
 
@@ -31,11 +31,11 @@ The DC block is a 10 pF board capacitor (C0G 0402, with 0.4 nH and 0.25 ohm), so
 | iref_n | input | about 29 uA into the NMOS mirror, at least 0.1 V below vdd |
 | iref_p | output | about 25 uA out of the PMOS mirror, at least 0.1 V above vss |
 
-lna_core also brings out rf_pad, src, fold and tank for the board and lumped parts, pw and nw for the well junctions, and tapn and tapp, the divider taps that the power-up testbench probes.
+lna_core also brings out rf_pad, src, fold and tank for the coils, pw and nw for the well junctions, and the divider taps tapn and tapp.
 
 ## Results
 
-Every figure is extracted, from `make corners` (runs/corners.md), which CI's `signoff run signoff/clinicfold.toml` repeats (runs/signoff_table.md). The netlist is Magic's extraction of lna_core (capacitance only) with identical fingers merged (`make pex`), inside spice/lna.spice. The corners are tt (0.60 V, 27 C), ss_cold (0.57 V, 0 C), ss_hot (0.57 V, 70 C), ff_cold (0.63 V, 0 C) and ff_hot (0.63 V, 70 C).
+Every figure is extracted, from `make corners` (runs/corners.md), which CI's `signoff run signoff/clinicfold.toml` repeats (runs/signoff_table.md). The netlist is Magic's extraction (capacitance only) with identical fingers merged (`make pex`), inside spice/lna.spice. The corners are tt (0.60 V, 27 C), ss_cold (0.57 V, 0 C), ss_hot (0.57 V, 70 C), ff_cold (0.63 V, 0 C) and ff_hot (0.63 V, 70 C).
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -54,7 +54,7 @@ Every figure is extracted, from `make corners` (runs/corners.md), which CI's `si
 - The least margins are 0.57 dB on S21 (ss_cold) and S11 (ss_hot), and 0.89 dB on IIP3 (ss_cold). Power and body current are set at tt and ff_hot, and the other corners are for reference.
 - The body current is 9.44 uA at ff_hot (limit 20 uA), of which 0.61 uA is the bipolars' collector current. The kit's MOS cards give the forward-biased gate edges no current. As kit diodes, an upper bound, those edges would raise it to 11.95 uA and take the gain after power-up at ss_cold from 6.55 to 5.77 dB (`make gate_edges`, runs/gate_edges.md).
 - Over the 20 fixed-seed mismatch samples at tt, S21 runs from 9.46 to 10.11 dB (sigma 0.18 dB, `make mismatch`). The row is judged on the merged netlist, whose instances carry mult equal to their finger count so that each draws the spread of its whole width. The flat netlist gives 9.45 to 10.21 dB (sigma 0.19 dB, runs/pex_compare.md).
-- K stays above 2.1 to 20 GHz (runs/wideband_k.md). Every row of the sp, noise and power-up testbenches holds at three crossings of the ranges (`make crossings`), where the two-tone testbench was not run.
+- K stays above 2.1 to 20 GHz (runs/wideband_k.md). The sp, noise and power-up rows hold at three crossings of the ranges (`make crossings`), where the two-tone testbench was not run.
 - The distortion model lies within 0.5 dB of the two-tone IIP3 at every corner (doc/model.md).
 
 ### The drawn core
@@ -65,10 +65,10 @@ lna_core is 14,809 um2 (`signoff run signoff/lna_core.toml`, figure lna_core.are
 
 ## Verdict
 
-Every binding row of the specification and the model's agreement row are met extracted at the five corners. signoff/clinicfold.toml ends in SIGNOFF OPEN with four items in signoff/pending, and signoff/lna_core.toml in SIGNOFF PASS.
+Every binding row of the specification and the model's agreement row are met extracted at the five corners. signoff/clinicfold.toml ends in SIGNOFF OPEN with five items in signoff/pending, and signoff/lna_core.toml in SIGNOFF PASS.
 
 - The project's own two reference-pin rows are out of reach at the slow corners after three recorded attempts (doc/failures.md).
-- The planted fault that ties the deep n-well to vss is caught by no row and stays a listed miss.
+- Two planted faults stay listed misses. The deep n-well tied to vss moves no row, and M2 lengthened in the schematic alone is refused by signoff's netlist check, which its fault check does not count.
 - The gain step for strong blockers, which the specification announces, is not built yet.
 - Of the stretch rows, IIP3 at tt is met and SFDR misses 62 dB at ss_cold (60.1 dB).
 
@@ -87,26 +87,22 @@ Wall times are from this 8-core machine with other runs sharing it.
 
 | command | what it does | wall time |
 |---|---|---|
-| `make sim` | every testbench at tt, drawing and extracting the core first when needed | |
+| `make sim` | every testbench at tt, extracting the core first if needed | |
 | `make test` | pytest, then `signoff run` on every configuration (CI's test command) | |
 | `make layout` | draws build/layout/lna_core.gds and prints the well areas | |
 | `make lvs` | DRC and LVS of lna_core through signoff (Magic and netgen) | |
-| `make pex` | the merged extraction (build/pex/lna_core.spice), then every testbench at tt on it | |
+| `make pex` | the merged extraction, then every testbench at tt on it | |
 | `make corners`, `make mismatch` | every testbench at five corners, S21 over 20 samples at tt | |
 | `make crossings` | sp, noise and power-up at three crossings of the ranges | |
 | `make linearity` | two-tone from -60 to -10 dBm per tone at five corners | |
 | `make longtone` | two-tone with 4 us of settling against 100 ns, at tt and ss_cold | |
 | `make model` | fits the model at five corners (runs/model.md) | |
 | `make predict PIN=-30 BW=2e6` | gain, noise floor, IIP3, output IM3 and SFDR, at tt or `CORNER=` | |
-| `make datasheet` | doc/datasheet.md, its plots and Touchstone file from runs/, with no simulation | |
-| `make pex_compare`, `make gate_edges` | merged against flat netlist, body current with the gate edges as diodes | |
-| `make sparams`, `make noise_sweep`, `make power_sweep`, `make power_model` | the datasheet's sweeps | |
+| `make datasheet` | doc/datasheet.md and its plots from runs/, with no simulation | |
 
-`make predict` holds up to the level where that corner's sweep (`make linearity`, runs/linearity_CORNER.md) leaves its 3:1 line through -45 dBm by 1 dB, and refuses a higher one.
+doc/design.md lists the other records.
 
-| corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| highest PIN per tone (dBm) | -23.0 | -34.7 | -29.6 | -36.0 | -33.1 |
+`make predict` holds up to the level where that corner's sweep (runs/linearity_CORNER.md) leaves its 3:1 line through -45 dBm by 1 dB, and refuses a higher one: -23.0 dBm per tone at tt, -34.7 at ss_cold, -29.6 at ss_hot, -36.0 at ff_cold and -33.1 at ff_hot.
 
 ## Documents
 

@@ -27,3 +27,15 @@ The reference currents come from kit transistors in weak inversion on a supply t
 ## Packages
 
 The Python packages (numpy, scipy, scikit-rf, spicelib, matplotlib, pytest) are installed by `make` from requirements.txt. scikit-rf reads the Touchstone files and spicelib the ngspice raw files, each after the package's own checks of the truncated and garbled files that those readers accept (clinicfold/sparams.py, clinicfold/rawfile.py). spicelib is licensed under the GPL 3.0 and serves only these measurement scripts, never the delivered netlists or layout. ngspice 45, Magic, netgen, the sky130A kit under $PDK_ROOT and `signoff` must be on the machine.
+
+## Records
+
+| command | what it records |
+|---|---|
+| `make pex_compare` | every testbench at five corners and S21 over the mismatch samples on the merged and the flat netlist (runs/pex_compare.md) |
+| `make gate_edges` | the power-up testbench with the forward-biased gate edges as kit diodes (runs/gate_edges.md) |
+| `make sparams` | S-parameters to 20 GHz and the well voltages at five corners (runs/operating_point.md) |
+| `make noise_sweep` | NF across the band at tt and ss_hot (runs/noise_sweep.md) |
+| `make power_sweep`, `make power_model` | S21, NF, power and the model's IIP3 over the reference current at tt (runs/power_sweep.md, runs/power_sweep_model.md) |
+| `make junction_check` | the source junctions against the kit's diodes (runs/junction_check.md) |
+| `make layout_png` | doc/lna_core_layout.png |

@@ -183,10 +183,10 @@ The kit's MOS cards leave the gate-edge saturation current (JSWGS) unset, so 300
 
 ## The flat extraction was too slow to change
 
-Magic extracts a kit generator's device as one instance a finger, so the extracted core held 790 BSIM4 devices, 696 of them M2's. The four benches at the five corners took 4,958 CPU-seconds on the flat netlist, and one two-tone run about 11 minutes in CI.
+Magic extracts a kit generator's device as one instance a finger, so the extracted core held 790 BSIM4 devices, 696 of them M2's. One two-tone run took about 11 minutes in CI.
 
 - Choice: the benches simulate the project's own netlist, written by scripts/pex.py from signoff's extraction and named by the `extracted` key of signoff/clinicfold.toml. Identical fingers on the same nets, in the same orientation and with the same junction areas, become one instance with m = N, so M2 is four instances and the core 21. M2 was not redrawn as fewer and wider fingers, because that would change the drawn device (its gate resistance and junctions) and the coil centring of the extracted core, and even 8 um fingers would still extract as 87 devices.
-- The merge is exact for the simulator apart from its step control. In runs/pex_compare.md (make pex_compare at 7dec429) every figure of the sp, noise and power-up benches agrees to the printed digit at the five corners, and IIP3 within 0.033 dB (tt). The four benches took 171 CPU-seconds against 4,958.
+- The merge is exact for the simulator. In runs/pex_compare.md (`make pex_compare`, with the 1 ps two-tone testbench) every figure of the four benches agrees to the printed digit at the five corners, IIP3 included, and the four benches took 247 CPU-seconds against 8,744. With the earlier 2 ps steps IIP3 differed by up to 0.033 dB (tt), since the step control then followed the device count.
 - Mismatch: fingers under one m share one draw, and the kit scales each device's mismatch by 1/sqrt(l w mult), so every merged instance carries mult = N. With m alone a group of 336 fingers would draw one finger's spread, 18 times its own. Over the 20 fixed-seed samples at tt the merged netlist gives S21 from 9.456 to 10.111 dB with a sigma of 0.181 dB, and the flat one from 9.452 to 10.206 dB with 0.194 dB. signoff/clinicfold.toml judges the mismatch row on the merged netlist, and signoff/lna_core.toml still simulates signoff's flat extraction at three corners.
 
 ## The model swept a wider device than the core holds
@@ -197,3 +197,10 @@ The model read IIP3 above the two-tone bench at every corner, by 1.42 dB at ss_h
 - Fix: the model sweeps rf_pair with every multi-finger device written as m = nf fingers of its share of w, areas and perimeters (with mult = m), which gives the extracted fingers' currents to six digits. The error is now 0.04, 0.03, 0.05, 0.02 and 0.42 dB at tt, ss_cold, ss_hot, ff_cold and ff_hot (same command at 33742c4).
 - The rest at ff_hot is the vertical PNP from fold into the n-well. A linear copy of it in the ff_hot two-tone deck moved the bench from -4.40 to -4.04 dBm against the model's -3.98 dBm, and the NPN moved it by under 0.01 dB. The PNP is not in the model yet.
 - The model's NF fell with the fingers (3.07 to 2.98 dB at tt, 4.20 to 3.97 dB at ss_hot) and now lies 0.28 and 0.23 dB under the noise bench (3.26 and 4.20 dB).
+
+## The planted model fault went quiet on the merged netlist
+
+With the benches on the project's own netlist (the `extracted` key), signoff checks at every run that the netlist is an extraction of the schematic. The fault m2_length_schematic_only lengthens M2 to 0.18 um in rf_pair's schematic alone, so signoff refused every bench with "build/pex/lna_core.spice is not an extraction of this cell" and model_iip3 gave no value, which its fault check does not count as a catch (`signoff run signoff/clinicfold.toml`, before the fix).
+
+- The slip is still stopped, by signoff's netlist check, but no row fails. The fault stays as a listed miss in signoff/pending.
+- A second fault of the same kind, m2_perimeter_schematic_only, enters M2's source and drain perimeters in the schematic without the 696 um of gate edge, which the netlist check does not compare. The model's sweeps then read IIP3 -20.14 dBm at tt against -4.04 dBm from the two-tone testbench (`signoff sim signoff/clinicfold.toml model --corner tt,ss_hot,ff_hot` on a patched copy), and model_iip3 fails at tt.
