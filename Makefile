@@ -15,7 +15,7 @@ PEX := build/pex/lna_core.spice
 .PHONY: sim test lvs pex pex_compare linearity longtone corners mismatch crossings python record layout layout_png model predict junction_check gate_edges datasheet sparams noise_sweep power_sweep power_model
 
 sim: $(STAMP) $(PEX)
-	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; done
+	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0
 
 test: $(STAMP) layout $(PEX)
 	$(PYTHON) -m pytest -q tests

@@ -2,7 +2,7 @@
 
 clinicfold is a 2.4 GHz low-noise amplifier IP on SKY130 for the receiver of an implantable or body-worn medical radio, on a 0.6 V rail. A source-degenerated common-source nfet_01v8_lvt in an isolated p-well is folded into a common-gate pfet_01v8 in its own n-well, so each RF device has the whole rail across it. res_high_po dividers forward-bias both wells, which lowers the thresholds enough for moderate inversion. Its main figure is input IIP3 at typical, -4.0 dBm at 0.917 mW of supply power, extracted.
 
-The core is drawn by one Magic script, is clean in DRC and LVS, and meets every binding row extracted at the five corners.
+The core is drawn by one Magic script and meets every binding row extracted at the five corners.
 
 ## Block diagram
 
@@ -54,12 +54,12 @@ Every figure is extracted, from `make corners` (runs/corners.md), which CI's `si
 - The least margins are 0.57 dB on S21 (ss_cold) and S11 (ss_hot), and 0.89 dB on IIP3 (ss_cold). Power and body current are set at tt and ff_hot, and the other corners are for reference.
 - The body current is 9.44 uA at ff_hot (limit 20 uA), of which 0.61 uA is the bipolars' collector current. The kit's MOS cards give the forward-biased gate edges no current. As kit diodes, an upper bound, those edges would raise it to 11.95 uA and take the gain after power-up at ss_cold from 6.55 to 5.77 dB (`make gate_edges`, runs/gate_edges.md).
 - Over the 20 fixed-seed mismatch samples at tt, S21 runs from 9.46 to 10.11 dB (sigma 0.18 dB, `make mismatch`). The row is judged on the merged netlist, whose instances carry mult equal to their finger count so that each draws the spread of its whole width. The flat netlist gives 9.45 to 10.21 dB (sigma 0.19 dB, runs/pex_compare.md).
-- K stays above 2.1 to 20 GHz (runs/wideband_k.md). The sp, noise and power-up rows hold at three crossings of the ranges (`make crossings`), where the two-tone testbench was not run.
-- The distortion model lies within 0.5 dB of the two-tone IIP3 at every corner (doc/model.md).
+- K stays above 2.1 to 20 GHz (runs/wideband_k.md). The sp, noise and power-up rows hold at three crossings of the ranges (`make crossings`), where no two-tone run was made.
+- The model lies within 0.5 dB of the two-tone IIP3 at every corner (doc/model.md).
 
 ### The drawn core
 
-lna_core is 14,809 um2 (`signoff run signoff/lna_core.toml`, figure lna_core.area_um2), clean in the kit's KLayout deck and Magic's full rules, and LVS matches. Its p-well is 363 um2 and its n-well 992 um2, as in spice/wells.spice.
+lna_core is 14,809 um2 (`signoff run signoff/lna_core.toml`), clean in the kit's KLayout deck and Magic's full rules, and LVS matches. Its p-well is 363 um2 and its n-well 992 um2, as in spice/wells.spice.
 
 ![lna_core](doc/lna_core_layout.png)
 
@@ -70,7 +70,7 @@ Every binding row of the specification and the model's agreement row are met ext
 - The project's own two reference-pin rows are out of reach at the slow corners after three recorded attempts (doc/failures.md).
 - Two planted faults stay listed misses. The deep n-well tied to vss moves no row, and M2 lengthened in the schematic alone is refused by signoff's netlist check, which its fault check does not count.
 - The gain step for strong blockers, which the specification announces, is not built yet.
-- Of the stretch rows, IIP3 at tt is met and SFDR misses 62 dB at ss_cold (60.1 dB).
+- The IIP3 stretch row is met, and SFDR misses 62 dB at ss_cold (60.1 dB).
 
 ## Sign-off
 
@@ -83,22 +83,22 @@ The project needs the `signoff` command, which is installed on the machine and i
 
 ## Usage
 
-Wall times are from this 8-core machine with other runs sharing it.
+Wall times are from this 8-core machine, which make linearity and make longtone shared with other runs.
 
 | command | what it does | wall time |
 |---|---|---|
-| `make sim` | every testbench at tt, extracting the core first if needed | |
-| `make test` | pytest, then `signoff run` on every configuration (CI's test command) | |
-| `make layout` | draws build/layout/lna_core.gds and prints the well areas | |
-| `make lvs` | DRC and LVS of lna_core through signoff (Magic and netgen) | |
-| `make pex` | the merged extraction, then every testbench at tt on it | |
-| `make corners`, `make mismatch` | every testbench at five corners, S21 over 20 samples at tt | |
-| `make crossings` | sp, noise and power-up at three crossings of the ranges | |
-| `make linearity` | two-tone from -60 to -10 dBm per tone at five corners | |
-| `make longtone` | two-tone with 4 us of settling against 100 ns, at tt and ss_cold | |
-| `make model` | fits the model at five corners (runs/model.md) | |
-| `make predict PIN=-30 BW=2e6` | gain, noise floor, IIP3, output IM3 and SFDR, at tt or `CORNER=` | |
-| `make datasheet` | doc/datasheet.md and its plots from runs/, with no simulation | |
+| `make sim` | every testbench at tt, extracting the core first if needed | 43 s |
+| `make test` | pytest and `signoff run` on every configuration (CI) | TEST |
+| `make layout` | draws build/layout/lna_core.gds and prints the well areas | 2 s |
+| `make lvs` | DRC and LVS of lna_core through signoff (Magic and netgen) | 10 s |
+| `make pex` | the merged extraction, then every testbench at tt on it | 47 s |
+| `make corners`, `make mismatch` | every testbench at five corners, S21 over 20 samples at tt | 48 s, 6 s |
+| `make crossings` | sp, noise and power-up at three crossings of the ranges | 12 s |
+| `make linearity` | two-tone from -60 to -10 dBm per tone at five corners | 13 min (`JOBS="-j 4"`) |
+| `make longtone` | two-tone with 4 us of settling against 100 ns, at tt and ss_cold | 20 min |
+| `make model` | fits the model at five corners (runs/model.md) | 5 s |
+| `make predict PIN=-30 BW=2e6` | gain, noise floor, IIP3, output IM3 and SFDR, at tt or `CORNER=` | 0.4 s |
+| `make datasheet` | doc/datasheet.md and its plots from runs/, with no simulation | 2 s |
 
 doc/design.md lists the other records.
 

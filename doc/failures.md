@@ -186,7 +186,7 @@ The kit's MOS cards leave the gate-edge saturation current (JSWGS) unset, so 300
 Magic extracts a kit generator's device as one instance a finger, so the extracted core held 790 BSIM4 devices, 696 of them M2's. One two-tone run took about 11 minutes in CI.
 
 - Choice: the benches simulate the project's own netlist, written by scripts/pex.py from signoff's extraction and named by the `extracted` key of signoff/clinicfold.toml. Identical fingers on the same nets, in the same orientation and with the same junction areas, become one instance with m = N, so M2 is four instances and the core 21. M2 was not redrawn as fewer and wider fingers, because that would change the drawn device (its gate resistance and junctions) and the coil centring of the extracted core, and even 8 um fingers would still extract as 87 devices.
-- The merge is exact for the simulator. In runs/pex_compare.md (`make pex_compare`, with the 1 ps two-tone testbench) every figure of the four benches agrees to the printed digit at the five corners, IIP3 included, and the four benches took 247 CPU-seconds against 8,744. With the earlier 2 ps steps IIP3 differed by up to 0.033 dB (tt), since the step control then followed the device count.
+- The merge is exact for the simulator. In runs/pex_compare.md (`make pex_compare`, with the 1 ps two-tone testbench) every figure of the four benches agrees to the printed digit at the five corners, IIP3 included, and the four benches took 247 CPU-seconds against 8,744. With the earlier 2 ps steps IIP3 differed by up to 0.033 dB (tt).
 - Mismatch: fingers under one m share one draw, and the kit scales each device's mismatch by 1/sqrt(l w mult), so every merged instance carries mult = N. With m alone a group of 336 fingers would draw one finger's spread, 18 times its own. Over the 20 fixed-seed samples at tt the merged netlist gives S21 from 9.456 to 10.111 dB with a sigma of 0.181 dB, and the flat one from 9.452 to 10.206 dB with 0.194 dB. signoff/clinicfold.toml judges the mismatch row on the merged netlist, and signoff/lna_core.toml still simulates signoff's flat extraction at three corners.
 
 ## The model swept a wider device than the core holds
