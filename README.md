@@ -88,7 +88,7 @@ Wall times are from this 8-core machine, which make linearity and make longtone 
 | command | what it does | wall time |
 |---|---|---|
 | `make sim` | every testbench at tt, extracting the core first if needed | 43 s |
-| `make test` | pytest and `signoff run` on every configuration (CI) | TEST |
+| `make test` | pytest and `signoff run` on every configuration (CI) | 4 min |
 | `make layout` | draws build/layout/lna_core.gds and prints the well areas | 2 s |
 | `make lvs` | DRC and LVS of lna_core through signoff (Magic and netgen) | 10 s |
 | `make pex` | the merged extraction, then every testbench at tt on it | 47 s |
