@@ -35,7 +35,7 @@ linearity: $(STAMP) $(PEX)
 
 # The two-tone bench with the tones on for 4 us (five of the slowest bias time
 # constants) before its window, against the bench as CI runs it, at tt and
-# ss_cold. On the extracted core each long run takes about five hours on one
+# ss_cold. On the merged extraction each long run takes about 20 minutes on one
 # core, and the two corners run side by side.
 longtone: $(STAMP) $(PEX)
 	for corner in tt ss_cold; do \

@@ -129,7 +129,7 @@ and that the item is listed in ``signoff/pending``.
      - One extracted two-tone run took about 11 minutes and CI 56 minutes, because Magic extracts M2 as 696 one-finger devices.
      - Serious
      - The benches simulate the project's own netlist, merged by scripts/pex.py from signoff's extraction and named by the ``extracted`` key (21 instances against 790). The four benches at five corners take 247 CPU-seconds against 8,744, and every figure agrees with the flat netlist to the printed digit. M2 was not redrawn with wider fingers (doc/failures.md).
-     - runs/pex_compare.md (``make pex_compare``), CI wall time on 8 cores and pinned to 2.
+     - runs/pex_compare.md (``make pex_compare``), runs/ci_time.md (CI on 8 cores and pinned to 2).
    * - R25
      - ``make sim`` stopped in a fresh clone until ``make layout`` had run, and ``make lvs`` and ``make pex`` did not exist.
      - Serious

@@ -709,7 +709,7 @@ def build(root, runs, out):
     gaps = []
     if linearity_mark != "extracted":
         gaps.append("The two-tone level sweep in this note is not marked extracted. One two-tone run of the extracted "
-                    "core takes about 10 minutes a corner.")
+                    "core takes about 40 s of one core.")
     if not model:
         gaps.append("The model is not built, so the linearity plot has no model lines and the model rows "
                     "(model IIP3 error, SFDR) are not measured.")
