@@ -179,7 +179,8 @@ The kit's MOS cards leave the gate-edge saturation current (JSWGS) unset, so 300
 
 - The n-well edges ran, and at tt moved the n-well from 63.2 to 87.2 mV and the body current from 2.45 to 2.78 uA. The 30 um on vss in the p-well ran too (2.86 uA with the n-well edges).
 - With the 270 um on src, from the p-well to src or to vss, every run stopped at about 212 ns of the supply ramp with "timestep too small". Gear integration, an area of 1 or 100 um2 in place of 0.001 um2, the kit's lvt variant of the diode and altermod of rs, cj, cjsw, ik and tt did not change that. A small deck showed that altermod leaves those diodes' capacitance unchanged, so the altermod attempts tell nothing.
-- Not fixed. The gate edges stay out of the netlist, and their current is stated beside the body-current figure from the fixed-bias check of the kit diodes (runs/junction_check.md).
+- Started from the operating point at full supply instead of the ramp, the power-up testbench runs with all four diodes on their own nets. `make gate_edges` (runs/gate_edges.md) records it against the testbench as it stands, started the same way: the body current at ff_hot rises from 9.44 to 11.95 uA, and the gain after power-up at ss_cold falls from 6.55 to 5.77 dB, under the 6 dB of the S21 row.
+- The gate edges stay out of the signed-off netlist, because the kit's MOS cards give them no current and the field-sidewall diode is an upper bound. The bound is stated beside the body current in the README, and the S21 margin at ss_cold does not cover it.
 
 ## The flat extraction was too slow to change
 
