@@ -790,10 +790,11 @@ def predict_command(args):
     # the cubic model no longer describes the amplifier.
     from clinicfold import linearity
     record = args.linearity.format(corner=args.corner)
-    highest, _ = linearity.departure(linearity.read_record(record))
+    highest, crossed = linearity.departure(linearity.read_record(record))
     if pin > highest:
+        where = "leaves its 3:1 line by 1 dB" if crossed else "ends, still within 1 dB of its 3:1 line"
         raise ValueError(f"PIN {pin:g} dBm per tone lies above {highest:.1f} dBm, where the two-tone sweep "
-                         f"at {args.corner} leaves its 3:1 line by 1 dB ({record}); the model holds only below it")
+                         f"at {args.corner} {where} ({record}); the model holds only below it")
     figures = predict(rows[args.corner], pin, bandwidth)
     print(f"model at {args.corner}, {pin:g} dBm per tone, {bandwidth:g} Hz ({args.table})")
     cli.report(**figures)

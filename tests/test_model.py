@@ -148,6 +148,16 @@ def test_predict_holds_up_to_the_departure_from_three_to_one():
     assert "above -28.8 dBm" in result.stderr
 
 
+def test_predict_stops_at_the_end_of_a_sweep_that_stays_cubic(tmp_path):
+    text = open(f"{CASES}/linearity_tt.md").read()
+    rows = [line for line in text.splitlines() if not line.startswith(("| -30 ", "| -25 "))]
+    (tmp_path / "linearity_tt.md").write_text("\n".join(rows) + "\n")
+    result = subprocess.run([sys.executable, "-m", "clinicfold.model", "predict", "--pin", "-34", "--bw", "2e6",
+                             "--table", f"{CASES}/model_table.md", "--linearity", str(tmp_path / "linearity_{corner}.md")],
+                            capture_output=True, text=True)
+    assert result.returncode != 0 and "above -35.0 dBm" in result.stderr and "ends, still within 1 dB" in result.stderr
+
+
 def test_predict_needs_the_level_sweep(tmp_path):
     result = subprocess.run([sys.executable, "-m", "clinicfold.model", "predict", "--pin", "-30", "--bw", "2e6",
                              "--table", f"{CASES}/model_table.md", "--linearity", str(tmp_path / "none_{corner}.md")],
