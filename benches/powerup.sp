@@ -44,14 +44,14 @@ rtick tick 0 1k
 altermod xlna.xwells.xdpw:diodeint rs = 0
 altermod xlna.xwells.xdnw:diodeint rs = 0
 * the vertical bipolars' collector currents, probed instance by instance
-foreach n 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
+foreach n 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   save @q.xlna.xwells.xqn{$n}.qsky130_fd_pr__npn_05v5_w1p00l2p00[ic]
 end
-foreach n 1 2 3 4 5 6 7 8 9
+foreach n 1 2 3 4 5 6 7
   save @q.xlna.xwells.xqp{$n}.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic]
 end
 save v(rf_out) v(vdd) i(vdd) i(vsense_n) v(iref_n) v(iref_p) i(vfeedn) i(vfeedp)
-save v(xlna.tapn) v(xlna.pw) v(xlna.tapp) v(xlna.nw)
+save v(xlna.tapn) v(xlna.pw) v(xlna.tapp) v(xlna.nw) v(xlna.src) v(xlna.tank)
 tran 1n 5.036u
 write powerup.raw v(rf_out)
 
@@ -68,16 +68,25 @@ meas tran tap_p avg v(xlna.tapp) from=4.8u to=5u
 meas tran well_p avg v(xlna.nw) from=4.8u to=5u
 meas tran feedn_a avg i(vfeedn) from=4.8u to=5u
 meas tran feedp_a avg i(vfeedp) from=4.8u to=5u
+meas tran src_v avg v(xlna.src) from=4.8u to=5u
+meas tran tank_v avg v(xlna.tank) from=4.8u to=5u
 
 * the reference branch of mirror_n is fed from the bench, so it is added
 let power_mw = (reference_a - supply_a) * supply_v * 1e3
 let iref_n_headroom = supply_v - v_iref_n
 
+* FOLD CURRENTS
+* M1's current from the drop across Ls and M2's from the drop across Lo, the
+* coils' series resistors at DC
+let i1_ma = src_v / @r.xlna.xls.r1[resistance] * 1e3
+let i2_ma = tank_v / @r.xlna.xlo.r1[resistance] * 1e3
+let i2_over_i1 = i2_ma / i1_ma
+
 let collector = 0 * v(vdd)
-foreach n 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
+foreach n 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let collector = collector + abs(@q.xlna.xwells.xqn{$n}.qsky130_fd_pr__npn_05v5_w1p00l2p00[ic])
 end
-foreach n 1 2 3 4 5 6 7 8 9
+foreach n 1 2 3 4 5 6 7
   let collector = collector + abs(@q.xlna.xwells.xqp{$n}.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic])
 end
 meas tran collector_a avg collector from=4.8u to=5u
@@ -88,6 +97,6 @@ meas tran collector_a avg collector from=4.8u to=5u
 let feed_ua = (abs(tap_n - well_n) * abs(feedn_a) + abs(tap_p - well_p) * abs(feedp_a)) / 0.1 * 1e6
 let bipolar_ua = collector_a * 1e6
 let body_ua = feed_ua + bipolar_ua
-print power_mw iref_n_headroom feed_ua bipolar_ua body_ua
+print power_mw iref_n_headroom feed_ua bipolar_ua body_ua i1_ma i2_ma i2_over_i1
 .endc
 .end

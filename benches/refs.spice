@@ -1,13 +1,13 @@
 * Reference currents for the bench, from kit transistors on a supply that follows vdd.
 * Each output device runs in weak inversion, so it holds its current down to about
 * 0.1 V across it and collapses beyond that, as an on-chip reference would.
-* About 29 uA reaches iref_n and 25 uA leaves iref_p at typical.
+* About 19 uA reaches iref_n and 30 uA leaves iref_p at typical.
 
 * Scales both references for the power sweep (signoff sim --at iref_scale=0.8)
 .param iref_scale=1
 
 .subckt bench_refs supply iref_n iref_p
-.param iref_n={35.5u*iref_scale} iref_p={30u*iref_scale}
+.param iref_n={21.4u*iref_scale} iref_p={33.7u*iref_scale}
 
 * PMOS source into iref_n
 bsetn setn 0 i={iref_n}*max(min(v(supply)/{vdd},1),0)

@@ -121,8 +121,9 @@ proc put {name x y} {
     getcell $name child 0 0 parent [fix [expr {$ox + $x}]]um [fix [expr {$oy + $y}]]um
 }
 
-device m1_fingers sky130_fd_pr__nfet_01v8_lvt {w 5 l 0.2 nf 27 guard 0}
-device m1_ends sky130_fd_pr__nfet_01v8_lvt {w 5 l 0.2 nf 3 guard 0}
+set m1_width 3.7
+device m1_fingers sky130_fd_pr__nfet_01v8_lvt [list w $m1_width l 0.2 nf 27 guard 0]
+device m1_ends sky130_fd_pr__nfet_01v8_lvt [list w $m1_width l 0.2 nf 3 guard 0]
 device m2_fingers sky130_fd_pr__pfet_01v8 {w 1 l 0.15 nf 58 guard 0 viasrc -1 viadrn +1}
 device mirror_p sky130_fd_pr__pfet_01v8 {w 1 l 0.15 nf 28 guard 0}
 foreach {name side} {cbn 30 cg 27.5 cdec 20 c1 13 cfold 5.28 c2 8} {
@@ -138,7 +139,7 @@ set resistors {
     rbn 2 5 pw tapn
     rn1 2 2 tapn vdd
     rp1 18 16 vdd tapp
-    rp2 1 16 tapp vss
+    rp2 1 2 tapp vss
     rbp 4 12.5 tapp nw
     rgp 2 10 iref_p gate2
 }
@@ -162,8 +163,11 @@ load lna_core
 set m1_origin {18 44}
 at {*}$m1_origin
 set pitch 0.49
-set row_a 3.045
-set row_b -3.045
+set half [expr {$m1_width / 2.0}]
+set mid [expr {($half + 0.3) / 2.0}]
+set strap [expr {$half - 0.9}]
+set row_a [expr {$half + 0.545}]
+set row_b [expr {-$row_a}]
 set strip0 -6.615
 set group_left -8.645
 set group_right 7.175
@@ -175,27 +179,27 @@ foreach y [list $row_a $row_b] {
     put m1_ends 7.91 $y
 
     # gate bars
-    rect m1 [expr {[strip 1] + 0.1}] [expr {$y + 2.66}] [expr {[strip 25] + 0.39}] [expr {$y + 2.89}]
-    rect m1 [expr {[strip 0] + 0.1}] [expr {$y - 2.89}] [expr {[strip 26] + 0.39}] [expr {$y - 2.66}]
+    rect m1 [expr {[strip 1] + 0.1}] [expr {$y + $half + 0.16}] [expr {[strip 25] + 0.39}] [expr {$y + $half + 0.39}]
+    rect m1 [expr {[strip 0] + 0.1}] [expr {$y - $half - 0.39}] [expr {[strip 26] + 0.39}] [expr {$y - $half - 0.16}]
 
     # drains on the upper strap, sources on the lower
     for {set k 0} {$k <= 27} {incr k} {
         set x [strip $k]
         if {$k % 2 == 0} {
-            strip_via $x [expr {$y + 0.65}] [expr {$y + 2.15}]
+            strip_via $x [expr {$y + 0.65}] [expr {$y + $half - 0.35}]
         } else {
-            strip_via $x [expr {$y - 2.15}] [expr {$y - 0.65}]
+            strip_via $x [expr {$y - $half + 0.35}] [expr {$y - 0.65}]
         }
     }
-    rect m2 [expr {[strip 0] - 0.2}] [expr {$y + 0.6}] [expr {[strip 27] + 0.2}] [expr {$y + 2.2}]
-    rect m2 [expr {[strip 0] - 0.2}] [expr {$y - 2.2}] [expr {[strip 27] + 0.2}] [expr {$y - 0.6}]
+    rect m2 [expr {[strip 0] - 0.2}] [expr {$y + 0.6}] [expr {[strip 27] + 0.2}] [expr {$y + $half - 0.3}]
+    rect m2 [expr {[strip 0] - 0.2}] [expr {$y - $half + 0.3}] [expr {[strip 27] + 0.2}] [expr {$y - 0.6}]
 }
 
 # gate channel, outer rails and side rails
-rect m1 [expr {[strip 0] + 0.1}] [expr {$row_b + 2.66}] [expr {[strip 26] + 0.39}] [expr {$row_a - 2.66}]
-rect m1 [expr {[strip 1] + 0.1}] [expr {$row_a + 2.66}] [expr {[strip 25] + 0.39}] 6.645
+rect m1 [expr {[strip 0] + 0.1}] [expr {$row_b + $half + 0.16}] [expr {[strip 26] + 0.39}] [expr {$row_a - $half - 0.16}]
+rect m1 [expr {[strip 1] + 0.1}] [expr {$row_a + $half + 0.16}] [expr {[strip 25] + 0.39}] 6.645
 rect m1 -9.6 6.095 9.6 6.645
-rect m1 [expr {[strip 0] + 0.1}] -6.645 [expr {[strip 26] + 0.39}] [expr {$row_b - 2.66}]
+rect m1 [expr {[strip 0] + 0.1}] -6.645 [expr {[strip 26] + 0.39}] [expr {$row_b - $half - 0.16}]
 rect m1 -9.6 -6.645 9.6 -6.095
 rect m1 -9.6 -6.645 -9.1 6.645
 rect m1 9.1 -6.645 9.6 6.645
@@ -212,18 +216,18 @@ proc group_fill {x1 x2 y1 y2} { rect m1 [expr {$x1 - 0.115}] $y1 [expr {$x2 + 0.
 set g $group_left
 set h $group_right
 set y $row_a
-group_fill $g [expr {$g + 0.49}] [expr {$y - 2.89}] [expr {$y - 2.5}]
-group_fill [expr {$g + 0.98}] [expr {$g + 1.47}] [expr {$y - 2.89}] [expr {$y - 2.5}]
-group_fill [expr {$g + 0.98}] [expr {$g + 1.47}] [expr {$y + 2.5}] [expr {$y + 2.89}]
-rect m1 [expr {$g + 0.59}] [expr {$y + 2.66}] [expr {$g + 1.585}] [expr {$y + 2.89}]
-group_fill $h [expr {$h + 0.49}] [expr {$y - 2.89}] [expr {$y - 2.5}]
-group_fill $h [expr {$h + 0.49}] [expr {$y + 2.5}] [expr {$y + 2.89}]
-rect m1 [expr {$h - 0.115}] [expr {$y + 2.66}] [expr {$h + 0.88}] [expr {$y + 2.89}]
-group_fill [expr {$h + 0.98}] [expr {$h + 1.47}] [expr {$y - 2.89}] [expr {$y - 2.5}]
+group_fill $g [expr {$g + 0.49}] [expr {$y - $half - 0.39}] [expr {$y - $half}]
+group_fill [expr {$g + 0.98}] [expr {$g + 1.47}] [expr {$y - $half - 0.39}] [expr {$y - $half}]
+group_fill [expr {$g + 0.98}] [expr {$g + 1.47}] [expr {$y + $half}] [expr {$y + $half + 0.39}]
+rect m1 [expr {$g + 0.59}] [expr {$y + $half + 0.16}] [expr {$g + 1.585}] [expr {$y + $half + 0.39}]
+group_fill $h [expr {$h + 0.49}] [expr {$y - $half - 0.39}] [expr {$y - $half}]
+group_fill $h [expr {$h + 0.49}] [expr {$y + $half}] [expr {$y + $half + 0.39}]
+rect m1 [expr {$h - 0.115}] [expr {$y + $half + 0.16}] [expr {$h + 0.88}] [expr {$y + $half + 0.39}]
+group_fill [expr {$h + 0.98}] [expr {$h + 1.47}] [expr {$y - $half - 0.39}] [expr {$y - $half}]
 set y $row_b
 foreach x [list $g $h] {
-    group_fill $x [expr {$x + 1.47}] [expr {$y - 2.89}] [expr {$y - 2.5}]
-    group_fill $x [expr {$x + 1.47}] [expr {$y + 2.5}] [expr {$y + 2.89}]
+    group_fill $x [expr {$x + 1.47}] [expr {$y - $half - 0.39}] [expr {$y - $half}]
+    group_fill $x [expr {$x + 1.47}] [expr {$y + $half}] [expr {$y + $half + 0.39}]
 }
 
 # end group exits: iref_n on the upper strap, vss on the lower
@@ -233,54 +237,54 @@ foreach {x side} [list $g -1 $h 1] {
     if {$side < 0} { set iref [list 2 3]; set ground [list 0 1] } else { set iref [list 0 1]; set ground [list 2 3] }
     foreach j $iref {
         set xs [expr {$x + 0.49 * $j}]
-        strip_via $xs [expr {$y + 0.65}] [expr {$y + 2.15}]
+        strip_via $xs [expr {$y + 0.65}] [expr {$y + $half - 0.35}]
     }
     set inner [expr {$x + 0.49 * [lindex $iref [expr {$side < 0}]] - $side * 0.2}]
-    rect m2 $inner [expr {$y + 0.6}] [expr {$side * 13.9}] [expr {$y + 2.2}]
+    rect m2 $inner [expr {$y + 0.6}] [expr {$side * 13.9}] [expr {$y + $half - 0.3}]
     foreach j $ground {
         set xs [expr {$x + 0.49 * $j}]
-        strip_via $xs [expr {$y - 2.15}] [expr {$y - 0.65}]
+        strip_via $xs [expr {$y - $half + 0.35}] [expr {$y - 0.65}]
     }
     set inner [expr {$x + 0.49 * [lindex $ground [expr {$side < 0}]] - $side * 0.2}]
-    rect m2 $inner [expr {$y - 2.2}] $outer [expr {$y - 0.6}]
+    rect m2 $inner [expr {$y - $half + 0.3}] $outer [expr {$y - 0.6}]
     # row B's end groups are dummies alone, tied to the p-well at its tap ring,
     # so that their junctions carry no bias
     set y $row_b
     foreach j {0 1 2 3} {
         set xs [expr {$x + 0.49 * $j}]
-        strip_via $xs [expr {$y - 2.15}] [expr {$y - 0.65}]
+        strip_via $xs [expr {$y - $half + 0.35}] [expr {$y - 0.65}]
     }
     set ring [expr {$side * 10.2}]
-    rect m2 [expr {$x + ($side < 0 ? 1.67 : -0.2)}] [expr {$y - 2.2}] $ring [expr {$y - 0.6}]
-    mcon [expr {$ring - 0.085}] [expr {$y - 1.485}] [expr {$ring + 0.085}] [expr {$y - 1.315}]
-    via 1 $ring [expr {$y - 1.4}]
+    rect m2 [expr {$x + ($side < 0 ? 1.67 : -0.2)}] [expr {$y - $half + 0.3}] $ring [expr {$y - 0.6}]
+    mcon [expr {$ring - 0.085}] [expr {$y - $mid - 0.085}] [expr {$ring + 0.085}] [expr {$y - $mid + 0.085}]
+    via 1 $ring [expr {$y - $mid}]
 }
 
 # iref_n bridge in metal 4, on to Cdec's top plate
 foreach x {-13.5 13.5} {
-    stack 2 3 $x [expr {$row_a + 1.4}] 0.6 1.2
+    stack 2 3 $x [expr {$row_a + $mid}] 0.6 [expr {$strap - 0.4}]
 }
-rect m4 -15.2 [expr {$row_a + 0.7}] 21.5 [expr {$row_a + 2.1}]
+rect m4 -15.2 [expr {$row_a + $mid - 0.7}] 21.5 [expr {$row_a + $mid + 0.7}]
 
 # right vss exits onto Cdec's bottom plate
-rect m3 19.2 [expr {$row_b - 2.4}] 20.6 [expr {$row_a - 0.4}]
-via 2 19.9 [expr {$row_a - 1.4}] 0.28 1.3
+rect m3 19.2 [expr {$row_b - $half + 0.1}] 20.6 [expr {$row_a - 0.4}]
+via 2 19.9 [expr {$row_a - $mid}] 0.28 [expr {$strap - 0.3}]
 
 # rf_pad exit
-via 1 -9.35 [expr {$row_b + 1.4}] 0.26 1.2 0
-rect m2 -17.4 [expr {$row_b + 0.6}] -9.35 [expr {$row_b + 2.2}]
-stack 2 3 -16.95 [expr {$row_b + 1.4}] 0.6 1.2
+via 1 -9.35 [expr {$row_b + $mid}] 0.26 [expr {$strap - 0.4}] 0
+rect m2 -17.4 [expr {$row_b + 0.6}] -9.35 [expr {$row_b + $half - 0.3}]
+stack 2 3 -16.95 [expr {$row_b + $mid}] 0.6 [expr {$strap - 0.4}]
 
 # fold and src columns in metal 3
 set fold_columns {-4.9 -1.6 1.6 4.9}
 set src_columns {-6.4 -3.25 0 3.25 6.4}
 foreach x $fold_columns {
     rect m3 [expr {$x - 0.4}] [expr {$row_b + 0.6}] [expr {$x + 0.4}] 13.0
-    foreach y [list $row_a $row_b] { via 2 $x [expr {$y + 1.4}] 0.28 1.3 0 }
+    foreach y [list $row_a $row_b] { via 2 $x [expr {$y + $mid}] 0.28 [expr {$strap - 0.3}] 0 }
 }
 foreach x $src_columns {
     rect m3 [expr {$x - 0.4}] -11.4 [expr {$x + 0.4}] [expr {$row_a - 0.6}]
-    foreach y [list $row_a $row_b] { via 2 $x [expr {$y - 1.4}] 0.28 1.3 0 }
+    foreach y [list $row_a $row_b] { via 2 $x [expr {$y - $mid}] 0.28 [expr {$strap - 0.3}] 0 }
 }
 
 # Src bus and Rdamp between M1 and Cbn. The bus keeps 1.34 um from Cbn's capm
@@ -308,7 +312,7 @@ tap_ring n -12.0 -8.9 12.0 8.9
 # diffusion, and the gate channels are thin spines between the contact rows, to
 # keep fold, tank and gate2 apart.
 at 18 60.2
-set rows 12
+set rows 9
 set row_pitch 2.2
 set mirror_row 26.8
 proc pstrip {k} { expr {-13.92 + 0.48 * $k} }

@@ -32,9 +32,10 @@ xcbn pw damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xrdamp damp src vss sky130_fd_pr__res_high_po w=5.73 l=0.52
 
 * N-WELL
-* 1:18 sets the open-circuit n-well 0.57 V below the rail. M2's source junction
-* pulls the well up to about 65 mV at typical, which keeps the drain (the tank,
-* near 9 mV) reverse biased against it for tank swings up to about 55 mV.
+* A 2 um lower leg opens the divider at 1:144, so the open-circuit n-well sits
+* a few mV above vss and M2's source junction alone lifts it (about 45 mV at
+* typical). At the slow, cold corners that current is small, so the well stays
+* near 11 mV against 34 mV with a 1:18 divider, and I2 at ss_cold gains a fifth.
 xrp11 vdd rp1_1 vss sky130_fd_pr__res_high_po w=0.35 l=16
 xrp12 rp1_1 rp1_2 vss sky130_fd_pr__res_high_po w=0.35 l=16
 xrp13 rp1_2 rp1_3 vss sky130_fd_pr__res_high_po w=0.35 l=16
@@ -53,7 +54,7 @@ xrp115 rp1_14 rp1_15 vss sky130_fd_pr__res_high_po w=0.35 l=16
 xrp116 rp1_15 rp1_16 vss sky130_fd_pr__res_high_po w=0.35 l=16
 xrp117 rp1_16 rp1_17 vss sky130_fd_pr__res_high_po w=0.35 l=16
 xrp118 rp1_17 tapp vss sky130_fd_pr__res_high_po w=0.35 l=16
-xrp21 tapp vss vss sky130_fd_pr__res_high_po w=0.35 l=16
+xrp21 tapp vss vss sky130_fd_pr__res_high_po w=0.35 l=2
 xrbp1 tapp rbp_1 vss sky130_fd_pr__res_high_po w=0.35 l=12.5
 xrbp2 rbp_1 rbp_2 vss sky130_fd_pr__res_high_po w=0.35 l=12.5
 xrbp3 rbp_2 rbp_3 vss sky130_fd_pr__res_high_po w=0.35 l=12.5
