@@ -125,6 +125,21 @@ and that the item is listed in ``signoff/pending``.
      - Minor
      - Three attempts recorded (lower M1 density, p-well divider open to vdd, n-well feed to vss), none inside 0.1 V at ss_cold. The rows stay listed as out of reach.
      - ``iref_n_headroom`` and ``iref_p_level``, doc/failures.md.
+   * - R21
+     - At ss_cold the PMOS mirror's pin sat 13 mV above vss and I2/I1 fell to 0.46, so S21 and IIP3 there held only because the bench sink still conducted in triode.
+     - Serious
+     - The n-well divider opens at 1:144 (a 2 um lower leg), so the well sits near 11 mV at the cold corners and M2 gains about a fifth. M2 drops to nine rows, M1 to 3.7 um fingers, and the bench references to 21.4 and 33.7 uA, which sets I2 above I1 at tt (0.59 against 0.51 mA). At ss_cold I2/I1 is 0.66, with S21 6.54 dB and IIP3 -16.60 dBm. The bench references stay kit transistors with their own compliance.
+     - The power-up testbench prints I1, I2 and I2/I1 at every corner and crossing (runs/corners.md, runs/crossings.md).
+   * - R22
+     - At sf_cold I2/I1 fell to 0.22 and IIP3 to -21.28 dBm, and at fs_cold S11 reached -7.54 dB.
+     - Serious
+     - sf and fs join the crossings at 0.57 V and 0 C with high passives and at 0.63 V and 70 C with low passives, and every testbench runs there. The coils were searched over the five corners and seven crossings, which mends S11 at fs_cold (-8.37 dB). IIP3 at sf_cold stays missed at -20.91 dBm after five recorded attempts, because slow, cold pfet_01v8 leaves M2 too little current, and it is listed in signoff/pending.
+     - ``make crossings``, runs/crossings.md, runs/recentre.md, doc/failures.md.
+   * - R23
+     - The core took 0.917 mW against a headline of about 0.6 mW.
+     - Serious
+     - Three recorded attempts near 0.6 mW (0.652, 0.633 and 0.622 mW) each lost a margin, and the best point that keeps 0.5 dB on S21 and S11 and 1 dB on IIP3 at the five corners takes 0.691 mW. S21 at ss_cold stops a lower power. The README's first paragraph gives IIP3 at that power.
+     - ``power`` at tt, runs/recentre.md, runs/power_sweep.md.
    * - R24
      - One extracted two-tone run took about 11 minutes and CI 56 minutes, because Magic extracts M2 as 696 one-finger devices.
      - Serious
@@ -155,8 +170,23 @@ and that the item is listed in ``signoff/pending``.
      - Minor
      - The block sweeps held each RF device as one wide instance, and the kit scales the corner shift of the threshold with each instance's width. The model now sweeps single fingers, and the error is at most 0.05 dB except 0.47 dB at ff_hot, where the vertical PNP on fold is not modelled.
      - ``model_iip3`` at every corner, doc/model.md, doc/failures.md.
+   * - R30
+     - Beside a blocker at 2.40 GHz the wanted tone lost 0.61 dB at -20 dBm and 2.33 dB at -15 dBm at tt, and gained 1.28 dB at -20 dBm at ss_cold.
+     - Serious
+     - A blocker testbench drives a -60 dBm wanted tone at 2.44 GHz and a CW blocker through the same 50 ohm source, reads the wanted tone over a coherent window after 550 ns, against the same transient without the blocker, and a row of our own holds the change within 1 dB beside -25 dBm at every corner. The re-centred core gains 0.11 dB at tt and 0.71 dB at ss_cold there. The gain step for stronger blockers follows as its own mode.
+     - ``blocker_gain_change`` at every corner, runs/blocker_tt.md and runs/blocker_ss_cold.md (``make blocker``), runs/blocker_settle.md.
+   * - R34
+     - The re-centring budget came out about 0.6 dB short at tt at 0.6 mW.
+     - Minor
+     - The smaller gate was the place to look. Attempt 2 scaled M1 and M2 to 0.7 at the same density and reached 9.59 dB at 0.633 mW, and the drawn core takes M1 to 3.7 um fingers for 9.60 dB at 0.691 mW. The pad and routes stay as estimated, and no EM run of them was made.
+     - runs/recentre.md, ``s21_typ``.
    * - R35
      - Merged fingers with m alone draw one finger's mismatch.
      - Minor
      - Every merged instance carries mult equal to its m, in the netlist of the benches and in the model's finger sweeps. Over the 20 samples the merged netlist's sigma of S21 is 0.18 dB against 0.19 dB flat.
      - ``s21_mismatch``, runs/pex_compare.md.
+   * - R36
+     - The blocker figures came from hand runs, and after re-centring a -25 dBm blocker was expected to fold about 0.6 mA against 0.44 mA of I2.
+     - Serious
+     - The blocker testbench is recorded from -35 to -10 dBm at tt and ss_cold. On the re-centred core the folded peak at -25 dBm is about 0.53 mA against 0.59 mA of I2 at tt, while at ss_cold it is about 0.41 mA against 0.23 mA, so M2 cuts off on the peaks there and the tone expands by 0.71 dB, inside the 1 dB row. The gain step's devices are not yet drawn, so no switch junction sits on an RF node.
+     - ``blocker_gain_change``, runs/blocker_ss_cold.md, doc/failures.md.

@@ -21,7 +21,7 @@ xrgp1 iref_p rgp_1 vss sky130_fd_pr__res_high_po w=0.35 l=10
 xrgp2 rgp_1 gate2 vss sky130_fd_pr__res_high_po w=0.35 l=10
 
 * M2's gate is AC ground for the common-gate stage. The tank swing reaches it
-* through Cgd of the 696 um device, so the bypass is large (four 27.5 um units).
+* through Cgd of the 522 um device, so the bypass is large (four 27.5 um units).
 xcg2_1 gate2 vss sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
 xcg2_2 gate2 vss sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
 xcg2_3 gate2 vss sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
