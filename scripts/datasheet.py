@@ -36,6 +36,7 @@ ROWS = {
     "sfdr_stretch": ("SFDR in 2 MHz, stretch (dB)", None),
     "iref_n_headroom": ("vdd less v(iref_n) (V)", "vdd less v(iref_n) (V)"),
     "iref_p_level": ("v(iref_p) (V)", "v(iref_p) (V)"),
+    "blocker_gain_change": ("gain change beside a -25 dBm blocker (dB)", "gain change beside a -25 dBm blocker (dB)"),
 }
 
 # Operating voltages over which the kit's MOS models are valid, from the SKY130
@@ -455,7 +456,11 @@ def build(root, runs, out):
         margin = ""
         if row["Worst"]:
             value = number(row["Worst"], signoff_path, f"{name} worst")
-            margin = fmt(value - bound if "min" in entry else bound - value, 3 if abs(bound) < 2 else 2)
+            if "min" in entry and "max" in entry:
+                excess = min(value - entry["min"], entry["max"] - value)
+            else:
+                excess = value - bound if "min" in entry else bound - value
+            margin = fmt(excess, 3 if abs(bound) < 2 else 2)
             worst[name] = (value, row["Where"])
             if readme_label and not rounded_equal(values[CORNERS.index(row["Where"].split()[0])] or "nan", value):
                 raise RecordError(f"README Results and {signoff_path} disagree on {name} at {row['Where']}")

@@ -1,6 +1,6 @@
 # clinicfold
 
-clinicfold is a 2.4 GHz low-noise amplifier IP on SKY130 for the receiver of an implantable or body-worn medical radio, on a 0.6 V rail. A source-degenerated common-source nfet_01v8_lvt in an isolated p-well is folded into a common-gate pfet_01v8 in its own n-well, so each RF device has the whole rail across it. res_high_po dividers forward-bias both wells, which lowers the thresholds enough for moderate inversion. Its main figure is input IIP3 at typical, -4.0 dBm at 0.917 mW of supply power, extracted.
+clinicfold is a 2.4 GHz low-noise amplifier IP on SKY130 for the receiver of an implantable or body-worn medical radio, on a 0.6 V rail. A source-degenerated common-source nfet_01v8_lvt in an isolated p-well is folded into a common-gate pfet_01v8 in its own n-well, so each RF device has the whole rail across it. res_high_po dividers forward-bias both wells, which lowers the thresholds enough for moderate inversion. Its main figure is input IIP3 at typical, -6.1 dBm at 0.691 mW of supply power, extracted. A lower power is stopped by S21 at ss_cold, which keeps only its 0.5 dB margin over 6 dB at this point (runs/recentre.md).
 
 The core is drawn by one Magic script and meets every binding row extracted at the five corners.
 
@@ -8,11 +8,11 @@ The core is drawn by one Magic script and meets every binding row extracted at t
 
 ```
             board                           lna_core (drawn)                           lumped
- rf_in ──50Ω── Cblock 10 pF ── Lg 7.36 nH ── rf_pad = gate ── M1 nfet_01v8_lvt 270/0.2 (p-well over DNW)
-                                                 │ drain = fold ── Lm 3.96 nH ── vdd
-                                                 │ source = src ── Ls 1.29 nH ── vss
-                                              fold ── M2 pfet_01v8 696/0.15 source (n-well)
-                                                      M2 drain = tank ── Lo 5.29 nH ── vss
+ rf_in ──50Ω── Cblock 10 pF ── Lg 9.50 nH ── rf_pad = gate ── M1 nfet_01v8_lvt 200/0.2 (p-well over DNW)
+                                                 │ drain = fold ── Lm 4.38 nH ── vdd
+                                                 │ source = src ── Ls 1.63 nH ── vss
+                                              fold ── M2 pfet_01v8 522/0.15 source (n-well)
+                                                      M2 drain = tank ── Lo 6.42 nH ── vss
                                                       tank ── C1 ── rf_out ── C2 ── Rs ── vss
  iref_n ── mirror_n (in M1's p-well) ── Rgn ── gate     body_bias ── Rbn ── p-well, Cbn + Rdamp to src
  iref_p ── mirror_p (in M2's n-well) ── Rgp ── M2 gate  body_bias ── Rbp ── n-well, Cbp to vss
@@ -28,8 +28,8 @@ The DC block is a 10 pF board capacitor (C0G 0402, with 0.4 nH and 0.25 ohm), so
 | rf_out | output | tap into the 50 ohm mixer stand-in |
 | vdd | supply | 0.6 V nominal, 0.57 V to 0.63 V, also ties the deep n-well |
 | vss | supply | ground and substrate |
-| iref_n | input | about 29 uA into the NMOS mirror, at least 0.1 V below vdd |
-| iref_p | output | about 25 uA out of the PMOS mirror, at least 0.1 V above vss |
+| iref_n | input | about 19 uA into the NMOS mirror (1:27), at least 0.1 V below vdd |
+| iref_p | output | about 30 uA out of the PMOS mirror (1:20), at least 0.1 V above vss |
 
 lna_core also brings out rf_pad, src, fold and tank for the coils, pw and nw for the well junctions, and the divider taps tapn and tapp.
 
@@ -39,23 +39,36 @@ Every figure is extracted, from `make corners` (runs/corners.md), which CI's `si
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| S21 at 2.44 GHz (dB) | 9 at tt, 6 | 9.80 | 6.57 | 8.21 | 9.29 | 8.25 |
-| worst S11 in band (dB) | -8 | -9.47 | -10.21 | -8.57 | -9.76 | -9.00 |
-| least Rollett K, 0.1 to 10 GHz | 1 | 2.63 | 3.09 | 3.23 | 2.18 | 2.32 |
+| S21 at 2.44 GHz (dB) | 9 at tt, 6 | 9.60 | 6.54 | 7.46 | 9.69 | 8.56 |
+| worst S11 in band (dB) | -8 | -10.26 | -9.82 | -9.20 | -10.57 | -9.65 |
+| least Rollett K, 0.1 to 10 GHz | 1 | 3.06 | 3.21 | 3.80 | 2.49 | 2.65 |
 | largest \|Delta\| | 1 | 0.998 | 0.998 | 0.998 | 0.998 | 0.998 |
-| NF at 2.44 GHz (dB) | 5.5 | 3.26 | 3.90 | 4.20 | 2.85 | 3.48 |
-| IIP3 at -45 dBm per tone (dBm) | -18, stretch -13 at tt | -4.04 | -17.11 | -5.90 | -5.39 | -4.45 |
-| gain after power-up (dB) | 9 at tt, 6 | 9.76 | 6.52 | 8.14 | 9.26 | 8.23 |
-| supply power (mW) | 1.2 at tt | 0.917 | 0.467 | 0.725 | 1.107 | 1.232 |
-| body current (uA) | 20 at ff_hot | 2.45 | 0.77 | 5.13 | 2.57 | 9.44 |
-| vdd less v(iref_n) (V) | 0.1, own row | 0.103 | 0.047 | 0.059 | 0.151 | 0.162 |
-| v(iref_p) (V) | 0.1, own row | 0.111 | 0.013 | 0.071 | 0.180 | 0.274 |
+| NF at 2.44 GHz (dB) | 5.5 | 3.29 | 3.72 | 4.15 | 2.92 | 3.55 |
+| IIP3 at -45 dBm per tone (dBm) | -18, stretch -13 at tt | -6.07 | -16.60 | -9.64 | -8.67 | -9.17 |
+| gain after power-up (dB) | 9 at tt, 6 | 9.56 | 6.47 | 7.39 | 9.67 | 8.54 |
+| gain change beside a -25 dBm blocker (dB) | within 1, own row | 0.11 | 0.71 | 0.35 | 0.18 | 0.30 |
+| supply power (mW) | 1.2 at tt | 0.691 | 0.350 | 0.561 | 0.832 | 0.931 |
+| body current (uA) | 20 at ff_hot | 2.43 | 0.78 | 5.13 | 2.65 | 9.61 |
+| I2/I1 | | 1.17 | 0.66 | 1.36 | 1.25 | 1.43 |
+| vdd less v(iref_n) (V) | 0.1, own row | 0.108 | 0.048 | 0.062 | 0.158 | 0.171 |
+| v(iref_p) (V) | 0.1, own row | 0.114 | 0.015 | 0.071 | 0.187 | 0.274 |
 
-- The least margins are 0.57 dB on S21 (ss_cold) and S11 (ss_hot), and 0.89 dB on IIP3 (ss_cold). Power and body current are set at tt and ff_hot, and the other corners are for reference.
-- The body current is 9.44 uA at ff_hot (limit 20 uA), of which 0.61 uA is the bipolars' collector current. The kit's MOS cards give the forward-biased gate edges no current. As kit diodes, an upper bound, those edges would raise it to 11.95 uA and take the gain after power-up at ss_cold from 6.55 to 5.77 dB (`make gate_edges`, runs/gate_edges.md).
-- Over the 20 fixed-seed mismatch samples at tt, S21 runs from 9.46 to 10.11 dB (sigma 0.18 dB, `make mismatch`). The row is judged on the merged netlist, whose instances carry mult equal to their finger count so that each draws the spread of its whole width. The flat netlist gives 9.45 to 10.21 dB (sigma 0.19 dB, runs/pex_compare.md).
-- K stays above 2.1 to 20 GHz (runs/wideband_k.md). The sp, noise and power-up rows hold at three crossings of the ranges (`make crossings`), where no two-tone run was made.
-- The model lies within 0.5 dB of the two-tone IIP3 at every corner (doc/model.md).
+- The least margins are 0.54 dB on S21 (ss_cold), 1.20 dB on S11 (ss_hot), 1.40 dB on IIP3 (ss_cold) and 0.29 dB on the blocker row (ss_cold). Power and body current are set at tt and ff_hot, and the other corners are for reference.
+- I1 and I2 are M1's and M2's currents, read by the power-up testbench from the drops across Ls and Lo. At ss_cold the PMOS mirror's pin sits 15 mV above vss, where the bench sink runs in triode, so I2 falls to 0.23 mA against 0.35 mA in I1.
+- The body current is 9.61 uA at ff_hot (limit 20 uA), of which 0.68 uA is the bipolars' collector current. The kit's MOS cards give the forward-biased gate edges no current. As kit diodes, an upper bound, those edges would raise it to 12.26 uA and take the gain after power-up at ss_cold from 6.51 to 5.96 dB (`make gate_edges`, runs/gate_edges.md).
+- Over the 20 fixed-seed mismatch samples at tt, S21 runs from 8.99 to 10.11 dB (sigma 0.26 dB, `make mismatch`). The row is judged on the merged netlist, whose instances carry mult equal to their finger count so that each draws the spread of its whole width.
+- K stays above 2.4 to 20 GHz (runs/wideband_k.md).
+- Every row holds at the seven crossings of `make crossings` (runs/crossings.md) but one. IIP3 at sf_cold (sf, 0.57 V, 0 C) reads -20.91 dBm against -18 dBm, because slow, cold pfet_01v8 leaves I2 at 0.17 mA against 0.50 mA in I1. Five recorded attempts did not mend it (runs/recentre.md), and it is listed in signoff/pending.
+- The model lies within 0.1 dB of the two-tone IIP3 at every corner (runs/model.md, doc/model.md).
+
+### Blockers
+
+A -60 dBm wanted tone at 2.44 GHz keeps its gain within 1 dB beside a CW blocker at 2.40 GHz up to -15 dBm at tt and up to -25 dBm at ss_cold, where the starved fold expands it (`make blocker`, runs/blocker_tt.md and runs/blocker_ss_cold.md). The wanted tone is read over a coherent 50 ns window after 550 ns of settling, against the same run without the blocker.
+
+| blocker (dBm) | -35 | -30 | -25 | -20 | -15 | -10 |
+|---|---|---|---|---|---|---|
+| gain change at tt (dB) | +0.02 | +0.05 | +0.11 | +0.25 | -0.26 | -5.12 |
+| gain change at ss_cold (dB) | +0.07 | +0.24 | +0.71 | +1.77 | +2.52 | -2.62 |
 
 ### The drawn core
 
@@ -65,12 +78,13 @@ lna_core is 14,809 um2 (`signoff run signoff/lna_core.toml`), clean in the kit's
 
 ## Verdict
 
-Every binding row of the specification and the model's agreement row are met extracted at the five corners. signoff/clinicfold.toml ends in SIGNOFF OPEN with five items in signoff/pending, and signoff/lna_core.toml in SIGNOFF PASS.
+Every binding row of the specification, the model's agreement row and the blocker row are met extracted at the five corners. signoff/clinicfold.toml ends in SIGNOFF OPEN with six items in signoff/pending, and signoff/lna_core.toml in SIGNOFF PASS.
 
 - The project's own two reference-pin rows are out of reach at the slow corners after three recorded attempts (doc/failures.md).
+- IIP3 misses at the crossing sf_cold, which CI does not run, after five recorded attempts.
 - Two planted faults stay listed misses. The deep n-well tied to vss moves no row, and M2 lengthened in the schematic alone is refused by signoff's netlist check, which its fault check does not count.
 - The gain step for strong blockers, which the specification announces, is not built yet.
-- The IIP3 stretch row is met, and SFDR misses 62 dB at ss_cold (60.1 dB).
+- The IIP3 stretch row is met, and SFDR misses 62 dB at ss_cold (60.6 dB).
 
 ## Sign-off
 
@@ -78,7 +92,7 @@ The project needs the `signoff` command, which is installed on the machine and i
 
 | configuration | kind | what it judges |
 |---|---|---|
-| signoff/clinicfold.toml | models | every row, on the merged extraction, with rf_pair as a schematic cell for the model, and three planted circuit faults |
+| signoff/clinicfold.toml | models | every row and the blocker row, on the merged extraction, with rf_pair as a schematic cell for the model, and four planted circuit faults |
 | signoff/lna_core.toml | analog | DRC, LVS, S21 on signoff's own flat extraction at tt, ss_cold and ff_hot, and one planted layout fault |
 
 ## Usage
@@ -97,12 +111,12 @@ Wall times are from this 8-core machine, which make linearity and make longtone 
 | `make linearity` | two-tone from -60 to -10 dBm per tone at five corners | 13 min (`JOBS="-j 4"`) |
 | `make longtone` | two-tone with 4 us of settling against 100 ns, at tt and ss_cold | 20 min |
 | `make model` | fits the model at five corners (runs/model.md) | 5 s |
-| `make predict PIN=-30 BW=2e6` | gain, noise floor, IIP3, output IM3 and SFDR, at tt or `CORNER=` | 0.4 s |
+| `make predict PIN=-40 BW=2e6` | gain, noise floor, IIP3, output IM3 and SFDR, at tt or `CORNER=` | 0.4 s |
 | `make datasheet` | doc/datasheet.md and its plots from runs/, with no simulation | 2 s |
 
 doc/design.md lists the other records.
 
-`make predict` holds up to the level where that corner's sweep (runs/linearity_CORNER.md) leaves its 3:1 line through -45 dBm by 1 dB, and refuses a higher one: -23.0 dBm per tone at tt, -34.7 at ss_cold, -29.6 at ss_hot, -36.0 at ff_cold and -33.1 at ff_hot.
+`make predict` holds up to the level where that corner's sweep (runs/linearity_CORNER.md) leaves its 3:1 line through -45 dBm by 1 dB, and refuses a higher one, so the specification's example level of -30 dBm is refused at every corner (signoff/pending): -35.9 dBm per tone at tt, -34.3 at ss_cold, -31.7 at ss_hot, -37.6 at ff_cold and -34.0 at ff_hot.
 
 ## Documents
 

@@ -19,10 +19,11 @@
 | sp | .sp from 0.1 to 10 GHz and on a 0.5 MHz grid across the band | s21_db, s11_db, k_min, delta_max |
 | noise | .noise at 2.44 GHz, source resistor held at 290 K, noiseless load | nf_db |
 | twotone | 2.42 and 2.46 GHz at -45 dBm each, 100 ns settling and a 50 ns coherent window, steps of at most 1 ps with reltol 1e-6 and vntol 1e-10 | iip3_dbm, im3_dbc |
-| powerup | vdd and references ramp in 1 us, a -45 dBm tone at 2.44 GHz from 5 us | power_mw, body_ua, gain_db, v_iref_n, v_iref_p, iref_n_headroom |
+| powerup | vdd and references ramp in 1 us, a -45 dBm tone at 2.44 GHz from 5 us | power_mw, body_ua, gain_db, v_iref_n, v_iref_p, iref_n_headroom, i1_ma, i2_ma, i2_over_i1 |
+| blocker | a -60 dBm wanted tone at 2.44 GHz beside a CW blocker at 2.40 GHz (`blocker=-25` dBm), 550 ns settling and a 50 ns coherent window, then the same transient with the blocker at zero, 1 ps steps with the two-tone tolerances | gain_change_db, wanted_gain_db, blocker_out_dbm |
 | model | block runs of rf_pair, network runs of the whole amplifier, the model's fit and its own two-tone transient on the same netlist | iip3_error_db, sfdr_db, iip3_model_dbm, iip3_twotone_dbm, s21_model_db, nf_model_db |
 
-The reference currents come from kit transistors in weak inversion on a supply that follows vdd, so a mirror pin that leaves the rails loses its current as it would on chip. Every testbench sets `rs = 0` on the kit's two well-diode models, whose series resistance is otherwise a few picoohms and breaks the operating point. The power-up testbench counts the body current as the drop across each well feed, divided by a copy of that feed, plus the collector current of every vertical bipolar.
+The reference currents come from kit transistors in weak inversion on a supply that follows vdd, so a mirror pin that leaves the rails loses its current as it would on chip. Every testbench sets `rs = 0` on the kit's two well-diode models, whose series resistance is otherwise a few picoohms and breaks the operating point. The power-up testbench reads I1 and I2 from the DC drops across the series resistors of Ls and Lo, and counts the body current as the drop across each well feed, divided by a copy of that feed, plus the collector current of every vertical bipolar.
 
 ## Packages
 
@@ -33,6 +34,9 @@ The Python packages (numpy, scipy, scikit-rf, spicelib, matplotlib, pytest) are 
 | command | what it records |
 |---|---|
 | `make pex_compare` | every testbench at five corners and S21 over the mismatch samples on the merged and the flat netlist (runs/pex_compare.md) |
+| `make blocker`, `make blocker_settle` | the blocker testbench from -35 to -10 dBm at tt and ss_cold (runs/blocker_tt.md, runs/blocker_ss_cold.md), and its settling against 100 ns and 1 us (runs/blocker_settle.md) |
+| `make crossings` | every testbench at the seven crossings, with the fold currents (runs/crossings.md) |
+| scripts/recentre.py, scripts/recentre_coils.py | the re-centring attempts, on edited copies of signoff's decks (runs/recentre.md) |
 | `make gate_edges` | the power-up testbench with the forward-biased gate edges as kit diodes (runs/gate_edges.md) |
 | `make sparams` | S-parameters to 20 GHz and the well voltages at five corners (runs/operating_point.md) |
 | `make noise_sweep` | NF across the band at tt and ss_hot (runs/noise_sweep.md) |

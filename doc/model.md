@@ -9,7 +9,7 @@ clinicfold/model.py predicts S21, NF and IIP3 at each corner from the same netli
 - NF counts the channel noise of M1 and M2 (from .noise of the block) and the loss resistors of the coils and the board capacitor, through the same network functions. The other resistors and devices of the core are left out, so it reads 0.2 to 0.3 dB below the noise testbench.
 - S21 is the gain of the linearised network, so it equals the sp testbench's.
 
-The channels alone do not predict IIP3. With only the two drain currents the model reads -6.3 dBm at tt. M2's gate and drain charges and its forward-biased source junction carry IM3 currents of the same size as the channels, and they partly cancel (doc/failures.md).
+The channels alone do not predict IIP3. With only the two drain currents the model reads -2.7 dBm at tt against -6.1 dBm. M2's gate and drain charges and its forward-biased source junction carry IM3 currents of the same size as the channels, and they partly cancel (doc/failures.md).
 
 ## Agreement
 
@@ -17,13 +17,13 @@ The two-tone column is the twotone testbench of `make corners` (runs/corners.md)
 
 | corner | IIP3, two-tone (dBm) | IIP3, model (dBm) | error (dB) | NF, .noise (dB) | NF, model (dB) | SFDR in 2 MHz (dB) |
 |---|---|---|---|---|---|---|
-| tt | -4.04 | -3.98 | 0.05 | 3.26 | 2.98 | 69.4 |
-| ss_cold | -17.11 | -17.16 | 0.05 | 3.90 | 3.66 | 60.1 |
-| ss_hot | -5.90 | -5.88 | 0.02 | 4.20 | 3.97 | 67.4 |
-| ff_cold | -5.39 | -5.36 | 0.02 | 2.85 | 2.54 | 68.7 |
-| ff_hot | -4.45 | -3.98 | 0.47 | 3.48 | 3.19 | 69.2 |
+| tt | -6.07 | -6.08 | 0.01 | 3.29 | 3.00 | 67.9 |
+| ss_cold | -16.60 | -16.64 | 0.04 | 3.72 | 3.46 | 60.6 |
+| ss_hot | -9.64 | -9.63 | 0.01 | 4.15 | 3.90 | 65.0 |
+| ff_cold | -8.67 | -8.75 | 0.08 | 2.92 | 2.59 | 66.4 |
+| ff_hot | -9.17 | -9.10 | 0.07 | 3.55 | 3.26 | 65.8 |
 
-The 0.47 dB left at ff_hot is the vertical PNP from fold into the n-well, which the model does not hold. Made linear in the ff_hot two-tone deck, it moved the testbench from -4.40 to -4.04 dBm (doc/failures.md). The SFDR stretch of 62 dB is missed at ss_cold, where IIP3 falls to -17 dBm with half the typical current. signoff's table marks the two model rows "on the schematic", because the bench's cells include rf_pair as a schematic cell. Its network runs and its two-tone run use the extracted core.
+The vertical PNP from fold into the n-well is not in the model. On the core before re-centring it took 0.47 dB at ff_hot (doc/failures.md). On the re-centred core the error there is 0.07 dB, and the PNP's share was not measured again. The SFDR stretch of 62 dB is missed at ss_cold, where IIP3 falls to -17 dBm with the fold starved. signoff's table marks the two model rows "on the schematic", because the bench's cells include rf_pair as a schematic cell. Its network runs and its two-tone run use the extracted core.
 
 ## Tests and use
 
