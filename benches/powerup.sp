@@ -47,7 +47,7 @@ altermod xlna.xwells.xdnw:diodeint rs = 0
 foreach n 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   save @q.xlna.xwells.xqn{$n}.qsky130_fd_pr__npn_05v5_w1p00l2p00[ic]
 end
-foreach n 1 2 3 4 5 6 7
+foreach n 1 2 3 4 5 6 7 8 9
   save @q.xlna.xwells.xqp{$n}.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic]
 end
 save v(rf_out) v(vdd) i(vdd) i(vsense_n) v(iref_n) v(iref_p) i(vfeedn) i(vfeedp)
@@ -86,7 +86,7 @@ let collector = 0 * v(vdd)
 foreach n 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let collector = collector + abs(@q.xlna.xwells.xqn{$n}.qsky130_fd_pr__npn_05v5_w1p00l2p00[ic])
 end
-foreach n 1 2 3 4 5 6 7
+foreach n 1 2 3 4 5 6 7 8 9
   let collector = collector + abs(@q.xlna.xwells.xqp{$n}.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic])
 end
 meas tran collector_a avg collector from=4.8u to=5u

@@ -7,7 +7,7 @@
 .param iref_scale=1
 
 .subckt bench_refs supply iref_n iref_p
-.param iref_n={21.4u*iref_scale} iref_p={33.7u*iref_scale}
+.param iref_n={21.4u*iref_scale} iref_p={25.3u*iref_scale}
 
 * PMOS source into iref_n
 bsetn setn 0 i={iref_n}*max(min(v(supply)/{vdd},1),0)

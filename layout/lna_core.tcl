@@ -305,15 +305,14 @@ rect dnwell {*}[grow $pwell 1.1]
 tap_ring n -12.0 -8.9 12.0 8.9
 
 # M2 AND MIRROR_P
-# Nine rows of 58 fingers at a pitch of 2.2 um, so that the top gate contacts
-# of one row and the bottom ones of the next share a channel. The mirror row,
-# with mirror_p's 13 units and a dummy at each end, stays where a thirteenth row
-# would sit, so the n-well and everything above it keep their place.
+# Twelve rows of 58 fingers at a pitch of 2.2 um, so that the top gate contacts
+# of one row and the bottom ones of the next share a channel. The thirteenth row
+# holds mirror_p's 13 units and a dummy at each end.
 # The fold and tank straps sit on different metals at the two edges of the
 # diffusion, and the gate channels are thin spines between the contact rows, to
 # keep fold, tank and gate2 apart.
 at 18 60.2
-set rows 9
+set rows 12
 set row_pitch 2.2
 set mirror_row 26.8
 proc pstrip {k} { expr {-13.92 + 0.48 * $k} }

@@ -11,7 +11,7 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 FITS = "build/model/spec/model/{corner}_transient_0.0"
 JUNCTIONS = {
     "m1": ("sky130_fd_pr__diode_pw2nd_05v5", 30.044, 223.44, 199.8),
-    "m2": ("sky130_fd_pr__diode_pd2nw_05v5", 88.74, 717.48, 522),
+    "m2": ("sky130_fd_pr__diode_pd2nw_05v5", 118.32, 956.64, 696),
 }
 
 

@@ -22,7 +22,7 @@ LAYERS = [
 # BLOCKS
 # Each label covers the instances whose cell names start with one of its prefixes
 BLOCKS = [
-    ("M2, 522 x 1/0.15 um\n(n-well)", ["m2_fingers"]),
+    ("M2, 696 x 1/0.15 um\n(n-well)", ["m2_fingers"]),
     ("mirror_p", ["mirror_p"]),
     ("M1, 54 x 3.7/0.2 um\n(p-well over DNW)", ["m1_fingers", "m1_ends"]),
     ("well dividers and gate feeds\n(res_high_po)", ["res_rgn", "res_rbn", "res_rn1", "res_rp1", "res_rp2", "res_rbp", "res_rgp", "res_rn2"]),

@@ -1,7 +1,7 @@
 """The netlist that every bench simulates, from Magic's extraction of lna_core.
 
 Magic writes a kit generator's nf-finger device as one instance a finger, so
-M2 alone comes out as 522 BSIM4 devices. Fingers on the same nets, in the same
+M2 alone comes out as 696 BSIM4 devices. Fingers on the same nets, in the same
 drain-source orientation and with the same sizes and junction areas, are
 written as one instance with m = N, which ngspice evaluates once. The kit
 scales each device's mismatch by 1/sqrt(l w mult), so a merged instance also

@@ -11,10 +11,10 @@ xwells pw nw vdd vss src fold wells
 * The values are centred on the extracted core over the five corners and the
 * seven crossings, for the least margin on S21 and S11.
 xblock rf_in board board_cap
-xlg board rf_pad coil ind=9.50n q=30
-xls src vss coil ind=1.63n q=8
-xlm vdd fold coil ind=4.38n q=8
-xlo tank vss coil ind=6.42n q=8
+xlg board rf_pad coil ind=9.45n q=30
+xls src vss coil ind=1.67n q=8
+xlm vdd fold coil ind=3.71n q=8
+xlo tank vss coil ind=5.74n q=8
 
 * PAD AND ROUTES
 * RF pad with its ESD-free landing, and the coil routes

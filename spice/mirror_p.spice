@@ -1,7 +1,7 @@
 * PMOS reference for M2, in M2's n-well
 .subckt mirror_p vdd iref_p gate2 nw vss
 
-* 13 units of two 1 um fingers against M2's 522 fingers, 1:20 from 30 uA
+* 13 units of two 1 um fingers against M2's 696 fingers, 1:27 from 24 uA
 xr1 iref_p iref_p vdd nw sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 as=0.33 ad=0.77 ps=2.66 pd=6.23
 xr2 iref_p iref_p vdd nw sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 as=0.33 ad=0.77 ps=2.66 pd=6.23
 xr3 iref_p iref_p vdd nw sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 as=0.33 ad=0.77 ps=2.66 pd=6.23
@@ -21,7 +21,7 @@ xrgp1 iref_p rgp_1 vss sky130_fd_pr__res_high_po w=0.35 l=10
 xrgp2 rgp_1 gate2 vss sky130_fd_pr__res_high_po w=0.35 l=10
 
 * M2's gate is AC ground for the common-gate stage. The tank swing reaches it
-* through Cgd of the 522 um device, so the bypass is large (four 27.5 um units).
+* through Cgd of the 696 um device, so the bypass is large (four 27.5 um units).
 xcg2_1 gate2 vss sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
 xcg2_2 gate2 vss sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
 xcg2_3 gate2 vss sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5

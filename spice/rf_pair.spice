@@ -10,13 +10,13 @@
 xm1 fold gate src pw sky130_fd_pr__nfet_01v8_lvt w=199.8 l=0.2 nf=54
 + as=30.044 ad=30.044 ps=223.44 pd=223.44
 
-* 1 um fingers at minimum L give the most current for pfet_01v8 (1.1 uA/um at
-* vsg = 0.49 V with the n-well 0.56 V below the source, tt), so I2 near 0.6 mA
-* takes 522 um (nine rows of 58). More width holds I2 better where pfet_01v8
-* is slow and cold, but its capacitance detunes the fold and output tanks and
-* takes more gain than the current gives back.
-xm2 tank gate2 fold nw sky130_fd_pr__pfet_01v8 w=522 l=0.15 nf=522
-+ as=88.74 ad=86.13 ps=717.48 pd=694.26
+* 1 um fingers at minimum L give the most current for pfet_01v8. 696 um carry
+* I2 near 0.63 mA at 0.9 uA/um (vsg = 0.47 V with the n-well 0.55 V below the
+* source, tt), and the width holds I2 where pfet_01v8 is slow and cold. A
+* quarter less width saved 18 uW but let the fold starve beside a -25 dBm
+* blocker at sf, 0 C.
+xm2 tank gate2 fold nw sky130_fd_pr__pfet_01v8 w=696 l=0.15 nf=696
++ as=118.32 ad=114.84 ps=956.64 pd=925.68
 
 * steadies the fold tank against the spread of M2's gate charge
 xcfold fold vss sky130_fd_pr__cap_mim_m3_1 w=5.28 l=5.28

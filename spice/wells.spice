@@ -10,8 +10,7 @@ xdnw vss nw sky130_fd_pr__model__parasitic__diode_pd2nw area=992.24 perim=126
 * VERTICAL BIPOLARS
 * The forward-biased n+ sources of M1 emit into the p-well and the deep n-well
 * collects (30 um2 of source, 15 units of 2 um2). The p+ sources of M2 emit
-* into the n-well and the substrate collects (76 um2, rounded up to seven units
-* of 11.6 um2).
+* into the n-well and the substrate collects (101 um2, nine units of 11.6 um2).
 xqn1 vdd pw src vss sky130_fd_pr__npn_05v5_W1p00L2p00
 xqn2 vdd pw src vss sky130_fd_pr__npn_05v5_W1p00L2p00
 xqn3 vdd pw src vss sky130_fd_pr__npn_05v5_W1p00L2p00
@@ -35,4 +34,6 @@ xqp4 vss nw fold sky130_fd_pr__pnp_05v5_W3p40L3p40
 xqp5 vss nw fold sky130_fd_pr__pnp_05v5_W3p40L3p40
 xqp6 vss nw fold sky130_fd_pr__pnp_05v5_W3p40L3p40
 xqp7 vss nw fold sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqp8 vss nw fold sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqp9 vss nw fold sky130_fd_pr__pnp_05v5_W3p40L3p40
 .ends wells

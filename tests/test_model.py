@@ -207,8 +207,8 @@ def test_fingers_of_the_drawn_pair():
     m1, m2 = parameters(lines["xm1"]), parameters(lines["xm2"])
     assert m1 == pytest.approx({"w": 3.7, "l": 0.2, "nf": 1, "m": 54, "mult": 54, "as": 30.044 / 54, "ad": 30.044 / 54,
                                 "ps": 223.44 / 54, "pd": 223.44 / 54}, rel=1e-9)
-    assert m2 == pytest.approx({"w": 1, "l": 0.15, "nf": 1, "m": 522, "mult": 522, "as": 0.17, "ad": 0.165,
-                                "ps": 717.48 / 522, "pd": 1.33}, rel=1e-9)
+    assert m2 == pytest.approx({"w": 1, "l": 0.15, "nf": 1, "m": 696, "mult": 696, "as": 0.17, "ad": 0.165,
+                                "ps": 956.64 / 696, "pd": 1.33}, rel=1e-9)
     assert lines["xm1"].split()[:6] == ["xm1", "fold", "gate", "src", "pw", "sky130_fd_pr__nfet_01v8_lvt"]
 
 

@@ -2,7 +2,7 @@
 
 | file | contents |
 |---|---|
-| spice/rf_pair.spice | M1 (54 fingers of 3.7 um), M2 (522 fingers of 1 um), the fold capacitor |
+| spice/rf_pair.spice | M1 (54 fingers of 3.7 um), M2 (696 fingers of 1 um), the fold capacitor |
 | spice/mirror_n.spice | NMOS reference, the shorted dummies of M1's rows, gate feed Rgn, decoupling |
 | spice/mirror_p.spice | PMOS reference (13 repeated units), gate feed Rgp, bypass Cg2 |
 | spice/body_bias.spice | both well dividers and feeds as drawn segments, Cbn with Rdamp, Cbp |

@@ -6,7 +6,7 @@ The floorplan set the well areas in spice/wells.spice and the wire loads of the 
 
 - M1 sits in an isolated p-well over deep n-well on the left, as two rows of 27 fingers of 3.7 um (each row 13.5 x 4.6 um). Each row ends in a group of three fingers. In the upper row the middle finger of each group is a mirror_n unit, and the end fingers beside it are shorted dummies on vss and iref_n. The lower row's end groups are dummies alone, tied to the p-well at its tap ring. The p-well inside its n-well ring is 22.4 x 16.2 um (363 um2, 77 um of perimeter), against 336 um2 planned.
 - Cbn (one 30 um unit) sits under M1, with the damping resistor between its bottom plate and the src columns.
-- M2 sits in its own n-well above M1, as 9 rows of 58 one-micron fingers (each row 28.5 x 2.0 um). Each source and drain strip is contacted in metal 1 at one end only, the fold at the bottom and the tank at the top, so that neighbouring strips face each other in local interconnect alone. mirror_p's 13 units, with a dummy at each end, form a row where a 13th row of M2 would sit, so the three rows' pitch between them is bare n-well and nothing above had to move when M2 lost three rows. The n-well is 31.6 x 31.4 um (992 um2, 126 um of perimeter), against 1088 um2 planned.
+- M2 sits in its own n-well above M1, as 12 rows of 58 one-micron fingers (each row 28.5 x 2.0 um). Each source and drain strip is contacted in metal 1 at one end only, the fold at the bottom and the tank at the top, so that neighbouring strips face each other in local interconnect alone. mirror_p's 13 units form a 13th row, with a dummy at each end. The n-well is 31.6 x 31.4 um (992 um2, 126 um of perimeter), against 1088 um2 planned.
 - The fold runs in metal 3 from M1's drains to M2's source bus and on in metal 4 to Cfold.
 - The res_high_po segments stand in one row across the top of the core, with the nine 25 um segments of Rn2 in a block of their own.
 - Cbp and Cg2 are each four 27.5 um units, placed as a 2 x 4 array on the right, with their bottom plates on one vss plate.
