@@ -19,6 +19,7 @@ clinicfold wanted-tone gain beside a 2.40 GHz blocker
 * bench settles far longer than the two-tone bench. At 100 ns the gain change
 * read 1.2 dB more compression at tt and 0.7 dB less expansion at ss_cold than
 * at 1 us (-15 dBm), and from 550 ns on it lies within 0.1 dB (runs/blocker_settle.md).
+* At -10 dBm the tt run needs about 800 ns for that.
 * The tolerances and the 1 ps step are those of the two-tone bench.
 .options reltol=1e-6 vntol=1e-10
 .param settle=550n
