@@ -1,7 +1,7 @@
 * Reference currents for the bench, from kit transistors on a supply that follows vdd.
 * Each output device runs in weak inversion, so it holds its current down to about
 * 0.1 V across it and collapses beyond that, as an on-chip reference would.
-* About 19 uA reaches iref_n and 30 uA leaves iref_p at typical.
+* About 19 uA reaches iref_n and 23 uA leaves iref_p at typical.
 
 * Scales both references for the power sweep (signoff sim --at iref_scale=0.8)
 .param iref_scale=1

@@ -139,7 +139,7 @@ set resistors {
     rbn 2 5 pw tapn
     rn1 2 2 tapn vdd
     rp1 18 16 vdd tapp
-    rp2 1 2 tapp vss
+    rp2 1 0.52 tapp vss
     rbp 4 12.5 tapp nw
     rgp 2 10 iref_p gate2
 }

@@ -55,7 +55,7 @@ def edit_cells(text, v):
     if v.get("nw_open"):
         text = re.sub(r"^X\d+ net_7_465_111_84 vdd vss sky130_fd_pr__res_high_po_0p35 l=16\n", "", text, flags=re.M)
     if "rp2" in v:
-        text = re.sub(r"^(X\d+ vss tapp vss sky130_fd_pr__res_high_po_0p35) l=16", rf"\1 l={v['rp2']}", text, flags=re.M)
+        text = re.sub(r"^(X\d+ vss tapp vss sky130_fd_pr__res_high_po_0p35) l=\S+$", rf"\1 l={v['rp2']}", text, flags=re.M)
     if "rn1" in v:
         text = re.sub(r"^(X\d+ net_5_805_97_84 (?:vdd|tapn) vss sky130_fd_pr__res_high_po_0p35) l=2$", rf"\1 l={v['rn1']}", text, flags=re.M)
     if "cfold" in v:

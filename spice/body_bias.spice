@@ -32,10 +32,12 @@ xcbn pw damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xrdamp damp src vss sky130_fd_pr__res_high_po w=5.73 l=0.52
 
 * N-WELL
-* A 2 um lower leg opens the divider at 1:144, so the open-circuit n-well sits
-* a few mV above vss and M2's source junction alone lifts it (about 45 mV at
-* typical). At the slow, cold corners that current is small, so the well stays
-* near 11 mV against 34 mV with a 1:18 divider, and I2 at ss_cold gains a fifth.
+* The lower leg is one 0.52 um segment, the shortest that Magic's rules take at
+* 0.35 um width, so the open-circuit n-well sits within a few mV of vss and
+* M2's source junction alone lifts it (about 45 mV at typical). At the slow,
+* cold corners that current is small, so the well stays near 10 mV against 34 mV
+* with a 1:18 divider. M2 gains a fifth of its current at ss_cold, and the fold
+* at sf, 0 C holds beside a -25 dBm blocker.
 xrp11 vdd rp1_1 vss sky130_fd_pr__res_high_po w=0.35 l=16
 xrp12 rp1_1 rp1_2 vss sky130_fd_pr__res_high_po w=0.35 l=16
 xrp13 rp1_2 rp1_3 vss sky130_fd_pr__res_high_po w=0.35 l=16
@@ -54,7 +56,7 @@ xrp115 rp1_14 rp1_15 vss sky130_fd_pr__res_high_po w=0.35 l=16
 xrp116 rp1_15 rp1_16 vss sky130_fd_pr__res_high_po w=0.35 l=16
 xrp117 rp1_16 rp1_17 vss sky130_fd_pr__res_high_po w=0.35 l=16
 xrp118 rp1_17 tapp vss sky130_fd_pr__res_high_po w=0.35 l=16
-xrp21 tapp vss vss sky130_fd_pr__res_high_po w=0.35 l=2
+xrp21 tapp vss vss sky130_fd_pr__res_high_po w=0.35 l=0.52
 xrbp1 tapp rbp_1 vss sky130_fd_pr__res_high_po w=0.35 l=12.5
 xrbp2 rbp_1 rbp_2 vss sky130_fd_pr__res_high_po w=0.35 l=12.5
 xrbp3 rbp_2 rbp_3 vss sky130_fd_pr__res_high_po w=0.35 l=12.5

@@ -1,7 +1,7 @@
 * PMOS reference for M2, in M2's n-well
 .subckt mirror_p vdd iref_p gate2 nw vss
 
-* 13 units of two 1 um fingers against M2's 696 fingers, 1:27 from 24 uA
+* 13 units of two 1 um fingers against M2's 696 fingers, 1:27 from 23 uA
 xr1 iref_p iref_p vdd nw sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 as=0.33 ad=0.77 ps=2.66 pd=6.23
 xr2 iref_p iref_p vdd nw sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 as=0.33 ad=0.77 ps=2.66 pd=6.23
 xr3 iref_p iref_p vdd nw sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 as=0.33 ad=0.77 ps=2.66 pd=6.23

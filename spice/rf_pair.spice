@@ -12,9 +12,9 @@ xm1 fold gate src pw sky130_fd_pr__nfet_01v8_lvt w=199.8 l=0.2 nf=54
 
 * 1 um fingers at minimum L give the most current for pfet_01v8. 696 um carry
 * I2 near 0.63 mA at 0.9 uA/um (vsg = 0.47 V with the n-well 0.55 V below the
-* source, tt), and the width holds I2 where pfet_01v8 is slow and cold. A
-* quarter less width saved 18 uW but let the fold starve beside a -25 dBm
-* blocker at sf, 0 C.
+* source, tt), and the width holds I2 where pfet_01v8 is slow and cold. Nine
+* rows saved 18 uW, but the fold starved further at sf, 0 C (IIP3 -20.9 against
+* -20.3 dBm, and 1.13 against 1.00 dB of expansion beside a -25 dBm blocker).
 xm2 tank gate2 fold nw sky130_fd_pr__pfet_01v8 w=696 l=0.15 nf=696
 + as=118.32 ad=114.84 ps=956.64 pd=925.68
 
