@@ -128,17 +128,17 @@ and that the item is listed in ``signoff/pending``.
    * - R21
      - At ss_cold the PMOS mirror's pin sat 13 mV above vss and I2/I1 fell to 0.46, so S21 and IIP3 there held only because the bench sink still conducted in triode.
      - Serious
-     - The n-well divider opens at 1:144 (a 2 um lower leg), so the well sits near 11 mV at the cold corners and M2 gains about a fifth. M2 drops to nine rows, M1 to 3.7 um fingers, and the bench references to 21.4 and 33.7 uA, which sets I2 above I1 at tt (0.59 against 0.51 mA). At ss_cold I2/I1 is 0.66, with S21 6.54 dB and IIP3 -16.60 dBm. The bench references stay kit transistors with their own compliance.
+     - The n-well divider's lower leg is one 0.52 um segment, so the well sits near 10 mV at the cold corners and M2 gains about a fifth. M1 takes 3.7 um fingers, and the bench references 21.4 and 25.3 uA, which sets I2 above I1 at tt (0.63 against 0.51 mA). At ss_cold I2/I1 is 0.84, with S21 6.60 dB and IIP3 -15.87 dBm. The bench references stay kit transistors with their own compliance, and the pin still sits 19 mV above vss there.
      - The power-up testbench prints I1, I2 and I2/I1 at every corner and crossing (runs/corners.md, runs/crossings.md).
    * - R22
      - At sf_cold I2/I1 fell to 0.22 and IIP3 to -21.28 dBm, and at fs_cold S11 reached -7.54 dB.
      - Serious
-     - sf and fs join the crossings at 0.57 V and 0 C with high passives and at 0.63 V and 70 C with low passives, and every testbench runs there. The coils were searched over the five corners and seven crossings, which mends S11 at fs_cold (-8.37 dB). IIP3 at sf_cold stays missed at -20.91 dBm after five recorded attempts, because slow, cold pfet_01v8 leaves M2 too little current, and it is listed in signoff/pending.
+     - sf and fs join the crossings at 0.57 V and 0 C with high passives and at 0.63 V and 70 C with low passives, and every testbench runs there. The coils were searched over the five corners and seven crossings, which mends S11 at fs_cold (-8.36 dB). The blocker row at sf_cold holds at 0.96 dB with M2's twelve rows and the 0.52 um n-well leg. IIP3 at sf_cold stays missed at -20.20 dBm after six recorded attempts, because slow, cold pfet_01v8 leaves M2 too little current, and it is listed in signoff/pending.
      - ``make crossings``, runs/crossings.md, runs/recentre.md, doc/failures.md.
    * - R23
      - The core took 0.917 mW against a headline of about 0.6 mW.
      - Serious
-     - Three recorded attempts near 0.6 mW (0.652, 0.633 and 0.622 mW) each lost a margin, and the best point that keeps 0.5 dB on S21 and S11 and 1 dB on IIP3 at the five corners takes 0.691 mW. S21 at ss_cold stops a lower power. The README's first paragraph gives IIP3 at that power.
+     - Three recorded attempts near 0.6 mW (0.652, 0.633 and 0.622 mW) each lost a margin, and a nine-row M2 at 0.691 mW held every margin at the five corners but not the blocker row at sf_cold. The kept point takes 0.709 mW with 0.56 dB of S21 margin at tt, the row that stops a lower power. The README's first paragraph gives IIP3 at that power.
      - ``power`` at tt, runs/recentre.md, runs/power_sweep.md.
    * - R24
      - One extracted two-tone run took about 11 minutes and CI 56 minutes, because Magic extracts M2 as 696 one-finger devices.
@@ -173,12 +173,12 @@ and that the item is listed in ``signoff/pending``.
    * - R30
      - Beside a blocker at 2.40 GHz the wanted tone lost 0.61 dB at -20 dBm and 2.33 dB at -15 dBm at tt, and gained 1.28 dB at -20 dBm at ss_cold.
      - Serious
-     - A blocker testbench drives a -60 dBm wanted tone at 2.44 GHz and a CW blocker through the same 50 ohm source, reads the wanted tone over a coherent window after 550 ns, against the same transient without the blocker, and a row of our own holds the change within 1 dB beside -25 dBm at every corner. The re-centred core gains 0.11 dB at tt and 0.71 dB at ss_cold there. The gain step for stronger blockers follows as its own mode.
+     - A blocker testbench drives a -60 dBm wanted tone at 2.44 GHz and a CW blocker through the same 50 ohm source, reads the wanted tone over a coherent window after 550 ns, against the same transient without the blocker, and a row of our own holds the change within 1 dB beside -25 dBm at every corner. Those hand figures were read before the bias had settled (doc/failures.md). The re-centred core gains 0.10 dB at tt and 0.63 dB at ss_cold there. The gain step for stronger blockers follows as its own mode.
      - ``blocker_gain_change`` at every corner, runs/blocker_tt.md and runs/blocker_ss_cold.md (``make blocker``), runs/blocker_settle.md.
    * - R34
      - The re-centring budget came out about 0.6 dB short at tt at 0.6 mW.
      - Minor
-     - The smaller gate was the place to look. Attempt 2 scaled M1 and M2 to 0.7 at the same density and reached 9.59 dB at 0.633 mW, and the drawn core takes M1 to 3.7 um fingers for 9.60 dB at 0.691 mW. The pad and routes stay as estimated, and no EM run of them was made.
+     - The smaller gate was the place to look. Attempt 2 scaled M1 and M2 to 0.7 at the same density and reached 9.59 dB at 0.633 mW, and the drawn core takes M1 to 3.7 um fingers for 9.56 dB at 0.709 mW. The pad and routes stay as estimated, and no EM run of them was made.
      - runs/recentre.md, ``s21_typ``.
    * - R35
      - Merged fingers with m alone draw one finger's mismatch.
@@ -188,5 +188,5 @@ and that the item is listed in ``signoff/pending``.
    * - R36
      - The blocker figures came from hand runs, and after re-centring a -25 dBm blocker was expected to fold about 0.6 mA against 0.44 mA of I2.
      - Serious
-     - The blocker testbench is recorded from -35 to -10 dBm at tt and ss_cold. On the re-centred core the folded peak at -25 dBm is about 0.53 mA against 0.59 mA of I2 at tt, while at ss_cold it is about 0.41 mA against 0.23 mA, so M2 cuts off on the peaks there and the tone expands by 0.71 dB, inside the 1 dB row. The gain step's devices are not yet drawn, so no switch junction sits on an RF node.
+     - The blocker testbench is recorded from -35 to -10 dBm at tt and ss_cold. On the re-centred core the folded peak at -25 dBm is about 0.55 mA against 0.63 mA of I2 at tt, while at ss_cold it is about 0.44 mA against 0.30 mA, so M2 cuts off on the peaks there and the tone expands by 0.63 dB, inside the 1 dB row. The gain step's devices are not yet drawn, so no switch junction sits on an RF node.
      - ``blocker_gain_change``, runs/blocker_ss_cold.md, doc/failures.md.

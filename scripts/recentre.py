@@ -67,10 +67,10 @@ def edit_run(text, v):
     for coil in ["lg", "ls", "lm", "lo"]:
         if coil in v:
             text = re.sub(rf"^(x{coil} \S+ \S+ coil ind=)\S+", rf"\g<1>{v[coil]}", text, flags=re.M)
-    if "irefn" in v or "irefp" in v:
-        text = re.sub(r"^\.param iref_n=\{\S+\*iref_scale\} iref_p=\{\S+\*iref_scale\}",
-                      f".param iref_n={{{v.get('irefn', 35.5)}u*iref_scale}} iref_p={{{v.get('irefp', 30)}u*iref_scale}}",
-                      text, flags=re.M)
+    for name in ("iref_n", "iref_p"):
+        key = name.replace("_", "")
+        if key in v:
+            text = re.sub(rf"({name}=\{{)\S+?u(\*iref_scale\}})", rf"\g<1>{v[key]}u\2", text)
     k2 = v.get("m2", 1.0)
     text = re.sub(r"(xdnw vss nw \S+ area=)(\S+) perim=(\S+)", lambda m: f"{m.group(1)}{float(m.group(2))*(0.3+0.7*k2):.2f} perim={float(m.group(3))*(0.5+0.5*k2):.1f}", text)
     if "cpad" in v:

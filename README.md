@@ -1,6 +1,6 @@
 # clinicfold
 
-clinicfold is a 2.4 GHz low-noise amplifier IP on SKY130 for the receiver of an implantable or body-worn medical radio, on a 0.6 V rail. A source-degenerated common-source nfet_01v8_lvt in an isolated p-well is folded into a common-gate pfet_01v8 in its own n-well, so each RF device has the whole rail across it. res_high_po dividers forward-bias both wells, which lowers the thresholds enough for moderate inversion. Its main figure is input IIP3 at typical, -6.1 dBm at 0.691 mW of supply power, extracted. A lower power is stopped by S21 at ss_cold, which keeps only its 0.5 dB margin over 6 dB at this point (runs/recentre.md).
+clinicfold is a 2.4 GHz low-noise amplifier IP on SKY130 for the receiver of an implantable or body-worn medical radio, on a 0.6 V rail. A source-degenerated common-source nfet_01v8_lvt in an isolated p-well is folded into a common-gate pfet_01v8 in its own n-well, so each RF device has the whole rail across it. res_high_po dividers forward-bias both wells, which lowers the thresholds enough for moderate inversion. Its main figure is input IIP3 at typical, -5.1 dBm at 0.709 mW of supply power, extracted. A lower power is stopped by S21 at typical, which keeps 0.56 dB over its 9 dB here and loses about 0.66 dB for each 10% of current (runs/recentre.md).
 
 The core is drawn by one Magic script and meets every binding row extracted at the five corners.
 
@@ -8,11 +8,11 @@ The core is drawn by one Magic script and meets every binding row extracted at t
 
 ```
             board                           lna_core (drawn)                           lumped
- rf_in ──50Ω── Cblock 10 pF ── Lg 9.50 nH ── rf_pad = gate ── M1 nfet_01v8_lvt 200/0.2 (p-well over DNW)
-                                                 │ drain = fold ── Lm 4.38 nH ── vdd
-                                                 │ source = src ── Ls 1.63 nH ── vss
-                                              fold ── M2 pfet_01v8 522/0.15 source (n-well)
-                                                      M2 drain = tank ── Lo 6.42 nH ── vss
+ rf_in ──50Ω── Cblock 10 pF ── Lg 9.45 nH ── rf_pad = gate ── M1 nfet_01v8_lvt 200/0.2 (p-well over DNW)
+                                                 │ drain = fold ── Lm 3.71 nH ── vdd
+                                                 │ source = src ── Ls 1.67 nH ── vss
+                                              fold ── M2 pfet_01v8 696/0.15 source (n-well)
+                                                      M2 drain = tank ── Lo 5.74 nH ── vss
                                                       tank ── C1 ── rf_out ── C2 ── Rs ── vss
  iref_n ── mirror_n (in M1's p-well) ── Rgn ── gate     body_bias ── Rbn ── p-well, Cbn + Rdamp to src
  iref_p ── mirror_p (in M2's n-well) ── Rgp ── M2 gate  body_bias ── Rbp ── n-well, Cbp to vss
@@ -29,7 +29,7 @@ The DC block is a 10 pF board capacitor (C0G 0402, with 0.4 nH and 0.25 ohm), so
 | vdd | supply | 0.6 V nominal, 0.57 V to 0.63 V, also ties the deep n-well |
 | vss | supply | ground and substrate |
 | iref_n | input | about 19 uA into the NMOS mirror (1:27), at least 0.1 V below vdd |
-| iref_p | output | about 30 uA out of the PMOS mirror (1:20), at least 0.1 V above vss |
+| iref_p | output | about 23 uA out of the PMOS mirror (1:27), at least 0.1 V above vss |
 
 lna_core also brings out rf_pad, src, fold and tank for the coils, pw and nw for the well junctions, and the divider taps tapn and tapp.
 
@@ -39,26 +39,26 @@ Every figure is extracted, from `make corners` (runs/corners.md), which CI's `si
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| S21 at 2.44 GHz (dB) | 9 at tt, 6 | 9.60 | 6.54 | 7.46 | 9.69 | 8.56 |
-| worst S11 in band (dB) | -8 | -10.26 | -9.82 | -9.20 | -10.57 | -9.65 |
-| least Rollett K, 0.1 to 10 GHz | 1 | 3.06 | 3.21 | 3.80 | 2.49 | 2.65 |
+| S21 at 2.44 GHz (dB) | 9 at tt, 6 | 9.56 | 6.60 | 7.21 | 9.63 | 8.32 |
+| worst S11 in band (dB) | -8 | -10.21 | -10.54 | -9.36 | -10.62 | -9.53 |
+| least Rollett K, 0.1 to 10 GHz | 1 | 2.46 | 2.69 | 3.16 | 1.97 | 2.15 |
 | largest \|Delta\| | 1 | 0.998 | 0.998 | 0.998 | 0.998 | 0.998 |
-| NF at 2.44 GHz (dB) | 5.5 | 3.29 | 3.72 | 4.15 | 2.92 | 3.55 |
-| IIP3 at -45 dBm per tone (dBm) | -18, stretch -13 at tt | -6.07 | -16.60 | -9.64 | -8.67 | -9.17 |
-| gain after power-up (dB) | 9 at tt, 6 | 9.56 | 6.47 | 7.39 | 9.67 | 8.54 |
-| gain change beside a -25 dBm blocker (dB) | within 1, own row | 0.11 | 0.71 | 0.35 | 0.18 | 0.30 |
-| supply power (mW) | 1.2 at tt | 0.691 | 0.350 | 0.561 | 0.832 | 0.931 |
-| body current (uA) | 20 at ff_hot | 2.43 | 0.78 | 5.13 | 2.65 | 9.61 |
-| I2/I1 | | 1.17 | 0.66 | 1.36 | 1.25 | 1.43 |
+| NF at 2.44 GHz (dB) | 5.5 | 3.48 | 3.91 | 4.39 | 3.08 | 3.72 |
+| IIP3 at -45 dBm per tone (dBm) | -18, stretch -13 at tt | -5.05 | -15.87 | -9.64 | -9.19 | -9.65 |
+| gain after power-up (dB) | 9 at tt, 6 | 9.51 | 6.53 | 7.14 | 9.60 | 8.30 |
+| gain change beside a -25 dBm blocker (dB) | within 1, own row | 0.10 | 0.63 | 0.36 | 0.21 | 0.33 |
+| supply power (mW) | 1.2 at tt | 0.709 | 0.386 | 0.581 | 0.863 | 0.968 |
+| body current (uA) | 20 at ff_hot | 2.58 | 0.82 | 5.33 | 2.76 | 9.90 |
+| I2/I1 | | 1.25 | 0.84 | 1.47 | 1.35 | 1.54 |
 | vdd less v(iref_n) (V) | 0.1, own row | 0.108 | 0.048 | 0.062 | 0.158 | 0.171 |
-| v(iref_p) (V) | 0.1, own row | 0.114 | 0.015 | 0.071 | 0.187 | 0.274 |
+| v(iref_p) (V) | 0.1, own row | 0.133 | 0.019 | 0.089 | 0.206 | 0.294 |
 
-- The least margins are 0.54 dB on S21 (ss_cold), 1.20 dB on S11 (ss_hot), 1.40 dB on IIP3 (ss_cold) and 0.29 dB on the blocker row (ss_cold). Power and body current are set at tt and ff_hot, and the other corners are for reference.
-- I1 and I2 are M1's and M2's currents, read by the power-up testbench from the drops across Ls and Lo. At ss_cold the PMOS mirror's pin sits 15 mV above vss, where the bench sink runs in triode, so I2 falls to 0.23 mA against 0.35 mA in I1.
-- The body current is 9.61 uA at ff_hot (limit 20 uA), of which 0.68 uA is the bipolars' collector current. The kit's MOS cards give the forward-biased gate edges no current. As kit diodes, an upper bound, those edges would raise it to 12.26 uA and take the gain after power-up at ss_cold from 6.51 to 5.96 dB (`make gate_edges`, runs/gate_edges.md).
-- Over the 20 fixed-seed mismatch samples at tt, S21 runs from 8.99 to 10.11 dB (sigma 0.26 dB, `make mismatch`). The row is judged on the merged netlist, whose instances carry mult equal to their finger count so that each draws the spread of its whole width.
-- K stays above 2.4 to 20 GHz (runs/wideband_k.md).
-- Every row holds at the seven crossings of `make crossings` (runs/crossings.md) but one. IIP3 at sf_cold (sf, 0.57 V, 0 C) reads -20.91 dBm against -18 dBm, because slow, cold pfet_01v8 leaves I2 at 0.17 mA against 0.50 mA in I1. Five recorded attempts did not mend it (runs/recentre.md), and it is listed in signoff/pending.
+- The least margins are 0.56 dB on S21 (tt) and 0.60 dB at ss_cold, 1.36 dB on S11 (ss_hot), 2.13 dB on IIP3 (ss_cold) and 0.37 dB on the blocker row (ss_cold). Power and body current are set at tt and ff_hot, and the other corners are for reference.
+- I1 and I2 are M1's and M2's currents, read by the power-up testbench from the drops across Ls and Lo. At ss_cold the PMOS mirror's pin sits 19 mV above vss, where the bench sink runs in triode, so I2 falls to 0.30 mA against 0.35 mA in I1.
+- The body current is 9.90 uA at ff_hot (limit 20 uA), of which 0.68 uA is the bipolars' collector current. The kit's MOS cards give the forward-biased gate edges no current. As kit diodes, an upper bound, those edges would raise it to EDGEBODY uA and take the gain after power-up at ss_cold from EDGEG0 to EDGEG1 dB (`make gate_edges`, runs/gate_edges.md).
+- Over the 20 fixed-seed mismatch samples at tt, S21 runs from 8.95 to 10.06 dB (sigma 0.26 dB, `make mismatch`). The row is judged on the merged netlist, whose instances carry mult equal to their finger count so that each draws the spread of its whole width.
+- K stays above 1.9 to 20 GHz (runs/wideband_k.md).
+- Every row holds at the seven crossings of `make crossings` (runs/crossings.md) but one. IIP3 at sf_cold (sf, 0.57 V, 0 C) reads -20.20 dBm against -18 dBm, because slow, cold pfet_01v8 leaves I2 at 0.23 mA against 0.50 mA in I1. Six recorded attempts did not mend it (runs/recentre.md), and it is listed in signoff/pending.
 - The model lies within 0.1 dB of the two-tone IIP3 at every corner (runs/model.md, doc/model.md).
 
 ### Blockers
@@ -78,13 +78,13 @@ lna_core is 14,809 um2 (`signoff run signoff/lna_core.toml`), clean in the kit's
 
 ## Verdict
 
-Every binding row of the specification, the model's agreement row and the blocker row are met extracted at the five corners. signoff/clinicfold.toml ends in SIGNOFF OPEN with six items in signoff/pending, and signoff/lna_core.toml in SIGNOFF PASS.
+Every binding row of the specification, the model's agreement row and the blocker row are met extracted at the five corners. signoff/clinicfold.toml ends in SIGNOFF OPEN with the items of signoff/pending, and signoff/lna_core.toml in SIGNOFF PASS.
 
 - The project's own two reference-pin rows are out of reach at the slow corners after three recorded attempts (doc/failures.md).
-- IIP3 misses at the crossing sf_cold, which CI does not run, after five recorded attempts.
+- IIP3 misses at the crossing sf_cold, which CI does not run, after six recorded attempts.
 - Two planted faults stay listed misses. The deep n-well tied to vss moves no row, and M2 lengthened in the schematic alone is refused by signoff's netlist check, which its fault check does not count.
 - The gain step for strong blockers, which the specification announces, is not built yet.
-- The IIP3 stretch row is met, and SFDR misses 62 dB at ss_cold (60.6 dB).
+- The IIP3 stretch row is met, and SFDR misses 62 dB at ss_cold (61.0 dB).
 
 ## Sign-off
 

@@ -210,19 +210,21 @@ With the benches on the project's own netlist (the `extracted` key), signoff che
 
 The crossings sf_cold and fs_cold (0.57 V, 0 C, high passives) missed two rows on the core at 378ee9a: IIP3 read -21.25 dBm at sf_cold with I2/I1 at 0.22, and S11 -7.51 dB at fs_cold (`signoff sim scripts/crossings.toml sp noise powerup twotone`, seven crossings).
 
-- Cause at sf: pfet_01v8 slow and cold cannot carry the PMOS reference's current with vdd across it, so the mirror's pin falls to 9 mV, the bench sink runs in triode and M2 is left at 0.18 mA against 0.80 mA in M1. The fold then expands, and its third-order products swamp M1's. The same starving sets the +1.3 dB expansion beside a -20 dBm blocker at ss_cold.
+- Cause at sf: pfet_01v8 slow and cold cannot carry the PMOS reference's current with vdd across it, so the mirror's pin falls to 9 mV, the bench sink runs in triode and M2 is left at 0.18 mA against 0.80 mA in M1. The fold then expands, and its third-order products swamp M1's. The same starving sets the expansion beside a blocker at ss_cold.
 - Cause at fs: the NMOS mirror's pin sits 38 mV below vdd, so I1 falls to 0.45 mA, M1's fT falls with it, and the real part that Ls sets at the gate drops.
-- Fix for fs: the four coils were searched over the five corners and the seven crossings together (scripts/recentre_coils.py), which holds S11 at -8.37 dB at fs_cold on the re-centred core.
-- Fix, in part, for sf: the n-well divider's lower leg was cut from 16 to 2 um, so the well sits near 11 mV instead of 34 mV at the cold corners and M2 gains about a fifth of current there. Five recorded attempts (runs/recentre.md, "IIP3 at sf_cold") reached -18.56 dBm at best, and only with S21 at tt under its 9.5 dB aim. The row stays missed at sf_cold (-20.91 dBm, make crossings) and is listed in signoff/pending.
+- Fix for fs: the four coils were searched over the five corners and the seven crossings together (scripts/recentre_coils.py), which holds S11 at -8.36 dB at fs_cold on the re-centred core.
+- Fix, in part, for sf: the n-well divider's lower leg was cut from 16 um to one 0.52 um segment, so the well sits near 10 mV instead of 34 mV at the cold corners and M2 gains about a fifth of current there. M2 keeps its twelve rows. With nine rows the tone gained 1.13 dB beside a -25 dBm blocker at sf_cold, with twelve rows and a 2 um lower leg 1.004 dB, and with the 0.52 um leg 0.96 dB, inside the row (runs/recentre.md, "The blocker row at sf_cold").
+- IIP3 at sf_cold stays missed at -20.20 dBm (make crossings). Six recorded attempts (runs/recentre.md, "IIP3 at sf_cold") reached -18.56 dBm at best, and only with S21 at tt under its 9.5 dB aim. The row is listed in signoff/pending.
 
-## The re-centred power stops at 0.69 mW
+## The re-centred power stops at 0.71 mW
 
 The main figure is meant at about 0.6 mW, and the core took 0.917 mW. Three attempts near 0.6 mW were run, each with every row at the five corners and the blocker row in view (runs/recentre.md, "Near 0.6 mW").
 
 - Attempt 1, the core as built with both bench references scaled down to 0.652 mW and the coils searched again, kept 8.22 dB of S21 at tt and 5.31 dB at ss_cold. The gain falls about 0.66 dB for each 10% of current, because the Q 8 coils waste a fixed share of it.
 - Attempt 2 scaled M1, M2 and both references to 0.7 at the same current density in the merged netlist, with larger Lg, Lm and Lo. At 0.633 mW every row was met, but S21 kept 0.48 dB at ss_cold and IIP3 0.92 dB, against the 0.5 and 1 dB aims. The smaller gate is what gave the gain back, since the pad's 80 fF does not shrink.
-- Attempt 3 is the drawn re-centred core with its bench references scaled by 0.87 to 0.622 mW. S21 kept 0.23 dB at tt and S11 0.31 dB at ss_hot.
-- Kept: the drawn re-centred core at 0.691 mW, with M1 as 54 fingers of 3.7 um, M2 as nine rows of 58 fingers and the coils searched again. Its least margins are 0.54 dB of S21 at ss_cold, 0.60 dB at tt and 1.20 dB of S11 at ss_hot, and IIP3 keeps 1.40 dB at ss_cold. S21 at ss_cold is the row that stops a lower power.
+- Attempt 3 drew M1 as 54 fingers of 3.7 um and M2 as nine rows, with its bench references scaled to 0.622 mW. S21 kept 0.23 dB at tt and S11 0.31 dB at ss_hot.
+- The same drawn core at 0.691 mW held every margin at the five corners, but its fold starved at sf_cold beside a blocker (the entry above).
+- Kept: M1 as 54 fingers of 3.7 um, M2 as twelve rows, the 0.52 um n-well leg and the coils searched again, at 0.709 mW. Its least margins are 0.56 dB of S21 at tt, 0.60 dB at ss_cold and 1.36 dB of S11 at ss_hot, IIP3 keeps 2.13 dB at ss_cold and the blocker row 0.37 dB at ss_cold. S21 at tt is the row that stops a lower power.
 
 ## IIP3 at typical rides on a cancellation
 
@@ -230,7 +232,7 @@ While the bench references were searched on the core at 378ee9a, IIP3 at tt move
 
 ## The starved fold expands beside a blocker at ss_cold
 
-On the re-centred core the wanted tone gains 0.71 dB beside a -25 dBm blocker at ss_cold (`signoff sim signoff/clinicfold.toml blocker --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`), against 0.11 dB of gain at tt. The blocker reaches the load at -17.9 dBm there, which is a folded peak of about 0.41 mA in the tank (half its power goes into Lo's loss), while I2 is 0.23 mA. M2 cuts off on the blocker's peaks, and the wanted tone expands. At tt the folded peak is about 0.53 mA against 0.59 mA of I2. The row holds at every corner, with 0.29 dB to spare at ss_cold.
+On the re-centred core the wanted tone gains 0.63 dB beside a -25 dBm blocker at ss_cold (`make corners`), against 0.10 dB at tt. The blocker reaches the load at -17.7 dBm there, which is a folded peak of about 0.44 mA in the tank (half its power goes into Lo's loss), while I2 is 0.30 mA. M2 cuts off on the blocker's peaks, and the wanted tone expands. At tt the folded peak is about 0.55 mA against 0.63 mA of I2. The row holds at every corner, with 0.37 dB to spare at ss_cold.
 
 ## The blocker bench read the gain before the bias settled
 

@@ -9,7 +9,7 @@ clinicfold/model.py predicts S21, NF and IIP3 at each corner from the same netli
 - NF counts the channel noise of M1 and M2 (from .noise of the block) and the loss resistors of the coils and the board capacitor, through the same network functions. The other resistors and devices of the core are left out, so it reads 0.2 to 0.3 dB below the noise testbench.
 - S21 is the gain of the linearised network, so it equals the sp testbench's.
 
-The channels alone do not predict IIP3. With only the two drain currents the model reads -2.7 dBm at tt against -6.1 dBm. M2's gate and drain charges and its forward-biased source junction carry IM3 currents of the same size as the channels, and they partly cancel (doc/failures.md).
+The channels alone do not predict IIP3. With only the two drain currents the model reads -5.6 dBm at tt against -5.0 dBm, and on the core before re-centring the gap was 2.3 dB. M2's gate and drain charges and its forward-biased source junction carry IM3 currents of the same size as the channels, and they partly cancel (doc/failures.md).
 
 ## Agreement
 
@@ -17,13 +17,13 @@ The two-tone column is the twotone testbench of `make corners` (runs/corners.md)
 
 | corner | IIP3, two-tone (dBm) | IIP3, model (dBm) | error (dB) | NF, .noise (dB) | NF, model (dB) | SFDR in 2 MHz (dB) |
 |---|---|---|---|---|---|---|
-| tt | -6.07 | -6.08 | 0.01 | 3.29 | 3.00 | 67.9 |
-| ss_cold | -16.60 | -16.64 | 0.04 | 3.72 | 3.46 | 60.6 |
-| ss_hot | -9.64 | -9.63 | 0.01 | 4.15 | 3.90 | 65.0 |
-| ff_cold | -8.67 | -8.75 | 0.08 | 2.92 | 2.59 | 66.4 |
-| ff_hot | -9.17 | -9.10 | 0.07 | 3.55 | 3.26 | 65.8 |
+| tt | -5.05 | -5.00 | 0.05 | 3.48 | 3.20 | 68.5 |
+| ss_cold | -15.87 | -15.89 | 0.02 | 3.91 | 3.65 | 61.0 |
+| ss_hot | -9.64 | -9.69 | 0.06 | 4.39 | 4.15 | 64.8 |
+| ff_cold | -9.19 | -9.24 | 0.05 | 3.08 | 2.76 | 66.0 |
+| ff_hot | -9.66 | -9.60 | 0.05 | 3.72 | 3.43 | 65.3 |
 
-The vertical PNP from fold into the n-well is not in the model. On the core before re-centring it took 0.47 dB at ff_hot (doc/failures.md). On the re-centred core the error there is 0.07 dB, and the PNP's share was not measured again. The SFDR stretch of 62 dB is missed at ss_cold, where IIP3 falls to -17 dBm with the fold starved. signoff's table marks the two model rows "on the schematic", because the bench's cells include rf_pair as a schematic cell. Its network runs and its two-tone run use the extracted core.
+The vertical PNP from fold into the n-well is not in the model. On the core before re-centring it took 0.47 dB at ff_hot (doc/failures.md). On the re-centred core the error there is 0.05 dB, and the PNP's share was not measured again. The SFDR stretch of 62 dB is missed at ss_cold, where IIP3 falls to -17 dBm with the fold starved. signoff's table marks the two model rows "on the schematic", because the bench's cells include rf_pair as a schematic cell. Its network runs and its two-tone run use the extracted core.
 
 ## Tests and use
 
