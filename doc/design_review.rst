@@ -158,7 +158,7 @@ and that the item is listed in ``signoff/pending``.
    * - R27
      - The wells' capacitance was counted twice, and 300 um of n+ and 722 um of p+ forward-biased gate edge carried no current.
      - Minor
-     - Magic's copies of the well junctions are left out of the merged netlist and the kit diodes of wells.spice stay. The gate edges stay without current, as the kit's MOS cards give them, and their upper bound as kit diodes is stated with the body current: 11.95 uA at ff_hot, with the gain after power-up at ss_cold falling to 5.77 dB, on the core at 378ee9a, and 12.26 uA and 5.96 dB on the re-centred core.
+     - Magic's copies of the well junctions are left out of the merged netlist and the kit diodes of wells.spice stay. The gate edges stay without current, as the kit's MOS cards give them, and their upper bound as kit diodes is stated with the body current: 11.95 uA at ff_hot, with the gain after power-up at ss_cold falling to 5.77 dB, on the core at 378ee9a, and 12.59 uA and 5.91 dB on the re-centred core.
      - ``body_current`` and ``s21``, runs/gate_edges.md (``make gate_edges``), doc/failures.md.
    * - R28
      - Records lagged the drawn core, and the README ran to 3,350 words with no verdict and an unlabelled layout picture.

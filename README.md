@@ -55,7 +55,7 @@ Every figure is extracted, from `make corners` (runs/corners.md), which CI's `si
 
 - The least margins are 0.56 dB on S21 (tt) and 0.60 dB at ss_cold, 1.36 dB on S11 (ss_hot), 2.13 dB on IIP3 (ss_cold) and 0.37 dB on the blocker row (ss_cold). Power and body current are set at tt and ff_hot, and the other corners are for reference.
 - I1 and I2 are M1's and M2's currents, read by the power-up testbench from the drops across Ls and Lo. At ss_cold the PMOS mirror's pin sits 19 mV above vss, where the bench sink runs in triode, so I2 falls to 0.30 mA against 0.35 mA in I1.
-- The body current is 9.90 uA at ff_hot (limit 20 uA), of which 0.68 uA is the bipolars' collector current. The kit's MOS cards give the forward-biased gate edges no current. As kit diodes, an upper bound, those edges would raise it to EDGEBODY uA and take the gain after power-up at ss_cold from EDGEG0 to EDGEG1 dB (`make gate_edges`, runs/gate_edges.md).
+- The body current is 9.90 uA at ff_hot (limit 20 uA), of which 0.68 uA is the bipolars' collector current. The kit's MOS cards give the forward-biased gate edges no current. As kit diodes, an upper bound, those edges would raise it to 12.59 uA and take the gain after power-up at ss_cold from 6.57 to 5.91 dB (`make gate_edges`, runs/gate_edges.md).
 - Over the 20 fixed-seed mismatch samples at tt, S21 runs from 8.95 to 10.06 dB (sigma 0.26 dB, `make mismatch`). The row is judged on the merged netlist, whose instances carry mult equal to their finger count so that each draws the spread of its whole width.
 - K stays above 1.9 to 20 GHz (runs/wideband_k.md).
 - Every row holds at the seven crossings of `make crossings` (runs/crossings.md) but one. IIP3 at sf_cold (sf, 0.57 V, 0 C) reads -20.20 dBm against -18 dBm, because slow, cold pfet_01v8 leaves I2 at 0.23 mA against 0.50 mA in I1. Six recorded attempts did not mend it (runs/recentre.md), and it is listed in signoff/pending.
@@ -67,8 +67,8 @@ A -60 dBm wanted tone at 2.44 GHz keeps its gain within 1 dB beside a CW blocker
 
 | blocker (dBm) | -35 | -30 | -25 | -20 | -15 | -10 |
 |---|---|---|---|---|---|---|
-| gain change at tt (dB) | +0.02 | +0.05 | +0.11 | +0.25 | -0.26 | -5.12 |
-| gain change at ss_cold (dB) | +0.07 | +0.24 | +0.71 | +1.77 | +2.52 | -2.62 |
+| gain change at tt (dB) | +0.02 | +0.04 | +0.10 | +0.20 | -0.42 | -4.88 |
+| gain change at ss_cold (dB) | +0.07 | +0.21 | +0.63 | +1.57 | +2.31 | -2.45 |
 
 ### The drawn core
 
@@ -97,26 +97,27 @@ The project needs the `signoff` command, which is installed on the machine and i
 
 ## Usage
 
-Wall times are from this 8-core machine, which make linearity and make longtone shared with other runs.
+Wall times are from this 8-core machine, shared with other runs for every row from make crossings down. One blocker run takes about 300 CPU-seconds, and it sets the wall time of make sim, make pex and make corners.
 
 | command | what it does | wall time |
 |---|---|---|
-| `make sim` | every testbench at tt, extracting the core first if needed | 43 s |
-| `make test` | pytest and `signoff run` on every configuration (CI) | 4 min |
+| `make sim` | every testbench at tt, extracting the core first if needed | SIMTIME |
+| `make test` | pytest and `signoff run` on every configuration (CI) | TESTTIME |
 | `make layout` | draws build/layout/lna_core.gds and prints the well areas | 2 s |
 | `make lvs` | DRC and LVS of lna_core through signoff (Magic and netgen) | 10 s |
-| `make pex` | the merged extraction, then every testbench at tt on it | 47 s |
-| `make corners`, `make mismatch` | every testbench at five corners, S21 over 20 samples at tt | 48 s, 6 s |
-| `make crossings` | sp, noise and power-up at three crossings of the ranges | 12 s |
-| `make linearity` | two-tone from -60 to -10 dBm per tone at five corners | 13 min (`JOBS="-j 4"`) |
-| `make longtone` | two-tone with 4 us of settling against 100 ns, at tt and ss_cold | 20 min |
-| `make model` | fits the model at five corners (runs/model.md) | 5 s |
-| `make predict PIN=-40 BW=2e6` | gain, noise floor, IIP3, output IM3 and SFDR, at tt or `CORNER=` | 0.4 s |
+| `make pex` | the merged extraction, then every testbench at tt on it | SIMTIME |
+| `make corners`, `make mismatch` | every testbench at five corners, S21 over 20 samples at tt | 5 min, 10 s |
+| `make crossings` | every testbench at the seven crossings of the ranges | 10 min (`JOBS="-j 4"`) |
+| `make linearity` | two-tone from -60 to -10 dBm per tone at five corners | 14 min (`JOBS="-j 3"`) |
+| `make blocker` | the blocker testbench from -35 to -10 dBm at tt and ss_cold | 21 min (`JOBS="-j 2"`) |
+| `make longtone` | two-tone with 4 us of settling against 100 ns, at tt and ss_cold | 19 min |
+| `make model` | fits the model at five corners (runs/model.md) | 6 s |
+| `make predict PIN=-30 BW=2e6` | gain, noise floor, IIP3, output IM3 and SFDR, at tt or `CORNER=` | 0.4 s |
 | `make datasheet` | doc/datasheet.md and its plots from runs/, with no simulation | 2 s |
 
 doc/design.md lists the other records.
 
-`make predict` holds up to the level where that corner's sweep (runs/linearity_CORNER.md) leaves its 3:1 line through -45 dBm by 1 dB, and refuses a higher one, so the specification's example level of -30 dBm is refused at every corner (signoff/pending): -35.9 dBm per tone at tt, -34.3 at ss_cold, -31.7 at ss_hot, -37.6 at ff_cold and -34.0 at ff_hot.
+`make predict` holds up to the level where that corner's sweep (runs/linearity_CORNER.md) leaves its 3:1 line through -45 dBm by 1 dB, and refuses a higher one: -28.3 dBm per tone at tt, -33.2 at ss_cold, -25.0 at ss_hot, -37.6 at ff_cold and -33.7 at ff_hot.
 
 ## Documents
 
