@@ -17,9 +17,9 @@ clinicfold wanted-tone gain beside a 2.40 GHz blocker
 * whole number of cycles of both tones and of every mixing product between them.
 * The blocker shifts the bias, which recovers over several hundred ns, so the
 * bench settles far longer than the two-tone bench. At 100 ns the gain change
-* read 1.2 dB more compression at tt and 0.7 dB less expansion at ss_cold than
-* at 1 us (-15 dBm), and from 550 ns on it lies within 0.1 dB (runs/blocker_settle.md).
-* At -10 dBm the tt run needs about 800 ns for that.
+* reads 1.5 dB more compression at tt and 1.5 dB less expansion at ss_cold than
+* at 1 us (-15 dBm), and at 550 ns it lies within 0.1 dB of 1 us at -25 and
+* -15 dBm (runs/blocker_settle.md). At -10 dBm the tt run is still 0.4 dB off.
 * The tolerances and the 1 ps step are those of the two-tone bench.
 .options reltol=1e-6 vntol=1e-10
 .param settle=550n

@@ -236,7 +236,7 @@ On the re-centred core the wanted tone gains 0.63 dB beside a -25 dBm blocker at
 
 ## The blocker bench read the gain before the bias settled
 
-The first blocker testbench settled for 100 ns, as the two-tone bench does. At -15 dBm it read a gain change of -1.64 dB at tt and +1.91 dB at ss_cold, against -0.46 and +2.59 dB after 1 us (runs/blocker_settle.md). Windows of 50 ns taken along the 1 us runs show the gain change still moving at 100 ns, with time constants of about 130 ns at tt and 300 ns at ss_cold.
+The first blocker testbench settled for 100 ns, as the two-tone bench does. On the core at 378ee9a, at -15 dBm, it read a gain change of -1.64 dB at tt and +1.91 dB at ss_cold, against -0.46 and +2.59 dB after 1 us (`make blocker_settle` at that core). Windows of 50 ns taken along the 1 us runs show the gain change still moving at 100 ns, with time constants of about 130 ns at tt and 300 ns at ss_cold.
 
 - Cause: the blocker moves the operating point, and the wanted tone's gain follows it while the bias networks settle. Which network sets the time constants was not traced. At -45 dBm per tone the two-tone bench reads IIP3 within 0.04 dB of a 4 us run (runs/twotone_long.md), so its 100 ns were no guide here.
-- Fix: the blocker bench settles for 550 ns, the shortest of 50 ns steps whose gain change lies within 0.1 dB of the 1 us run at tt and ss_cold, -25 and -15 dBm. At -10 dBm the tt bench still reads 0.38 dB less compression than 1 us, so the top level of the tt sweep (runs/blocker_tt.md) is known to about 0.4 dB.
+- Fix: the blocker bench settles for 550 ns, the shortest of 50 ns steps whose gain change lies within 0.1 dB of the 1 us run at tt and ss_cold, -25 and -15 dBm. At -10 dBm the tt bench still reads 0.38 dB less compression than 1 us, so the top level of the tt sweep (runs/blocker_tt.md) is known to about 0.4 dB. On the re-centred core the 550 ns bench lies within 0.1 dB of 1 us at -25 and -15 dBm at both corners, and 0.41 dB off at -10 dBm at tt (runs/blocker_settle.md).
