@@ -101,11 +101,11 @@ Wall times are from this 8-core machine, shared with other runs for every row fr
 
 | command | what it does | wall time |
 |---|---|---|
-| `make sim` | every testbench at tt, extracting the core first if needed | SIMTIME |
-| `make test` | pytest and `signoff run` on every configuration (CI) | TESTTIME |
+| `make sim` | every testbench at tt, extracting the core first if needed | 5 min |
+| `make test` | pytest and `signoff run` on every configuration (CI) | 10 min |
 | `make layout` | draws build/layout/lna_core.gds and prints the well areas | 2 s |
 | `make lvs` | DRC and LVS of lna_core through signoff (Magic and netgen) | 10 s |
-| `make pex` | the merged extraction, then every testbench at tt on it | SIMTIME |
+| `make pex` | the merged extraction, then every testbench at tt on it | 5 min |
 | `make corners`, `make mismatch` | every testbench at five corners, S21 over 20 samples at tt | 5 min, 10 s |
 | `make crossings` | every testbench at the seven crossings of the ranges | 10 min (`JOBS="-j 4"`) |
 | `make linearity` | two-tone from -60 to -10 dBm per tone at five corners | 14 min (`JOBS="-j 3"`) |

@@ -1,8 +1,7 @@
 # CI wall time
 
-`bash .ci/run` in fresh clones of fd0a71f with an empty HOME, on this 8-core machine with no other run beside it. Both exited 0, with 144 pytest tests passed, SIGNOFF OPEN for signoff/clinicfold.toml and SIGNOFF PASS for signoff/lna_core.toml.
+`bash .ci/run` in fresh clones with an empty HOME, on this 8-core machine with no other run beside it. Each exited 0, with 166 pytest tests passed, SIGNOFF OPEN for signoff/clinicfold.toml and SIGNOFF PASS for signoff/lna_core.toml. The blocker testbench (about 300 CPU-seconds a run, in make sim at tt and at five corners in make test) takes most of the time.
 
-| run | wall time (s) |
-|---|---|
-| `HOME=$(mktemp -d) bash .ci/run` | 327 |
-| `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` (two cores) | 585 |
+| run | commit | wall time (s) |
+|---|---|---|
+| `HOME=$(mktemp -d) bash .ci/run` | c0d5f8a | 934 |
