@@ -58,7 +58,7 @@ Every figure is extracted, from `make corners` (runs/corners.md), which CI's `si
 - The body current is 9.90 uA at ff_hot (limit 20 uA), of which 0.68 uA is the bipolars' collector current. The kit's MOS cards give the forward-biased gate edges no current. As kit diodes, an upper bound, those edges would raise it to 12.59 uA and take the gain after power-up at ss_cold from 6.57 to 5.91 dB (`make gate_edges`, runs/gate_edges.md).
 - Over the 20 fixed-seed mismatch samples at tt, S21 runs from 8.95 to 10.06 dB (sigma 0.26 dB, `make mismatch`). The row is judged on the merged netlist, whose instances carry mult equal to their finger count so that each draws the spread of its whole width.
 - K stays above 1.9 to 20 GHz (runs/wideband_k.md).
-- Every row holds at the seven crossings of `make crossings` (runs/crossings.md) but one. IIP3 at sf_cold (sf, 0.57 V, 0 C) reads -20.20 dBm against -18 dBm, because slow, cold pfet_01v8 leaves I2 at 0.23 mA against 0.50 mA in I1. Six recorded attempts did not mend it (runs/recentre.md), and it is listed in signoff/pending.
+- Every binding row and the blocker row hold at the seven crossings of `make crossings` (runs/crossings.md) but one. IIP3 at sf_cold (sf, 0.57 V, 0 C) reads -20.20 dBm against -18 dBm, because slow, cold pfet_01v8 leaves I2 at 0.23 mA against 0.50 mA in I1. Six recorded attempts did not mend it (runs/recentre.md), and it is listed in signoff/pending.
 - The model lies within 0.1 dB of the two-tone IIP3 at every corner (runs/model.md, doc/model.md).
 
 ### Blockers

@@ -5,3 +5,6 @@
 | run | commit | wall time (s) |
 |---|---|---|
 | `HOME=$(mktemp -d) bash .ci/run` | c0d5f8a | 934 |
+| `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` (two cores) | e47a034 | 1905 |
+
+e47a034 differs from c0d5f8a only in this record and in two wall times of the README. The two-core run shared its cores at its start with the remains of an earlier two-core run that had been stopped, so its figure is, if anything, high.
