@@ -20,16 +20,22 @@ clinicfold wanted-tone gain beside a 2.40 GHz blocker
 * reads 1.5 dB more compression at tt and 1.5 dB less expansion at ss_cold than
 * at 1 us (-15 dBm), and at 550 ns it lies within 0.1 dB of 1 us at -25 and
 * -15 dBm (runs/blocker_settle.md). At -10 dBm the tt run is still 0.4 dB off.
-* The tolerances and the 1 ps step are those of the two-tone bench.
+* The tolerances are those of the two-tone bench. Steps of at most 2 ps read
+* within 0.001 dB of 1 ps at tt and ss_cold (runs/blocker_step.md) at half the
+* cost.
 .options reltol=1e-6 vntol=1e-10
 .param settle=550n
-.param step=1p
-.tran 1p {settle+50n} 0 {step}
+.param step=2p
+.tran 2p {settle+50n} 0 {step}
 
 vdd vdd 0 {vdd}
 vbench supply 0 {vdd}
 xrefs supply iref_n iref_p bench_refs
-xlna rf_in rf_out vdd 0 iref_n iref_p lna
+* gain_low=1 selects the low-gain mode
+.param gain_low=0
+vcontrol control 0 {(1-gain_low)*vdd}
+xcontrol supply control gain_low bench_inverter
+xlna rf_in rf_out vdd 0 iref_n iref_p gain_low lna
 
 vwanted emf1 0 dc 0 sin(0 {wanted_amplitude} 2.44g)
 vblocker emf emf1 dc 0 sin(0 {blocker_amplitude} 2.40g)

@@ -5,7 +5,11 @@ clinicfold noise figure at 2.44 GHz
 vdd vdd 0 {vdd}
 vbench supply 0 {vdd}
 xrefs supply iref_n iref_p bench_refs
-xlna rf_in rf_out vdd 0 iref_n iref_p lna
+* gain_low=1 selects the low-gain mode
+.param gain_low=0
+vcontrol control 0 {(1-gain_low)*vdd}
+xcontrol supply control gain_low bench_inverter
+xlna rf_in rf_out vdd 0 iref_n iref_p gain_low lna
 
 * NF is defined for a 290 K source, so the source resistor keeps that temperature
 * at every corner, and the load adds no noise of its own

@@ -17,7 +17,11 @@ vdd vdd 0 pwl(0 0 {ramp} {vdd})
 vbench supply 0 pwl(0 0 {ramp} {vdd})
 xrefs supply iref_n_bench iref_p bench_refs
 vsense_n iref_n_bench iref_n 0
-xlna rf_in rf_out vdd 0 iref_n iref_p lna
+* gain_low=1 selects the low-gain mode
+.param gain_low=0
+vcontrol control 0 {(1-gain_low)*vdd}
+xcontrol supply control gain_low bench_inverter
+xlna rf_in rf_out vdd 0 iref_n iref_p gain_low lna
 
 vtone emf 0 dc 0 sin(0 {amplitude} 2.44g {tone_start})
 rsource emf rf_in 50
@@ -47,7 +51,7 @@ altermod xlna.xwells.xdnw:diodeint rs = 0
 foreach n 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   save @q.xlna.xwells.xqn{$n}.qsky130_fd_pr__npn_05v5_w1p00l2p00[ic]
 end
-foreach n 1 2 3 4 5 6 7 8 9
+foreach n 1 2 3 4 5 6 7 8 9 10
   save @q.xlna.xwells.xqp{$n}.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic]
 end
 save v(rf_out) v(vdd) i(vdd) i(vsense_n) v(iref_n) v(iref_p) i(vfeedn) i(vfeedp)
@@ -86,7 +90,7 @@ let collector = 0 * v(vdd)
 foreach n 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let collector = collector + abs(@q.xlna.xwells.xqn{$n}.qsky130_fd_pr__npn_05v5_w1p00l2p00[ic])
 end
-foreach n 1 2 3 4 5 6 7 8 9
+foreach n 1 2 3 4 5 6 7 8 9 10
   let collector = collector + abs(@q.xlna.xwells.xqp{$n}.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic])
 end
 meas tran collector_a avg collector from=4.8u to=5u

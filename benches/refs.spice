@@ -23,3 +23,12 @@ xdiode_n setp setp 0 0 sky130_fd_pr__nfet_01v8_lvt w=400 l=2 nf=40
 xout_n iref_p setp 0 0 sky130_fd_pr__nfet_01v8_lvt w=400 l=2 nf=40
 + as=58 ad=58 ps=136 pd=136
 .ends bench_refs
+
+* Drive of the gain_low pin: a 0.6 V inverter of kit transistors on the bench
+* supply, as the radio's control logic would drive it, with the edge that its
+* own devices give. A deck feeds its input from {(1-gain_low)*vdd}, so
+* gain_low=0 holds the high-gain mode.
+.subckt bench_inverter supply in out
+xn out in 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+xp out in supply supply sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
+.ends bench_inverter

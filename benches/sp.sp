@@ -5,7 +5,11 @@ clinicfold S-parameters from 0.1 to 10 GHz and across the band
 vdd vdd 0 {vdd}
 vbench supply 0 {vdd}
 xrefs supply iref_n iref_p bench_refs
-xlna rf_in rf_out vdd 0 iref_n iref_p lna
+* gain_low=1 selects the low-gain mode
+.param gain_low=0
+vcontrol control 0 {(1-gain_low)*vdd}
+xcontrol supply control gain_low bench_inverter
+xlna rf_in rf_out vdd 0 iref_n iref_p gain_low lna
 
 vin rf_in 0 dc 0 ac 1 portnum 1 z0 50
 vout rf_out 0 dc 0 ac 0 portnum 2 z0 50

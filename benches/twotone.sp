@@ -27,7 +27,11 @@ clinicfold two-tone intercept at 2.42 and 2.46 GHz
 vdd vdd 0 {vdd}
 vbench supply 0 {vdd}
 xrefs supply iref_n iref_p bench_refs
-xlna rf_in rf_out vdd 0 iref_n iref_p lna
+* gain_low=1 selects the low-gain mode
+.param gain_low=0
+vcontrol control 0 {(1-gain_low)*vdd}
+xcontrol supply control gain_low bench_inverter
+xlna rf_in rf_out vdd 0 iref_n iref_p gain_low lna
 
 vtone1 emf1 0 dc 0 sin(0 {amplitude} 2.42g)
 vtone2 emf emf1 dc 0 sin(0 {amplitude} 2.46g)

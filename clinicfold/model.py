@@ -212,8 +212,8 @@ def amplifier_netlist(root):
     gate2 is a net inside lna_core, so it is added to the core's ports too.
     """
     text = open(os.path.join(root, "spice", "lna.spice")).read()
-    head = ".subckt lna rf_in rf_out vdd vss iref_n iref_p"
-    core = "xcore rf_pad rf_out vdd vss iref_n iref_p src fold tank pw nw tapn tapp lna_core"
+    head = ".subckt lna rf_in rf_out vdd vss iref_n iref_p gain_low"
+    core = "xcore rf_pad rf_out vdd vss iref_n iref_p gain_low src fold tank pw nw tapn tapp lna_core"
     if head not in text or ".ends lna" not in text or core not in text:
         raise RuntimeError("spice/lna.spice: the lna subcircuit or its core instance was not found")
     body = text.split(head, 1)[1].split(".ends lna", 1)[0].replace(core, core[:-9] + " gate2 lna_core")
@@ -223,7 +223,7 @@ def amplifier_netlist(root):
 def core_netlist(netlist):
     """The cells' netlist with gate2 added to lna_core's ports."""
     text = open(netlist).read()
-    head = ".subckt lna_core rf_pad rf_out vdd vss iref_n iref_p src fold tank pw nw tapn tapp"
+    head = ".subckt lna_core rf_pad rf_out vdd vss iref_n iref_p gain_low src fold tank pw nw tapn tapp"
     if text.count(head) != 1:
         raise RuntimeError(f"{netlist}: lna_core's port line was not found once")
     return text.replace(head, head + " gate2")
@@ -259,7 +259,10 @@ def network_deck(root, header, frequencies_source, frequencies_injection, scale=
 vdd vdd 0 {{vdd}}
 vbench supply 0 {{vdd}}
 xrefs supply iref_n iref_p bench_refs
-xlna rf_in rf_out vdd 0 iref_n iref_p rf_pad src fold tank pw nw gate2 lna
+.param gain_low=0
+vcontrol control 0 {{(1-gain_low)*vdd}}
+xcontrol supply control gain_low bench_inverter
+xlna rf_in rf_out vdd 0 iref_n iref_p gain_low rf_pad src fold tank pw nw gate2 lna
 vin emf 0 dc 0 ac 1
 rsource emf rf_in 50
 rload rf_out 0 50

@@ -173,8 +173,23 @@ and that the item is listed in ``signoff/pending``.
    * - R30
      - Beside a blocker at 2.40 GHz the wanted tone lost 0.61 dB at -20 dBm and 2.33 dB at -15 dBm at tt, and gained 1.28 dB at -20 dBm at ss_cold.
      - Serious
-     - A blocker testbench drives a -60 dBm wanted tone at 2.44 GHz and a CW blocker through the same 50 ohm source, reads the wanted tone over a coherent window after 550 ns, against the same transient without the blocker, and a row of our own holds the change within 1 dB beside -25 dBm at every corner. Those hand figures were read before the bias had settled (doc/failures.md). The re-centred core gains 0.10 dB at tt and 0.63 dB at ss_cold there. The gain step for stronger blockers follows as its own mode.
+     - A blocker testbench drives a -60 dBm wanted tone at 2.44 GHz and a CW blocker through the same 50 ohm source, reads the wanted tone over a coherent window after 550 ns, against the same transient without the blocker, and a row of our own holds the change within 1 dB beside -25 dBm at every corner. Those hand figures were read before the bias had settled (doc/failures.md). The re-centred core with the gain step drawn gains 0.11 dB at tt and 0.74 dB at ss_cold there. The gain step is its own mode, with its own blocker rows (R31).
      - ``blocker_gain_change`` at every corner, runs/blocker_tt.md and runs/blocker_ss_cold.md (``make blocker``), runs/blocker_settle.md.
+   * - R31
+     - No listed mechanism met the low-gain rows: a tank shunt or fold steering leaves M1's swing as it is, an input attenuator of L dB raises NF by L, and switched degeneration loses S11.
+     - Serious
+     - Each candidate was budgeted per corner before it was drawn (doc/gain_step.md, runs/gain_step_budget.md), and steering at the fold was chosen. It holds the step, S11, K, NF, power and body current in the low-gain mode at every corner. M1's gate still swings about 230 mV beside a -20 dBm blocker, its mean current rises with the swing, and the wanted tone expands by more than 1 dB, so the -20 dBm row misses after three recorded attempts and the -10 dBm row is a missed stretch. The pair does relieve the fold at ss_cold.
+     - ``gain_step``, ``s11_low_gain``, ``rollett_k_low_gain``, ``rollett_delta_low_gain``, ``nf_low_gain``, ``power_low_gain``, ``body_current_low_gain`` and ``blocker_low_gain`` at every corner (pending), ``blocker_low_gain_stretch``, doc/failures.md.
+   * - R32
+     - A 0.6 V switch cannot sit on an RF node: R_on times width is hundreds of kohm um for an nfet and about 100 kohm um for a pfet at ss, 0 C, at about 0.6 fF/um off.
+     - Serious
+     - Every switch sits on a DC node. The inverter drives the pair's gate, the pull-up holds M2's gate at vdd, and the pass opens M2's gate feed. The pair itself is on the fold and the tank, but it is off in the high-gain mode and its 78 um of pfet_01v8_lvt at L 0.35 add about 60 fF to the fold. Block runs of every device at the corners give R_on and C_off (runs/switch_sweep.md). With the coils searched again, the high-gain rows keep their limits, at 0.40 dB of S21 margin at tt and 0.38 dB at ss_cold against 0.56 and 0.60 dB before.
+     - The high-gain rows at every corner with the gain step drawn and extracted, runs/switch_sweep.md, doc/gain_step.md.
+   * - R33
+     - The mode-change and low-gain transients threatened the CI budget.
+     - Minor
+     - The mode-change testbench runs once for each direction from that mode's operating point, reads the wanted tone alone at default tolerances and 10 ps steps, and costs about 40 CPU-seconds a run. The settings were checked once against reltol 1e-6 and 1 ps steps, within 2.3 ns of settling (runs/mode_change_check.md, on the schematic). The low-gain blocker rows reuse the blocker testbench, which now steps at 2 ps after a check against 1 ps (runs/blocker_step.md), and CI no longer repeats every testbench at tt in make sim before make test.
+     - ``mode_change_to_low``, ``mode_change_to_high``, runs/ci_time.md.
    * - R34
      - The re-centring budget came out about 0.6 dB short at tt at 0.6 mW.
      - Minor
@@ -188,5 +203,5 @@ and that the item is listed in ``signoff/pending``.
    * - R36
      - The blocker figures came from hand runs, and after re-centring a -25 dBm blocker was expected to fold about 0.6 mA against 0.44 mA of I2.
      - Serious
-     - The blocker testbench is recorded from -35 to -10 dBm at tt and ss_cold. On the re-centred core the folded peak at -25 dBm is about 0.55 mA against 0.63 mA of I2 at tt, while at ss_cold it is about 0.44 mA against 0.30 mA, so M2 cuts off on the peaks there and the tone expands by 0.63 dB, inside the 1 dB row. The gain step's devices are not yet drawn, so no switch junction sits on an RF node.
-     - ``blocker_gain_change``, runs/blocker_ss_cold.md, doc/failures.md.
+     - The blocker testbench is recorded from -35 to -10 dBm at tt and ss_cold. On the re-centred core the folded peak at -25 dBm is about 0.55 mA against 0.63 mA of I2 at tt, while at ss_cold it is about 0.44 mA against 0.30 mA, so M2 cuts off on the peaks there and the tone expands, inside the 1 dB row. The gain step puts the steering pair on the fold and the tank. Its block sweeps in the model are the next step and stand in signoff/pending (``gain_step_model``).
+     - ``blocker_gain_change``, ``blocker_low_gain``, runs/blocker_ss_cold.md, doc/failures.md.

@@ -126,7 +126,12 @@ device m1_fingers sky130_fd_pr__nfet_01v8_lvt [list w $m1_width l 0.2 nf 27 guar
 device m1_ends sky130_fd_pr__nfet_01v8_lvt [list w $m1_width l 0.2 nf 3 guard 0]
 device m2_fingers sky130_fd_pr__pfet_01v8 {w 1 l 0.15 nf 58 guard 0 viasrc -1 viadrn +1}
 device mirror_p sky130_fd_pr__pfet_01v8 {w 1 l 0.15 nf 28 guard 0}
-foreach {name side} {cbn 30 cg 27.5 cdec 20 c1 13 cfold 5.28 c2 8} {
+device steer_pair sky130_fd_pr__pfet_01v8_lvt {w 6 l 0.35 nf 13 guard 0}
+device gate2_pass sky130_fd_pr__nfet_01v8_lvt {w 5 l 0.15 nf 20 guard 0}
+device gate2_up sky130_fd_pr__pfet_01v8_lvt {w 5 l 0.35 nf 4 guard 0}
+device buffer_n sky130_fd_pr__nfet_01v8_lvt {w 4 l 0.15 nf 2 guard 0}
+device buffer_p sky130_fd_pr__pfet_01v8_lvt {w 4 l 0.35 nf 1 guard 0}
+foreach {name side} {cbn 30 cg 27.5 cdec 20 c1 13 cfold 5.28 c2 8 cst 19} {
     device mim_$name sky130_fd_pr__cap_mim_m3_1 [list w $side l $side]
 }
 
@@ -141,7 +146,7 @@ set resistors {
     rp1 18 16 vdd tapp
     rp2 1 0.52 tapp vss
     rbp 4 12.5 tapp nw
-    rgp 2 10 iref_p gate2
+    rgp 2 2 iref_p gate2
 }
 set rn2 {rn2 9 25 tapn vss}
 foreach {name count length first last} [concat $resistors $rn2] {
@@ -547,10 +552,10 @@ via 2 35.6 86.7 0.4 0.28
 via 2 35.6 $track(vdd) 0.4 0.28
 rect m2 [lindex $res_end(vdd,rn1) 0] [expr {$track(vdd) - 0.2}] 35.8 [expr {$track(vdd) + 0.2}]
 
-# iref_p to Rgp
-rect m3 36.6 87.0 37.4 $track(iref_p)
-via 2 37.0 87.3 0.4 0.28
+# Rgp's feed down to the gain step's pass, and iref_p from the mirror row to it
+rect m3 36.6 87.0 37.4 [expr {$track(iref_p) + 0.3}]
 via 2 37.0 $track(iref_p) 0.4 0.28
+rect m2 37.2 87.12 38.7 87.48
 rect m2 36.8 [expr {$track(iref_p) - 0.2}] [lindex $res_end(iref_p,rgp) 0] [expr {$track(iref_p) + 0.2}]
 
 # nw to Rbp, and in metal 5 to Cbp. The via 4 lands on a tab above the top
@@ -566,6 +571,168 @@ rect m5 39.2 [expr {$track(nw) - 0.8}] 102.8 [expr {$track(nw) + 0.8}]
 rect m5 101.2 [expr {$track(nw) - 0.8}] 102.8 114.6
 rect m4 100.5 112.6 103.5 114.5
 via 4 102.0 113.55 1.18 1.18 0
+
+# GAIN STEP
+# The steering pair sits between Cfold, C1 and Cdec, where the fold, the tank
+# and the vss strip of Cfold meet it. Its n-well is a second one on nw, fed from
+# M2's tap ring. The pass sits under the gate2 strap, between iref_p and Rgp's
+# feed. The buffer, the pull-up and Cst fill the corner below Cdec, where gate2
+# is reached on the lowest Cg2 unit and vdd by the vdd column carried down.
+# steer runs in metal 2 up the gap west of Cdec, Cfold and C1 to all three.
+at 0 0
+
+# Steering pair: 13 fingers of 6 um, sources on the even strips. Drains on
+# strips 1 and 3 (four fingers) go to the tank, the other five to vss.
+set pair_x 53.4
+set pair_y 58.9
+put steer_pair $pair_x $pair_y
+proc pair_strip {k} { expr {$::pair_x - 4.16 + 0.64 * $k} }
+for {set k 0} {$k <= 13} {incr k} {
+    set x [pair_strip $k]
+    if {$k % 2 == 0} {
+        strip_via $x [expr {$pair_y - 2.75}] [expr {$pair_y - 1.95}]
+    } else {
+        strip_via $x [expr {$pair_y + 1.7}] [expr {$pair_y + 2.5}]
+    }
+}
+# fold strap, west under Cfold, then under steer in metal 1 to the fold route,
+# which it meets 1.34 um clear of Cfold's plate (capm.11)
+set fold_y [expr {$pair_y - 2.35}]
+rect m2 39.3 [expr {$pair_y - 2.8}] [expr {[pair_strip 12] + 0.2}] [expr {$pair_y - 1.9}]
+via 1 39.55 $fold_y 0.26 0.26 0.06
+rect m1 37.95 [expr {$fold_y - 0.19}] 39.74 [expr {$fold_y + 0.19}]
+via 1 38.15 $fold_y 0.26 0.26 0.06
+stack 2 3 38.15 $fold_y
+# tank strap, up into C1's plate
+rect m2 [expr {[pair_strip 1] - 0.2}] [expr {$pair_y + 1.65}] [expr {[pair_strip 3] + 0.2}] [expr {$pair_y + 2.55}]
+stack 2 3 50.5 [expr {$pair_y + 2.1}]
+rect m4 50.2 [expr {$pair_y + 1.8}] 50.8 64.0
+# vss strap, down onto Cfold's vss strip
+rect m2 [expr {[pair_strip 5] - 0.2}] [expr {$pair_y + 1.65}] [expr {[pair_strip 13] + 0.2}] [expr {$pair_y + 2.55}]
+stack 2 3 55.0 [expr {$pair_y + 2.1}]
+rect m4 54.7 58.0 55.3 [expr {$pair_y + 2.4}]
+# gate bars under and over the fingers, and the steer feed
+set bar [expr {$pair_y - 3.435}]
+rect m1 [expr {$pair_x - 4.0}] $bar [expr {$pair_x + 4.0}] [expr {$bar + 0.23}]
+rect m1 [expr {$pair_x - 4.0}] [expr {$pair_y + 3.205}] [expr {$pair_x + 4.0}] [expr {$pair_y + 3.435}]
+rect m1 [expr {$pair_x - 4.0}] [expr {$bar - 0.7}] [expr {$pair_x - 3.68}] [expr {$bar + 0.23}]
+via 1 [expr {$pair_x - 3.84}] [expr {$bar - 0.5}] 0.26 0.26 0.06
+rect m2 38.7 [expr {$bar - 0.7}] [expr {$pair_x - 3.64}] [expr {$bar - 0.3}]
+# its own n-well and tap on nw, from M2's tap ring in metal 1
+set pair_well [list 48.2 [expr {$pair_y - 3.7}] 58.1 [expr {$pair_y + 3.7}]]
+rect nwell {*}$pair_well
+tap n 48.465 [expr {$pair_y - 3.3}] 48.635 [expr {$pair_y + 3.3}]
+rect li 48.465 [expr {$pair_y + 3.2}] 48.635 [expr {$pair_y + 4.3}]
+mcon 48.465 [expr {$pair_y + 4.05}] 48.635 [expr {$pair_y + 4.22}]
+mcon 33.015 [expr {$pair_y + 4.05}] 33.185 [expr {$pair_y + 4.22}]
+rect m1 32.955 [expr {$pair_y + 3.99}] 48.695 [expr {$pair_y + 4.28}]
+
+# Pass from iref_p to Rgp's feed: 20 fingers of 5 um, the feed on the even
+# strips, iref_p on the odd ones
+set pass_x 42.8
+set pass_y 80.6
+put gate2_pass $pass_x $pass_y
+proc pass_strip {k} { expr {$::pass_x - 4.8 + 0.48 * $k} }
+for {set k 0} {$k <= 20} {incr k} {
+    set x [pass_strip $k]
+    if {$k % 2 == 0} {
+        strip_via $x [expr {$pass_y - 2.1}] [expr {$pass_y - 1.1}]
+    } else {
+        strip_via $x [expr {$pass_y + 1.1}] [expr {$pass_y + 2.1}]
+    }
+}
+rect m2 36.7 [expr {$pass_y - 2.15}] [expr {[pass_strip 20] + 0.2}] [expr {$pass_y - 1.05}]
+rect m3 36.6 [expr {$pass_y - 2.0}] 37.4 87.3
+via 2 37.0 [expr {$pass_y - 1.6}] 0.28 0.4
+rect m2 [expr {[pass_strip 1] - 0.2}] [expr {$pass_y + 1.05}] [expr {[pass_strip 19] + 0.2}] [expr {$pass_y + 2.15}]
+rect m2 38.3 [expr {$pass_y + 1.9}] 38.7 87.48
+# gate bars below and above, joined by side rails
+set low [expr {$pass_y - 2.89}]
+set high [expr {$pass_y + 2.66}]
+rect m1 37.35 $low 48.2 [expr {$low + 0.23}]
+rect m1 37.35 $high 48.2 [expr {$high + 0.23}]
+rect m1 37.35 $low 37.6 [expr {$high + 0.23}]
+rect m1 47.95 $low 48.2 [expr {$high + 0.23}]
+rect m1 38.7 [expr {$low - 0.4}] 39.1 [expr {$low + 0.23}]
+via 1 38.9 [expr {$low - 0.2}] 0.26 0.26 0.06
+
+# p-tap beside the pass, on the vss spine (LU.2)
+tap p 40.0 76.95 47.5 77.12
+mcon 47.2 76.95 47.37 77.12
+rect m1 47.1 76.85 59.9 77.2
+stack 1 2 59.6 77.0 0.4 0.4
+
+# steer up the gap west of Cdec, Cfold and C1
+rect m2 38.7 32.4 39.1 [expr {$low - 0.1}]
+
+# Cst on the corner below Cdec, its bottom plate on the vss spine
+mim cst 47.9 20.6
+rect m3 58.2 12.0 58.9 29.0
+rect m2 36.8 32.4 39.1 32.8
+stack 2 3 37.0 32.6 0.4 0.4
+rect m4 36.7 25.7 37.3 32.9
+rect m4 36.7 25.7 38.6 26.3
+
+# vdd column carried down from the deep n-well ring
+rect m3 35.2 0.5 36.0 52.6
+
+# Pull-up and buffer pfets in a vdd n-well, buffer nfet beside it
+set dev_y 4.6
+put gate2_up 40.0 $dev_y
+put buffer_p 44.6 $dev_y
+put buffer_n 51.0 $dev_y
+set vdd_well [list 37.9 1.2 45.6 [expr {$dev_y + 4.1}]]
+rect nwell {*}$vdd_well
+tap n 38.3 [expr {$dev_y + 3.515}] 45.2 [expr {$dev_y + 3.685}]
+mcon 38.415 [expr {$dev_y + 3.515}] 38.585 [expr {$dev_y + 3.685}]
+via 1 38.5 [expr {$dev_y + 3.6}] 0.26 0.26 0.06
+rect m2 35.4 [expr {$dev_y + 3.4}] 38.7 [expr {$dev_y + 3.8}]
+via 2 35.6 [expr {$dev_y + 3.6}] 0.28 0.28
+
+# vdd strap: pull-up sources and the buffer pfet's source
+foreach x {38.72 40.0 41.28 44.28} {
+    strip_via $x [expr {$dev_y - 1.6}] [expr {$dev_y - 1.1}]
+}
+rect m2 35.4 [expr {$dev_y - 1.65}] 44.48 [expr {$dev_y - 1.05}]
+via 2 35.6 [expr {$dev_y - 1.35}] 0.28 0.28
+
+# gate2: pull-up drains, east in metal 4 onto the lowest Cg2 unit
+foreach x {39.36 40.64} {
+    strip_via $x [expr {$dev_y - 2.4}] [expr {$dev_y - 1.95}]
+}
+rect m2 39.16 [expr {$dev_y - 2.45}] 40.84 [expr {$dev_y - 1.9}]
+stack 2 3 40.0 [expr {$dev_y - 2.175}] 0.5 0.3
+rect m4 39.7 [expr {$dev_y - 2.5}] 63.5 [expr {$dev_y - 1.85}]
+
+# steer: buffer drains, pull-up gates, and up to Cst's plate
+foreach x {44.92 51.0} {
+    strip_via $x [expr {$dev_y + 1.0}] [expr {$dev_y + 1.5}]
+}
+rect m2 44.72 [expr {$dev_y + 0.95}] 51.2 [expr {$dev_y + 1.55}]
+stack 2 3 48.1 [expr {$dev_y + 1.25}] 0.4 0.4
+set up_gate [expr {$dev_y + 2.705}]
+rect m1 38.9 $up_gate 41.15 [expr {$up_gate + 0.23}]
+rect m1 38.9 [expr {$dev_y - 2.935}] 41.15 [expr {$dev_y - 2.705}]
+rect m1 44.445 [expr {$dev_y + 2.205}] 44.755 [expr {$dev_y + 2.5}]
+rect m1 41.0 $up_gate 41.6 [expr {$up_gate + 0.6}]
+via 1 41.3 [expr {$up_gate + 0.3}] 0.26 0.26 0.06
+rect m2 41.1 [expr {$up_gate + 0.1}] 48.3 [expr {$up_gate + 0.5}]
+stack 2 3 48.1 [expr {$up_gate + 0.3}] 0.4 0.4
+rect m4 47.8 [expr {$dev_y + 0.95}] 48.4 11.8
+
+# gain_low: both buffer gates on one metal 1 loop
+set in_low [expr {$dev_y - 2.435}]
+rect m1 44.445 $in_low 52.05 [expr {$in_low + 0.23}]
+rect m1 51.82 $in_low 52.05 [expr {$dev_y + 2.39}]
+rect m1 51.1 [expr {$dev_y + 2.16}] 52.05 [expr {$dev_y + 2.39}]
+
+# buffer nfet sources down to the ring
+foreach x {50.52 51.48} {
+    strip_via $x [expr {$dev_y - 1.6}] [expr {$dev_y - 1.1}]
+}
+rect m2 50.32 [expr {$dev_y - 1.65}] 51.68 [expr {$dev_y - 1.05}]
+rect m2 50.8 -2.3 51.2 [expr {$dev_y - 1.05}]
+via 1 51.0 -2.0 0.26 0.26 0.06
 
 # SUBSTRATE RING
 set ring {-2.0 -2.0 122.5 115.0}
@@ -586,7 +753,7 @@ pin rf_out m4 53.93 70.0 54.41 71.0
 pin vdd m3 35.2 60.0 36.0 61.0
 pin vss m1 -2.5 50.0 -1.5 51.0
 pin iref_n m4 2.8 60.0 3.8 61.0
-pin iref_p m3 36.6 88.0 37.4 89.0
+pin iref_p m2 37.5 87.12 38.2 87.48
 pin src m3 11.2 32.6 12.2 33.4
 pin fold m3 5.0 56.2 6.0 57.0
 pin tank m3 33.6 75.0 34.6 76.0
@@ -594,10 +761,13 @@ pin pw m5 4.3 70.0 5.9 71.0
 pin nw m2 34.0 [expr {$track(nw) - 0.2}] 35.0 [expr {$track(nw) + 0.2}]
 pin tapn m2 15.0 [expr {$track(tapn) - 0.2}] 16.0 [expr {$track(tapn) + 0.2}]
 pin tapp m1 22.0 93.9 23.0 94.5
+pin gain_low m1 46.0 [expr {$in_low}] 47.0 [expr {$in_low + 0.23}]
 
 # WELLS
 well_report pwell $pwell
 well_report nwell $nwell
+well_report nwell_pair $pair_well
+well_report nwell_vdd $vdd_well
 
 gds write [file join $out lna_core.gds]
 quit -noprompt

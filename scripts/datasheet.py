@@ -37,6 +37,19 @@ ROWS = {
     "iref_n_headroom": ("vdd less v(iref_n) (V)", "vdd less v(iref_n) (V)"),
     "iref_p_level": ("v(iref_p) (V)", "v(iref_p) (V)"),
     "blocker_gain_change": ("gain change beside a -25 dBm blocker (dB)", "gain change beside a -25 dBm blocker (dB)"),
+    "gain_step": ("gain step at 2.44 GHz (dB)", "gain step at 2.44 GHz (dB)"),
+    "s11_low_gain": ("worst S11 in band, low gain (dB)", "worst S11 in band, low gain (dB)"),
+    "rollett_k_low_gain": ("least Rollett K, low gain", "least Rollett K, low gain"),
+    "rollett_delta_low_gain": ("largest \\|Delta\\|, low gain", "largest |Delta|, low gain"),
+    "nf_low_gain": ("NF at 2.44 GHz, low gain (dB)", "NF at 2.44 GHz, low gain (dB)"),
+    "blocker_low_gain": ("gain change beside a -20 dBm blocker, low gain (dB)",
+                         "gain change beside a -20 dBm blocker, low gain (dB)"),
+    "blocker_low_gain_stretch": ("gain change beside a -10 dBm blocker, low gain, stretch (dB)",
+                                 "gain change beside a -10 dBm blocker, low gain (dB)"),
+    "power_low_gain": ("supply power, low gain (mW)", "supply power, low gain (mW)"),
+    "body_current_low_gain": ("body current, low gain (uA)", "body current, low gain (uA)"),
+    "mode_change_to_low": ("gain settled after gain_low rises (ns)", "gain settled after gain_low rises (ns)"),
+    "mode_change_to_high": ("gain settled after gain_low falls (ns)", "gain settled after gain_low falls (ns)"),
 }
 
 # Operating voltages over which the kit's MOS models are valid, from the SKY130

@@ -34,6 +34,10 @@ BLOCKS = [
     ("Cfold", ["mim_cfold"]),
     ("Rdamp", ["res_rdamp"]),
     ("Rs", ["res_rs"]),
+    ("steering\npair", ["steer_pair"]),
+    ("pass", ["gate2_pass"]),
+    ("inverter,\npull-up", ["gate2_up", "buffer_n", "buffer_p"]),
+    ("Cst", ["mim_cst"]),
 ]
 PIXELS_PER_UM = 8
 MARGIN = 3.0

@@ -17,6 +17,7 @@ POST = {
     "noise": "python3 -m clinicfold.noise {d}/noise.raw --freq 2.44e9",
     "twotone": "python3 -m clinicfold.twotone {d}/twotone.raw --node 'v(rf_out)' --f1 2.42e9 --f2 2.46e9 --pin -45 --window 50e-9",
     "blocker": "python3 -m clinicfold.blocker {d}/blocker.raw {d}/reference.raw --node 'v(rf_out)' --wanted 2.44e9 --blocker 2.40e9 --pin -60 --window 50e-9",
+    "mode_change": "python3 -m clinicfold.mode_change {d}/mode_change.raw --node 'v(rf_out)' --freq 2.44e9 --pin -45 --edge 30e-9",
     "powerup": "python3 -m clinicfold.tone {d}/powerup.raw --node 'v(rf_out)' --freq 2.44e9 --pin -45 --start 5.01e-6 --stop 5.035e-6 --step 5e-12",
 }
 
@@ -123,7 +124,7 @@ def summarize(corner, res):
     for k in ["s21_db", "s11_db", "k_min"]:
         if k in sp:
             s[k] = sp[k]
-    for b, k in [("blocker", "gain_change_db"), ("noise", "nf_db"), ("twotone", "iip3_dbm"), ("powerup", "gain_db"), ("powerup", "power_mw"), ("powerup", "body_ua")]:
+    for b, k in [("mode_change", "settle_ns"), ("blocker", "gain_change_db"), ("noise", "nf_db"), ("twotone", "iip3_dbm"), ("powerup", "gain_db"), ("powerup", "power_mw"), ("powerup", "body_ua")]:
         if k in res.get(b, {}):
             s[k] = res[b][k]
     return s
@@ -137,7 +138,7 @@ def explore(name, v, benches, corners, jobs=6):
             results.setdefault(corner, {})[bench] = out
     rows = {c: summarize(c, results[c]) for c in corners}
     json.dump({"variant": v, "rows": rows}, open(f"{ROOT}/build/explore/{name}.json", "w"), indent=1)
-    keys = ["I1", "I2", "r21", "P", "vp", "nw", "s21_db", "s11_db", "k_min", "nf_db", "iip3_dbm", "gain_db", "power_mw", "body_ua", "gain_change_db"]
+    keys = ["I1", "I2", "r21", "P", "vp", "nw", "s21_db", "s11_db", "k_min", "nf_db", "iip3_dbm", "gain_db", "power_mw", "body_ua", "gain_change_db", "settle_ns"]
     print(name, v)
     print("corner          " + " ".join(f"{k[:7]:>7}" for k in keys))
     for c in corners:

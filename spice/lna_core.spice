@@ -3,13 +3,15 @@
 .include mirror_n.spice
 .include mirror_p.spice
 .include body_bias.spice
+.include gain_step.spice
 
-.subckt lna_core rf_pad rf_out vdd vss iref_n iref_p src fold tank pw nw tapn tapp
+.subckt lna_core rf_pad rf_out vdd vss iref_n iref_p gain_low src fold tank pw nw tapn tapp
 * the DC block sits on the board beside the gate coil, so the pad is M1's gate
 xpair rf_pad src fold gate2 tank pw nw vss rf_pair
 xmirn iref_n rf_pad pw vss mirror_n
-xmirp vdd iref_p gate2 nw vss mirror_p
+xmirp vdd iref_p feed gate2 nw vss mirror_p
 xbias vdd src pw nw tapn tapp vss body_bias
+xstep gain_low vdd vss fold tank gate2 iref_p feed nw gain_step
 
 * OUTPUT TAP
 * C1 and C2 reflect the 50 ohm load up to the output tank's own loss.

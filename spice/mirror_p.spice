@@ -1,5 +1,5 @@
 * PMOS reference for M2, in M2's n-well
-.subckt mirror_p vdd iref_p gate2 nw vss
+.subckt mirror_p vdd iref_p feed gate2 nw vss
 
 * 13 units of two 1 um fingers against M2's 696 fingers, 1:27 from 23 uA
 xr1 iref_p iref_p vdd nw sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 as=0.33 ad=0.77 ps=2.66 pd=6.23
@@ -16,9 +16,9 @@ xr11 iref_p iref_p vdd nw sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 as=0.33 ad=0.7
 xr12 iref_p iref_p vdd nw sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 as=0.33 ad=0.77 ps=2.66 pd=6.23
 xr13 iref_p iref_p vdd nw sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 as=0.33 ad=0.77 ps=2.66 pd=6.23
 
-* gate feed of M2
-xrgp1 iref_p rgp_1 vss sky130_fd_pr__res_high_po w=0.35 l=10
-xrgp2 rgp_1 gate2 vss sky130_fd_pr__res_high_po w=0.35 l=10
+* gate feed of M2, through the gain step's pass from iref_p
+xrgp1 feed rgp_1 vss sky130_fd_pr__res_high_po w=0.35 l=2
+xrgp2 rgp_1 gate2 vss sky130_fd_pr__res_high_po w=0.35 l=2
 
 * M2's gate is AC ground for the common-gate stage. The tank swing reaches it
 * through Cgd of the 696 um device, so the bypass is large (four 27.5 um units).

@@ -1,0 +1,42 @@
+* Gain step: a control buffer and a steering pair that folds most of M1's current to vss
+.subckt gain_step gain_low vdd vss fold tank gate2 iref_p feed nw
+
+* In the low-gain mode M2 is turned off and a pair of pfet_01v8_lvt takes the
+* fold at a fixed ratio, Mt to the tank and Md to vss. Both see one gate, one
+* source and one well, so their currents divide by width whatever the corner
+* and the signal, and the step follows the ratio and the fold's lower
+* conductance. Every switch sits on a DC node: M2's gate, the pair's gate and
+* M2's gate feed. The pair is off in the high-gain mode with its gate at vdd.
+
+* CONTROL BUFFER
+* One inverter from the pin to steer, which is high in the high-gain mode and
+* carries Cst, the pair's gates and the switches' gates, about 1.1 pF. The
+* pull-down is 8 um because nfet_01v8_lvt has 524 kohm um at 0.57 V, slow and
+* cold, an 80 ns time constant. pfet_01v8_lvt needs L 0.35 and has 82 kohm um
+* there, so 4 um is ample. No static current, and about 15 fF on the pin.
+xbn steer gain_low vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2
+xbp steer gain_low vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
+
+* M2'S GATE
+* The pass sits in series with Rgp (two 10 um res_high_po segments, about
+* 20 kohm), so that in the low-gain mode no current flows into M2's gate and
+* the pull-up holds it at vdd with leakage alone. Back in the high-gain mode
+* Cg2 returns from vdd to the mirror's level through about 37 kohm at tt, the
+* pass's 17 kohm (1700 kohm um at 0.47 V of drive) and Rgp, a 220 ns time
+* constant.
+xup gate2 steer vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4
+xpass iref_p steer feed vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20
+
+* STEERING PAIR
+* In M2's n-well bias, gate at vss when on. pfet_01v8_lvt at L 0.35 carries
+* 4.6 uA/um at ss, 0 C against 10 uA/um at tt, where pfet_01v8 at L 0.15 falls
+* from 3.5 to 0.6, so 78 um keeps the fold's conductance near 2 mS at ss, 0 C
+* and low-gain S11 near -9 dB there. Width ratio 78/24 sets about 10 dB of the
+* step, and the fold tank's loss the rest. Off, the pair adds about 80 fF to
+* the fold and 20 fF to the tank. Drawn as one row of 13 fingers of 6 um.
+xmt tank steer fold nw sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4
+xmd vss steer fold nw sky130_fd_pr__pfet_01v8_lvt w=54 l=0.35 nf=9
+
+* the pair's gate is AC ground for the common-gate pair, three times its 0.23 pF
+xcst steer vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+.ends gain_step

@@ -5,8 +5,9 @@
 | spice/rf_pair.spice | M1 (54 fingers of 3.7 um), M2 (696 fingers of 1 um), the fold capacitor |
 | spice/mirror_n.spice | NMOS reference, the shorted dummies of M1's rows, gate feed Rgn, decoupling |
 | spice/mirror_p.spice | PMOS reference (13 repeated units), gate feed Rgp, bypass Cg2 |
+| spice/gain_step.spice | the control inverter, M2's gate pull-up, the pass in M2's gate feed, the steering pair Mt and Md, and Cst |
 | spice/body_bias.spice | both well dividers and feeds as drawn segments, Cbn with Rdamp, Cbp |
-| spice/lna_core.spice | the four blocks, the output divider C1 and C2, and Rs (the drawn cell) |
+| spice/lna_core.spice | the five blocks, the output divider C1 and C2, and Rs (the drawn cell) |
 | spice/coil.spice | lumped coils with their Q at 2.44 GHz (gate coil 30, the others 8), and the board DC block |
 | spice/wells.spice | the kit's well junction diodes with the drawn areas, and the vertical bipolars of the forward-biased sources |
 | spice/lna.spice | lna_core, wells, board parts, coils, pad and route loads |
@@ -20,10 +21,12 @@
 | noise | .noise at 2.44 GHz, source resistor held at 290 K, noiseless load | nf_db |
 | twotone | 2.42 and 2.46 GHz at -45 dBm each, 100 ns settling and a 50 ns coherent window, steps of at most 1 ps with reltol 1e-6 and vntol 1e-10 | iip3_dbm, im3_dbc |
 | powerup | vdd and references ramp in 1 us, a -45 dBm tone at 2.44 GHz from 5 us | power_mw, body_ua, gain_db, v_iref_n, v_iref_p, iref_n_headroom, i1_ma, i2_ma, i2_over_i1 |
-| blocker | a -60 dBm wanted tone at 2.44 GHz beside a CW blocker at 2.40 GHz (`blocker=-25` dBm), 550 ns settling and a 50 ns coherent window, then the same transient with the blocker at zero, 1 ps steps with the two-tone tolerances | gain_change_db, wanted_gain_db, blocker_out_dbm |
+| blocker | a -60 dBm wanted tone at 2.44 GHz beside a CW blocker at 2.40 GHz (`blocker=-25` dBm), 550 ns settling and a 50 ns coherent window, then the same transient with the blocker at zero, 2 ps steps with the two-tone tolerances | gain_change_db, wanted_gain_db, blocker_out_dbm |
+| step | the band sweep of sp in the high-gain mode, then again with the control source moved to the low-gain mode, in one deck | step_db, s21_high_db, s21_low_db |
+| mode_change | a -45 dBm tone at 2.44 GHz from the starting mode's operating point (`gain_low`), the control inverter's input stepped at 30 ns with a 100 ps edge, 1.5 us after it, default tolerances and steps of at most 10 ps | settle_ns, gain_before_db, gain_after_db |
 | model | block runs of rf_pair, network runs of the whole amplifier, the model's fit and its own two-tone transient on the same netlist | iip3_error_db, sfdr_db, iip3_model_dbm, iip3_twotone_dbm, s21_model_db, nf_model_db |
 
-The reference currents come from kit transistors in weak inversion on a supply that follows vdd, so a mirror pin that leaves the rails loses its current as it would on chip. Every testbench sets `rs = 0` on the kit's two well-diode models, whose series resistance is otherwise a few picoohms and breaks the operating point. The power-up testbench reads I1 and I2 from the DC drops across the series resistors of Ls and Lo, and counts the body current as the drop across each well feed, divided by a copy of that feed, plus the collector current of every vertical bipolar.
+Every testbench drives gain_low from a 0.6 V inverter of kit transistors on the bench supply, from `.param gain_low=0`, so the rows of the specification run in the high-gain mode and the low-gain rows set `at = {gain_low = 1}`. The reference currents come from kit transistors in weak inversion on a supply that follows vdd, so a mirror pin that leaves the rails loses its current as it would on chip. Every testbench sets `rs = 0` on the kit's two well-diode models, whose series resistance is otherwise a few picoohms and breaks the operating point. The power-up testbench reads I1 and I2 from the DC drops across the series resistors of Ls and Lo, and counts the body current as the drop across each well feed, divided by a copy of that feed, plus the collector current of every vertical bipolar.
 
 ## Packages
 
@@ -37,6 +40,8 @@ The Python packages (numpy, scipy, scikit-rf, spicelib, matplotlib, pytest) are 
 | `make blocker`, `make blocker_settle` | the blocker testbench from -35 to -10 dBm at tt and ss_cold (runs/blocker_tt.md, runs/blocker_ss_cold.md), and its settling against 100 ns and 1 us (runs/blocker_settle.md) |
 | `make crossings` | every testbench at the seven crossings, with the fold currents (runs/crossings.md) |
 | scripts/recentre.py, scripts/recentre_coils.py | the re-centring attempts, on edited copies of signoff's decks (runs/recentre.md) |
+| scripts/switch_sweep.py | the gain step's devices alone at the corners, R_on and C_off (runs/switch_sweep.md) |
+| scripts/gain_step_explore.py, scripts/gain_step_budget.py | the gain step's candidates and attempts on edited copies of signoff's decks (runs/gain_step_budget.md, runs/gain_step_attempts.md) |
 | `make gate_edges` | the power-up testbench with the forward-biased gate edges as kit diodes (runs/gate_edges.md) |
 | `make sparams` | S-parameters to 20 GHz and the well voltages at five corners (runs/operating_point.md) |
 | `make noise_sweep` | NF across the band at tt and ss_hot (runs/noise_sweep.md) |

@@ -240,3 +240,37 @@ The first blocker testbench settled for 100 ns, as the two-tone bench does. On t
 
 - Cause: the blocker moves the operating point, and the wanted tone's gain follows it while the bias networks settle. Which network sets the time constants was not traced. At -45 dBm per tone the two-tone bench reads IIP3 within 0.04 dB of a 4 us run (runs/twotone_long.md), so its 100 ns were no guide here.
 - Fix: the blocker bench settles for 550 ns, the shortest of 50 ns steps whose gain change lies within 0.1 dB of the 1 us run at tt and ss_cold, -25 and -15 dBm. At -10 dBm the tt bench still reads 0.38 dB less compression than 1 us, so the top level of the tt sweep (runs/blocker_tt.md) is known to about 0.4 dB. On the re-centred core the 550 ns bench lies within 0.1 dB of 1 us at -25 and -15 dBm at both corners, and 0.41 dB off at -10 dBm at tt (runs/blocker_settle.md).
+
+## The gain step's pull-up fought Rgp
+
+The first cut put the pass across Rgp, on the reasoning that Rgp was about 110 kohm. Rgp is two 10 um segments of res_high_po, about 320 ohm a square, so it is about 20 kohm. In the low-gain mode it then carried about 15 uA from M2's held gate into the mirror, the 20 um pull-up dropped 150 mV, and M2's gate sat at 0.42 V at ss_cold (fold 0.565 V) and 19 mV below the fold at tt. M2 conducted beside the pair, which also hid how high the fold's impedance is at ss_cold.
+
+- Found by the operating point of the low-gain testbenches on the extracted core (`signoff sim signoff/clinicfold.toml sp --at gain_low=1`, M2's gate printed by hand).
+- Fix: the pass sits in series with Rgp, between iref_p and a feed net, so no current flows into the held gate. The return to the high-gain mode goes through about 37 kohm at tt, a 220 ns time constant.
+- With M2 truly off, low-gain S11 at ss_cold moved from -8.61 to -7.67 dB. The coils were searched again over both modes at the five corners (Lg 9.31, Ls 1.56, Lm 3.76, Lo 5.51 nH). A pair 7/6 and 8/6 as wide gave no more margin in the same search, so the drawn 78 um stays.
+
+## The gain step costs 0.2 dB of S21 margin
+
+The steering pair adds about 60 fF to the fold and 20 fF to the tank when off. Before the coils were searched again the high-gain S21 fell from 6.60 to 5.95 dB at ss_cold. After the search every row holds in both modes, but the least S21 margin is 0.40 dB at tt and 0.38 dB at ss_cold, against 0.56 and 0.60 dB on the core without the gain step. The search trades S21 at tt and ss_cold against low-gain S11 at ss_cold and the step at ff_hot, and all four end within 0.1 dB of their 0.5 dB aims.
+
+## The low-gain mode expands beside a -20 dBm blocker
+
+In the low-gain mode the wanted tone gains 1.15 dB (ss_cold) to 2.51 dB (ff_cold) beside a -20 dBm blocker, against 1 dB (`signoff run signoff/clinicfold.toml`, extracted).
+
+- Cause: the step is taken after M1, so M1's gate still swings about 230 mV peak to peak. M1 runs in moderate inversion with its gate held by the mirror, so its mean current rises with the swing (0.51 to 0.83 mA at tt) and so does its gain for the small tone. In the high-gain mode the tank's own compression cancels most of it at tt (+0.11 dB beside -25 dBm), but the low-gain tank swings 11 to 15 dB less. The budget saw the same in every candidate (runs/gain_step_budget.md).
+- Attempts, each at the five corners on the extracted core (runs/gain_step_attempts.md):
+  - 1, the drawn pair (24/54 um of pfet_01v8_lvt): 1.15 to 2.51 dB.
+  - 2, M1's reference doubled in the low-gain mode, lumped into the testbench: 0.35 to 2.01 dB, and about 0.2 mW more.
+  - 3, the steering pair twice as wide, lumped in the extracted netlist: 1.37 to 1.86 dB, worse at ss_cold.
+- The row stays in signoff/pending. A step at the input would relieve M1, but R31 and R32 show why no 0.6 V switch can sit at the gate.
+
+## The return to high gain takes longer than 1 us
+
+After gain_low falls the testbench reads 0.94 to 1.29 us to within 0.5 dB, against our own 1 us row (`make corners`, extracted). Going to low gain takes at most 674 ns (ss_cold). The testbench takes the final gain from the last 100 ns of its 1.5 us record, and at ff_hot and ff_cold that gain is still 1.29 and 0.32 dB below the high-gain S21 of the step testbench (runs/corners.md), so the true time at the fast corners is longer than the reading. The reader should also check that the final gain has settled, which it does not yet.
+
+- Cause: Cg2 and M2's gate (about 7 pF) must come back 0.45 V from vdd to the mirror's level. The pass in M2's gate feed has only 0.45 V of drive above iref_p, so it saturates near 3 uA while the gate is far from its level. Near the end the gain settles with the feed's RC, and at ss_cold also with the weak edge that the inverters pass at 0.57 V.
+- Attempts (runs/gain_step_attempts.md):
+  - 1, the pass in series with the 20 kohm Rgp: 1.14 to 1.31 us (a `signoff run` of that netlist).
+  - 2, Rgp cut to two 2 um segments, about 5 kohm: 0.94 to 1.29 us (drawn).
+  - 3, a 10 um pfet_01v8_lvt pass beside the nfet, gated by a second inverter, lumped in the extracted netlist: 0.21 to 1.07 us, and 1.03 us at ss_cold with a three-inverter buffer. 20 um in the n-well bias gave 0.16 to 1.05 us, 40 um on vdd 0.16 to 1.07 us.
+- The pfet pass mends the fast corners but not ss_cold, where the final approach goes through the pass's 9 kohm, Rgp and the bench sink in triode. It is not drawn, because the gap beside the pass has no room for it and its inverter. The row stays in signoff/pending.

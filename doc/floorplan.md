@@ -11,6 +11,7 @@ The floorplan set the well areas in spice/wells.spice and the wire loads of the 
 - The res_high_po segments stand in one row across the top of the core, with the nine 25 um segments of Rn2 in a block of their own.
 - Cbp and Cg2 are each four 27.5 um units, placed as a 2 x 4 array on the right, with their bottom plates on one vss plate.
 - Cdec, Cfold, C1 and C2 sit between the transistors and the MIM array, and Rs stands between C1 and the vss spine.
+- The gain step fills three gaps without moving a block, so the core keeps its outline. The steering pair (one row of 13 fingers of 6 um, pfet_01v8_lvt at L 0.35) sits between Cfold, C1 and Cdec in a second n-well on nw (9.9 x 7.4 um, 73 um2, fed from M2's tap ring in metal 1), where the fold, C1's tank plate and Cfold's vss strip reach it. The pass (20 fingers of 5 um) sits under the gate2 strap between iref_p and Rgp's feed, with a p-tap on the vss spine. The inverter, M2's gate pull-up (in an n-well on vdd, 58 um2) and Cst sit in the corner below Cdec, where the vdd column is carried down and gate2 is taken from the lowest Cg2 unit. steer runs in metal 2 up the gap west of Cdec, Cfold and C1.
 
 ## MIM units and bottom plates
 
@@ -23,6 +24,7 @@ The floorplan set the well areas in spice/wells.spice and the wire loads of the 
 | Cfold | 1 x 5.28 um | fold | vss |
 | C1 | 1 x 13 um | tank | rf_out |
 | C2 | 1 x 8 um | rf_out | snub (Rs to vss) |
+| Cst | 1 x 19 um | steer | vss |
 
 The DC block at the input is a board capacitor beside the gate coil (spice/coil.spice), so the pad is M1's gate and no MIM plate loads it.
 

@@ -1,6 +1,6 @@
 # Distortion model
 
-clinicfold/model.py predicts S21, NF and IIP3 at each corner from the same netlist that the testbenches simulate. It is the method of nonlinear currents on a linear network that ngspice solves.
+clinicfold/model.py predicts S21, NF and IIP3 at each corner from the same netlist that the testbenches simulate. It is the method of nonlinear currents on a linear network that ngspice solves. It covers the high-gain mode, with the gain step's devices off in the extracted netlist but not in its block sweeps. The figures quoted below are of the core at 6f0f9c7, before the gain step, and runs/model.md holds the fits of the drawn core with it.
 
 - The operating point and the network functions come from AC runs of the whole amplifier (the extracted core, coils, pad and well junctions, devices linearised). They run from the source to the control voltages of M1 (vgs, vbs, vds) and M2 (vsg, vsb, vsd) at both tones, and from a unit current at each terminal of M1 and M2 to those voltages and to rf_out at the tone spacing (40 MHz), near twice the carrier and at both IM3 frequencies.
 - The devices' nonlinearity comes from block runs of rf_pair, which stays listed as a schematic cell. Each device is held at the amplifier's operating point and three of its terminal voltages step over a 7 x 7 x 7 grid of 10 mV (M2 is driven from its source). Fifth-order fits give the second and third derivatives of the drain current, the terminal charges, and each junction's current and charge.
@@ -29,4 +29,4 @@ The vertical PNP from fold into the n-well is not in the model. On the core befo
 
 The tests in tests/test_model.py hold the method to the closed-form intercept of a degenerated stage (inductive and capacitive source impedance), and show that doubling g3 or g2^2 misses it by more than 0.5 dB.
 
-`make model` fits the model at every corner without its two-tone run and writes runs/model.md. `make predict PIN=-30 BW=2e6` then prints gain, noise floor, IIP3, output IM3 and SFDR at that input level per tone and bandwidth, at tt or at `CORNER=ss_cold` and the other corners. It refuses a level above the one where that corner's two-tone sweep (runs/linearity_CORNER.md, `make linearity`) leaves its 3:1 line through -45 dBm by 1 dB, because the cubic model no longer describes the amplifier there.
+`make model` fits the model at every corner without its two-tone run and writes runs/model.md. `make predict PIN=-40 BW=2e6` then prints gain, noise floor, IIP3, output IM3 and SFDR at that input level per tone and bandwidth, at tt or at `CORNER=ss_cold` and the other corners. It refuses a level above the one where that corner's two-tone sweep (runs/linearity_CORNER.md, `make linearity`) leaves its 3:1 line through -45 dBm by 1 dB, because the cubic model no longer describes the amplifier there.
