@@ -183,7 +183,7 @@ and that the item is listed in ``signoff/pending``.
    * - R32
      - A 0.6 V switch cannot sit on an RF node: R_on times width is hundreds of kohm um for an nfet and about 100 kohm um for a pfet at ss, 0 C, at about 0.6 fF/um off.
      - Serious
-     - Every switch sits on a DC node. The inverter drives the pair's gate, the pull-up holds M2's gate at vdd, and the pass opens M2's gate feed. The pair itself is on the fold and the tank, but it is off in the high-gain mode and its 78 um of pfet_01v8_lvt at L 0.35 add about 60 fF to the fold. Block runs of every device at the corners give R_on and C_off (runs/switch_sweep.md). With the coils searched again, the high-gain rows keep their limits, at 0.40 dB of S21 margin at tt and 0.38 dB at ss_cold against 0.56 and 0.60 dB before.
+     - Every switch sits on a DC node. The first inverter drives the pair's gate, the pull-up holds M2's gate at vdd from the second inverter's output, which is at vss in the high-gain mode so that the pull-up does not leak, and the pass opens M2's gate feed. The pair itself is on the fold and the tank, but it is off in the high-gain mode and its 78 um of pfet_01v8_lvt at L 0.35 add about 60 fF to the fold. Block runs of every device at the corners give R_on and C_off (runs/switch_sweep.md). With the coils searched again, the high-gain rows keep their limits, at 0.40 dB of S21 margin at tt and 0.38 dB at ss_cold against 0.56 and 0.60 dB before.
      - The high-gain rows at every corner with the gain step drawn and extracted, runs/switch_sweep.md, doc/gain_step.md.
    * - R33
      - The mode-change and low-gain transients threatened the CI budget.

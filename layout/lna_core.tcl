@@ -129,7 +129,9 @@ device mirror_p sky130_fd_pr__pfet_01v8 {w 1 l 0.15 nf 28 guard 0}
 device steer_pair sky130_fd_pr__pfet_01v8_lvt {w 6 l 0.35 nf 13 guard 0}
 device gate2_pass sky130_fd_pr__nfet_01v8_lvt {w 5 l 0.15 nf 20 guard 0}
 device gate2_up sky130_fd_pr__pfet_01v8_lvt {w 5 l 0.35 nf 4 guard 0}
-device buffer_n sky130_fd_pr__nfet_01v8_lvt {w 4 l 0.15 nf 2 guard 0}
+device buffer_n sky130_fd_pr__nfet_01v8_lvt {w 4 l 0.15 nf 4 guard 0}
+device steer_b_n sky130_fd_pr__nfet_01v8_lvt {w 4 l 0.15 nf 1 guard 0 botc 0}
+device steer_b_p sky130_fd_pr__pfet_01v8_lvt {w 5 l 0.35 nf 8 guard 0}
 device buffer_p sky130_fd_pr__pfet_01v8_lvt {w 4 l 0.35 nf 1 guard 0}
 foreach {name side} {cbn 30 cg 27.5 cdec 20 c1 13 cfold 5.28 c2 8 cst 19} {
     device mim_$name sky130_fd_pr__cap_mim_m3_1 [list w $side l $side]
@@ -676,23 +678,32 @@ rect m4 36.7 25.7 38.6 26.3
 # vdd column carried down from the deep n-well ring
 rect m3 35.2 0.5 36.0 52.6
 
-# Pull-up and buffer pfets in a vdd n-well, buffer nfet beside it
+# Pull-up and buffer pfets in a vdd n-well, buffer nfet beside it; east of
+# them the second inverter, its pfet in a vdd n-well of its own
 set dev_y 4.6
 put gate2_up 40.0 $dev_y
 put buffer_p 44.6 $dev_y
 put buffer_n 51.0 $dev_y
+put steer_b_n 53.5 $dev_y
+put steer_b_p 57.8 $dev_y
 set vdd_well [list 37.9 1.2 45.6 [expr {$dev_y + 4.1}]]
+set vdd_well_east [list 54.5 1.2 61.1 [expr {$dev_y + 4.1}]]
 rect nwell {*}$vdd_well
+rect nwell {*}$vdd_well_east
 tap n 38.3 [expr {$dev_y + 3.515}] 45.2 [expr {$dev_y + 3.685}]
+tap n 54.9 [expr {$dev_y + 3.515}] 60.7 [expr {$dev_y + 3.685}]
 mcon 38.415 [expr {$dev_y + 3.515}] 38.585 [expr {$dev_y + 3.685}]
 via 1 38.5 [expr {$dev_y + 3.6}] 0.26 0.26 0.06
+mcon 60.315 [expr {$dev_y + 3.515}] 60.485 [expr {$dev_y + 3.685}]
+via 1 60.4 [expr {$dev_y + 3.6}] 0.26 0.26 0.06
 rect m2 35.4 [expr {$dev_y + 3.4}] 38.7 [expr {$dev_y + 3.8}]
 via 2 35.6 [expr {$dev_y + 3.6}] 0.28 0.28
 
-# vdd strap: pull-up sources and the buffer pfet's source
-foreach x {38.72 40.0 41.28 44.28} {
-    strip_via $x [expr {$dev_y - 1.6}] [expr {$dev_y - 1.1}]
-}
+# vdd along the top of both wells in metal 2, clear of the steer pads below it
+rect m2 38.5 [expr {$dev_y + 3.45}] 61.0 [expr {$dev_y + 3.85}]
+
+# vdd strap: the buffer pfet's source
+strip_via 44.28 [expr {$dev_y - 1.6}] [expr {$dev_y - 1.1}]
 rect m2 35.4 [expr {$dev_y - 1.65}] 44.48 [expr {$dev_y - 1.05}]
 via 2 35.6 [expr {$dev_y - 1.35}] 0.28 0.28
 
@@ -705,10 +716,10 @@ stack 2 3 40.0 [expr {$dev_y - 2.175}] 0.5 0.3
 rect m4 39.7 [expr {$dev_y - 2.5}] 63.5 [expr {$dev_y - 1.85}]
 
 # steer: buffer drains, pull-up gates, and up to Cst's plate
-foreach x {44.92 51.0} {
+foreach x {44.92 50.52 51.48} {
     strip_via $x [expr {$dev_y + 1.0}] [expr {$dev_y + 1.5}]
 }
-rect m2 44.72 [expr {$dev_y + 0.95}] 51.2 [expr {$dev_y + 1.55}]
+rect m2 44.72 [expr {$dev_y + 0.95}] 51.68 [expr {$dev_y + 1.55}]
 stack 2 3 48.1 [expr {$dev_y + 1.25}] 0.4 0.4
 set up_gate [expr {$dev_y + 2.705}]
 rect m1 38.9 $up_gate 41.15 [expr {$up_gate + 0.23}]
@@ -720,19 +731,48 @@ rect m2 41.1 [expr {$up_gate + 0.1}] 48.3 [expr {$up_gate + 0.5}]
 stack 2 3 48.1 [expr {$up_gate + 0.3}] 0.4 0.4
 rect m4 47.8 [expr {$dev_y + 0.95}] 48.4 11.8
 
+# steer east in metal 3 to the second inverter's gates
+rect m3 47.9 [expr {$up_gate + 0.05}] 56.3 [expr {$up_gate + 0.55}]
+rect m1 53.35 [expr {$dev_y + 2.16}] 53.65 [expr {$up_gate + 0.5}]
+stack 1 2 53.5 [expr {$up_gate + 0.3}]
+rect m1 55.42 $up_gate 60.19 [expr {$up_gate + 0.23}]
+rect m1 55.42 [expr {$dev_y - 2.935}] 60.19 [expr {$dev_y - 2.705}]
+stack 1 2 56.0 [expr {$up_gate + 0.3}]
+
+# steer_b: the second inverter's drains to the pull-up's sources, in metal 3
+foreach x {38.72 40.0 41.28 53.74 55.88 57.16 58.44 59.72} {
+    strip_via $x [expr {$dev_y + 0.1}] [expr {$dev_y + 0.6}]
+}
+rect m2 38.52 [expr {$dev_y + 0.05}] 41.48 [expr {$dev_y + 0.65}]
+rect m2 53.54 [expr {$dev_y + 0.05}] 53.94 [expr {$dev_y + 0.65}]
+rect m2 55.68 [expr {$dev_y + 0.05}] 59.92 [expr {$dev_y + 0.65}]
+foreach x {41.25 53.74 56.0} {
+    via 2 $x [expr {$dev_y + 0.35}] 0.28 0.28
+}
+rect m3 41.0 [expr {$dev_y + 0.15}] 56.3 [expr {$dev_y + 0.55}]
+
+# the second inverter's pfet sources up to the vdd strap
+foreach x {55.24 56.52 57.8 59.08 60.36} {
+    strip_via $x [expr {$dev_y + 1.2}] [expr {$dev_y + 1.7}]
+}
+rect m2 55.04 [expr {$dev_y + 1.15}] 61.0 [expr {$dev_y + 1.75}]
+rect m2 60.2 [expr {$dev_y + 1.15}] 61.0 [expr {$dev_y + 3.85}]
+
 # gain_low: both buffer gates on one metal 1 loop
 set in_low [expr {$dev_y - 2.435}]
-rect m1 44.445 $in_low 52.05 [expr {$in_low + 0.23}]
-rect m1 51.82 $in_low 52.05 [expr {$dev_y + 2.39}]
-rect m1 51.1 [expr {$dev_y + 2.16}] 52.05 [expr {$dev_y + 2.39}]
+rect m1 44.445 $in_low 52.73 [expr {$in_low + 0.23}]
+rect m1 52.5 $in_low 52.73 [expr {$dev_y + 2.39}]
+rect m1 50.1 [expr {$dev_y + 2.16}] 52.73 [expr {$dev_y + 2.39}]
 
-# buffer nfet sources down to the ring
-foreach x {50.52 51.48} {
+# buffer nfet sources down to the ring, and the second inverter's nfet
+# source straight down to it in metal 1
+foreach x {50.04 51.0 51.96} {
     strip_via $x [expr {$dev_y - 1.6}] [expr {$dev_y - 1.1}]
 }
-rect m2 50.32 [expr {$dev_y - 1.65}] 51.68 [expr {$dev_y - 1.05}]
+rect m2 49.84 [expr {$dev_y - 1.65}] 52.16 [expr {$dev_y - 1.05}]
 rect m2 50.8 -2.3 51.2 [expr {$dev_y - 1.05}]
 via 1 51.0 -2.0 0.26 0.26 0.06
+rect m1 53.1 -2.0 53.42 [expr {$dev_y - 1.6}]
 
 # SUBSTRATE RING
 set ring {-2.0 -2.0 122.5 115.0}
@@ -768,6 +808,7 @@ well_report pwell $pwell
 well_report nwell $nwell
 well_report nwell_pair $pair_well
 well_report nwell_vdd $vdd_well
+well_report nwell_vdd_east $vdd_well_east
 
 gds write [file join $out lna_core.gds]
 quit -noprompt

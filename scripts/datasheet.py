@@ -738,7 +738,7 @@ def build(root, runs, out):
         "(K to 20 GHz is tabled at all five corners).",
         "The power sweep was run at tt only.",
         "Mismatch was run for S21 at tt only.",
-        "The crossings of the corner ranges (runs/crossings.md) were run without the two-tone bench.",
+        "The crossings of the corner ranges, with every testbench, are in runs/crossings.md and not in these tables.",
         "The coils are lumped with a fixed Q and the board parts are models. No EM simulation of the coils, pad or "
         "routes was run.",
     ]

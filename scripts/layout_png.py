@@ -36,7 +36,7 @@ BLOCKS = [
     ("Rs", ["res_rs"]),
     ("steering\npair", ["steer_pair"]),
     ("pass", ["gate2_pass"]),
-    ("inverter,\npull-up", ["gate2_up", "buffer_n", "buffer_p"]),
+    ("inverters,\npull-up", ["gate2_up", "buffer_n", "buffer_p", "steer_b_n", "steer_b_p"]),
     ("Cst", ["mim_cst"]),
 ]
 PIXELS_PER_UM = 8

@@ -8,14 +8,15 @@ LOG = ROOT / "build" / "layout" / "lna_core.log"
 WELLS = ROOT / "spice" / "wells.spice"
 
 
-DRAWN = {"pwell", "nwell", "nwell_pair", "nwell_vdd"}
+DRAWN = {"pwell", "nwell", "nwell_pair", "nwell_vdd", "nwell_vdd_east"}
 
 
 def drawn_wells(text):
     """Area and perimeter of each biased well as the layout script prints them.
 
     M2's n-well and the steering pair's are both on nw, so wells.spice holds
-    them as one junction. The buffer's n-well is on vdd and has no diode there.
+    them as one junction. The two inverters' n-wells are on vdd and have no
+    diode there.
     """
     wells = {name: (float(area), float(perim))
              for name, area, perim in re.findall(r"^WELL (\w+) area_um2=(\S+) perim_um=(\S+)$", text, re.M)}
@@ -51,13 +52,14 @@ def test_wells_spice_follows_the_drawing():
 
 
 def test_missing_well_line_fails():
-    with pytest.raises(ValueError, match="not nwell, nwell_pair, nwell_vdd, pwell"):
+    with pytest.raises(ValueError, match="not nwell, nwell_pair, nwell_vdd, nwell_vdd_east, pwell"):
         drawn_wells("WELL pwell area_um2=362.88 perim_um=77.20\n")
 
 
 def test_both_nw_wells_add_up():
     text = ("WELL pwell area_um2=362.88 perim_um=77.20\nWELL nwell area_um2=992.24 perim_um=126.00\n"
-            "WELL nwell_pair area_um2=72.52 perim_um=34.40\nWELL nwell_vdd area_um2=57.75 perim_um=30.40\n")
+            "WELL nwell_pair area_um2=72.52 perim_um=34.40\nWELL nwell_vdd area_um2=57.75 perim_um=30.40\n"
+            "WELL nwell_vdd_east area_um2=49.50 perim_um=28.20\n")
     assert drawn_wells(text)["nwell"] == pytest.approx((1064.76, 160.4))
 
 

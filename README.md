@@ -16,7 +16,8 @@ The core is drawn by one Magic script and meets every binding row extracted at t
                                                       tank ── C1 ── rf_out ── C2 ── Rs ── vss
  iref_n ── mirror_n (in M1's p-well) ── Rgn ── gate     body_bias ── Rbn ── p-well, Cbn + Rdamp to src
  iref_p ── mirror_p (in M2's n-well) ── pass ── Rgp ── M2 gate    body_bias ── Rbp ── n-well, Cbp to vss
- gain_low ── inverter ── steer: the steering pair's gate, Cst, the pass, M2's gate pull-up
+ gain_low ── inverter ── steer: the steering pair's gate, Cst, the pass, the gate of M2's gate pull-up
+                        steer ── inverter ── steer_b: the source of M2's gate pull-up
                         fold ── Mt pfet_01v8_lvt 24/0.35 ── tank,  fold ── Md pfet_01v8_lvt 54/0.35 ── vss
 ```
 
@@ -32,7 +33,7 @@ The DC block is a 10 pF board capacitor (C0G 0402, with 0.4 nH and 0.25 ohm), so
 | vss | supply | ground and substrate |
 | iref_n | input | about 19 uA into the NMOS mirror (1:27), at least 0.1 V below vdd |
 | iref_p | output | about 23 uA out of the PMOS mirror (1:27), at least 0.1 V above vss |
-| gain_low | input | 0.6 V CMOS level from the radio's logic, high selects the low-gain mode; one inverter's gates (about 30 fF), no static current |
+| gain_low | input | 0.6 V CMOS level from the radio's logic, high selects the low-gain mode; one inverter's gates (about 45 fF), no static current |
 
 lna_core also brings out rf_pad, src, fold and tank for the coils, pw and nw for the well junctions, and the divider taps tapn and tapp.
 
@@ -42,59 +43,54 @@ Every figure is extracted, from `make corners` (runs/corners.md), which CI's `si
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| S21 at 2.44 GHz (dB) | 9 at tt, 6 | 9.40 | 6.38 | 7.15 | 9.27 | 7.67 |
-| worst S11 in band (dB) | -8 | -10.00 | -11.23 | -9.27 | -10.30 | -9.43 |
-| least Rollett K, 0.1 to 10 GHz | 1 | 2.60 | 2.90 | 3.24 | 2.16 | 2.34 |
+| S21 at 2.44 GHz (dB) | 9 at tt, 6 | 9.40 | 6.38 | 7.14 | 9.27 | 7.92 |
+| worst S11 in band (dB) | -8 | -9.99 | -11.23 | -9.25 | -10.30 | -9.31 |
+| least Rollett K, 0.1 to 10 GHz | 1 | 2.60 | 2.90 | 3.24 | 2.16 | 2.45 |
 | largest \|Delta\| | 1 | 0.998 | 0.998 | 0.998 | 0.998 | 0.998 |
-| NF at 2.44 GHz (dB) | 5.5 | 3.61 | 4.13 | 4.60 | 3.19 | 4.00 |
-| IIP3 at -45 dBm per tone (dBm) | -18, stretch -13 at tt | -5.57 | -15.59 | -9.67 | -9.56 | -7.44 |
-| gain after power-up (dB) | 9 at tt, 6 | 9.35 | 6.32 | 7.08 | 9.24 | 7.65 |
-| gain change beside a -25 dBm blocker (dB) | within 1, own row | 0.11 | 0.74 | 0.39 | 0.20 | 0.19 |
-| supply power (mW) | 1.2 at tt | 0.709 | 0.386 | 0.580 | 0.862 | 0.819 |
-| body current (uA) | 20 at ff_hot | 2.68 | 0.83 | 5.48 | 2.80 | 10.13 |
-| I2/I1 |  | 1.24 | 0.84 | 1.47 | 1.34 | 1.11 |
-| vdd less v(iref_n) (V) | 0.1, own row | 0.108 | 0.048 | 0.062 | 0.158 | 0.170 |
-| v(iref_p) (V) | 0.1, own row | 0.133 | 0.019 | 0.089 | 0.206 | 0.295 |
-| S21 at 2.44 GHz, low gain (dB) | | -5.24 | -5.63 | -7.62 | -3.90 | -3.01 |
-| gain step at 2.44 GHz (dB) | 10 to 16 | 14.64 | 12.01 | 14.77 | 13.17 | 10.68 |
-| worst S11 in band, low gain (dB) | -8 | -10.64 | -8.62 | -9.77 | -10.86 | -11.35 |
-| least Rollett K, low gain | 1 | 12.79 | 10.50 | 13.48 | 11.68 | 9.97 |
+| NF at 2.44 GHz (dB) | 5.5 | 3.61 | 4.13 | 4.61 | 3.18 | 3.89 |
+| IIP3 at -45 dBm per tone (dBm) | -18, stretch -13 at tt | -5.59 | -15.59 | -9.71 | -9.61 | -9.80 |
+| gain after power-up (dB) | 9 at tt, 6 | 9.35 | 6.32 | 7.07 | 9.25 | 7.90 |
+| gain change beside a -25 dBm blocker (dB) | within 1, own row | 0.11 | 0.74 | 0.40 | 0.20 | 0.32 |
+| supply power (mW) | 1.2 at tt | 0.710 | 0.386 | 0.580 | 0.866 | 0.980 |
+| body current (uA) | 20 at ff_hot | 2.77 | 0.84 | 5.60 | 2.82 | 10.25 |
+| I2/I1 |  | 1.24 | 0.84 | 1.48 | 1.35 | 1.55 |
+| vdd less v(iref_n) (V) | 0.1, own row | 0.107 | 0.048 | 0.061 | 0.158 | 0.169 |
+| v(iref_p) (V) | 0.1, own row | 0.133 | 0.019 | 0.088 | 0.206 | 0.294 |
+| S21 at 2.44 GHz, low gain (dB) | | -5.22 | -5.64 | -7.62 | -3.85 | -2.96 |
+| gain step at 2.44 GHz (dB) | 10 to 16 | 14.62 | 12.02 | 14.76 | 13.12 | 10.88 |
+| worst S11 in band, low gain (dB) | -8 | -10.66 | -8.63 | -9.76 | -10.91 | -11.35 |
+| least Rollett K, low gain | 1 | 12.82 | 10.53 | 13.51 | 11.68 | 9.97 |
 | largest \|Delta\|, low gain | 1 | 0.998 | 0.998 | 0.998 | 0.998 | 0.998 |
-| NF at 2.44 GHz, low gain (dB) | 15 | 8.16 | 7.28 | 10.04 | 7.11 | 7.68 |
-| gain change beside a -20 dBm blocker, low gain (dB) | within 1 | +2.04 | +1.15 | +2.33 | +2.51 | +2.10 |
-| gain change beside a -10 dBm blocker, low gain (dB) | within 1, stretch | +3.45 | -0.38 | +3.18 | +4.25 | +3.89 |
-| supply power, low gain (mW) | 1.2 at tt | 0.803 | 0.404 | 0.542 | 1.131 | 1.288 |
-| body current, low gain (uA) | 20 at ff_hot | 2.67 | 0.83 | 5.48 | 2.77 | 10.04 |
-| gain settled after gain_low rises (ns) | 1000 | 84 | 674 | 177 | 48 | 41 |
-| gain settled after gain_low falls (ns) | 1000 | 1033 | 1074 | 939 | 1286 | 1293 |
+| NF at 2.44 GHz, low gain (dB) | 15 | 8.15 | 7.29 | 10.04 | 7.08 | 7.65 |
+| gain change beside a -20 dBm blocker, low gain (dB) | within 1 | +2.04 | +1.16 | +2.34 | +2.47 | +2.06 |
+| gain change beside a -10 dBm blocker, low gain (dB) | within 1, stretch | +3.44 | -0.35 | +3.19 | +4.19 | +3.83 |
+| supply power, low gain (mW) | 1.2 at tt | 0.803 | 0.404 | 0.541 | 1.131 | 1.288 |
+| body current, low gain (uA) | 20 at ff_hot | 2.76 | 0.84 | 5.61 | 2.80 | 10.19 |
+| gain settled after gain_low rises (ns) | 1000 | 86 | 650 | 142 | 55 | 49 |
+| gain settled after gain_low falls (ns) | 1000 | 1038 | 1153 | 955 | 1284 | 1192 |
 
-- The least margins are 0.40 dB on S21 at tt and 0.38 dB at ss_cold, 1.28 dB on S11 (ss_hot), 2.41 dB on IIP3 (ss_cold) and 0.26 dB on the blocker row (ss_cold). Power and body current are set at tt and ff_hot, and the other corners are for reference.
-- I1 and I2 are M1's and M2's currents, read by the power-up testbench from the drops across Ls and Lo. At ss_cold the PMOS mirror's pin sits 19 mV above vss, where the bench sink runs in triode, so I2 falls to 0.30 mA against 0.35 mA in I1.
-- The body current is 10.13 uA at ff_hot (limit 20 uA), of which 0.66 uA is the bipolars' collector current. The kit's MOS cards give the forward-biased gate edges no current. On the core before the gain step, those edges as kit diodes (an upper bound) raised it from 9.90 to 12.59 uA (`make gate_edges`, runs/gate_edges.md, not rerun).
-- Over the 20 fixed-seed mismatch samples at tt, S21 runs from 8.93 to 9.80 dB (sigma 0.24 dB, `make mismatch`). The row is judged on the merged netlist, whose instances carry mult equal to their finger count so that each draws the spread of its whole width.
+- The least margins are 0.40 dB on S21 at tt and 0.38 dB at ss_cold, 1.25 dB on S11 (ss_hot), 2.41 dB on IIP3 (ss_cold) and 0.26 dB on the blocker row (ss_cold). Power and body current are set at tt and ff_hot, and the other corners are for reference.
+- I1 and I2 are read from the drops across Ls and Lo. At ss_cold the PMOS mirror's pin sits 19 mV above vss, where the bench sink runs in triode, so I2 falls to 0.30 mA against 0.35 mA in I1.
+- The body current is 10.25 uA at ff_hot (limit 20 uA), of which 0.62 uA is the bipolars' collector current. The kit's MOS cards give the forward-biased gate edges no current. On the core before the gain step, those edges as kit diodes (an upper bound) raised it from 9.90 to 12.59 uA (`make gate_edges`, runs/gate_edges.md, not rerun).
+- Over the 20 fixed-seed mismatch samples at tt, S21 runs from 8.77 to 9.96 dB (sigma 0.35 dB, `make mismatch`). The second control inverter changed which draws fall on which device; over 60 samples the core before it gives sigma 0.28 dB and this one 0.31 dB (runs/mismatch_60.md).
 - The model lies within 0.1 dB of the two-tone IIP3 at every corner (runs/model.md, runs/corners.md, doc/model.md). It covers the high-gain mode alone.
-- Records not rerun with the gain step drawn, and so of the core at 6f0f9c7: `make crossings` (runs/crossings.md, where IIP3 at sf_cold read -20.20 dBm against -18 dBm, listed in signoff/pending), `make longtone`, `make blocker`, `make blocker_settle`, `make gate_edges`, `make junction_check`, `make power_model`, runs/wideband_k.md and runs/pex_compare.md.
+- Not rerun with the gain step drawn, and so of the core at 6f0f9c7: `make longtone`, `make blocker`, `make blocker_settle`, `make gate_edges`, `make junction_check`, `make power_model`, runs/wideband_k.md and runs/pex_compare.md.
 
 ### Blockers
 
-A -60 dBm wanted tone at 2.44 GHz keeps its gain within 1 dB beside a CW blocker at 2.40 GHz up to -15 dBm at tt and up to -25 dBm at ss_cold, where the starved fold expands it. The sweep below is of the core at 6f0f9c7, before the gain step (`make blocker`, runs/blocker_tt.md and runs/blocker_ss_cold.md). With the gain step drawn the -25 dBm row reads +0.11 dB at tt and +0.74 dB at ss_cold (runs/corners.md). The wanted tone is read over a coherent 50 ns window after 550 ns of settling, against the same run without the blocker.
-
-| blocker (dBm) | -35 | -30 | -25 | -20 | -15 | -10 |
-|---|---|---|---|---|---|---|
-| gain change at tt (dB) | +0.02 | +0.04 | +0.10 | +0.20 | -0.42 | -4.88 |
-| gain change at ss_cold (dB) | +0.07 | +0.21 | +0.63 | +1.57 | +2.31 | -2.45 |
+Beside a CW blocker at 2.40 GHz a -60 dBm wanted tone at 2.44 GHz keeps its gain within 1 dB up to -15 dBm at tt and up to -25 dBm at ss_cold, where the starved fold expands it. That sweep is of the core at 6f0f9c7, before the gain step (`make blocker`, runs/blocker_tt.md and runs/blocker_ss_cold.md), and the -25 dBm row above is of the drawn core.
 
 ### Gain step
 
-gain_low high turns M2 off and hands the fold to a steering pair of pfet_01v8_lvt, 24 um to the tank and 54 um to vss (spice/gain_step.spice, doc/gain_step.md). The pair's devices share gate, source and well, so the split follows their widths at every corner. The input match and M1 do not change between modes. The low-gain rows of the Results table above are extracted, from `make corners` (runs/corners.md) and CI's signoff run.
+gain_low high turns M2 off and hands the fold to a steering pair of pfet_01v8_lvt, 24 um to the tank and 54 um to vss, which share gate, source and well (spice/gain_step.spice, doc/gain_step.md). The input match and M1 do not change between modes.
 
-- The pin is a 0.6 V CMOS input (about 30 fF, one inverter's gates, no static current), driven in every testbench by a minimum inverter of kit transistors. High (above about vdd/2) selects the low-gain mode. The gain is within 0.5 dB of its final value within 674 ns after gain_low rises. After it falls the testbench reads up to 1.29 us, but at ff_hot the gain is still 1.3 dB below the high-gain S21 at the end of its 1.5 us record, so a radio should allow more than 1.5 us for a return to high gain at fast, hot corners. The 1 us limit of our own row is missed in that direction (signoff/pending, doc/failures.md).
-- The low-gain mode keeps M1's swing as it is, so a -20 dBm blocker still expands the wanted tone by more than 1 dB (signoff/pending). Its value is to keep the output and the mixer 11 to 15 dB further from compression.
-- The pair adds about 60 fF to the fold and 20 fF to the tank in the high-gain mode. With the coils searched again over both modes, the high-gain S21 keeps 0.40 dB over its limit at tt and 0.38 dB at ss_cold, against 0.56 and 0.60 dB before the gain step.
+- The pin is a 0.6 V CMOS input (about 45 fF, no static current), driven in every testbench by a minimum inverter of kit transistors. High, above about vdd/2, selects the low-gain mode. The gain is within 0.5 dB of its final value within 650 ns after gain_low rises. After it falls the testbench reads up to 1.28 us, and at ff_cold and ff_hot the gain is still 0.30 and 0.27 dB short at the end of its 1.5 us record, so a radio should allow more than 1.5 us there (signoff/pending).
+- The low-gain mode keeps M1's swing as it is, so a -20 dBm blocker still expands the wanted tone by more than 1 dB (signoff/pending). Its value is to keep the output and the mixer 10.9 to 14.8 dB further from compression.
+- Off, the pair adds about 60 fF to the fold and 20 fF to the tank. With the coils searched again over both modes the high-gain S21 keeps 0.40 dB at tt and 0.38 dB at ss_cold, against 0.56 and 0.60 dB before.
 
 ### The drawn core
 
-lna_core is 14,809 um2 (`signoff run signoff/lna_core.toml`), clean in the kit's KLayout deck and Magic's full rules, and LVS matches. The gain step fits in gaps of the earlier floorplan, so the outline did not grow. Its p-well is 363 um2 and its n-well 992 um2, as in spice/wells.spice, which adds the steering pair's n-well on nw (73 um2). The inverter and the pull-up sit in an n-well of 58 um2 on vdd.
+lna_core is 14,809 um2 (`signoff run signoff/lna_core.toml`), clean in the kit's KLayout deck and Magic's full rules, and LVS matches. The gain step fits in gaps of the earlier floorplan, so the outline did not grow. Its p-well is 363 um2 and its n-well 992 um2, as in spice/wells.spice, which adds the steering pair's n-well on nw (73 um2). The first inverter and the pull-up sit in an n-well of 58 um2 on vdd, the second inverter's pfet in one of 50 um2.
 
 ![lna_core](doc/lna_core_layout.png)
 
@@ -102,11 +98,11 @@ lna_core is 14,809 um2 (`signoff run signoff/lna_core.toml`), clean in the kit's
 
 Every binding row of the specification, the model's agreement row and the blocker row are met extracted at the five corners, with the gain step drawn. signoff/clinicfold.toml ends in SIGNOFF OPEN with the items of signoff/pending, and signoff/lna_core.toml in SIGNOFF PASS.
 
-- The gain step meets its step, low-gain S11, K, NF, power and body-current rows and the return to low gain. Two of its rows miss after three recorded attempts each (runs/gain_step_attempts.md, doc/failures.md): the wanted tone gains up to 2.51 dB beside a -20 dBm blocker in the low-gain mode, and the return to high gain reads up to 1.29 us against 1 us, longer still at ff_hot, where the gain has not settled at the end of the record. The -10 dBm stretch row misses too.
+- Two gain-step rows miss after three recorded attempts each (runs/gain_step_attempts.md): the low-gain -20 dBm blocker row (up to +2.47 dB) and the return to high gain (1.28 us read, longer at ff_cold and ff_hot). The -10 dBm stretch row misses too.
 - The model, `make predict` and the datasheet cover the high-gain mode alone (signoff/pending, gain_step_model).
 - The project's own two reference-pin rows are out of reach at the slow corners after three recorded attempts (doc/failures.md).
-- IIP3 missed at the crossing sf_cold, which CI does not run, after six recorded attempts, on the core before the gain step.
-- Two planted faults stay listed misses. The deep n-well tied to vss moves no row, and M2 lengthened in the schematic alone is refused by signoff's netlist check, which its fault check does not count.
+- At the crossing sf_cold, which CI does not run, IIP3 misses (-19.90 dBm, six recorded attempts on the core before the gain step) and so does our own -25 dBm blocker row (+1.18 dB, against +0.96 dB before the gain step), both from the starved fold (runs/crossings.md, signoff/pending). `make crossings` found the pull-up's leakage at fs_hot, now mended (doc/failures.md).
+- The gain step's planted fault (the pair's drains strapped onto the tank) is caught by the step row. Two planted faults stay listed misses: the deep n-well tied to vss moves no row, and M2 lengthened in the schematic alone is refused by signoff's netlist check.
 - The IIP3 stretch row is met, and SFDR misses 62 dB at ss_cold (61.0 dB).
 
 ## Sign-off
@@ -120,27 +116,23 @@ The project needs the `signoff` command, which is installed on the machine and i
 
 ## Usage
 
-Wall times are from this 8-core machine, shared with other runs for every row from make crossings down, and those not rerun with the gain step are of the core at 6f0f9c7. One blocker run takes about 260 CPU-seconds at tt (runs/blocker_step.md), and beside a -10 dBm blocker in the low-gain mode about twice that. The blocker runs set the wall time of make sim, make pex, make corners and make test.
+Wall times are from this 8-core machine. The blocker runs (about 260 CPU-seconds each, runs/blocker_step.md) set the wall time of make sim, make pex, make corners and make test.
 
 | command | what it does | wall time |
 |---|---|---|
 | `make sim` | every testbench at tt in both modes, extracting the core first if needed | not timed |
-| `make test` | pytest and `signoff run` on every configuration (CI) | CI_MIN min |
+| `make test` | pytest and `signoff run` on every configuration (CI) | 20 min (six cores, runs/ci_time.md) |
 | `make layout` | draws build/layout/lna_core.gds and prints the well areas | 2 s |
 | `make lvs` | DRC and LVS of lna_core through signoff (Magic and netgen) | 10 s |
 | `make pex` | the merged extraction, then every testbench at tt on it | not timed |
-| `make corners`, `make mismatch` | every testbench at five corners in both modes, S21 over 20 samples at tt | 25 min (beside a `signoff run`), 10 s |
-| `make crossings` | every testbench at the seven crossings of the ranges | 10 min (`JOBS="-j 4"`) |
-| `make linearity` | two-tone from -60 to -10 dBm per tone at five corners | 14 min (`JOBS="-j 3"`) |
-| `make blocker` | the blocker testbench from -35 to -10 dBm at tt and ss_cold | 21 min (`JOBS="-j 2"`) |
-| `make longtone` | two-tone with 4 us of settling against 100 ns, at tt and ss_cold | 19 min |
+| `make corners`, `make mismatch` | every testbench at five corners in both modes, S21 over 20 samples at tt | 17 min (six cores), 10 s |
 | `make model` | fits the model at five corners (runs/model.md) | 6 s |
 | `make predict PIN=-40 BW=2e6` | gain, noise floor, IIP3, output IM3 and SFDR, at tt or `CORNER=` | 0.4 s |
 | `make datasheet` | doc/datasheet.md and its plots from runs/, with no simulation | 2 s |
 
-doc/design.md lists the other records.
+doc/design.md lists the other records (crossings, level sweeps, blocker sweeps, long two-tone runs and more).
 
-`make predict` holds up to the level where that corner's sweep (runs/linearity_CORNER.md, rerun with the gain step drawn) leaves its 3:1 line through -45 dBm by 1 dB, and refuses a higher one: -36.3 dBm per tone at tt, -31.3 at ss_cold, -27.0 at ss_hot, -37.6 at ff_cold and -34.0 at ff_hot.
+`make predict` holds up to the level where that corner's sweep (runs/linearity_CORNER.md: ff_hot rerun after the pull-up was moved onto steer_b, the other four at 7d75b81, where their IIP3 lay within 0.06 dB of now) leaves its 3:1 line through -45 dBm by 1 dB, and refuses a higher one: -36.3 dBm per tone at tt, -31.3 at ss_cold, -27.0 at ss_hot, -37.6 at ff_cold and -34.0 at ff_hot.
 
 ## Documents
 

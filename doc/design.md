@@ -5,7 +5,7 @@
 | spice/rf_pair.spice | M1 (54 fingers of 3.7 um), M2 (696 fingers of 1 um), the fold capacitor |
 | spice/mirror_n.spice | NMOS reference, the shorted dummies of M1's rows, gate feed Rgn, decoupling |
 | spice/mirror_p.spice | PMOS reference (13 repeated units), gate feed Rgp, bypass Cg2 |
-| spice/gain_step.spice | the control inverter, M2's gate pull-up, the pass in M2's gate feed, the steering pair Mt and Md, and Cst |
+| spice/gain_step.spice | the two control inverters, M2's gate pull-up (supplied from the second), the pass in M2's gate feed, the steering pair Mt and Md, and Cst |
 | spice/body_bias.spice | both well dividers and feeds as drawn segments, Cbn with Rdamp, Cbp |
 | spice/lna_core.spice | the five blocks, the output divider C1 and C2, and Rs (the drawn cell) |
 | spice/coil.spice | lumped coils with their Q at 2.44 GHz (gate coil 30, the others 8), and the board DC block |
@@ -39,6 +39,8 @@ The Python packages (numpy, scipy, scikit-rf, spicelib, matplotlib, pytest) are 
 | `make pex_compare` | every testbench at five corners and S21 over the mismatch samples on the merged and the flat netlist (runs/pex_compare.md) |
 | `make blocker`, `make blocker_settle` | the blocker testbench from -35 to -10 dBm at tt and ss_cold (runs/blocker_tt.md, runs/blocker_ss_cold.md), and its settling against 100 ns and 1 us (runs/blocker_settle.md) |
 | `make crossings` | every testbench at the seven crossings, with the fold currents (runs/crossings.md) |
+| `make linearity` | two-tone from -60 to -10 dBm per tone at five corners (runs/linearity_*.md), about 14 min with `JOBS="-j 3"` |
+| `make longtone` | two-tone with 4 us of settling against 100 ns at tt and ss_cold (runs/twotone_long.md), about 19 min |
 | scripts/recentre.py, scripts/recentre_coils.py | the re-centring attempts, on edited copies of signoff's decks (runs/recentre.md) |
 | scripts/switch_sweep.py | the gain step's devices alone at the corners, R_on and C_off (runs/switch_sweep.md) |
 | scripts/gain_step_explore.py, scripts/gain_step_budget.py | the gain step's candidates and attempts on edited copies of signoff's decks (runs/gain_step_budget.md, runs/gain_step_attempts.md) |

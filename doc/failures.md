@@ -255,7 +255,7 @@ The steering pair adds about 60 fF to the fold and 20 fF to the tank when off. B
 
 ## The low-gain mode expands beside a -20 dBm blocker
 
-In the low-gain mode the wanted tone gains 1.15 dB (ss_cold) to 2.51 dB (ff_cold) beside a -20 dBm blocker, against 1 dB (`signoff run signoff/clinicfold.toml`, extracted).
+In the low-gain mode the wanted tone gains 1.16 dB (ss_cold) to 2.47 dB (ff_cold) beside a -20 dBm blocker, against 1 dB (`signoff run signoff/clinicfold.toml`, extracted).
 
 - Cause: the step is taken after M1, so M1's gate still swings about 230 mV peak to peak. M1 runs in moderate inversion with its gate held by the mirror, so its mean current rises with the swing (0.51 to 0.83 mA at tt) and so does its gain for the small tone. In the high-gain mode the tank's own compression cancels most of it at tt (+0.11 dB beside -25 dBm), but the low-gain tank swings 11 to 15 dB less. The budget saw the same in every candidate (runs/gain_step_budget.md).
 - Attempts, each at the five corners on the extracted core (runs/gain_step_attempts.md):
@@ -266,11 +266,20 @@ In the low-gain mode the wanted tone gains 1.15 dB (ss_cold) to 2.51 dB (ff_cold
 
 ## The return to high gain takes longer than 1 us
 
-After gain_low falls the testbench reads 0.94 to 1.29 us to within 0.5 dB, against our own 1 us row (`make corners`, extracted). Going to low gain takes at most 674 ns (ss_cold). The testbench takes the final gain from the last 100 ns of its 1.5 us record, and at ff_hot and ff_cold that gain is still 1.29 and 0.32 dB below the high-gain S21 of the step testbench (runs/corners.md), so the true time at the fast corners is longer than the reading. The reader should also check that the final gain has settled, which it does not yet.
+After gain_low falls the testbench reads 0.95 to 1.28 us to within 0.5 dB, against our own 1 us row (`make corners`, extracted). Going to low gain takes at most 650 ns (ss_cold). The testbench takes the final gain from the last 100 ns of its 1.5 us record, and at ff_cold and ff_hot that gain is still 0.30 and 0.27 dB below the high-gain S21 of the step testbench (runs/corners.md), so the true time at the fast corners is longer than the reading. Before the pull-up's leakage was mended (below) the reading was 0.94 to 1.29 us and ff_hot was 1.29 dB short. The reader should also check that the final gain has settled, which it does not yet.
 
 - Cause: Cg2 and M2's gate (about 7 pF) must come back 0.45 V from vdd to the mirror's level. The pass in M2's gate feed has only 0.45 V of drive above iref_p, so it saturates near 3 uA while the gate is far from its level. Near the end the gain settles with the feed's RC, and at ss_cold also with the weak edge that the inverters pass at 0.57 V.
 - Attempts (runs/gain_step_attempts.md):
   - 1, the pass in series with the 20 kohm Rgp: 1.14 to 1.31 us (a `signoff run` of that netlist).
-  - 2, Rgp cut to two 2 um segments, about 5 kohm: 0.94 to 1.29 us (drawn).
+  - 2, Rgp cut to two 2 um segments, about 5 kohm: 0.94 to 1.29 us (drawn, with the pull-up on vdd).
   - 3, a 10 um pfet_01v8_lvt pass beside the nfet, gated by a second inverter, lumped in the extracted netlist: 0.21 to 1.07 us, and 1.03 us at ss_cold with a three-inverter buffer. 20 um in the n-well bias gave 0.16 to 1.05 us, 40 um on vdd 0.16 to 1.07 us.
 - The pfet pass mends the fast corners but not ss_cold, where the final approach goes through the pass's 9 kohm, Rgp and the bench sink in triode. It is not drawn, because the gap beside the pass has no room for it and its inverter. The row stays in signoff/pending.
+
+## M2's gate pull-up leaked the high-gain mode away at hot corners
+
+`make crossings` on the core with the gain step read a high-gain S21 of -5.45 dB at fs_hot (fs, 0.63 V, 70 C, low passives), with I2 at 0.038 mA against 0.83 mA on the core before the gain step. At the corner ff_hot I2 had fallen from 0.90 to 0.65 mA and S21 from 7.92 to 7.67 dB, with every row still met (runs/corners.md at 7d75b81).
+
+- Cause: the pull-up, 20 um of pfet_01v8_lvt from vdd to M2's gate, is off with 0 V of gate drive in the high-gain mode. Alone at Vds 0.3 V it leaked 0.57 uA at ff, 70 C and 1.46 uA at fs, 70 C. The pass that ties M2's gate to the mirror has its source at iref_p, 0.30 V at those corners, so it has 0.33 V of drive and 0.3 V of back bias, and carries only 17 to 170 nA at 5 mV. The leakage won: at fs_hot M2's gate sat at 0.62 V against iref_p at 0.31 V (operating point of the power-up testbench, printed by hand).
+- Fix: the pull-up's source moved from vdd to steer_b, the output of a second inverter (40 um pfet_01v8_lvt, 4 um nfet_01v8_lvt), which is at vss in the high-gain mode. The pull-up then has its gate 0.3 V above its source and leaks under 1 nA, and M2's gate sits within 0.2 mV of iref_p at fs_hot. The pfet in series slowed the switch to low gain at ss_cold from 674 to 1030 ns, so the first inverter's pull-down was doubled to 16 um: 650 ns, drawn.
+- Extracted at the five corners (`make corners`): ff_hot I2 0.90 mA, S21 7.92 dB and step 10.88 dB; the other corners moved by under 0.05 dB. At fs_hot S21 is back to 7.12 dB (runs/crossings.md).
+

@@ -11,7 +11,7 @@ The floorplan set the well areas in spice/wells.spice and the wire loads of the 
 - The res_high_po segments stand in one row across the top of the core, with the nine 25 um segments of Rn2 in a block of their own.
 - Cbp and Cg2 are each four 27.5 um units, placed as a 2 x 4 array on the right, with their bottom plates on one vss plate.
 - Cdec, Cfold, C1 and C2 sit between the transistors and the MIM array, and Rs stands between C1 and the vss spine.
-- The gain step fills three gaps without moving a block, so the core keeps its outline. The steering pair (one row of 13 fingers of 6 um, pfet_01v8_lvt at L 0.35) sits between Cfold, C1 and Cdec in a second n-well on nw (9.9 x 7.4 um, 73 um2, fed from M2's tap ring in metal 1), where the fold, C1's tank plate and Cfold's vss strip reach it. The pass (20 fingers of 5 um) sits under the gate2 strap between iref_p and Rgp's feed, with a p-tap on the vss spine. The inverter, M2's gate pull-up (in an n-well on vdd, 58 um2) and Cst sit in the corner below Cdec, where the vdd column is carried down and gate2 is taken from the lowest Cg2 unit. steer runs in metal 2 up the gap west of Cdec, Cfold and C1.
+- The gain step fills three gaps without moving a block, so the core keeps its outline. The steering pair (one row of 13 fingers of 6 um, pfet_01v8_lvt at L 0.35) sits between Cfold, C1 and Cdec in a second n-well on nw (9.9 x 7.4 um, 73 um2, fed from M2's tap ring in metal 1), where the fold, C1's tank plate and Cfold's vss strip reach it. The pass (20 fingers of 5 um) sits under the gate2 strap between iref_p and Rgp's feed, with a p-tap on the vss spine. The first inverter, M2's gate pull-up (in an n-well on vdd, 58 um2) and Cst sit in the corner below Cdec, where the vdd column is carried down and gate2 is taken from the lowest Cg2 unit. The second inverter sits east of them, its 40 um pfet in an n-well of its own on vdd (50 um2), and steer_b reaches the pull-up's sources in metal 3. steer runs in metal 2 up the gap west of Cdec, Cfold and C1.
 
 ## MIM units and bottom plates
 

@@ -6,7 +6,8 @@ Every figure is on the extracted core with the gain step drawn, at the five corn
 
 | attempt | what changed | tt | ss_cold | ss_hot | ff_cold | ff_hot | run |
 |---|---|---|---|---|---|---|---|
-| 1 | the drawn pair, 24/54 um of pfet_01v8_lvt at L 0.35 | +2.04 | +1.15 | +2.33 | +2.51 | +2.10 | `make corners` (runs/corners.md) |
+| 1 | the drawn pair, 24/54 um of pfet_01v8_lvt at L 0.35 | +2.04 | +1.15 | +2.33 | +2.51 | +2.10 | `make corners` at 7d75b81 |
+| drawn now | attempt 1 with M2's gate pull-up supplied from a second inverter (doc/failures.md), not an attempt at this row | +2.04 | +1.16 | +2.34 | +2.47 | +2.06 | `make corners` (runs/corners.md) |
 | 2 | M1's bench reference doubled in the low-gain mode (lumped, `{"iref_n_scale": 2}`) | +1.38 | +0.35 | +1.81 | +2.01 | +1.80 | blk_iref2 |
 | 3 | the steering pair twice as wide (lumped, `{"pair": 2}`) | +1.50 | +1.70 | +1.86 | +1.53 | +1.37 | blk_pair2 (printed by the script) |
 
@@ -17,10 +18,11 @@ Attempt 2 moves M1 further into inversion, which cuts its expansion by about a t
 | attempt | what changed | tt | ss_cold | ss_hot | ff_cold | ff_hot | run |
 |---|---|---|---|---|---|---|---|
 | 1 | the pass in series with Rgp of two 10 um segments (about 20 kohm) | 1148 | 1296 | 1145 | 1308 | 1299 | `signoff run signoff/clinicfold.toml` on that netlist |
-| 2 | Rgp cut to two 2 um segments (about 5 kohm), drawn | 1033 | 1074 | 939 | 1286 | 1293 | `make corners` (runs/corners.md) |
+| 2 | Rgp cut to two 2 um segments (about 5 kohm), drawn | 1033 | 1074 | 939 | 1286 | 1293 | `make corners` at 7d75b81 |
 | 3 | a 10 um pfet_01v8_lvt pass on vdd beside the nfet pass, gated by a second inverter (lumped) | 796 | 1071 | 850 | 510 | 207 | tg10 |
 | 3a | the same with a three-inverter buffer at the pin (lumped) | 782 | 1027 | 839 | 504 | 207 | b3tg |
 | 3b | the pfet pass 20 um, in the n-well bias (lumped) | 575 | 1048 | 742 | 231 | 162 | tg20nw |
 | 3c | the pfet pass 40 um, on vdd (lumped) | 691 | 1075 | 803 | 310 | 161 | tg40 |
+| drawn now | attempt 2 with M2's gate pull-up supplied from a second inverter and the first inverter's pull-down doubled (doc/failures.md), not an attempt at this row | 1038 | 1153 | 955 | 1284 | 1192 | `make corners` (runs/corners.md) |
 
-The testbench takes the final gain from the last 100 ns of its 1.5 us record. In attempt 2 that gain is still 1.29 dB (ff_hot) and 0.32 dB (ff_cold) below the high-gain S21 of the step testbench, so the true times at the fast corners are longer than the table shows. In attempt 1 the feed settles with about 37 kohm against Cg2 and M2's gate, and at the fast corners the nfet pass has only 0.34 V of drive above iref_p. The pfet pass mends the fast corners, while at ss_cold the last 0.1 V goes through the nfet pass's 9 kohm, Rgp and the bench sink in triode at 20 mV, whatever the pfet's size.
+The testbench takes the final gain from the last 100 ns of its 1.5 us record. In attempt 2 that gain is still 1.29 dB (ff_hot) and 0.32 dB (ff_cold) below the high-gain S21 of the step testbench, so the true times at the fast corners are longer than the table shows; as drawn now, 0.27 and 0.30 dB. Most of attempt 2's shortfall at ff_hot was the pull-up's leakage, which held M2's gate above the mirror's level. In attempt 1 the feed settles with about 37 kohm against Cg2 and M2's gate, and at the fast corners the nfet pass has only 0.34 V of drive above iref_p. The pfet pass mends the fast corners, while at ss_cold the last 0.1 V goes through the nfet pass's 9 kohm, Rgp and the bench sink in triode at 20 mV, whatever the pfet's size.
