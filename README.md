@@ -1,6 +1,6 @@
 # clinicfold
 
-clinicfold is a 2.4 GHz low-noise amplifier IP on SKY130 for the receiver of an implantable or body-worn medical radio, on a 0.6 V rail. A source-degenerated common-source nfet_01v8_lvt in an isolated p-well is folded into a common-gate pfet_01v8 in its own n-well, so each RF device has the whole rail across it. res_high_po dividers forward-bias both wells, which lowers the thresholds enough for moderate inversion. Its main figure is input IIP3 at typical, -5.6 dBm at 0.709 mW of supply power, extracted. A lower power is stopped by S21 at typical, which keeps 0.40 dB over its 9 dB here and loses about 0.66 dB for each 10% of current (runs/recentre.md). A low-gain mode on the gain_low pin lowers the gain by 10.7 to 14.8 dB for strong nearby blockers.
+clinicfold is a 2.4 GHz low-noise amplifier IP on SKY130 for the receiver of an implantable or body-worn medical radio, on a 0.6 V rail. A source-degenerated common-source nfet_01v8_lvt in an isolated p-well is folded into a common-gate pfet_01v8 in its own n-well, so each RF device has the whole rail across it. res_high_po dividers forward-bias both wells, which lowers the thresholds enough for moderate inversion. Its main figure is input IIP3 at typical, -5.6 dBm at 0.710 mW of supply power, extracted. A low-gain mode on the gain_low pin lowers the gain by 10.9 to 14.8 dB for strong nearby blockers.
 
 The core is drawn by one Magic script and meets every binding row extracted at the five corners, in the high-gain mode with the gain step drawn.
 
@@ -70,27 +70,21 @@ Every figure is extracted, from `make corners` (runs/corners.md), which CI's `si
 | gain settled after gain_low falls (ns) | 1000 | 1038 | 1153 | 955 | 1284 | 1192 |
 
 - The least margins are 0.40 dB on S21 at tt and 0.38 dB at ss_cold, 1.25 dB on S11 (ss_hot), 2.41 dB on IIP3 (ss_cold) and 0.26 dB on the blocker row (ss_cold). Power and body current are set at tt and ff_hot, and the other corners are for reference.
-- I1 and I2 are read from the drops across Ls and Lo. At ss_cold the PMOS mirror's pin sits 19 mV above vss, where the bench sink runs in triode, so I2 falls to 0.30 mA against 0.35 mA in I1.
-- The body current is 10.25 uA at ff_hot (limit 20 uA), of which 0.62 uA is the bipolars' collector current. The kit's MOS cards give the forward-biased gate edges no current. On the core before the gain step, those edges as kit diodes (an upper bound) raised it from 9.90 to 12.59 uA (`make gate_edges`, runs/gate_edges.md, not rerun).
-- Over the 20 fixed-seed mismatch samples at tt, S21 runs from 8.77 to 9.96 dB (sigma 0.35 dB, `make mismatch`). The second control inverter changed which draws fall on which device; over 60 samples the core before it gives sigma 0.28 dB and this one 0.31 dB (runs/mismatch_60.md).
-- The model lies within 0.1 dB of the two-tone IIP3 at every corner (runs/model.md, runs/corners.md, doc/model.md). It covers the high-gain mode alone.
-- Not rerun with the gain step drawn, and so of the core at 6f0f9c7: `make longtone`, `make blocker`, `make blocker_settle`, `make gate_edges`, `make junction_check`, `make power_model`, runs/wideband_k.md and runs/pex_compare.md.
-
-### Blockers
-
-Beside a CW blocker at 2.40 GHz a -60 dBm wanted tone at 2.44 GHz keeps its gain within 1 dB up to -15 dBm at tt and up to -25 dBm at ss_cold, where the starved fold expands it. That sweep is of the core at 6f0f9c7, before the gain step (`make blocker`, runs/blocker_tt.md and runs/blocker_ss_cold.md), and the -25 dBm row above is of the drawn core.
+- I1 and I2 are read from the drops across Ls and Lo.
+- The body current is 10.25 uA at ff_hot (limit 20 uA), of which 0.62 uA is the bipolars' collector current.
+- The model lies within 0.1 dB of the two-tone IIP3 at every corner (runs/model.md, doc/model.md), in the high-gain mode alone.
+- Mismatch, the blocker level sweeps, the gate edges and the limits of `make predict` are in doc/design.md, with the records not rerun since the gain step.
 
 ### Gain step
 
 gain_low high turns M2 off and hands the fold to a steering pair of pfet_01v8_lvt, 24 um to the tank and 54 um to vss, which share gate, source and well (spice/gain_step.spice, doc/gain_step.md). The input match and M1 do not change between modes.
 
-- The pin is a 0.6 V CMOS input (about 45 fF, no static current), driven in every testbench by a minimum inverter of kit transistors. High, above about vdd/2, selects the low-gain mode. The gain is within 0.5 dB of its final value within 650 ns after gain_low rises. After it falls the testbench reads up to 1.28 us, and at ff_cold and ff_hot the gain is still 0.30 and 0.27 dB short at the end of its 1.5 us record, so a radio should allow more than 1.5 us there (signoff/pending).
+- gain_low high, above about vdd/2, selects the low-gain mode. The gain is within 0.5 dB of its final value within 650 ns after gain_low rises. After it falls the testbench reads up to 1.28 us, and at ff_cold and ff_hot the gain is still 0.30 and 0.27 dB short at the end of its 1.5 us record, so a radio should allow more than 1.5 us there (signoff/pending).
 - The low-gain mode keeps M1's swing as it is, so a -20 dBm blocker still expands the wanted tone by more than 1 dB (signoff/pending). Its value is to keep the output and the mixer 10.9 to 14.8 dB further from compression.
-- Off, the pair adds about 60 fF to the fold and 20 fF to the tank. With the coils searched again over both modes the high-gain S21 keeps 0.40 dB at tt and 0.38 dB at ss_cold, against 0.56 and 0.60 dB before.
 
 ### The drawn core
 
-lna_core is 14,809 um2 (`signoff run signoff/lna_core.toml`), clean in the kit's KLayout deck and Magic's full rules, and LVS matches. The gain step fits in gaps of the earlier floorplan, so the outline did not grow. Its p-well is 363 um2 and its n-well 992 um2, as in spice/wells.spice, which adds the steering pair's n-well on nw (73 um2). The first inverter and the pull-up sit in an n-well of 58 um2 on vdd, the second inverter's pfet in one of 50 um2.
+lna_core is 14,809 um2 (`signoff run signoff/lna_core.toml`), clean in the kit's KLayout deck and Magic's full rules, and LVS matches. Its p-well is 363 um2 and its n-well 992 um2, as in spice/wells.spice, which adds the steering pair's n-well on nw (73 um2). The two control inverters' pfets sit in n-wells on vdd.
 
 ![lna_core](doc/lna_core_layout.png)
 
@@ -101,8 +95,8 @@ Every binding row of the specification, the model's agreement row and the blocke
 - Two gain-step rows miss after three recorded attempts each (runs/gain_step_attempts.md): the low-gain -20 dBm blocker row (up to +2.47 dB) and the return to high gain (1.28 us read, longer at ff_cold and ff_hot). The -10 dBm stretch row misses too.
 - The model, `make predict` and the datasheet cover the high-gain mode alone (signoff/pending, gain_step_model).
 - The project's own two reference-pin rows are out of reach at the slow corners after three recorded attempts (doc/failures.md).
-- At the crossing sf_cold, which CI does not run, IIP3 misses (-19.90 dBm, six recorded attempts on the core before the gain step) and so does our own -25 dBm blocker row (+1.18 dB, against +0.96 dB before the gain step), both from the starved fold (runs/crossings.md, signoff/pending). `make crossings` found the pull-up's leakage at fs_hot, now mended (doc/failures.md).
-- The gain step's planted fault (the pair's drains strapped onto the tank) is caught by the step row. Two planted faults stay listed misses: the deep n-well tied to vss moves no row, and M2 lengthened in the schematic alone is refused by signoff's netlist check.
+- At the crossing sf_cold, which CI does not run, IIP3 (-19.90 dBm) and our own -25 dBm blocker row (+1.18 dB) miss, both from the starved fold (runs/crossings.md, signoff/pending).
+- Two planted faults stay listed misses: the deep n-well tied to vss moves no row, and M2 lengthened in the schematic alone is refused by signoff's netlist check.
 - The IIP3 stretch row is met, and SFDR misses 62 dB at ss_cold (61.0 dB).
 
 ## Sign-off
@@ -116,7 +110,7 @@ The project needs the `signoff` command, which is installed on the machine and i
 
 ## Usage
 
-Wall times are from this 8-core machine. The blocker runs (about 260 CPU-seconds each, runs/blocker_step.md) set the wall time of make sim, make pex, make corners and make test.
+Wall times are from this 8-core machine.
 
 | command | what it does | wall time |
 |---|---|---|
@@ -130,10 +124,6 @@ Wall times are from this 8-core machine. The blocker runs (about 260 CPU-seconds
 | `make predict PIN=-40 BW=2e6` | gain, noise floor, IIP3, output IM3 and SFDR, at tt or `CORNER=` | 0.4 s |
 | `make datasheet` | doc/datasheet.md and its plots from runs/, with no simulation | 2 s |
 
-doc/design.md lists the other records (crossings, level sweeps, blocker sweeps, long two-tone runs and more).
-
-`make predict` holds up to the level where that corner's sweep (runs/linearity_CORNER.md: ff_hot rerun after the pull-up was moved onto steer_b, the other four at 7d75b81, where their IIP3 lay within 0.06 dB of now) leaves its 3:1 line through -45 dBm by 1 dB, and refuses a higher one: -36.3 dBm per tone at tt, -31.3 at ss_cold, -27.0 at ss_hot, -37.6 at ff_cold and -34.0 at ff_hot.
-
 ## Documents
 
-doc/datasheet.md is the datasheet, doc/model.md the distortion model, doc/design.md the source files and testbenches, doc/floorplan.md the placement of lna_core, doc/design_review.rst the review's cases, and doc/failures.md the design failures with cause and fix. runs/ holds the recorded runs, each naming the command that made it.
+doc/datasheet.md is the datasheet, doc/model.md the distortion model, doc/design.md the source files, testbenches, other records and the levels up to which `make predict` holds, doc/floorplan.md the placement of lna_core, doc/design_review.rst the review's cases, and doc/failures.md the design failures with cause and fix. runs/ holds the recorded runs, each naming the command that made it.

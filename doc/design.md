@@ -32,6 +32,17 @@ Every testbench drives gain_low from a 0.6 V inverter of kit transistors on the 
 
 The Python packages (numpy, scipy, scikit-rf, spicelib, matplotlib, pytest) are installed by `make` from requirements.txt. scikit-rf reads the Touchstone files and spicelib the ngspice raw files, each after the package's own checks of the truncated and garbled files that those readers accept (clinicfold/sparams.py, clinicfold/rawfile.py). spicelib is licensed under the GPL 3.0 and serves only these measurement scripts, never the delivered netlists or layout. ngspice 45, Magic, netgen, the sky130A kit under $PDK_ROOT and `signoff` must be on the machine.
 
+## Figures beyond the README
+
+- A lower power is stopped by S21 at typical, which keeps 0.40 dB over its 9 dB and loses about 0.66 dB for each 10% of current (runs/recentre.md, on the core before the gain step).
+- Over the 20 fixed-seed mismatch samples at tt, S21 runs from 8.77 to 9.96 dB (sigma 0.35 dB, `make mismatch`, runs/mismatch.md). The second control inverter changed which mismatch draws fall on which device; over 60 samples the core before it gives sigma 0.28 dB and this one 0.31 dB (runs/mismatch_60.md).
+- I2 falls to 0.30 mA against 0.35 mA in I1 at ss_cold, because the PMOS mirror's pin sits 19 mV above vss, where the bench sink runs in triode (runs/corners.md).
+- The kit's MOS cards give the forward-biased gate edges no current. On the core before the gain step, those edges as kit diodes (an upper bound) raised the body current at ff_hot from 9.90 to 12.59 uA (`make gate_edges`, runs/gate_edges.md, not rerun).
+- Beside a CW blocker at 2.40 GHz a -60 dBm wanted tone at 2.44 GHz keeps its gain within 1 dB up to -15 dBm at tt and up to -25 dBm at ss_cold, where the starved fold expands it. That sweep is of the core at 6f0f9c7, before the gain step (`make blocker`, runs/blocker_tt.md and runs/blocker_ss_cold.md).
+- Off, the steering pair adds about 60 fF to the fold and 20 fF to the tank. With the coils searched again over both modes the high-gain S21 keeps 0.40 dB at tt and 0.38 dB at ss_cold, against 0.56 and 0.60 dB before the gain step.
+- `make predict` holds up to the level where that corner's sweep (runs/linearity_CORNER.md: ff_hot rerun after M2's gate pull-up was moved onto steer_b, the other four at 7d75b81, where their IIP3 lay within 0.06 dB of now) leaves its 3:1 line through -45 dBm by 1 dB, and refuses a higher one: -36.3 dBm per tone at tt, -31.3 at ss_cold, -27.0 at ss_hot, -37.6 at ff_cold and -34.0 at ff_hot.
+- Not rerun with the gain step drawn, and so of the core at 6f0f9c7: `make longtone`, `make blocker`, `make blocker_settle`, `make gate_edges`, `make junction_check`, `make power_model`, runs/wideband_k.md and runs/pex_compare.md.
+
 ## Records
 
 | command | what it records |
