@@ -14,9 +14,10 @@
 * gates, about 1.1 pF. Its pull-down is 16 um, because nfet_01v8_lvt has 524
 * kohm um at 0.57 V, slow and cold, a 40 ns time constant, and the switch to
 * low gain at ss, 0 C waits on it. pfet_01v8_lvt needs L 0.35 and has 82 kohm
-* um there, so 4 um is ample. About 25 fF on the pin. The second, from steer to
-* steer_b, is the pull-up's supply: 40 um of pfet_01v8_lvt, 3 kohm at ss, 0 C,
-* in series with the pull-up, and a 4 um pull-down that only holds steer_b.
+* um there, so 4 um is ample. About 45 fF on the pin, gate area and overlaps
+* by hand. The second, from steer to steer_b, is the pull-up's supply: 40 um
+* of pfet_01v8_lvt, 3 kohm at ss, 0 C, in series with the pull-up, and a 4 um
+* pull-down that only holds steer_b.
 xbn steer gain_low vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4
 xbp steer gain_low vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
 xcn steer_b steer vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
@@ -27,12 +28,13 @@ xcp steer_b steer vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8
 * series with Rgp (two 2 um res_high_po segments, about 5 kohm), lets no
 * current from it into the mirror. The pull-up's source is steer_b, not vdd:
 * in the high-gain mode steer_b is at vss, so the pull-up sees its gate 0.3 V
-* above its source, the gate2 side, and leaks under 1 nA. From vdd, with 0 V
-* of gate drive, it leaked 0.6 uA at ff, 70 C and 1.5 uA at fs, 70 C, more than
-* the pass passes with its source at iref_p (0.3 V there) and 0.33 V of drive,
-* and it lifted M2's gate to cut I2 by 28 % at ff_hot and by 96 % at fs_hot.
-* Back in the high-gain mode Cg2 returns from vdd to the mirror's level through
-* the pass's 17 kohm at tt (1700 kohm um at 0.47 V of drive) and Rgp.
+* above its source, the gate2 side, and leaks 0.2 nA at fs, 70 C. From vdd,
+* with 0 V of gate drive, it leaked 0.6 uA at ff, 70 C and 1.5 uA at fs, 70 C,
+* more than the pass passes with its source at iref_p (0.3 V there) and 0.33 V
+* of drive, and it lifted M2's gate to cut I2 by 28 % at ff_hot and by 96 % at
+* fs_hot. Back in the high-gain mode Cg2 returns from vdd to the mirror's
+* level through the pass's 17 kohm at tt (1700 kohm um at 0.47 V of drive) and
+* Rgp.
 xup gate2 steer steer_b vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4
 xpass iref_p steer feed vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20
 

@@ -280,6 +280,6 @@ After gain_low falls the testbench reads 0.95 to 1.28 us to within 0.5 dB, again
 `make crossings` on the core with the gain step read a high-gain S21 of -5.45 dB at fs_hot (fs, 0.63 V, 70 C, low passives), with I2 at 0.038 mA against 0.83 mA on the core before the gain step. At the corner ff_hot I2 had fallen from 0.90 to 0.65 mA and S21 from 7.92 to 7.67 dB, with every row still met (runs/corners.md at 7d75b81).
 
 - Cause: the pull-up, 20 um of pfet_01v8_lvt from vdd to M2's gate, is off with 0 V of gate drive in the high-gain mode. Alone at Vds 0.3 V it leaked 0.57 uA at ff, 70 C and 1.46 uA at fs, 70 C. The pass that ties M2's gate to the mirror has its source at iref_p, 0.30 V at those corners, so it has 0.33 V of drive and 0.3 V of back bias, and carries only 17 to 170 nA at 5 mV. The leakage won: at fs_hot M2's gate sat at 0.62 V against iref_p at 0.31 V (operating point of the power-up testbench, printed by hand).
-- Fix: the pull-up's source moved from vdd to steer_b, the output of a second inverter (40 um pfet_01v8_lvt, 4 um nfet_01v8_lvt), which is at vss in the high-gain mode. The pull-up then has its gate 0.3 V above its source and leaks under 1 nA, and M2's gate sits within 0.2 mV of iref_p at fs_hot. The pfet in series slowed the switch to low gain at ss_cold from 674 to 1030 ns, so the first inverter's pull-down was doubled to 16 um: 650 ns, drawn.
+- Fix: the pull-up's source moved from vdd to steer_b, the output of a second inverter (40 um pfet_01v8_lvt, 4 um nfet_01v8_lvt), which is at vss in the high-gain mode. The pull-up then has its gate 0.3 V above its source and leaks 0.2 nA at fs, 70 C, and M2's gate sits within 0.2 mV of iref_p at fs_hot. The pfet in series slowed the switch to low gain at ss_cold from 674 to 1030 ns, so the first inverter's pull-down was doubled to 16 um: 650 ns, drawn.
 - Extracted at the five corners (`make corners`): ff_hot I2 0.90 mA, S21 7.92 dB and step 10.88 dB; the other corners moved by under 0.05 dB. At fs_hot S21 is back to 7.12 dB (runs/crossings.md).
 

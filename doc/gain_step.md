@@ -51,6 +51,6 @@ An output-side step leaves M1's gate swing as it is, about 230 mV peak to peak b
 | steer_b (second inverter's output, the pull-up's source) | vdd | vss | 3 kohm at ss_cold through the 40 um pfet, in series with the pull-up |
 | M2's gate (Cg2 and M2, about 7 pF) | vdd through the 20 um pull-up from steer_b | the mirror, through the 100 um pass and Rgp (two 2 um segments) | no current in the low-gain mode, and about 22 kohm back to the mirror at tt |
 
-The pass sits in series with Rgp, so that the pull-up holds M2's gate with leakage alone. A first cut put the pass across Rgp, which is about 20 kohm of res_high_po and not the 110 kohm we had assumed, and M2's gate then sat at 0.42 V at ss_cold, with M2 still conducting (doc/failures.md). The pull-up takes its source from steer_b, not from vdd, so that in the high-gain mode its gate sits 0.3 V above its source and it leaks under 1 nA. From vdd it leaked 0.6 uA at ff, 70 C and 1.5 uA at fs, 70 C with 0 V of drive, more than the pass carries with its source at iref_p (0.3 V there), and it cut I2 by 28 % at ff_hot and by 96 % at the crossing fs_hot (doc/failures.md).
+The pass sits in series with Rgp, so that the pull-up holds M2's gate with leakage alone. A first cut put the pass across Rgp, which is about 20 kohm of res_high_po and not the 110 kohm we had assumed, and M2's gate then sat at 0.42 V at ss_cold, with M2 still conducting (doc/failures.md). The pull-up takes its source from steer_b, not from vdd, so that in the high-gain mode its gate sits 0.3 V above its source and it leaks 0.2 nA at fs, 70 C. From vdd it leaked 0.6 uA at ff, 70 C and 1.5 uA at fs, 70 C with 0 V of drive, more than the pass carries with its source at iref_p (0.3 V there), and it cut I2 by 28 % at ff_hot and by 96 % at the crossing fs_hot (doc/failures.md).
 
 Going to low gain takes at most 650 ns (ss_cold), where the first inverter's pull-down is slowest. The return to high gain reads 0.95 to 1.28 us, and at ff_cold and ff_hot the gain is still 0.30 and 0.27 dB short at the end of the 1.5 us record, because Cg2 must come back 0.45 V from vdd through a pass that saturates near 3 uA with 0.45 V of drive. A pfet pass beside it mended the fast corners but not ss_cold (runs/gain_step_attempts.md), and the gap beside the pass has no room for it. The radio should allow more than 1.5 us after gain_low falls at fast corners.
