@@ -3,19 +3,23 @@ import sys
 
 from clinicfold import cli
 
-LINE = re.compile(r"^blocker (\S+) blocker=(-?[\d.]+): (.*)$")
+# signoff names the swept parameters in alphabetical order, blocker before gain_low
+LINE = re.compile(r"^blocker (\S+) blocker=(-?[\d.]+)(?: gain_low=([\d.]+))?: (.*)$")
 FIGURES = ("gain_change_db", "wanted_gain_db", "blocker_out_dbm")
 
 
-def read_sweep(text, corner, levels):
-    """Blocker level against the blocker bench's figures, from the lines of `signoff sim --at blocker=...`."""
+def read_sweep(text, corner, levels, gain_low=0):
+    """Blocker level against the blocker bench's figures, from the lines of `signoff sim --at blocker=...`.
+
+    A line without gain_low is of the high-gain mode, the deck's default.
+    """
     points = {}
     for line in text.splitlines():
         match = LINE.match(line.strip())
-        if not match or match.group(1) != corner:
+        if not match or match.group(1) != corner or float(match.group(3) or 0) != gain_low:
             continue
         try:
-            values = dict(pair.split("=") for pair in match.group(3).split(", "))
+            values = dict(pair.split("=") for pair in match.group(4).split(", "))
             points[float(match.group(2))] = {name: float(values[name]) for name in FIGURES}
         except (KeyError, ValueError) as error:
             raise ValueError(f"unreadable blocker line: {line.strip()}") from error
@@ -41,11 +45,12 @@ def main():
     parser.add_argument("log")
     parser.add_argument("--corner", required=True)
     parser.add_argument("--levels", required=True, help="the blocker levels that were run, comma-separated, in dBm")
+    parser.add_argument("--gain-low", type=int, choices=(0, 1), default=0, help="1 reads the low-gain mode's lines")
     args = parser.parse_args()
     levels = [float(level) for level in args.levels.split(",")]
     with open(args.log) as handle:
         text = handle.read()
-    sys.stdout.write(report(read_sweep(text, args.corner, levels)))
+    sys.stdout.write(report(read_sweep(text, args.corner, levels, args.gain_low)))
 
 
 if __name__ == "__main__":

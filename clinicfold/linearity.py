@@ -7,24 +7,37 @@ import numpy as np
 
 from clinicfold import cli
 
-LINE = re.compile(r"^twotone (\S+) pin=(-?[\d.]+): (.*)$")
+# signoff names the swept parameters in alphabetical order, gain_low before pin
+LINE = re.compile(r"^twotone (\S+) (?:gain_low=([\d.]+) )?pin=(-?[\d.]+): (.*)$")
 
 
 def read_sweep(text):
     """Input level against the two-tone figures, from the lines of `signoff sim --at pin=...`."""
     points = {}
+    modes = set()
     for line in text.splitlines():
         match = LINE.match(line.strip())
         if not match:
             continue
-        values = dict(pair.split("=") for pair in match.group(3).split(", "))
+        modes.add(float(match.group(2) or 0))
+        values = dict(pair.split("=") for pair in match.group(4).split(", "))
         try:
-            points[float(match.group(2))] = {name: float(values[name]) for name in ("iip3_dbm", "fund_dbm", "im3_dbm")}
+            points[float(match.group(3))] = {name: float(values[name]) for name in ("iip3_dbm", "fund_dbm", "im3_dbm")}
         except (KeyError, ValueError) as error:
             raise ValueError(f"unreadable two-tone line: {line.strip()}") from error
+    if len(modes) > 1:
+        raise ValueError("the sweep mixes both gain modes")
     if len(points) < 3:
         raise ValueError(f"the sweep holds {len(points)} levels, at least 3 are needed")
     return dict(sorted(points.items()))
+
+
+def sweep_mode(text):
+    """gain_low of the sweep's lines, 0 where they name none."""
+    modes = {float(match.group(2) or 0) for match in map(LINE.match, (line.strip() for line in text.splitlines())) if match}
+    if len(modes) != 1:
+        raise ValueError(f"the sweep must hold one gain mode, it holds gain_low {sorted(modes)}")
+    return int(modes.pop())
 
 
 def sweep_corner(text):
@@ -98,8 +111,9 @@ def read_record(path):
     return dict(sorted(points.items()))
 
 
-def report(points, corner):
-    lines = [f"# Two-tone level sweep at {corner}", "",
+def report(points, corner, gain_low=0):
+    title = f"# Two-tone level sweep at {corner}" + (", low-gain mode" if gain_low else "")
+    lines = [title, "",
              "| Pin per tone (dBm) | fundamental out (dBm) | larger IM3 out (dBm) | IIP3 (dBm) |", "|---|---|---|---|"]
     lines += [f"| {level:g} | {p['fund_dbm']:.2f} | {p['im3_dbm']:.2f} | {p['iip3_dbm']:.2f} |" for level, p in points.items()]
     lines += ["", "| from (dBm) | to (dBm) | fundamental slope | IM3 slope |", "|---|---|---|---|"]
@@ -122,13 +136,16 @@ def main():
     parser = cli.Parser(prog="clinicfold.linearity")
     parser.add_argument("log")
     parser.add_argument("--levels", type=int, required=True, help="number of input levels the sweep ran")
+    parser.add_argument("--gain-low", type=int, choices=(0, 1), default=0, help="the gain mode that the sweep ran")
     args = parser.parse_args()
     with open(args.log) as handle:
         text = handle.read()
     points = read_sweep(text)
     if len(points) != args.levels:
         raise ValueError(f"{args.log}: {len(points)} levels were read, {args.levels} were run")
-    sys.stdout.write(report(points, sweep_corner(text)))
+    if sweep_mode(text) != args.gain_low:
+        raise ValueError(f"{args.log}: the sweep ran gain_low={sweep_mode(text)}, not {args.gain_low}")
+    sys.stdout.write(report(points, sweep_corner(text), args.gain_low))
 
 
 if __name__ == "__main__":

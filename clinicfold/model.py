@@ -2,6 +2,7 @@ import itertools
 import json
 import math
 import os
+import re
 import subprocess
 from dataclasses import dataclass, field
 
@@ -18,8 +19,11 @@ F2 = 2.46e9
 
 # CONTROL VOLTAGES
 # Each device's current and charges are polynomials in three voltages taken
-# from its source. The order here is the order of every control vector.
-CONTROLS = ("vgs1", "vbs1", "vds1", "vsg2", "vsb2", "vsd2")
+# from its source. The order here is the order of every control vector. The
+# steering pair (t to the tank, d to vss) shares its gate, source and well, and
+# each of its devices keeps its own three axes.
+CONTROLS = ("vgs1", "vbs1", "vds1", "vsg2", "vsb2", "vsd2",
+            "vsgt", "vsbt", "vsdt", "vsgd", "vsbd", "vsdd")
 
 # Unit currents injected into the amplifier's network, each from one device
 # terminal into that device's source
@@ -30,19 +34,22 @@ INJECTIONS = {
     "d2": ("tank", "fold"),
     "g2": ("gate2", "fold"),
     "b2": ("nw", "fold"),
+    "gs": ("steer", "fold"),
     "s0": ("src", "0"),
     "f0": ("fold", "0"),
     "t0": ("tank", "0"),
 }
 
-PROBES = ("rf_pad", "src", "fold", "gate2", "tank", "pw", "nw", "rf_out")
+PROBES = ("rf_pad", "src", "fold", "gate2", "tank", "pw", "nw", "steer", "rf_out")
 
 
 def control_vector(v):
     """Control voltages from the node voltages of PROBES."""
     return np.array([
         v["rf_pad"] - v["src"], v["pw"] - v["src"], v["fold"] - v["src"],
-        v["fold"] - v["gate2"], v["fold"] - v["nw"], v["fold"] - v["tank"]])
+        v["fold"] - v["gate2"], v["fold"] - v["nw"], v["fold"] - v["tank"],
+        v["fold"] - v["steer"], v["fold"] - v["nw"], v["fold"] - v["tank"],
+        v["fold"] - v["steer"], v["fold"] - v["nw"], v["fold"]])
 
 
 # TAYLOR TENSORS
@@ -209,27 +216,36 @@ def _wrdata(path, complex_values):
 def amplifier_netlist(root):
     """spice/lna.spice as a subcircuit with its inner nets brought out.
 
-    gate2 is a net inside lna_core, so it is added to the core's ports too.
+    gate2 and steer are nets inside lna_core, so they are added to the core's
+    ports too.
     """
     text = open(os.path.join(root, "spice", "lna.spice")).read()
     head = ".subckt lna rf_in rf_out vdd vss iref_n iref_p gain_low"
     core = "xcore rf_pad rf_out vdd vss iref_n iref_p gain_low src fold tank pw nw tapn tapp lna_core"
     if head not in text or ".ends lna" not in text or core not in text:
         raise RuntimeError("spice/lna.spice: the lna subcircuit or its core instance was not found")
-    body = text.split(head, 1)[1].split(".ends lna", 1)[0].replace(core, core[:-9] + " gate2 lna_core")
-    return f"{head} rf_pad src fold tank pw nw gate2{body}.ends lna\n"
+    body = text.split(head, 1)[1].split(".ends lna", 1)[0].replace(core, core[:-9] + " gate2 steer lna_core")
+    return f"{head} rf_pad src fold tank pw nw gate2 steer{body}.ends lna\n"
+
+
+# The extracted core names the steering pair's gate net after its schematic
+# instance, xstep/steer
+STEER_NET = "xstep_steer"
 
 
 def core_netlist(netlist):
-    """The cells' netlist with gate2 added to lna_core's ports."""
+    """The cells' netlist with gate2 and the pair's gate added to lna_core's ports."""
     text = open(netlist).read()
     head = ".subckt lna_core rf_pad rf_out vdd vss iref_n iref_p gain_low src fold tank pw nw tapn tapp"
     if text.count(head) != 1:
         raise RuntimeError(f"{netlist}: lna_core's port line was not found once")
-    return text.replace(head, head + " gate2")
+    core = text.split(head, 1)[1].split(".ends lna_core", 1)[0]
+    if not re.search(rf"\s{STEER_NET}\s", core):
+        raise RuntimeError(f"{netlist}: lna_core has no net {STEER_NET}, the steering pair's gate")
+    return text.replace(head, head + f" gate2 {STEER_NET}")
 
 
-def network_deck(root, header, frequencies_source, frequencies_injection, scale=None):
+def network_deck(root, header, frequencies_source, frequencies_injection, gain_low=0):
     probes = " ".join(f"v({name})" for name in PROBES)
     lines = [
         "altermod xlna.xwells.xdpw:diodeint rs = 0",
@@ -259,10 +275,10 @@ def network_deck(root, header, frequencies_source, frequencies_injection, scale=
 vdd vdd 0 {{vdd}}
 vbench supply 0 {{vdd}}
 xrefs supply iref_n iref_p bench_refs
-.param gain_low=0
+.param gain_low={gain_low}
 vcontrol control 0 {{(1-gain_low)*vdd}}
 xcontrol supply control gain_low bench_inverter
-xlna rf_in rf_out vdd 0 iref_n iref_p gain_low rf_pad src fold tank pw nw gate2 lna
+xlna rf_in rf_out vdd 0 iref_n iref_p gain_low rf_pad src fold tank pw nw gate2 steer lna
 vin emf 0 dc 0 ac 1
 rsource emf rf_in 50
 rload rf_out 0 50
@@ -271,13 +287,13 @@ rload rf_out 0 50
 """ + "\n".join(lines) + "\n.endc\n.end\n"
 
 
-def run_network(folder, root, header, netlist, f1=F1, f2=F2):
-    """Operating point and network functions of the whole amplifier."""
+def run_network(folder, root, header, netlist, gain_low=0, f1=F1, f2=F2):
+    """Operating point and network functions of the whole amplifier in one gain mode."""
     with open(os.path.join(folder, "network_cells.spice"), "w") as handle:
         handle.write(core_netlist(netlist))
     source = [F0, f1, f2]
     injection = [f2 - f1, 2 * f1, 2 * f2, f1 + f2, 2 * f1 - f2, 2 * f2 - f1, F0]
-    _ngspice(folder, "network.sp", network_deck(root, header, source, injection))
+    _ngspice(folder, "network.sp", network_deck(root, header, source, injection, gain_low))
 
     values = _wrdata(os.path.join(folder, "op.txt"), False)[0]
     operating = dict(zip(PROBES + ("i_vdd", "i_vbench"), values))
@@ -330,14 +346,20 @@ def finger_line(line):
     return " ".join(nodes + [f"{name}={value}" for name, value in parameters.items()])
 
 
-def finger_netlist(text, cell="rf_pair"):
-    """The netlist text with every multi-finger device of one cell written as fingers."""
+def joined_lines(text):
+    """The lines of a netlist with each continuation line joined to its card."""
     lines = []
     for line in text.splitlines():
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:].strip()
         else:
             lines.append(line)
+    return lines
+
+
+def finger_netlist(text, cell="rf_pair"):
+    """The netlist text with every multi-finger device of one cell written as fingers."""
+    lines = joined_lines(text)
     inside = False
     found = False
     for index, line in enumerate(lines):
@@ -353,39 +375,92 @@ def finger_netlist(text, cell="rf_pair"):
     return "\n".join(lines) + "\n"
 
 
+# STEERING PAIR
+# The pair's two devices are taken from the gain_step cell by name, with the
+# drain of each on a net of its own, so that a sweep or a noise lead of one
+# sees nothing of the other or of M2.
+
+PAIR = {"xmt": ("tank", "drain_t"), "xmd": ("vss", "drain_d")}
+
+
+def steering_netlist(text, cell="gain_step"):
+    """A subcircuit steering_pair (fold steer drain_t drain_d nw) of the pair in cell, as fingers."""
+    inside = False
+    devices = {}
+    for line in joined_lines(text):
+        words = line.split()
+        if [word.lower() for word in words[:2]] == [".subckt", cell]:
+            inside = True
+        elif words[:1] and words[0].lower() == ".ends":
+            inside = False
+        elif inside and words and words[0].lower() in PAIR:
+            name = words[0].lower()
+            drain, net = PAIR[name]
+            if words[1:5] != [drain, "steer", "fold", "nw"]:
+                raise ValueError(f"{cell}: {words[0]} connects {' '.join(words[1:5])}, "
+                                 f"not {drain} steer fold nw")
+            devices[name] = finger_line(" ".join([words[0], net] + words[2:]))
+    missing = [name for name in PAIR if name not in devices]
+    if missing:
+        raise ValueError(f"the netlist holds no {' or '.join(missing)} in a subcircuit {cell}")
+    return "\n".join([".subckt steering_pair fold steer drain_t drain_d nw", *devices.values(),
+                      ".ends steering_pair", ""])
+
+
 def write_fingers(folder, netlist):
     path = os.path.join(folder, "finger_cells.spice")
+    text = open(netlist).read()
     with open(path, "w") as handle:
-        handle.write(finger_netlist(open(netlist).read()))
+        handle.write(finger_netlist(text) + steering_netlist(text))
     return path
 
 
 # BLOCK SWEEPS
-# rf_pair is held at the amplifier's operating point by ideal sources, and three
-# terminal voltages of one device step over a 7 x 7 x 7 grid of 10 mV around it.
-# A fifth-order fit over +-30 mV gives the second and third derivatives.
+# rf_pair and the steering pair are held at the amplifier's operating point by
+# ideal sources, and three terminal voltages of one device step over a 7 x 7 x 7
+# grid of 10 mV around it. A fifth-order fit over +-30 mV gives the second and
+# third derivatives. Every device is swept in both gain modes, at that mode's
+# operating point, so the devices that are off carry their charges and
+# junctions.
 
 STEP = 0.01
 HALF = 3
 FIT_ORDER = 5
 QUANTITIES = ("id", "qg", "qd", "qb", "ibs", "ibd", "capbs", "capbd", "cgs", "cgd", "cgso", "cgdo")
 
+# Each device's drain, gate and bulk inject through one of INJECTIONS with a
+# sign. Md's drain is vss, the reverse of f0.
 DEVICES = {
     "m1": {"instance": "m.xpair.xm1.msky130_fd_pr__nfet_01v8_lvt",
-           "swept": ("gate", "pw", "fold"), "sign": 1, "axes": (0, 1, 2)},
+           "swept": ("gate", "pw", "fold"), "sign": 1, "axes": (0, 1, 2),
+           "drain": ("d1", 1), "gate": ("g1", 1), "bulk": ("b1", 1)},
     "m2": {"instance": "m.xpair.xm2.msky130_fd_pr__pfet_01v8",
-           "swept": ("gate2", "nw", "tank"), "sign": -1, "axes": (3, 4, 5)},
+           "swept": ("gate2", "nw", "tank"), "sign": -1, "axes": (3, 4, 5),
+           "drain": ("d2", 1), "gate": ("g2", 1), "bulk": ("b2", 1)},
+    "mt": {"instance": "m.xsteer.xmt.msky130_fd_pr__pfet_01v8_lvt",
+           "swept": ("steer", "nw", "drain_t"), "sign": -1, "axes": (6, 7, 8),
+           "drain": ("d2", 1), "gate": ("gs", 1), "bulk": ("b2", 1)},
+    "md": {"instance": "m.xsteer.xmd.msky130_fd_pr__pfet_01v8_lvt",
+           "swept": ("steer", "nw", "drain_d"), "sign": -1, "axes": (9, 10, 11),
+           "drain": ("f0", -1), "gate": ("gs", 1), "bulk": ("b2", 1)},
 }
-TERMINALS = ("gate", "src", "fold", "gate2", "tank", "pw", "nw")
+TERMINALS = ("gate", "src", "fold", "gate2", "tank", "pw", "nw", "steer", "drain_t", "drain_d")
+BLOCKS = ("xpair gate src fold gate2 tank pw nw 0 rf_pair", "xsteer fold steer drain_t drain_d nw steering_pair")
+
+
+def terminal_bias(operating):
+    """Voltage of every block terminal at the amplifier's operating point."""
+    nodes = {"gate": "rf_pad", "drain_t": "tank"}
+    return {name: 0.0 if name == "drain_d" else operating[nodes.get(name, name)] for name in TERMINALS}
 
 
 def sweep_deck(header, netlist, operating, device):
     spec = DEVICES[device]
     first, second, third = spec["swept"]
-    bias = {name: operating["rf_pad" if name == "gate" else name] for name in TERMINALS}
+    bias = terminal_bias(operating)
     lines = ["clinicfold model block sweep", f".include {os.path.abspath(header)}", f".include {os.path.abspath(netlist)}"]
     lines += [f"v{name} {name} 0 {bias[name]:.9g}" for name in TERMINALS]
-    lines += ["xpair gate src fold gate2 tank pw nw 0 rf_pair", ".control"]
+    lines += [*BLOCKS, ".control"]
     saved = " ".join(f"@{spec['instance']}[{quantity}]" for quantity in QUANTITIES)
     lines.append(f"save {saved}")
     span = HALF * STEP
@@ -440,8 +515,8 @@ def device_elements(device, grid):
     fits = {}
     for index, quantity in enumerate(QUANTITIES):
         coefficients = polynomial_fit(grid[index])
-        # M2 is swept by its gate, well and drain, so each order of its
-        # source-referred voltages takes the sign (-1)^order
+        # a PMOS device is swept by its gate, well and drain, so each order
+        # of its source-referred voltages takes the sign (-1)^order
         fits[quantity] = {p: value * spec["sign"] ** sum(p) for p, value in coefficients.items()}
 
     # ngspice reports the PMOS terminal charges with the NMOS sign
@@ -449,11 +524,18 @@ def device_elements(device, grid):
     if fits["qg"][(1, 0, 0)] * (1 if nmos else -1) < 0:
         charge_sign = -1.0
 
-    drain, gate, bulk = ("d1", "g1", "b1") if nmos else ("d2", "g2", "b2")
-    elements = [Element(f"{device}.id", "i", *symmetric_tensors(fits["id"], axes), {drain: 1 if nmos else -1})]
-    for quantity, injection in (("qg", gate), ("qd", drain), ("qb", bulk)):
+    def injected(**terminals):
+        """Injection weights of a current into the named terminals, out of the source."""
+        total = {}
+        for terminal, weight in terminals.items():
+            name, sign = spec[terminal]
+            total[name] = total.get(name, 0) + sign * weight
+        return total
+
+    elements = [Element(f"{device}.id", "i", *symmetric_tensors(fits["id"], axes), injected(drain=1 if nmos else -1))]
+    for quantity, terminal in (("qg", "gate"), ("qd", "drain"), ("qb", "bulk")):
         scaled = {p: charge_sign * value for p, value in fits[quantity].items()}
-        elements.append(Element(f"{device}.{quantity}", "q", *symmetric_tensors(scaled, axes), {injection: 1}))
+        elements.append(Element(f"{device}.{quantity}", "q", *symmetric_tensors(scaled, axes), injected(**{terminal: 1})))
 
     # Junctions: the source junction's forward voltage is the body-source
     # voltage (M1) or the source-body voltage (M2), the drain junction's that
@@ -462,11 +544,11 @@ def device_elements(device, grid):
     if nmos:
         source_forward, source_direction = second, {axes[1]: 1}
         drain_forward, drain_direction = second - third, {axes[1]: 1, axes[2]: -1}
-        source_weights, drain_weights = {bulk: 1}, {bulk: 1, drain: -1}
+        source_weights, drain_weights = injected(bulk=1), injected(bulk=1, drain=-1)
     else:
         source_forward, source_direction = -second, {axes[1]: 1}
         drain_forward, drain_direction = -second + third, {axes[1]: 1, axes[2]: -1}
-        source_weights, drain_weights = {bulk: -1}, {bulk: -1, drain: 1}
+        source_weights, drain_weights = injected(bulk=-1), injected(bulk=-1, drain=1)
     index = {quantity: QUANTITIES.index(quantity) for quantity in QUANTITIES}
     for label, forward, direction, weights in (
             ("bs", source_forward, source_direction, source_weights),
@@ -481,33 +563,35 @@ def device_elements(device, grid):
 
 
 # NOISE
-# rf_pair is held at the operating point as for the sweeps, and each device's
-# channel noise is read as the drop across a milliohm in its source (M1) or
-# drain (M2) lead. The coils' and the board part's loss resistors are taken
-# from the netlist; every other resistor and device of the core is left out.
+# The blocks are held at the operating point as for the sweeps, and each
+# device's channel noise is read as the drop across a milliohm in a lead that
+# carries its channel alone: M1's source, M2's drain and each steering drain.
+# The coils' and the board part's loss resistors are taken from the netlist;
+# every other resistor and device of the core is left out.
 
 SENSE = 1e-3
+NOISE_LEADS = {"m1": "src", "m2": "tank", "mt": "drain_t", "md": "drain_d"}
 
 
 def noise_deck(header, netlist, operating):
-    bias = {name: operating["rf_pad" if name == "gate" else name] for name in TERMINALS}
+    bias = terminal_bias(operating)
     lines = ["clinicfold model block noise", f".include {os.path.abspath(header)}", f".include {os.path.abspath(netlist)}"]
     for name in TERMINALS:
-        node = {"src": "src_lead", "tank": "tank_lead"}.get(name, name)
+        node = f"{name}_lead" if name in NOISE_LEADS.values() else name
         lines.append(f"v{name} {node} 0 {bias[name]:.9g}" + (" ac 1" if name == "gate" else ""))
-    lines += [f"rsrc src src_lead {SENSE:g} noisy=0", f"rtank tank tank_lead {SENSE:g} noisy=0",
-              "xpair gate src fold gate2 tank pw nw 0 rf_pair", ".control"]
-    for plot, node in ((1, "src"), (2, "tank")):
+    lines += [f"r{node} {node} {node}_lead {SENSE:g} noisy=0" for node in NOISE_LEADS.values()]
+    lines += [*BLOCKS, ".control"]
+    for plot, node in enumerate(NOISE_LEADS.values(), 1):
         lines += [f"noise v({node}) vgate lin 1 {F0:g} {F0:g}", f"setplot noise{plot}",
                   f"wrdata noise_{node}.txt onoise_spectrum"]
     return "\n".join(lines + [".endc", ".end", ""])
 
 
 def run_noise(folder, header, netlist, operating):
-    """Channel noise current densities of M1 and M2 in A^2/Hz."""
+    """Channel noise current densities of every swept device in A^2/Hz."""
     _ngspice(folder, "noise.sp", noise_deck(header, netlist, operating))
     densities = {}
-    for device, node in (("m1", "src"), ("m2", "tank")):
+    for device, node in NOISE_LEADS.items():
         rows = _wrdata(os.path.join(folder, f"noise_{node}.txt"), False)
         densities[device] = float(rows[0, 0]) ** 2 / SENSE ** 2
     return densities
@@ -540,10 +624,8 @@ def noise_figure(network, densities, losses, temperature):
     gain = abs(network.source[key][1])
     source = 4 * BOLTZMANN * T0 * RS * gain ** 2
     kt = 4 * BOLTZMANN * (temperature + 273.15)
-    added = {
-        "m1": densities["m1"] * abs(network.injection["d1"][key][1]) ** 2,
-        "m2": densities["m2"] * abs(network.injection["d2"][key][1]) ** 2,
-    }
+    added = {device: densities[device] * abs(network.injection[DEVICES[device]["drain"][0]][key][1]) ** 2
+             for device in DEVICES}
     # the gate coil and the board part sit in the source loop, so their noise
     # reaches rf_out as the source's does; the others shunt src, fold and tank
     for node, injection in (("board", None), ("src", "s0"), ("vdd", "f0"), ("tank", "t0")):
@@ -585,9 +667,9 @@ def wiring_capacitance(netlist, net, other=None):
 # FIT AND PREDICTION
 
 
-def fit(folder, root, header, netlist, temperature):
-    """Every model parameter at one corner, as a flat dictionary."""
-    operating, network = run_network(folder, root, header, netlist)
+def fit(folder, root, header, netlist, temperature, gain_low=0):
+    """Every model parameter at one corner and gain mode, as a flat dictionary."""
+    operating, network = run_network(folder, root, header, netlist, gain_low)
     fingers = write_fingers(folder, netlist)
     elements = []
     parameters = {}
@@ -621,9 +703,9 @@ def fit(folder, root, header, netlist, temperature):
         "nf_db": nf,
         "iip3_dbm": iip3_dbm(network, elements),
         "iip3_channels_dbm": iip3_dbm(network, [e for e in elements if e.name.endswith(".id")]),
-        "noise_m1_pa2": densities["m1"] * 1e24,
-        "noise_m2_pa2": densities["m2"] * 1e24,
+        "gain_low": gain_low,
     })
+    parameters.update({f"noise_{device}_pa2": density * 1e24 for device, density in densities.items()})
     return parameters, network, elements, operating
 
 
@@ -651,7 +733,7 @@ def predict(parameters, pin_dbm, bandwidth):
 # The model's own run of the two-tone bench's deck on the same netlist
 
 
-def twotone_deck(root, header, netlist):
+def twotone_deck(root, header, netlist, gain_low=0):
     deck = open(os.path.join(root, "benches", "twotone.sp")).read()
     amplifier = open(os.path.join(root, "spice", "lna.spice")).read()
     includes = [line for line in amplifier.splitlines() if line.startswith(".include")]
@@ -666,12 +748,15 @@ def twotone_deck(root, header, netlist):
         f".include {os.path.join(root, 'spice', 'coil.spice')}",
         f".include {os.path.join(root, 'spice', 'wells.spice')}", amplifier, ""])
     deck = deck.replace(".include ../spice/lna.spice\n", cells)
+    if deck.count(".param gain_low=0\n") != 1:
+        raise RuntimeError("benches/twotone.sp: '.param gain_low=0' not found once")
+    deck = deck.replace(".param gain_low=0\n", f".param gain_low={gain_low}\n")
     return deck.replace(".include refs.spice\n", f".include {os.path.join(root, 'benches', 'refs.spice')}\n")
 
 
-def run_twotone(folder, root, header, netlist, pin_dbm=-45.0):
+def run_twotone(folder, root, header, netlist, gain_low=0, pin_dbm=-45.0):
     from clinicfold import rawfile, twotone
-    _ngspice(folder, "twotone.sp", twotone_deck(root, header, netlist))
+    _ngspice(folder, "twotone.sp", twotone_deck(root, header, netlist, gain_low))
     path = os.path.join(folder, "twotone.raw")
     vectors = rawfile.read_raw(path)
     time = rawfile.vector(vectors, "time", path)
@@ -697,11 +782,24 @@ def _environment():
     return {name: os.environ[name] for name in names}
 
 
+def gain_mode(text):
+    """gain_low as signoff sets it (SIGNOFF_GAIN_LOW), 0 or 1."""
+    try:
+        value = float(text)
+    except ValueError:
+        value = None
+    if value not in (0.0, 1.0):
+        raise ValueError(f"gain_low must be 0 or 1, got {text!r}")
+    return int(value)
+
+
 def bench(args):
     env = _environment()
     root = os.getcwd()
     folder = env["SIGNOFF_DIR"]
-    parameters, *_ = fit(folder, root, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], float(env["SIGNOFF_TEMP"]))
+    gain_low = gain_mode(os.environ.get("SIGNOFF_GAIN_LOW", "0"))
+    parameters, *_ = fit(folder, root, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], float(env["SIGNOFF_TEMP"]),
+                         gain_low)
     parameters["corner"] = env["SIGNOFF_CORNER"]
     figures = {
         "s21_model_db": parameters["s21_db"],
@@ -710,7 +808,7 @@ def bench(args):
         "sfdr_db": sfdr_db(parameters["iip3_dbm"], parameters["nf_db"], args.bandwidth),
     }
     if os.environ.get("SIGNOFF_TRANSIENT", "1") not in ("0", "0.0"):
-        twotone_dbm = run_twotone(folder, root, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
+        twotone_dbm = run_twotone(folder, root, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], gain_low)
         parameters["iip3_twotone_dbm"] = twotone_dbm
         figures["iip3_twotone_dbm"] = twotone_dbm
         figures["iip3_error_db"] = iip3_error_db(parameters["iip3_dbm"], twotone_dbm)
@@ -720,10 +818,11 @@ def bench(args):
 
 
 COLUMNS = (
-    "corner", "s21_db", "nf_db", "iip3_dbm", "iip3_channels_dbm",
+    "corner", "gain_low", "s21_db", "nf_db", "iip3_dbm", "iip3_channels_dbm",
     "i_m1_ma", "gm_m1_ms", "gmb_m1_ms", "gds_m1_ms", "g2_m1", "g3_m1", "cgs_m1_ff", "cgd_m1_ff",
     "i_m2_ma", "gm_m2_ms", "gmb_m2_ms", "gds_m2_ms", "g2_m2", "g3_m2", "cgs_m2_ff", "cgd_m2_ff",
-    "noise_m1_pa2", "noise_m2_pa2",
+    "i_mt_ma", "gm_mt_ms", "gmb_mt_ms", "i_md_ma", "gm_md_ms", "gmb_md_ms",
+    "noise_m1_pa2", "noise_m2_pa2", "noise_mt_pa2", "noise_md_pa2",
     "c_rf_pad_wiring_ff", "c_src_wiring_ff", "c_fold_wiring_ff", "c_tank_wiring_ff", "c_fold_tank_ff")
 
 
@@ -735,6 +834,8 @@ def table(args):
         missing = [name for name in COLUMNS if name not in parameters]
         if missing:
             raise ValueError(f"{path}: no {', '.join(missing)}")
+        if parameters.get("gain_low") != args.gain_low:
+            raise ValueError(f"{path}: a fit of gain_low={parameters.get('gain_low')}, not {args.gain_low}")
         rows.append(parameters)
     if not rows:
         raise ValueError("no fits given")
@@ -781,25 +882,36 @@ def _number(name, text):
     return value
 
 
+# Each gain mode has its own fits and level sweeps, named with this suffix
+GAIN_SUFFIX = {"high": "", "low": "_low_gain"}
+
+
 def predict_command(args):
+    if args.gain not in GAIN_SUFFIX:
+        raise ValueError(f"GAIN must be high or low, got {args.gain!r}")
     pin = _number("PIN", args.pin)
     bandwidth = _number("BW", args.bw)
     if bandwidth <= 0:
         raise ValueError(f"BW must be positive, got {args.bw!r}")
-    rows = read_table(args.table)
+    suffix = GAIN_SUFFIX[args.gain]
+    path = args.table.format(gain=suffix)
+    rows = read_table(path)
     if args.corner not in rows:
-        raise ValueError(f"unknown corner {args.corner!r}; {args.table} holds {', '.join(rows)}")
-    # Above the level where the extracted sweep leaves its 3:1 line by 1 dB
-    # the cubic model no longer describes the amplifier.
+        raise ValueError(f"unknown corner {args.corner!r}; {path} holds {', '.join(rows)}")
+    if rows[args.corner].get("gain_low", 0) != (args.gain == "low"):
+        raise ValueError(f"{path} holds fits of the other gain mode")
+    # Above the level where the extracted sweep of this mode leaves its 3:1
+    # line by 1 dB the cubic model no longer describes the amplifier.
     from clinicfold import linearity
-    record = args.linearity.format(corner=args.corner)
+    record = args.linearity.format(corner=args.corner, gain=suffix)
     highest, crossed = linearity.departure(linearity.read_record(record))
     if pin > highest:
         where = "leaves its 3:1 line by 1 dB" if crossed else "ends, still within 1 dB of its 3:1 line"
         raise ValueError(f"PIN {pin:g} dBm per tone lies above {highest:.1f} dBm, where the two-tone sweep "
-                         f"at {args.corner} {where} ({record}); the model holds only below it")
+                         f"of the {args.gain}-gain mode at {args.corner} {where} ({record}); "
+                         "the model holds only below it")
     figures = predict(rows[args.corner], pin, bandwidth)
-    print(f"model at {args.corner}, {pin:g} dBm per tone, {bandwidth:g} Hz ({args.table})")
+    print(f"model at {args.corner}, {args.gain}-gain mode, {pin:g} dBm per tone, {bandwidth:g} Hz ({path})")
     cli.report(**figures)
 
 
@@ -811,13 +923,15 @@ def main():
     run.set_defaults(action=bench)
     collect = commands.add_parser("table", help="a Markdown table of fitted parameters")
     collect.add_argument("fits", nargs="*")
+    collect.add_argument("--gain-low", type=int, choices=(0, 1), default=0, help="the gain mode of every fit")
     collect.set_defaults(action=table)
     figures = commands.add_parser("predict", help="gain, noise floor, IIP3, IM3 and SFDR")
     figures.add_argument("--pin", default="")
     figures.add_argument("--bw", default="")
     figures.add_argument("--corner", default="tt")
-    figures.add_argument("--table", default="runs/model.md")
-    figures.add_argument("--linearity", default="runs/linearity_{corner}.md")
+    figures.add_argument("--gain", default="high", help="high or low")
+    figures.add_argument("--table", default="runs/model{gain}.md")
+    figures.add_argument("--linearity", default="runs/linearity_{corner}{gain}.md")
     figures.set_defaults(action=predict_command)
     args = parser.parse_args()
     args.action(args)

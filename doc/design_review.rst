@@ -203,5 +203,5 @@ and that the item is listed in ``signoff/pending``.
    * - R36
      - The blocker figures came from hand runs, and after re-centring a -25 dBm blocker was expected to fold about 0.6 mA against 0.44 mA of I2.
      - Serious
-     - The blocker testbench is recorded from -35 to -10 dBm at tt and ss_cold. On the re-centred core the folded peak at -25 dBm is about 0.55 mA against 0.63 mA of I2 at tt, while at ss_cold it is about 0.44 mA against 0.30 mA, so M2 cuts off on the peaks there and the tone expands, inside the 1 dB row. The gain step puts the steering pair on the fold and the tank. Its block sweeps in the model are the next step and stand in signoff/pending (``gain_step_model``).
-     - ``blocker_gain_change``, ``blocker_low_gain``, runs/blocker_ss_cold.md, doc/failures.md.
+     - The blocker testbench is recorded from -35 to -5 dBm at tt and ss_cold in both modes. On the re-centred core the folded peak at -25 dBm is about 0.55 mA against 0.63 mA of I2 at tt, while at ss_cold it is about 0.44 mA against 0.30 mA, so M2 cuts off on the peaks there and the tone expands, inside the 1 dB row. The gain step puts the steering pair on the fold and the tank, and the model sweeps both of its devices, with M2, in both modes.
+     - ``blocker_gain_change``, ``blocker_low_gain``, ``model_iip3``, runs/blocker_ss_cold.md, runs/model_low_gain_check.md, doc/failures.md.

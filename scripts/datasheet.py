@@ -286,6 +286,65 @@ def plot_power(sweep, model, path):
     finish(figure, path)
 
 
+def plot_modes(networks, path):
+    figure, axis = plt.subplots(figsize=(7, 4))
+    for (corner, mode), network in networks.items():
+        keep = network.f <= 10e9 * (1 + 1e-9)
+        axis.semilogx(network.f[keep] / 1e9, 20 * np.log10(np.abs(network.s[keep, 1, 0])),
+                      "-" if corner == "tt" else "--", color="C0" if mode == "high" else "C3",
+                      label=f"{mode} gain, {corner}")
+    band(axis)
+    axis.set_ylim(-40, 15)
+    axis.set_xlabel("frequency (GHz)")
+    axis.set_ylabel("S21 (dB)")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(loc="lower left", fontsize=8)
+    axis.set_title("S21 in both gain modes, extracted (make sparams)", fontsize=10)
+    finish(figure, path)
+
+
+def plot_blocker(sweeps, path):
+    figure, axis = plt.subplots(figsize=(7, 4))
+    for (corner, mode), points in sweeps.items():
+        axis.plot([point[0] for point in points], [point[1] for point in points],
+                  "o-" if corner == "tt" else "s--", color="C0" if mode == "high" else "C3",
+                  label=f"{mode} gain, {corner}")
+    for limit in (-1, 1):
+        axis.axhline(limit, color="k", linewidth=0.8, linestyle=":")
+    axis.set_xlabel("blocker at 2.40 GHz (dBm)")
+    axis.set_ylabel("gain change of the wanted tone (dB)")
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=8, loc="lower left")
+    axis.set_title("A -60 dBm tone at 2.44 GHz beside a blocker, extracted (make blocker)", fontsize=10)
+    finish(figure, path)
+
+
+def plot_mode_change(ends, curves, path):
+    figure, axis = plt.subplots(figsize=(7, 4))
+    for (corner, direction), gains in curves.items():
+        axis.plot(ends, gains, "-" if corner == "tt" else "--", color="C3" if "low" in direction else "C0",
+                  label=f"{corner}, {direction}")
+    axis.axvline(0, color="k", linewidth=0.8)
+    axis.set_xlabel("end of the 25 ns window after the edge of gain_low (ns)")
+    axis.set_ylabel("gain of a -45 dBm tone (dB)")
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=8, loc="center right")
+    axis.set_title("Gain across a change of mode, extracted (make mode_transient)", fontsize=10)
+    finish(figure, path)
+
+
+def within_one_db(points):
+    """The blocker level at which the gain change first reaches 1 dB either way, by linear
+    interpolation, and True; or the highest level swept and False where it never does."""
+    if abs(points[0][1]) >= 1:
+        return points[0][0], True
+    for (low, low_change), (high, high_change) in zip(points, points[1:]):
+        if abs(high_change) >= 1:
+            target = math.copysign(1, high_change)
+            return low + (high - low) * (target - low_change) / (high_change - low_change), True
+    return points[-1][0], False
+
+
 # TOUCHSTONE
 
 def write_touchstone(wide, band_network, path, comments):
@@ -401,6 +460,79 @@ def build(root, runs, out):
         if missing:
             raise RecordError(f"{model_path}: no row for {', '.join(missing)}")
 
+    # LOW-GAIN MODE
+    # S21 of both modes, the blocker sweeps and the mode changes at tt and
+    # ss_cold, IIP3 of both modes at five corners, and the low-gain model
+    modes = {"high": "", "low": "_low_gain"}
+    pair = ["tt", "ss_cold"]
+    mode_networks = {}
+    for corner in pair:
+        for mode, suffix in modes.items():
+            mode_networks[(corner, mode)] = records.network(f"sparams_{corner}{suffix}_wide.s2p")
+        low_band = records.network(f"sparams_{corner}_low_gain_band.s2p")
+        if not rounded_equal(results["S21 at 2.44 GHz, low gain (dB)"][corner], sparams.s21_db(low_band, CENTRE)):
+            raise RecordError(f"README Results and runs/sparams_{corner}_low_gain_band.s2p disagree on low-gain S21 at {corner}")
+
+    blocker_sweeps, blocker_lines = {}, {}
+    for corner in pair:
+        for mode, suffix in modes.items():
+            name = f"blocker_{corner}{suffix}.md"
+            blocker_text = records.text(name, "make blocker")
+            line = provenance(blocker_text)
+            if netlist(line) != "extracted" or f"{mode}-gain mode" not in line:
+                raise RecordError(f"{runs / name}: states no extracted run of the {mode}-gain mode")
+            rows = table(blocker_text, runs / name, "blocker (dBm)", ["gain change (dB)"])
+            levels = [(number(row["blocker (dBm)"], runs / name, "blocker"),
+                       number(row["gain change (dB)"], runs / name, "gain change")) for row in rows]
+            if levels[0][0] != -35 or levels[-1][0] != -5:
+                raise RecordError(f"{runs / name}: runs from {levels[0][0]:g} to {levels[-1][0]:g} dBm, not -35 to -5")
+            blocker_sweeps[(corner, mode)] = levels
+            blocker_lines[(corner, mode)] = line
+    holds = {key: within_one_db(levels) for key, levels in blocker_sweeps.items()}
+
+    transient_path = runs / "mode_transient.md"
+    transient_text = records.text("mode_transient.md", "make mode_transient")
+    if netlist(provenance(transient_text)) != "extracted":
+        raise RecordError(f"{transient_path}: states no extracted run")
+    first_column = "window end after the edge (ns)"
+    track_rows = table(transient_text, transient_path, first_column)
+    ends = np.array([number(row[first_column], transient_path, "time") for row in track_rows])
+    curves = {}
+    for column in track_rows[0]:
+        if column == first_column:
+            continue
+        found = re.fullmatch(r"(\w+), (to (?:low|high) gain) \(dB\)", column)
+        if not found:
+            raise RecordError(f"{transient_path}: unreadable column {column!r}")
+        curves[(found[1], found[2])] = np.array([number(row[column], transient_path, column) for row in track_rows])
+    if sorted(curves) != sorted((corner, f"to {mode} gain") for corner in pair for mode in modes):
+        raise RecordError(f"{transient_path}: columns {sorted(curves)}, expected both directions at {', '.join(pair)}")
+    settle_rows = table(transient_text, transient_path, "settled within 0.5 dB (ns)")
+
+    corners_path = runs / "corners.md"
+    corners_text = records.text("corners.md", "make corners")
+    iip3_columns = ["IIP3, high gain (dBm)", "IIP3, low gain (dBm)"]
+    iip3_modes = {row["corner"]: {mode: number(row[f"IIP3, {mode} gain (dBm)"], corners_path, "IIP3") for mode in modes}
+                  for row in table(corners_text, corners_path, "corner", iip3_columns)}
+    if sorted(iip3_modes) != sorted(CORNERS):
+        raise RecordError(f"{corners_path}: IIP3 of both modes at {sorted(iip3_modes)}, expected {CORNERS}")
+    for corner in CORNERS:
+        if not rounded_equal(results["IIP3 at -45 dBm per tone (dBm)"][corner], iip3_modes[corner]["high"]):
+            raise RecordError(f"README Results and {corners_path} disagree on IIP3 at {corner}")
+
+    low_model_path = runs / "model_low_gain.md"
+    low_model_text = records.text("model_low_gain.md", "make model")
+    low_model = {}
+    for row in table(low_model_text, low_model_path, "corner", ["gain_low", "s21_db", "nf_db", "iip3_dbm"]):
+        if number(row["gain_low"], low_model_path, "gain_low") != 1:
+            raise RecordError(f"{low_model_path}: a fit of the high-gain mode at {row['corner']}")
+        low_model[row["corner"]] = {name: number(row[name], low_model_path, name) for name in ("s21_db", "nf_db", "iip3_dbm")}
+    if sorted(low_model) != sorted(CORNERS):
+        raise RecordError(f"{low_model_path}: corners {sorted(low_model)}, expected {CORNERS}")
+    check_path = runs / "model_low_gain_check.md"
+    check_text = records.text("model_low_gain_check.md", "make model_low_gain_check")
+    check_rows = table(check_text, check_path, "corner", ["IIP3, two-tone (dBm)", "IIP3, model (dBm)"])
+
     # POWER SWEEP
     power_path = runs / "power_sweep.md"
     power_text = records.text("power_sweep.md", "make power_sweep")
@@ -508,6 +640,9 @@ def build(root, runs, out):
     plot_noise(nf_frequency, {corner: nf[corner] for corner in ("tt", worst_noise)}, out / "noise.png")
     plot_linearity(points, model, linearity_mark, out / "linearity.png")
     plot_power(sweep, power_model, out / "power.png")
+    plot_modes(mode_networks, out / "modes.png")
+    plot_blocker(blocker_sweeps, out / "blocker.png")
+    plot_mode_change(ends, {key: curves[key] for key in sorted(curves)}, out / "mode_change.png")
     write_touchstone(wide["tt"], narrow["tt"], out / "clinicfold_tt.s2p", [
         "clinicfold S-parameters at tt (0.60 V, 27 C), lna_core extracted, 50 ohm at both ports.",
         "Generated by make datasheet (scripts/datasheet.py) from runs/sparams_tt_wide.s2p up to 10 GHz",
@@ -625,8 +760,9 @@ def build(root, runs, out):
 
     if model:
         add("## Model\n")
-        add("The model (clinicfold/model.py) carries the drain currents, terminal charges and junctions of M1 and "
-            "M2 from block runs of rf_pair as nonlinear elements, on the network of the extracted amplifier, and "
+        add("The model (clinicfold/model.py) carries the drain currents, terminal charges and junctions of M1, "
+            "M2 and the steering pair from block runs of rf_pair and the gain step's pair as nonlinear elements, "
+            "on the network of the extracted amplifier in the same gain mode, and "
             "reads IIP3 from the larger IM3 product as the two-tone bench does. The specification holds its IIP3 "
             "within 2 dB of the two-tone transient at every corner. SFDR is 2/3 (IIP3 - (-174 dBm + NF + 63 dB)) "
             "in 2 MHz, from the model's IIP3 and NF.\n")
@@ -644,6 +780,97 @@ def build(root, runs, out):
         add("*Two-tone extracted, `signoff run signoff/clinicfold.toml` (README Results). Model, `make model`, "
             "runs/model.md. The difference uses the two-tone figure rounded to 0.1 dB. In CI the model bench runs "
             "its own two-tone transient and prints iip3_error_db.*\n")
+
+    add("## Low-gain mode\n")
+    add("gain_low high selects the low-gain mode. M2 is turned off and a steering pair of pfet_01v8_lvt takes the "
+        "fold, 24 um to the tank and 54 um to vss, so most of M1's signal current is dumped and the output falls by "
+        "the gain step. The input match, M1 and its bias do not change, so the wanted tone's noise floor rises by "
+        "less than the step and the input still sees M1's swing. The pin is a 0.6 V CMOS input with no static "
+        "current.\n")
+    step_rows, power_rows = [], []
+    for corner in CORNERS:
+        step_rows.append([corner, results["S21 at 2.44 GHz (dB)"][corner], results["S21 at 2.44 GHz, low gain (dB)"][corner],
+                          results["gain step at 2.44 GHz (dB)"][corner], results["worst S11 in band (dB)"][corner],
+                          results["worst S11 in band, low gain (dB)"][corner], results["NF at 2.44 GHz (dB)"][corner],
+                          results["NF at 2.44 GHz, low gain (dB)"][corner], results["least Rollett K, 0.1 to 10 GHz"][corner],
+                          results["least Rollett K, low gain"][corner]])
+        power_rows.append([corner, fmt(iip3_modes[corner]["high"]), fmt(iip3_modes[corner]["low"]),
+                           fmt(low_model[corner]["iip3_dbm"]), fmt(low_model[corner]["nf_db"]),
+                           results["supply power (mW)"][corner], results["supply power, low gain (mW)"][corner],
+                           results["gain settled after gain_low rises (ns)"][corner],
+                           results["gain settled after gain_low falls (ns)"][corner]])
+    add(markdown(["corner", "S21 high (dB)", "S21 low (dB)", "step (dB)", "S11 high (dB)", "S11 low (dB)",
+                  "NF high (dB)", "NF low (dB)", "K high", "K low"], step_rows) + "\n")
+    add("*Extracted. `signoff run signoff/clinicfold.toml` (README Results, runs/signoff_table.md). S11 is the worst "
+        "in band and K the least from 0.1 to 10 GHz.*\n")
+    add(markdown(["corner", "IIP3 high (dBm)", "IIP3 low (dBm)", "IIP3 low, model (dBm)", "NF low, model (dB)",
+                  "power high (mW)", "power low (mW)", "to low gain (ns)", "to high gain (ns)"], power_rows) + "\n")
+    add("*IIP3 extracted, twotone testbench at -45 dBm per tone in each mode, `make corners` (runs/corners.md). "
+        "Model columns model, `make model` (runs/model_low_gain.md). Power and the settling times after gain_low "
+        "rises and falls extracted, `signoff run signoff/clinicfold.toml` (README Results).*\n")
+    check_table = [[row["corner"], row["IIP3, two-tone (dBm)"], row["IIP3, model (dBm)"], row["model less two-tone (dB)"]]
+                   for row in check_rows]
+    add("The model runs in the low-gain mode with the steering pair and the off M2 among its swept devices. Against "
+        "a two-tone run of the low-gain mode on the same netlist it reads:\n")
+    add(markdown(["corner", "IIP3, two-tone (dBm)", "IIP3, model (dBm)", "model less two-tone (dB)"], check_table) + "\n")
+    add("*Two-tone extracted, model model. `make model_low_gain_check`, runs/model_low_gain_check.md.*\n")
+
+    add("### S21 in both modes\n")
+    add("![S21 in both modes](modes.png)\n")
+    add("*Extracted. `make sparams`, runs/sparams_tt_wide.s2p, runs/sparams_ss_cold_wide.s2p, "
+        "runs/sparams_tt_low_gain_wide.s2p and runs/sparams_ss_cold_low_gain_wide.s2p (blue high gain, red low gain, "
+        "solid tt, dashed ss_cold, grey the band).*\n")
+
+    add("### Beside a blocker\n")
+    add("A -60 dBm wanted tone at 2.44 GHz sits beside a CW blocker at 2.40 GHz, the lower band edge. The curves give "
+        "the change of its gain against the same run without the blocker.\n")
+    add("![Blocker](blocker.png)\n")
+    add("*Extracted. `make blocker`, runs/blocker_tt.md, runs/blocker_ss_cold.md, runs/blocker_tt_low_gain.md and "
+        "runs/blocker_ss_cold_low_gain.md (blue high gain, red low gain, solid tt, dashed ss_cold).*\n")
+    levels = [point[0] for point in blocker_sweeps[("tt", "high")]]
+    keys = [(corner, mode) for corner in pair for mode in modes]
+    add(markdown(["blocker (dBm)", *[f"{corner}, {mode} gain (dB)" for corner, mode in keys]],
+                 [[f"{level:g}", *[f"{dict(blocker_sweeps[key])[level]:+.2f}" for key in keys]] for level in levels]) + "\n")
+    add("*Extracted, `make blocker`, the four records above.*\n")
+    reach = []
+    for corner, mode in keys:
+        level, crossed = holds[(corner, mode)]
+        reach.append([corner, f"{mode} gain", f"{level:.1f}" if crossed else f"beyond {level:g}"])
+    add("The wanted tone stays within 1 dB up to these blocker levels (linear between the levels swept):\n")
+    add(markdown(["corner", "mode", "blocker level where the gain change reaches 1 dB (dBm)"], reach) + "\n")
+    add("*From the blocker records above.*\n")
+    reach_high = min(holds[(corner, "high")][0] for corner in pair)
+    reach_low = min(holds[(corner, "low")][0] for corner in pair)
+    if reach_low <= reach_high:
+        add(f"Over tt and ss_cold the high-gain mode holds the wanted tone within 1 dB up to {reach_high:.1f} dBm of "
+            f"blocker and the low-gain mode up to {reach_low:.1f} dBm, so switching to low gain on a blocker does not "
+            "extend that range. The low-gain mode leaves M1's swing as it is, and M1's mean current, which rises with "
+            "the swing, reaches the output through the steering pair. The step is for a strong wanted signal, whose "
+            "output and mixer it keeps further from compression, and a radio sets it from the wanted level with "
+            "`make predict GAIN=low`.\n")
+    else:
+        add(f"Over tt and ss_cold the high-gain mode holds the wanted tone within 1 dB up to {reach_high:.1f} dBm of "
+            f"blocker and the low-gain mode up to {reach_low:.1f} dBm, so switching to low gain at {reach_high:.1f} dBm "
+            f"keeps it within 1 dB up to {reach_low:.1f} dBm.\n")
+
+    add("### Mode change\n")
+    add("The control inverter's input steps at 30 ns with a -45 dBm tone at 2.44 GHz running, from the operating point "
+        "of the starting mode. Each point is the gain in the 25 ns window that ends there.\n")
+    dips = []
+    for corner in pair:
+        gains = curves[(corner, "to high gain")]
+        low = int(np.argmin(gains))
+        dips.append(f"{gains[low]:.1f} dB at {ends[low]:.0f} ns at {corner}")
+    add(f"After gain_low falls the gain dips to {' and '.join(dips)} before it rises to the high-gain value, so a "
+        "receiver should hold its gain estimate across the return. The pair's gate is driven by an inverter, while "
+        "M2's gate comes back from vdd to the mirror's level through the pass and Rgp (doc/failures.md), and we take "
+        "the dip to be the stretch in which neither carries the fold well. The node voltages were not recorded.\n")
+    add("![Mode change](mode_change.png)\n")
+    add("*Extracted. `make mode_transient`, runs/mode_transient.md (red to low gain, blue to high gain, solid tt, "
+        "dashed ss_cold).*\n")
+    add(markdown(["settled within 0.5 dB (ns)", *[column for column in settle_rows[0] if column != "settled within 0.5 dB (ns)"]],
+                 [[row[column] for column in row] for row in settle_rows]) + "\n")
+    add("*Extracted, the mode_change testbench's settle_ns, runs/mode_transient.md.*\n")
 
     add("## Supply power\n")
     add("The reference currents at iref_n and iref_p set the bias of both mirrors, so supply power follows them. "
@@ -737,6 +964,9 @@ def build(root, runs, out):
         f"NF against frequency was run at tt and {worst_noise} only, and the S-parameter plots show tt and {worst_gain} "
         "(K to 20 GHz is tabled at all five corners).",
         "The power sweep was run at tt only.",
+        "The blocker sweeps and the mode-change transients were run at tt and ss_cold only, and S21 of both modes "
+        "against frequency is shown there. The model was compared with a low-gain two-tone run at those two corners "
+        "only.",
         "Mismatch was run for S21 at tt only.",
         "The crossings of the corner ranges, with every testbench, are in runs/crossings.md and not in these tables.",
         "The coils are lumped with a fixed Q and the board parts are models. No EM simulation of the coils, pad or "

@@ -13,20 +13,23 @@ CORNERS = {
 }
 
 
-def written(bench, corners, out):
+def written(bench, corners, out, gain_low=None):
     """Run signoff sim once for the corners and return {corner: folder of its deck}.
 
     signoff sim exits 1 where a row is missed (the reference pins at the slow
     corners), so a corner's deck is taken whenever the run wrote one and its
-    post-processing printed figures.
+    post-processing printed figures. gain_low=1 runs the low-gain mode.
     """
     shutil.rmtree(out, ignore_errors=True)
     command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners),
                "--samples", "0", "-j", str(min(2, len(corners))), "--out", out]
+    if gain_low is not None:
+        command += ["--at", f"gain_low={gain_low}"]
     subprocess.run(command, capture_output=True, text=True)
     folders = {}
     for corner in corners:
-        folder = os.path.join(out, "spec", bench, corner)
+        name = corner if gain_low is None else f"{corner}_gain_low_{float(gain_low)}"
+        folder = os.path.join(out, "spec", bench, name)
         for name in ("run.sp", "cells.spice", "post.log"):
             if not os.path.exists(os.path.join(folder, name)):
                 raise SystemExit(f"{bench} at {corner}: signoff sim wrote no {name} in {folder}")

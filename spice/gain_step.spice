@@ -45,8 +45,12 @@ xpass iref_p steer feed vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20
 * and low-gain S11 near -9 dB there. Width ratio 78/24 sets about 10 dB of the
 * step, and the fold tank's loss the rest. Off, the pair adds about 80 fF to
 * the fold and 20 fF to the tank. Drawn as one row of 13 fingers of 6 um.
+* Junction areas and perimeters follow the drawing's extraction, because the
+* model sweeps this schematic and the tank swings across Mt's drain junction.
 xmt tank steer fold nw sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4
++ as=4.35 ad=3.48 ps=31.45 pd=25.16
 xmd vss steer fold nw sky130_fd_pr__pfet_01v8_lvt w=54 l=0.35 nf=9
++ as=7.83 ad=8.7 ps=56.61 pd=62.9
 
 * the pair's gate is AC ground for the common-gate pair, three times its 0.23 pF
 xcst steer vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19

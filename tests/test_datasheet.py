@@ -10,7 +10,8 @@ from clinicfold import sparams
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-PLOTS = ["sparams.png", "stability.png", "noise.png", "linearity.png", "power.png"]
+PLOTS = ["sparams.png", "stability.png", "noise.png", "linearity.png", "power.png", "modes.png", "blocker.png",
+         "mode_change.png"]
 
 
 def datasheet(runs, out):
@@ -62,7 +63,9 @@ def test_touchstone_says_where_it_came_from():
 
 # MISSING AND OPTIONAL RECORDS
 
-@pytest.mark.parametrize("record", ["noise_sweep.md", "sparams_tt_wide.s2p", "power_sweep.md", "linearity_tt.md"])
+@pytest.mark.parametrize("record", ["noise_sweep.md", "sparams_tt_wide.s2p", "power_sweep.md", "linearity_tt.md",
+                                    "sparams_ss_cold_low_gain_wide.s2p", "blocker_tt_low_gain.md", "blocker_ss_cold.md",
+                                    "mode_transient.md", "model_low_gain.md", "model_low_gain_check.md"])
 def test_missing_record_fails_in_one_line(runs, tmp_path, record):
     (runs / record).unlink()
     result = datasheet(runs, tmp_path / "doc")
@@ -104,3 +107,43 @@ def test_model_without_its_columns_fails(runs, tmp_path):
     assert result.returncode != 0
     lines = result.stderr.strip().splitlines()
     assert len(lines) == 1 and "model.md" in lines[0]
+
+
+# LOW-GAIN MODE
+
+def within_one_db():
+    sys.path.insert(0, str(ROOT / "scripts"))
+    import datasheet as script
+    return script.within_one_db
+
+
+@pytest.mark.parametrize("points, expected", [
+    ([(-35, 0.1), (-30, 0.5), (-25, 1.5), (-20, 3.0)], (-27.5, True)),
+    ([(-35, -0.2), (-30, -2.2), (-25, -5.0)], (-33.0, True)),
+    ([(-35, 0.2), (-30, -0.4), (-25, 0.9)], (-25, False)),
+    ([(-35, 1.2), (-30, 0.4)], (-35, True)),
+])
+def test_blocker_level_within_one_db(points, expected):
+    level, crossed = within_one_db()(points)
+    assert crossed == expected[1] and level == pytest.approx(expected[0])
+
+
+def test_blocker_record_of_the_other_mode_fails(runs, tmp_path):
+    path = runs / "blocker_tt_low_gain.md"
+    path.write_text(path.read_text().replace("low-gain mode", "high-gain mode"))
+    result = datasheet(runs, tmp_path / "doc")
+    assert result.returncode != 0 and "blocker_tt_low_gain.md" in result.stderr and "low-gain mode" in result.stderr
+
+
+def test_blocker_record_short_of_minus_5_dbm_fails(runs, tmp_path):
+    path = runs / "blocker_ss_cold_low_gain.md"
+    path.write_text("\n".join(line for line in path.read_text().splitlines() if not line.startswith("| -5 ")) + "\n")
+    result = datasheet(runs, tmp_path / "doc")
+    assert result.returncode != 0 and "not -35 to -5" in result.stderr
+
+
+def test_mode_transient_needs_both_directions(runs, tmp_path):
+    path = runs / "mode_transient.md"
+    path.write_text(path.read_text().replace("ss_cold, to high gain (dB)", "ss_hot, to high gain (dB)"))
+    result = datasheet(runs, tmp_path / "doc")
+    assert result.returncode != 0 and "mode_transient.md" in result.stderr and "both directions" in result.stderr

@@ -113,8 +113,8 @@ def test_predict_figures():
 
 def predict(*arguments):
     return subprocess.run([sys.executable, "-m", "clinicfold.model", "predict", "--table",
-                           f"{CASES}/model_table.md", "--linearity", f"{CASES}/linearity_{{corner}}.md", *arguments],
-                          capture_output=True, text=True)
+                           f"{CASES}/model_table{{gain}}.md", "--linearity", f"{CASES}/linearity_{{corner}}{{gain}}.md",
+                           *arguments], capture_output=True, text=True)
 
 
 def test_predict_command():
@@ -132,6 +132,9 @@ def test_predict_command():
     (["--pin", "nan", "--bw", "2e6"], "PIN must be finite"),
     (["--pin", "-30", "--bw", "0"], "BW must be positive"),
     (["--pin", "-30", "--bw", "2e6", "--corner", "nokit_hot"], "unknown corner"),
+    (["--pin", "-30", "--bw", "2e6", "--gain", "medium"], "GAIN must be high or low"),
+    (["--pin", "-30", "--bw", "2e6", "--gain", ""], "GAIN must be high or low"),
+    (["--pin", "-30", "--bw", "2e6", "--gain", "Low"], "GAIN must be high or low"),
 ])
 def test_predict_rejects_bad_arguments(arguments, message):
     result = predict(*arguments)
@@ -146,6 +149,30 @@ def test_predict_holds_up_to_the_departure_from_three_to_one():
     result = predict("--pin", "-28.7", "--bw", "2e6")
     assert result.returncode != 0 and result.stdout == ""
     assert "above -28.8 dBm" in result.stderr
+
+
+def test_predict_low_gain_reads_its_own_table():
+    result = predict("--pin", "-20", "--bw", "2e6", "--gain", "low")
+    assert result.returncode == 0, result.stderr
+    assert "low-gain mode" in result.stdout and "model_table_low_gain.md" in result.stdout
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines()[1:])
+    assert float(figures["gain_db"]) == pytest.approx(-5.2)
+    assert float(figures["im3_out_dbm"]) == pytest.approx(3 * -20 + 2 * 13.0 - 5.2)
+
+
+@pytest.mark.parametrize("gain, limit", [("high", -28.75), ("low", -18.75)])
+def test_predict_holds_each_mode_to_its_own_departure(gain, limit):
+    assert predict("--pin", f"{limit - 0.05:g}", "--bw", "2e6", "--gain", gain).returncode == 0
+    result = predict("--pin", f"{limit + 0.05:g}", "--bw", "2e6", "--gain", gain)
+    assert result.returncode != 0 and result.stdout == ""
+    assert f"above {limit:.1f} dBm" in result.stderr and f"{gain}-gain mode" in result.stderr
+
+
+def test_predict_refuses_a_table_of_the_other_mode():
+    result = subprocess.run([sys.executable, "-m", "clinicfold.model", "predict", "--pin", "-30", "--bw", "2e6",
+                             "--gain", "low", "--table", f"{CASES}/model_table.md",
+                             "--linearity", f"{CASES}/linearity_{{corner}}{{gain}}.md"], capture_output=True, text=True)
+    assert result.returncode != 0 and "other gain mode" in result.stderr
 
 
 def test_predict_stops_at_the_end_of_a_sweep_that_stays_cubic(tmp_path):
@@ -165,10 +192,23 @@ def test_predict_needs_the_level_sweep(tmp_path):
     assert result.returncode != 0 and "make linearity writes it" in result.stderr
 
 
-def test_make_predict_refuses_plus_20_dbm():
-    result = subprocess.run(["make", "-s", "predict", "PIN=20", "BW=2e6"], capture_output=True, text=True)
+@pytest.mark.parametrize("gain", ["high", "low"])
+def test_make_predict_refuses_plus_20_dbm(gain):
+    result = subprocess.run(["make", "-s", "predict", "PIN=20", "BW=2e6", f"GAIN={gain}"], capture_output=True, text=True)
     assert result.returncode != 0 and result.stdout == ""
-    assert "PIN 20 dBm per tone lies above" in result.stderr
+    assert "PIN 20 dBm per tone lies above" in result.stderr and f"{gain}-gain mode" in result.stderr
+
+
+def test_make_predict_answers_in_the_low_gain_mode():
+    result = subprocess.run(["make", "-s", "predict", "PIN=-40", "BW=2e6", "GAIN=low"], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "low-gain mode" in result.stdout and "runs/model_low_gain.md" in result.stdout
+
+
+def test_make_predict_rejects_a_bad_gain():
+    result = subprocess.run(["make", "-s", "predict", "PIN=-40", "BW=2e6", "GAIN=medium"], capture_output=True, text=True)
+    assert result.returncode != 0 and result.stdout == ""
+    assert "clinicfold.model: error: GAIN must be high or low, got 'medium'" in result.stderr
 
 
 def test_predict_needs_the_table(tmp_path):
@@ -224,6 +264,66 @@ def test_fingers_keep_the_totals_and_other_cells():
     assert fingers["m"] * fingers["w"] == pytest.approx(36)
     assert fingers["m"] * fingers["as"] == pytest.approx(3 * 2.4)
     assert fingers["m"] * fingers["ps"] == pytest.approx(3 * 16)
+
+
+def test_steering_pair_of_the_drawn_gain_step():
+    text = open("spice/gain_step.spice").read()
+    lines = [line for line in model.steering_netlist(text).splitlines()]
+    assert lines[0] == ".subckt steering_pair fold steer drain_t drain_d nw" and lines[-1] == ".ends steering_pair"
+    devices = {line.split()[0]: line for line in lines[1:-1]}
+    assert sorted(devices) == ["xmd", "xmt"]
+    assert devices["xmt"].split()[1:5] == ["drain_t", "steer", "fold", "nw"]
+    assert devices["xmd"].split()[1:5] == ["drain_d", "steer", "fold", "nw"]
+    tank, dump = parameters(devices["xmt"]), parameters(devices["xmd"])
+    assert tank["m"] == tank["mult"] == 4 and dump["m"] == dump["mult"] == 9
+    assert tank["m"] * tank["w"] == pytest.approx(24) and dump["m"] * dump["w"] == pytest.approx(54)
+    # the drain junctions are drawn, so neither may read zero
+    assert tank["ad"] > 0 and dump["ad"] > 0 and tank["pd"] > 0 and dump["pd"] > 0
+
+
+@pytest.mark.parametrize("text, message", [
+    (".subckt gain_step a\nxmt tank steer fold nw p w=24 l=0.35\n.ends gain_step\n", "no xmd"),
+    (".subckt gain_step a\nxmt tank steer fold nw p w=24\nxmd tank steer fold nw p w=54\n.ends gain_step\n",
+     "xmd connects tank steer fold nw, not vss steer fold nw"),
+    (".subckt rf_pair a\nxmt tank steer fold nw p w=24\nxmd vss steer fold nw p w=54\n.ends rf_pair\n", "no xmt or xmd"),
+])
+def test_steering_pair_refuses_another_circuit(text, message):
+    with pytest.raises(ValueError, match=message):
+        model.steering_netlist(text)
+
+
+def test_core_netlist_needs_the_steering_gate(tmp_path):
+    head = ".subckt lna_core rf_pad rf_out vdd vss iref_n iref_p gain_low src fold tank pw nw tapn tapp"
+    path = tmp_path / "core.spice"
+    path.write_text(f"{head}\nX1 vss xstep_steer fold nw p w=6\n.ends lna_core\n")
+    assert model.core_netlist(str(path)).startswith(head + " gate2 xstep_steer\n")
+    path.write_text(f"{head}\nX1 vss steer fold nw p w=6\n.ends lna_core\n")
+    with pytest.raises(RuntimeError, match="no net xstep_steer"):
+        model.core_netlist(str(path))
+
+
+@pytest.mark.parametrize("text, expected", [("0", 0), ("1", 1), ("1.0", 1), ("0.0", 0)])
+def test_gain_mode(text, expected):
+    assert model.gain_mode(text) == expected
+
+
+@pytest.mark.parametrize("text", ["0.5", "2", "low", ""])
+def test_gain_mode_refuses(text):
+    with pytest.raises(ValueError, match="gain_low must be 0 or 1"):
+        model.gain_mode(text)
+
+
+def test_table_refuses_a_fit_of_the_other_mode(tmp_path):
+    fit = {name: 1.0 for name in model.COLUMNS}
+    fit.update(corner="tt", gain_low=1)
+    path = tmp_path / "model.json"
+    path.write_text(__import__("json").dumps(fit))
+    result = subprocess.run([sys.executable, "-m", "clinicfold.model", "table", "--gain-low", "0", str(path)],
+                            capture_output=True, text=True)
+    assert result.returncode != 0 and "a fit of gain_low=1, not 0" in result.stderr
+    result = subprocess.run([sys.executable, "-m", "clinicfold.model", "table", "--gain-low", "1", str(path)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0 and "| tt | 1 |" in result.stdout
 
 
 def test_fingers_need_the_cell():

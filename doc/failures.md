@@ -283,3 +283,10 @@ After gain_low falls the testbench reads 0.95 to 1.28 us to within 0.5 dB, again
 - Fix: the pull-up's source moved from vdd to steer_b, the output of a second inverter (40 um pfet_01v8_lvt, 4 um nfet_01v8_lvt), which is at vss in the high-gain mode. The pull-up then has its gate 0.3 V above its source and leaks 0.2 nA at fs, 70 C, and M2's gate sits within 0.2 mV of iref_p at fs_hot. The pfet in series slowed the switch to low gain at ss_cold from 674 to 1030 ns, so the first inverter's pull-down was doubled to 16 um: 650 ns, drawn.
 - Extracted at the five corners (`make corners`): ff_hot I2 0.90 mA, S21 7.92 dB and step 10.88 dB; the other corners moved by under 0.05 dB. At fs_hot S21 is back to 7.12 dB (runs/crossings.md).
 
+
+## The steering pair's schematic had no junctions
+
+Swept for the model, the steering pair moved the high-gain model's IIP3 at tt from -5.50 to -5.89 dBm against -5.59 dBm from the two-tone testbench, although the pair is off in that mode (`signoff sim signoff/clinicfold.toml model --corner tt --at transient=0`).
+
+- Cause: spice/gain_step.spice gave Mt and Md no as, ad, ps or pd, so the kit's cards took zero junction areas, while the extracted pair carries its drawn diffusions and the benches simulate those. Alone, Mt's drain junction charge on the tank moved the model's IIP3 by 0.38 dB.
+- Fix: both devices carry the drawn areas and perimeters (summed from the flat extraction by net), as rf_pair's devices already did. The model then reads -5.55 dBm at tt, and within 0.05 dB of the two-tone testbench at the five corners (runs/model.md). The extracted netlist does not change, and `make lvs` still matches.

@@ -1,15 +1,15 @@
 # Distortion model
 
-clinicfold/model.py predicts S21, NF and IIP3 at each corner from the same netlist that the testbenches simulate. It is the method of nonlinear currents on a linear network that ngspice solves. It covers the high-gain mode, with the gain step's devices off in the extracted netlist but not in its block sweeps. The figures quoted below are of the core at 6f0f9c7, before the gain step, and runs/model.md holds the fits of the drawn core with it.
+clinicfold/model.py predicts S21, NF and IIP3 at each corner and in each gain mode from the same netlist that the testbenches simulate. It is the method of nonlinear currents on a linear network that ngspice solves. Each mode has its own operating point, network and block sweeps, with the same four devices swept in both: M1, M2 and the steering pair, Mt to the tank and Md to vss. In the high-gain mode the pair is off, and in the low-gain mode M2 is, and each device that is off still carries its charges and junctions. runs/model.md holds the high-gain fits and runs/model_low_gain.md the low-gain ones.
 
-- The operating point and the network functions come from AC runs of the whole amplifier (the extracted core, coils, pad and well junctions, devices linearised). They run from the source to the control voltages of M1 (vgs, vbs, vds) and M2 (vsg, vsb, vsd) at both tones, and from a unit current at each terminal of M1 and M2 to those voltages and to rf_out at the tone spacing (40 MHz), near twice the carrier and at both IM3 frequencies.
-- The devices' nonlinearity comes from block runs of rf_pair, which stays listed as a schematic cell. Each device is held at the amplifier's operating point and three of its terminal voltages step over a 7 x 7 x 7 grid of 10 mV (M2 is driven from its source). Fifth-order fits give the second and third derivatives of the drain current, the terminal charges, and each junction's current and charge.
-- rf_pair is swept with each multi-finger device written as single fingers (m = nf), because the kit scales each instance's corner shift of the threshold with its own width, and Magic extracts one device a finger. Swept as one wide device, M2 carried 9% more current than its fingers at ss_hot.
+- The operating point and the network functions come from AC runs of the whole amplifier (the extracted core, coils, pad and well junctions, devices linearised). They run from the source to the control voltages of M1 (vgs, vbs, vds), M2, Mt and Md (vsg, vsb, vsd) at both tones, and from a unit current at each terminal of those devices to the same voltages and to rf_out at the tone spacing (40 MHz), near twice the carrier and at both IM3 frequencies.
+- The devices' nonlinearity comes from block runs of rf_pair and of the steering pair, taken by name from the gain_step cell. Both cells stay listed as schematic cells. The pair's gate net is brought out of the extracted core as xstep_steer, and in the block runs each pair device has its drain on a net of its own, so that a sweep or a noise lead of one does not see the other or M2. Each device is held at the amplifier's operating point and three of its terminal voltages step over a 7 x 7 x 7 grid of 10 mV (M2 is driven from its source). Fifth-order fits give the second and third derivatives of the drain current, the terminal charges, and each junction's current and charge.
+- Both cells are swept with each multi-finger device written as single fingers (m = nf), because the kit scales each instance's corner shift of the threshold with its own width, and Magic extracts one device a finger. Swept as one wide device, M2 carried 9% more current than its fingers at ss_hot.
 - The second-order currents produce second-order control voltages at the tone spacing and near twice the carrier through the source, p-well, n-well and fold impedances. Those voltages mix with the first-order ones, and together with the cubic terms they give the third-order currents at 2f1 - f2 and 2f2 - f1, which the network carries to rf_out. IIP3 is read from the larger IM3 product, as the two-tone testbench reads it.
-- NF counts the channel noise of M1 and M2 (from .noise of the block) and the loss resistors of the coils and the board capacitor, through the same network functions. The other resistors and devices of the core are left out, so it reads 0.2 to 0.3 dB below the noise testbench.
+- NF counts the channel noise of M1, M2, Mt and Md (from .noise of the blocks) and the loss resistors of the coils and the board capacitor, through the same network functions. The other resistors and devices of the core are left out, so it reads 0.2 to 0.3 dB below the noise testbench in the high-gain mode and 0.1 to 0.3 dB below it in the low-gain mode.
 - S21 is the gain of the linearised network, so it equals the sp testbench's.
 
-The channels alone do not predict IIP3. With only the two drain currents the model reads -5.6 dBm at tt against -5.0 dBm, and on the core before re-centring the gap was 2.3 dB. M2's gate and drain charges and its forward-biased source junction carry IM3 currents of the same size as the channels, and they partly cancel (doc/failures.md).
+The channels alone do not predict IIP3. With only the drain currents the model reads -4.76 dBm at tt against -5.59 dBm from the twotone testbench (runs/model.md, iip3_channels_dbm), and on the core before re-centring the gap was 2.3 dB. M2's gate and drain charges and its forward-biased source junction carry IM3 currents of the same size as the channels, and they partly cancel (doc/failures.md).
 
 ## Agreement
 
@@ -17,16 +17,29 @@ The two-tone column is the twotone testbench of `make corners` (runs/corners.md)
 
 | corner | IIP3, two-tone (dBm) | IIP3, model (dBm) | error (dB) | NF, .noise (dB) | NF, model (dB) | SFDR in 2 MHz (dB) |
 |---|---|---|---|---|---|---|
-| tt | -5.05 | -5.00 | 0.05 | 3.48 | 3.20 | 68.5 |
-| ss_cold | -15.87 | -15.89 | 0.02 | 3.91 | 3.65 | 61.0 |
-| ss_hot | -9.64 | -9.69 | 0.06 | 4.39 | 4.15 | 64.8 |
-| ff_cold | -9.19 | -9.24 | 0.05 | 3.08 | 2.76 | 66.0 |
-| ff_hot | -9.66 | -9.60 | 0.05 | 3.72 | 3.43 | 65.3 |
+| tt | -5.59 | -5.55 | 0.04 | 3.61 | 3.34 | 68.1 |
+| ss_cold | -15.59 | -15.60 | 0.01 | 4.13 | 3.89 | 61.0 |
+| ss_hot | -9.71 | -9.75 | 0.04 | 4.61 | 4.38 | 64.6 |
+| ff_cold | -9.61 | -9.65 | 0.04 | 3.18 | 2.88 | 65.6 |
+| ff_hot | -9.80 | -9.76 | 0.04 | 3.89 | 3.62 | 65.1 |
 
-The vertical PNP from fold into the n-well is not in the model. On the core before re-centring it took 0.47 dB at ff_hot (doc/failures.md). On the re-centred core the error there is 0.05 dB, and the PNP's share was not measured again. The SFDR stretch of 62 dB is missed at ss_cold, where IIP3 falls to -17 dBm with the fold starved. signoff's table marks the two model rows "on the schematic", because the bench's cells include rf_pair as a schematic cell. Its network runs and its two-tone run use the extracted core.
+The vertical PNP from fold into the n-well is not in the model. On the core before re-centring it took 0.47 dB at ff_hot (doc/failures.md). On the re-centred core the error there is 0.04 dB, and the PNP's share was not measured again. The SFDR stretch of 62 dB is missed at ss_cold, where IIP3 falls to -15.6 dBm with the fold starved. signoff's table marks the two model rows "on the schematic", because the bench's cells include rf_pair and gain_step as schematic cells. Its network runs and its two-tone run use the extracted core.
+
+### Low-gain mode
+
+`make model_low_gain_check` runs the model bench with gain_low=1 at tt and ss_cold, so the model's two-tone transient runs the twotone testbench's deck in the low-gain mode on the same netlist (runs/model_low_gain_check.md). CI holds the model to the two-tone run in the high-gain mode alone.
+
+| corner | IIP3, two-tone (dBm) | IIP3, model (dBm) | model less two-tone (dB) | S21, model (dB) | NF, .noise (dB) | NF, model (dB) |
+|---|---|---|---|---|---|---|
+| tt | -13.17 | -12.98 | +0.19 | -5.22 | 8.15 | 8.00 |
+| ss_cold | -13.02 | -13.06 | -0.04 | -5.64 | 7.29 | 7.05 |
+
+The low-gain intercept lies 7.6 dB below the high-gain one at tt. The pair takes the fold with 4.3 mS of gm and gmb at tt against M2's 12.3 mS in the high-gain mode (runs/model_low_gain.md, runs/model.md), so the fold swings further and M1's drain, the pair and the off M2's charges on the fold all distort more. At ss_cold, where the high-gain fold is starved, the low-gain mode reads 2.6 dB higher than the high-gain one.
+
+At tt the model reads 0.19 dB high. It is no bench floor, since the low-gain level sweep holds the two-tone IIP3 within 0.05 dB from -55 to -45 dBm per tone (runs/linearity_tt_low_gain.md). The vertical PNPs on fold are not the cause either: in a copy with them deleted from spice/wells.spice, the model and the two-tone run both move by about 1.3 dB and the gap stays 0.19 dB (runs/model_low_gain_pnp.md). The elements that the model still treats as linear are the devices off the RF path, chiefly the first inverter's 16 um pull-down that holds the pair's gate and M2's gate pull-up. Their share was not measured.
 
 ## Tests and use
 
-The tests in tests/test_model.py hold the method to the closed-form intercept of a degenerated stage (inductive and capacitive source impedance), and show that doubling g3 or g2^2 misses it by more than 0.5 dB.
+The tests in tests/test_model.py hold the method to the closed-form intercept of a degenerated stage (inductive and capacitive source impedance), and show that doubling g3 or g2^2 misses it by more than 0.5 dB. They also hold the steering pair's netlist to the drawn gain_step cell, and refuse a cell whose pair is wired otherwise.
 
-`make model` fits the model at every corner without its two-tone run and writes runs/model.md. `make predict PIN=-40 BW=2e6` then prints gain, noise floor, IIP3, output IM3 and SFDR at that input level per tone and bandwidth, at tt or at `CORNER=ss_cold` and the other corners. It refuses a level above the one where that corner's two-tone sweep (runs/linearity_CORNER.md, `make linearity`) leaves its 3:1 line through -45 dBm by 1 dB, because the cubic model no longer describes the amplifier there.
+`make model` fits the model at every corner in both modes without its two-tone run and writes runs/model.md and runs/model_low_gain.md. `make predict PIN=-40 BW=2e6` then prints gain, noise floor, IIP3, output IM3 and SFDR at that input level per tone and bandwidth, at tt or at `CORNER=ss_cold` and the other corners, in the high-gain mode or with `GAIN=low` in the low-gain mode. Any other GAIN is refused. It refuses a level above the one where that corner's two-tone sweep of the same mode (runs/linearity_CORNER.md or runs/linearity_CORNER_low_gain.md, `make linearity`) leaves its 3:1 line through -45 dBm by 1 dB, because the cubic model no longer describes the amplifier there, and names that level and the record.

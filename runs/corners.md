@@ -80,6 +80,16 @@ Both modes' S21 at 2.44 GHz from the step testbench (dB):
 | ff_cold | 9.2718 | -3.8465 |
 | ff_hot | 7.9238 | -2.9585 |
 
+Both modes' IIP3 from the twotone testbench at -45 dBm per tone, the low-gain mode with --at gain_low=1 (build/corners_low_gain):
+
+| corner | IIP3, high gain (dBm) | IIP3, low gain (dBm) |
+|---|---|---|
+| tt | -5.5917 | -13.1726 |
+| ss_cold | -15.5925 | -13.0158 |
+| ss_hot | -9.7100 | -12.5569 |
+| ff_cold | -9.6145 | -13.8107 |
+| ff_hot | -9.8043 | -12.8310 |
+
 Fold currents from the power-up testbench:
 
 | corner | I1 (mA) | I2 (mA) | I2/I1 |
