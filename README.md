@@ -112,7 +112,7 @@ Wall times are from this 8-core machine.
 | command | what it does | wall time |
 |---|---|---|
 | `make sim` | every testbench at tt in both modes, extracting the core first if needed | not timed |
-| `make test` | pytest and `signoff run` on every configuration (CI) | 22 min on six cores, 51 min on two (runs/ci_time.md) |
+| `make test` | pytest and `signoff run` on every configuration (CI) | 21 min on six cores, 49 min on two (runs/ci_time.md) |
 | `make layout` | draws build/layout/lna_core.gds and prints the well areas | 2 s |
 | `make lvs` | DRC and LVS of lna_core through signoff (Magic and netgen) | 10 s |
 | `make pex` | the merged extraction, then every testbench at tt on it | not timed |

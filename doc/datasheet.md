@@ -241,8 +241,8 @@ Every row of the specification, judged on the extracted core. Limit, worst figur
 | body current (uA) | at most 20 |  |  |  |  | 10.25 | 10.246 | ff_hot | 9.75 | met |
 | gain after power-up, typical (dB) | at least 9 | 9.35 |  |  |  |  | 9.3521 | tt | 0.35 | met |
 | gain after power-up (dB) | at least 6 | 9.35 | 6.32 | 7.07 | 9.25 | 7.90 | 6.3154 | ss_cold | 0.32 | met |
-| model IIP3 error (dB) | at most 2 |  |  |  |  |  | 0.0885 | tt | 1.91 | met on the schematic |
-| SFDR in 2 MHz, stretch (dB) | at least 62 |  |  |  |  |  | 60.987 | ss_cold | -1.01 | missed on the schematic (stretch) |
+| model IIP3 error (dB) | at most 2 |  |  |  |  |  | 0.0449 | ff_hot | 1.96 | met on the schematic |
+| SFDR in 2 MHz, stretch (dB) | at least 62 |  |  |  |  |  | 60.999 | ss_cold | -1.00 | missed on the schematic (stretch) |
 | vdd less v(iref_n) (V) | at least 0.1 | 0.107 | 0.048 | 0.061 | 0.158 | 0.169 | 0.047791 | ss_cold | -0.052 | missed, out of reach |
 | v(iref_p) (V) | at least 0.1 | 0.133 | 0.019 | 0.088 | 0.206 | 0.294 | 0.019269 | ss_cold | -0.081 | missed, out of reach |
 | gain change beside a -25 dBm blocker (dB) | at least -1, at most 1 | 0.11 | 0.74 | 0.40 | 0.20 | 0.32 | 0.7367 | ss_cold | 0.263 | met |
