@@ -473,7 +473,7 @@ def build(root, runs, out):
         if not rounded_equal(results["S21 at 2.44 GHz, low gain (dB)"][corner], sparams.s21_db(low_band, CENTRE)):
             raise RecordError(f"README Results and runs/sparams_{corner}_low_gain_band.s2p disagree on low-gain S21 at {corner}")
 
-    blocker_sweeps, blocker_lines = {}, {}
+    blocker_sweeps = {}
     for corner in pair:
         for mode, suffix in modes.items():
             name = f"blocker_{corner}{suffix}.md"
@@ -487,7 +487,6 @@ def build(root, runs, out):
             if levels[0][0] != -35 or levels[-1][0] != -5:
                 raise RecordError(f"{runs / name}: runs from {levels[0][0]:g} to {levels[-1][0]:g} dBm, not -35 to -5")
             blocker_sweeps[(corner, mode)] = levels
-            blocker_lines[(corner, mode)] = line
     holds = {key: within_one_db(levels) for key, levels in blocker_sweeps.items()}
 
     transient_path = runs / "mode_transient.md"
@@ -507,7 +506,16 @@ def build(root, runs, out):
         curves[(found[1], found[2])] = np.array([number(row[column], transient_path, column) for row in track_rows])
     if sorted(curves) != sorted((corner, f"to {mode} gain") for corner in pair for mode in modes):
         raise RecordError(f"{transient_path}: columns {sorted(curves)}, expected both directions at {', '.join(pair)}")
-    settle_rows = table(transient_text, transient_path, "settled within 0.5 dB (ns)")
+    # the record's own runs must give the settling times of README Results
+    settle_row = table(transient_text, transient_path, "settled within 0.5 dB (ns)")[0]
+    for corner in pair:
+        for direction, label in (("to low gain", "rises"), ("to high gain", "falls")):
+            column = f"{corner}, {direction}"
+            if column not in settle_row:
+                raise RecordError(f"{transient_path}: no settling time for {column}")
+            shown = results[f"gain settled after gain_low {label} (ns)"][corner]
+            if not rounded_equal(shown, number(settle_row[column], transient_path, column)):
+                raise RecordError(f"README Results and {transient_path} disagree on the settling time {direction} at {corner}")
 
     corners_path = runs / "corners.md"
     corners_text = records.text("corners.md", "make corners")
@@ -827,10 +835,10 @@ def build(root, runs, out):
     add("![Blocker](blocker.png)\n")
     add("*Extracted. `make blocker`, runs/blocker_tt.md, runs/blocker_ss_cold.md, runs/blocker_tt_low_gain.md and "
         "runs/blocker_ss_cold_low_gain.md (blue high gain, red low gain, solid tt, dashed ss_cold).*\n")
-    levels = [point[0] for point in blocker_sweeps[("tt", "high")]]
+    swept = [point[0] for point in blocker_sweeps[("tt", "high")]]
     keys = [(corner, mode) for corner in pair for mode in modes]
     add(markdown(["blocker (dBm)", *[f"{corner}, {mode} gain (dB)" for corner, mode in keys]],
-                 [[f"{level:g}", *[f"{dict(blocker_sweeps[key])[level]:+.2f}" for key in keys]] for level in levels]) + "\n")
+                 [[f"{level:g}", *[f"{dict(blocker_sweeps[key])[level]:+.2f}" for key in keys]] for level in swept]) + "\n")
     add("*Extracted, `make blocker`, the four records above.*\n")
     reach = []
     for corner, mode in keys:
@@ -867,10 +875,7 @@ def build(root, runs, out):
         "the dip to be the stretch in which neither carries the fold well. The node voltages were not recorded.\n")
     add("![Mode change](mode_change.png)\n")
     add("*Extracted. `make mode_transient`, runs/mode_transient.md (red to low gain, blue to high gain, solid tt, "
-        "dashed ss_cold).*\n")
-    add(markdown(["settled within 0.5 dB (ns)", *[column for column in settle_rows[0] if column != "settled within 0.5 dB (ns)"]],
-                 [[row[column] for column in row] for row in settle_rows]) + "\n")
-    add("*Extracted, the mode_change testbench's settle_ns, runs/mode_transient.md.*\n")
+        "dashed ss_cold). The settling times are those of the table above.*\n")
 
     add("## Supply power\n")
     add("The reference currents at iref_n and iref_p set the bias of both mirrors, so supply power follows them. "

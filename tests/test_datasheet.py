@@ -147,3 +147,10 @@ def test_mode_transient_needs_both_directions(runs, tmp_path):
     path.write_text(path.read_text().replace("ss_cold, to high gain (dB)", "ss_hot, to high gain (dB)"))
     result = datasheet(runs, tmp_path / "doc")
     assert result.returncode != 0 and "mode_transient.md" in result.stderr and "both directions" in result.stderr
+
+
+def test_mode_transient_must_agree_with_readme_on_settling(runs, tmp_path):
+    path = runs / "mode_transient.md"
+    path.write_text(path.read_text().replace("| bench's settle_ns | 86 |", "| bench's settle_ns | 172 |"))
+    result = datasheet(runs, tmp_path / "doc")
+    assert result.returncode != 0 and "settling time to low gain at tt" in result.stderr

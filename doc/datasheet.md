@@ -191,13 +191,7 @@ After gain_low falls the gain dips to -17.4 dB at 240 ns at tt and -20.0 dB at 6
 
 ![Mode change](mode_change.png)
 
-*Extracted. `make mode_transient`, runs/mode_transient.md (red to low gain, blue to high gain, solid tt, dashed ss_cold).*
-
-| settled within 0.5 dB (ns) | tt, to low gain | ss_cold, to low gain | tt, to high gain | ss_cold, to high gain |
-|---|---|---|---|---|
-| bench's settle_ns | 86 | 650 | 1038 | 1153 |
-
-*Extracted, the mode_change testbench's settle_ns, runs/mode_transient.md.*
+*Extracted. `make mode_transient`, runs/mode_transient.md (red to low gain, blue to high gain, solid tt, dashed ss_cold). The settling times are those of the table above.*
 
 ## Supply power
 
