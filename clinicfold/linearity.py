@@ -83,8 +83,47 @@ def departure_line(points, reference=-45.0):
     return f"IM3 stays within 1 dB of its 3:1 line through {reference:g} dBm up to {level:g} dBm per tone, the highest level swept"
 
 
+def model_departure(points, by_db=2.0):
+    """Input level per tone where the model's IM3 first lies by_db from the sweep's.
+
+    Returns (level, True) where it crosses, by linear interpolation between
+    levels, or (highest level, False) where it never does. A level where the
+    model has no solution ends its range at the level below.
+    """
+    if not all("model_im3_dbm" in point for point in points.values()):
+        raise ValueError("the sweep holds no model column (make linearity writes it from make model's table)")
+    previous = None
+    for level, point in points.items():
+        if point["model_im3_dbm"] is None:
+            if previous is None:
+                raise ValueError(f"the model has no solution at {level:g} dBm, the lowest level")
+            return previous[0], True
+        error = point["model_im3_dbm"] - point["im3_dbm"]
+        if abs(error) >= by_db:
+            if previous is None:
+                return level, True
+            low, low_error = previous
+            target = math.copysign(by_db, error)
+            if abs(low_error) >= by_db or error == low_error:
+                return low, True
+            return low + (level - low) * (target - low_error) / (error - low_error), True
+        previous = (level, error)
+    return previous[0], False
+
+
+def model_line(points):
+    level, crossed = model_departure(points)
+    if crossed:
+        return f"the model's IM3 lies 2 dB from the sweep's at {level:.1f} dBm per tone"
+    return f"the model's IM3 stays within 2 dB of the sweep's up to {level:g} dBm per tone, the highest level swept"
+
+
 def read_record(path):
-    """The levels of a recorded sweep (runs/linearity_CORNER.md), as read_sweep gives them."""
+    """The levels of a recorded sweep (runs/linearity_CORNER.md), as read_sweep gives them.
+
+    A record with the model's column also gives model_im3_dbm, None where the
+    model has no solution.
+    """
     if not os.path.exists(path):
         raise ValueError(f"{path} does not exist (make linearity writes it)")
     points = {}
@@ -99,23 +138,40 @@ def read_record(path):
         if header is None or cells[0] == "from (dBm)":
             header = None
             continue
-        if len(cells) != 4:
+        if len(cells) != len(header) or len(cells) not in (4, 6):
             raise ValueError(f"{path}: unreadable row {line.strip()!r}")
         try:
-            level, fund, im3, iip3 = (float(cell) for cell in cells)
+            level, fund, im3, iip3 = (float(cell) for cell in cells[:4])
+            point = {"iip3_dbm": iip3, "fund_dbm": fund, "im3_dbm": im3}
+            if len(cells) == 6:
+                point["model_im3_dbm"] = None if cells[4] == "-" else float(cells[4])
         except ValueError:
             raise ValueError(f"{path}: unreadable row {line.strip()!r}") from None
-        points[level] = {"iip3_dbm": iip3, "fund_dbm": fund, "im3_dbm": im3}
+        points[level] = point
     if len(points) < 3:
         raise ValueError(f"{path}: the sweep holds {len(points)} levels, at least 3 are needed")
     return dict(sorted(points.items()))
 
 
-def report(points, corner, gain_low=0):
+def report(points, corner, gain_low=0, model=None):
+    """The record of a sweep, with the large-signal model's IM3 beside it where model maps level to it."""
     title = f"# Two-tone level sweep at {corner}" + (", low-gain mode" if gain_low else "")
-    lines = [title, "",
-             "| Pin per tone (dBm) | fundamental out (dBm) | larger IM3 out (dBm) | IIP3 (dBm) |", "|---|---|---|---|"]
-    lines += [f"| {level:g} | {p['fund_dbm']:.2f} | {p['im3_dbm']:.2f} | {p['iip3_dbm']:.2f} |" for level, p in points.items()]
+    head = "| Pin per tone (dBm) | fundamental out (dBm) | larger IM3 out (dBm) | IIP3 (dBm) |"
+    rule = "|---|---|---|---|"
+    if model is not None:
+        missing = [f"{level:g}" for level in points if level not in model]
+        if missing:
+            raise ValueError(f"the model's table has no level {', '.join(missing)} dBm")
+        head += " model IM3 out (dBm) | model less sweep (dB) |"
+        rule += "---|---|"
+    lines = [title, "", head, rule]
+    for level, p in points.items():
+        row = f"| {level:g} | {p['fund_dbm']:.2f} | {p['im3_dbm']:.2f} | {p['iip3_dbm']:.2f} |"
+        if model is not None:
+            value = model[level]
+            row += " - | - |" if value is None else f" {value:.2f} | {value - p['im3_dbm']:+.2f} |"
+            p["model_im3_dbm"] = value
+        lines.append(row)
     lines += ["", "| from (dBm) | to (dBm) | fundamental slope | IM3 slope |", "|---|---|---|---|"]
     low, high, fund = slopes(points, "fund_dbm")
     _, _, im3 = slopes(points, "im3_dbm")
@@ -129,6 +185,8 @@ def report(points, corner, gain_low=0):
         first = int(np.argmax(cubic)) if cubic.any() else len(cubic)
         floor = f"IM3 leaves the 3:1 slope below {high[first - 1] if first else low[0]:g} dBm per tone"
     lines += ["", f"- {floor}", f"- {departure_line(points)}"]
+    if model is not None:
+        lines.append(f"- {model_line(points)}")
     return "\n".join(lines) + "\n"
 
 
@@ -137,6 +195,7 @@ def main():
     parser.add_argument("log")
     parser.add_argument("--levels", type=int, required=True, help="number of input levels the sweep ran")
     parser.add_argument("--gain-low", type=int, choices=(0, 1), default=0, help="the gain mode that the sweep ran")
+    parser.add_argument("--model", help="make model's large-signal table of this gain mode (runs/model_im3*.md)")
     args = parser.parse_args()
     with open(args.log) as handle:
         text = handle.read()
@@ -145,7 +204,12 @@ def main():
         raise ValueError(f"{args.log}: {len(points)} levels were read, {args.levels} were run")
     if sweep_mode(text) != args.gain_low:
         raise ValueError(f"{args.log}: the sweep ran gain_low={sweep_mode(text)}, not {args.gain_low}")
-    sys.stdout.write(report(points, sweep_corner(text), args.gain_low))
+    corner = sweep_corner(text)
+    model = None
+    if args.model:
+        from clinicfold.model import read_levels
+        model = read_levels(args.model, corner)
+    sys.stdout.write(report(points, corner, args.gain_low, model))
 
 
 if __name__ == "__main__":

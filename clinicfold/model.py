@@ -715,16 +715,14 @@ def sfdr_db(iip3, nf, bandwidth):
     return 2 / 3 * (iip3 - floor)
 
 
-def predict(parameters, pin_dbm, bandwidth):
-    """Figures at an input level per tone (dBm) and a bandwidth (Hz)."""
-    gain = parameters["s21_db"]
+def predict(parameters, pin_dbm, bandwidth, im3_out_dbm):
+    """Figures at an input level per tone (dBm) and a bandwidth (Hz), with the large-signal IM3."""
     iip3 = parameters["iip3_dbm"]
-    floor = -174 + parameters["nf_db"] + 10 * math.log10(bandwidth)
     return {
-        "gain_db": gain,
-        "noise_floor_dbm": floor,
+        "gain_db": parameters["s21_db"],
+        "noise_floor_dbm": -174 + parameters["nf_db"] + 10 * math.log10(bandwidth),
         "iip3_dbm": iip3,
-        "im3_out_dbm": 3 * pin_dbm - 2 * iip3 + gain,
+        "im3_out_dbm": im3_out_dbm,
         "sfdr_db": sfdr_db(iip3, parameters["nf_db"], bandwidth),
     }
 
@@ -793,6 +791,10 @@ def gain_mode(text):
     return int(value)
 
 
+# Input levels per tone of the large-signal model, those of the two-tone level sweeps
+LEVEL_POINTS = tuple(float(level) for level in range(-60, -5, 5))
+
+
 def bench(args):
     env = _environment()
     root = os.getcwd()
@@ -807,6 +809,11 @@ def bench(args):
         "iip3_model_dbm": parameters["iip3_dbm"],
         "sfdr_db": sfdr_db(parameters["iip3_dbm"], parameters["nf_db"], args.bandwidth),
     }
+    if os.environ.get("SIGNOFF_LEVELS", "0") not in ("0", "0.0"):
+        from clinicfold import levels
+        results = levels.large_signal(folder, root, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], gain_low,
+                                      LEVEL_POINTS)
+        parameters["levels"] = {f"{level:g}": values for level, values in results.items()}
     if os.environ.get("SIGNOFF_TRANSIENT", "1") not in ("0", "0.0"):
         twotone_dbm = run_twotone(folder, root, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], gain_low)
         parameters["iip3_twotone_dbm"] = twotone_dbm
@@ -844,6 +851,89 @@ def table(args):
         cells = [parameters["corner"]] + [f"{parameters[name]:.4g}" for name in COLUMNS[1:]]
         lines.append(f"| {' | '.join(cells)} |")
     print("\n".join(lines))
+
+
+def levels_table(args):
+    """The large-signal model's IM3 at rf_out against the input level, a column per corner."""
+    columns = {}
+    for path in args.fits:
+        with open(path) as handle:
+            parameters = json.load(handle)
+        if "levels" not in parameters:
+            raise ValueError(f"{path}: no large-signal levels (run the model bench with levels=1)")
+        if parameters.get("gain_low") != args.gain_low:
+            raise ValueError(f"{path}: a fit of gain_low={parameters.get('gain_low')}, not {args.gain_low}")
+        columns[parameters["corner"]] = parameters["levels"]
+    if not columns:
+        raise ValueError("no fits given")
+    for corner, results in columns.items():
+        missing = [f"{level:g}" for level in LEVEL_POINTS if f"{level:g}" not in results]
+        if missing:
+            raise ValueError(f"{corner}: no large-signal result at {', '.join(missing)} dBm")
+    corners = list(columns)
+
+    def cell(result, name, scale=1.0):
+        return "-" if result is None else f"{result[name] * scale:.2f}"
+
+    lines = [f"| Pin per tone (dBm) | {' | '.join(corners)} |", "|---" * (len(corners) + 1) + "|"]
+    for level in LEVEL_POINTS:
+        lines.append(f"| {level:g} | " + " | ".join(cell(columns[c][f"{level:g}"], "im3_dbm") for c in corners) + " |")
+    lines += ["", "Fundamental at rf_out (dBm):", "",
+              f"| Pin per tone (dBm) | {' | '.join(corners)} |", "|---" * (len(corners) + 1) + "|"]
+    for level in LEVEL_POINTS:
+        lines.append(f"| {level:g} | " + " | ".join(cell(columns[c][f"{level:g}"], "fund_dbm") for c in corners) + " |")
+    lines += ["", "Share of the period in which a device lies beyond its swept table, held at the table's edge (%):", "",
+              f"| Pin per tone (dBm) | {' | '.join(corners)} |", "|---" * (len(corners) + 1) + "|"]
+    for level in LEVEL_POINTS:
+        lines.append(f"| {level:g} | " + " | ".join(cell(columns[c][f"{level:g}"], "outside", 100) for c in corners) + " |")
+    print("\n".join(lines))
+
+
+def read_levels(path, corner):
+    """The large-signal IM3 at rf_out by input level at one corner, from the first table of path.
+
+    A level without a solution is None.
+    """
+    if not os.path.exists(path):
+        raise ValueError(f"{path} does not exist (make model writes it)")
+    header = None
+    values = {}
+    for line in open(path):
+        if not line.startswith("|"):
+            if header is not None:
+                break
+            continue
+        if line.startswith("|---"):
+            continue
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if header is None:
+            header = cells
+            if corner not in header:
+                raise ValueError(f"{path} holds no corner {corner!r}")
+            continue
+        if len(cells) != len(header):
+            raise ValueError(f"{path}: unreadable row {line.strip()!r}")
+        text = cells[header.index(corner)]
+        try:
+            values[float(cells[0])] = None if text == "-" else float(text)
+        except ValueError:
+            raise ValueError(f"{path}: unreadable row {line.strip()!r}") from None
+    if len(values) < 2:
+        raise ValueError(f"{path}: fewer than two levels")
+    return dict(sorted(values.items()))
+
+
+def im3_at(levels, pin):
+    """IM3 at rf_out at pin by linear interpolation in dB between levels, on the 3:1 line below them."""
+    points = sorted(levels)
+    if pin < points[0]:
+        return levels[points[0]] + 3 * (pin - points[0]) if levels[points[0]] is not None else None
+    for low, high in zip(points, points[1:]):
+        if low <= pin <= high:
+            if levels[low] is None or levels[high] is None:
+                return None
+            return levels[low] + (levels[high] - levels[low]) * (pin - low) / (high - low)
+    return None
 
 
 def read_table(path, key="corner"):
@@ -900,18 +990,29 @@ def predict_command(args):
         raise ValueError(f"unknown corner {args.corner!r}; {path} holds {', '.join(rows)}")
     if rows[args.corner].get("gain_low", 0) != (args.gain == "low"):
         raise ValueError(f"{path} holds fits of the other gain mode")
-    # Above the level where the extracted sweep of this mode leaves its 3:1
-    # line by 1 dB the cubic model no longer describes the amplifier.
-    from clinicfold import linearity
+    # The model holds up to the lower of two levels of the corner and mode: where
+    # its IM3 leaves the extracted two-tone sweep by the model row's 2 dB, and
+    # where the extracted single-tone gain first moves by 1 dB.
+    from clinicfold import linearity, single_tone
     record = args.linearity.format(corner=args.corner, gain=suffix)
-    highest, crossed = linearity.departure(linearity.read_record(record))
+    model_limit, model_crossed = linearity.model_departure(linearity.read_record(record))
+    tone = args.tone.format(corner=args.corner, gain=suffix)
+    tone_limit = single_tone.departure_dbm(tone)
+    limits = [(model_limit, record, "the model's IM3 leaves the two-tone sweep by 2 dB" if model_crossed
+               else "the two-tone sweep ends")]
+    limits.append((tone_limit, tone, "the single-tone gain moves by 1 dB") if tone_limit is not None
+                  else (max(single_tone.read_record(tone)), tone, "the single-tone sweep ends"))
+    highest, source, reason = min(limits)
     if pin > highest:
-        where = "leaves its 3:1 line by 1 dB" if crossed else "ends, still within 1 dB of its 3:1 line"
-        raise ValueError(f"PIN {pin:g} dBm per tone lies above {highest:.1f} dBm, where the two-tone sweep "
-                         f"of the {args.gain}-gain mode at {args.corner} {where} ({record}); "
-                         "the model holds only below it")
-    figures = predict(rows[args.corner], pin, bandwidth)
-    print(f"model at {args.corner}, {args.gain}-gain mode, {pin:g} dBm per tone, {bandwidth:g} Hz ({path})")
+        raise ValueError(f"PIN {pin:g} dBm per tone lies above {highest:.1f} dBm, where {reason} in the "
+                         f"{args.gain}-gain mode at {args.corner} ({source}); the model holds only below it")
+    levels_path = args.levels.format(gain=suffix)
+    im3 = im3_at(read_levels(levels_path, args.corner), pin)
+    if im3 is None:
+        raise ValueError(f"{levels_path}: the large-signal model has no solution at {pin:g} dBm at {args.corner}")
+    figures = predict(rows[args.corner], pin, bandwidth, im3)
+    print(f"model at {args.corner}, {args.gain}-gain mode, {pin:g} dBm per tone, {bandwidth:g} Hz "
+          f"({path}, {levels_path}), valid to {highest:.1f} dBm")
     cli.report(**figures)
 
 
@@ -925,6 +1026,10 @@ def main():
     collect.add_argument("fits", nargs="*")
     collect.add_argument("--gain-low", type=int, choices=(0, 1), default=0, help="the gain mode of every fit")
     collect.set_defaults(action=table)
+    large = commands.add_parser("levels", help="a Markdown table of the large-signal model's output by level")
+    large.add_argument("fits", nargs="*")
+    large.add_argument("--gain-low", type=int, choices=(0, 1), default=0, help="the gain mode of every fit")
+    large.set_defaults(action=levels_table)
     figures = commands.add_parser("predict", help="gain, noise floor, IIP3, IM3 and SFDR")
     figures.add_argument("--pin", default="")
     figures.add_argument("--bw", default="")
@@ -932,6 +1037,8 @@ def main():
     figures.add_argument("--gain", default="high", help="high or low")
     figures.add_argument("--table", default="runs/model{gain}.md")
     figures.add_argument("--linearity", default="runs/linearity_{corner}{gain}.md")
+    figures.add_argument("--tone", default="runs/tone_{corner}{gain}.md")
+    figures.add_argument("--levels", default="runs/model_im3{gain}.md")
     figures.set_defaults(action=predict_command)
     args = parser.parse_args()
     args.action(args)

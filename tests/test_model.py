@@ -104,17 +104,31 @@ def test_error_is_a_magnitude(offset):
 
 
 def test_predict_figures():
-    figures = model.predict({"s21_db": 10.0, "nf_db": 3.0, "iip3_dbm": -5.0}, -30.0, 2e6)
+    figures = model.predict({"s21_db": 10.0, "nf_db": 3.0, "iip3_dbm": -5.0}, -30.0, 2e6, -72.5)
     floor = -174 + 3 + 10 * math.log10(2e6)
     assert figures["noise_floor_dbm"] == pytest.approx(floor)
-    assert figures["im3_out_dbm"] == pytest.approx(-90 + 10 + 10)
+    assert figures["im3_out_dbm"] == -72.5
     assert figures["sfdr_db"] == pytest.approx(2 / 3 * (-5 - floor))
 
 
-def predict(*arguments):
+def test_im3_interpolates_in_db_and_follows_three_to_one_below_the_table():
+    levels = {-40.0: -100.0, -35.0: -85.0, -30.0: -71.5, -25.0: None}
+    assert model.im3_at(levels, -32.5) == pytest.approx(-78.25)
+    assert model.im3_at(levels, -50.0) == pytest.approx(-130.0)
+    assert model.im3_at(levels, -27.0) is None
+    assert model.im3_at(levels, -20.0) is None
+
+
+def predict(*arguments, linearity=f"{CASES}/predict_linearity_{{corner}}{{gain}}.md"):
     return subprocess.run([sys.executable, "-m", "clinicfold.model", "predict", "--table",
-                           f"{CASES}/model_table{{gain}}.md", "--linearity", f"{CASES}/linearity_{{corner}}{{gain}}.md",
-                           *arguments], capture_output=True, text=True)
+                           f"{CASES}/model_table{{gain}}.md", "--linearity", linearity,
+                           "--tone", f"{CASES}/predict_tone_{{corner}}{{gain}}.md",
+                           "--levels", f"{CASES}/predict_model_im3{{gain}}.md", *arguments],
+                          capture_output=True, text=True)
+
+
+def figures_of(result):
+    return dict(line.split(" = ") for line in result.stdout.splitlines()[1:])
 
 
 def test_predict_command():
@@ -122,6 +136,7 @@ def test_predict_command():
     assert result.returncode == 0, result.stderr
     assert "sfdr_db = " in result.stdout
     assert "model at tt" in result.stdout
+    assert float(figures_of(result)["im3_out_dbm"]) == pytest.approx(-71.5)
 
 
 @pytest.mark.parametrize("arguments, message", [
@@ -144,24 +159,33 @@ def test_predict_rejects_bad_arguments(arguments, message):
     assert result.stdout == ""
 
 
-def test_predict_holds_up_to_the_departure_from_three_to_one():
-    assert predict("--pin", "-28.8", "--bw", "2e6").returncode == 0
-    result = predict("--pin", "-28.7", "--bw", "2e6")
+def test_predict_holds_up_to_where_the_model_leaves_the_sweep():
+    assert predict("--pin", "-28.4", "--bw", "2e6").returncode == 0
+    result = predict("--pin", "-28.3", "--bw", "2e6")
     assert result.returncode != 0 and result.stdout == ""
-    assert "above -28.8 dBm" in result.stderr
+    assert "above -28.3 dBm" in result.stderr and "leaves the two-tone sweep by 2 dB" in result.stderr
+    assert "predict_linearity_tt.md" in result.stderr
 
 
-def test_predict_low_gain_reads_its_own_table():
-    result = predict("--pin", "-20", "--bw", "2e6", "--gain", "low")
+def test_predict_low_gain_reads_its_own_tables():
+    result = predict("--pin", "-25", "--bw", "2e6", "--gain", "low")
     assert result.returncode == 0, result.stderr
     assert "low-gain mode" in result.stdout and "model_table_low_gain.md" in result.stdout
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines()[1:])
+    figures = figures_of(result)
     assert float(figures["gain_db"]) == pytest.approx(-5.2)
-    assert float(figures["im3_out_dbm"]) == pytest.approx(3 * -20 + 2 * 13.0 - 5.2)
+    assert float(figures["im3_out_dbm"]) == pytest.approx(-71.5)
 
 
-@pytest.mark.parametrize("gain, limit", [("high", -28.75), ("low", -18.75)])
-def test_predict_holds_each_mode_to_its_own_departure(gain, limit):
+def test_predict_stops_where_the_single_tone_gain_moves():
+    assert predict("--pin", "-22.6", "--bw", "2e6", "--gain", "low").returncode == 0
+    result = predict("--pin", "-22.4", "--bw", "2e6", "--gain", "low")
+    assert result.returncode != 0 and result.stdout == ""
+    assert "above -22.5 dBm" in result.stderr and "single-tone gain moves by 1 dB" in result.stderr
+    assert "predict_tone_tt_low_gain.md" in result.stderr
+
+
+@pytest.mark.parametrize("gain, limit", [("high", -28.33), ("low", -22.5)])
+def test_predict_holds_each_mode_to_its_own_limit(gain, limit):
     assert predict("--pin", f"{limit - 0.05:g}", "--bw", "2e6", "--gain", gain).returncode == 0
     result = predict("--pin", f"{limit + 0.05:g}", "--bw", "2e6", "--gain", gain)
     assert result.returncode != 0 and result.stdout == ""
@@ -170,26 +194,35 @@ def test_predict_holds_each_mode_to_its_own_departure(gain, limit):
 
 def test_predict_refuses_a_table_of_the_other_mode():
     result = subprocess.run([sys.executable, "-m", "clinicfold.model", "predict", "--pin", "-30", "--bw", "2e6",
-                             "--gain", "low", "--table", f"{CASES}/model_table.md",
-                             "--linearity", f"{CASES}/linearity_{{corner}}{{gain}}.md"], capture_output=True, text=True)
+                             "--gain", "low", "--table", f"{CASES}/model_table.md"], capture_output=True, text=True)
     assert result.returncode != 0 and "other gain mode" in result.stderr
 
 
-def test_predict_stops_at_the_end_of_a_sweep_that_stays_cubic(tmp_path):
-    text = open(f"{CASES}/linearity_tt.md").read()
+def test_predict_stops_at_the_end_of_the_sweeps(tmp_path):
+    text = open(f"{CASES}/predict_linearity_tt.md").read()
     rows = [line for line in text.splitlines() if not line.startswith(("| -30 ", "| -25 "))]
     (tmp_path / "linearity_tt.md").write_text("\n".join(rows) + "\n")
-    result = subprocess.run([sys.executable, "-m", "clinicfold.model", "predict", "--pin", "-34", "--bw", "2e6",
-                             "--table", f"{CASES}/model_table.md", "--linearity", str(tmp_path / "linearity_{corner}.md")],
-                            capture_output=True, text=True)
-    assert result.returncode != 0 and "above -35.0 dBm" in result.stderr and "ends, still within 1 dB" in result.stderr
+    result = predict("--pin", "-34", "--bw", "2e6", linearity=str(tmp_path / "linearity_{corner}.md"))
+    assert result.returncode != 0 and "above -35.0 dBm" in result.stderr and "the two-tone sweep ends" in result.stderr
+
+
+def test_predict_needs_the_model_column(tmp_path):
+    result = predict("--pin", "-40", "--bw", "2e6", linearity=f"{CASES}/linearity_{{corner}}.md")
+    assert result.returncode != 0 and "no model column" in result.stderr
 
 
 def test_predict_needs_the_level_sweep(tmp_path):
-    result = subprocess.run([sys.executable, "-m", "clinicfold.model", "predict", "--pin", "-30", "--bw", "2e6",
-                             "--table", f"{CASES}/model_table.md", "--linearity", str(tmp_path / "none_{corner}.md")],
-                            capture_output=True, text=True)
+    result = predict("--pin", "-30", "--bw", "2e6", linearity=str(tmp_path / "none_{corner}.md"))
     assert result.returncode != 0 and "make linearity writes it" in result.stderr
+
+
+@pytest.mark.parametrize("gain", ["high", "low"])
+@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"])
+def test_make_predict_answers_at_minus_30_dbm(corner, gain):
+    result = subprocess.run(["make", "-s", "predict", "PIN=-30", "BW=2e6", f"CORNER={corner}", f"GAIN={gain}"],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "im3_out_dbm = " in result.stdout and "sfdr_db = " in result.stdout
 
 
 @pytest.mark.parametrize("gain", ["high", "low"])
