@@ -24,7 +24,7 @@ and that the item is listed in ``signoff/pending``.
      - The p-well junction to the deep n-well hangs on src through Cbn and resonates with Ls below 10 GHz, where Re(Zin) turns negative.
      - Serious
      - The kit's pw2dn and pd2nw diodes with the planned well areas sit in wells.spice, on the core's pw and nw pins.
-     - ``rollett_k`` and ``rollett_delta`` at every corner on the extracted core, and K to 20 GHz in runs/wideband_k.md.
+     - ``rollett_k`` and ``rollett_delta`` at every corner on the extracted core, and K to 20 GHz in studies/wideband_k.md.
    * - R3
      - Cgs of M1 is device charge, not a netlist capacitor, and the fold's distortion was left out of the model, which moves predicted IIP3 past the 2 dB row.
      - Serious
@@ -38,7 +38,7 @@ and that the item is listed in ``signoff/pending``.
    * - R5
      - Ideal bench references with shunts drive the mirror pins past the rails, and every row still passes.
      - Serious
-     - Bench references are kit transistors in weak inversion with 0.1 V compliance, and the project's rows hold both pins 0.1 V inside the rails. DC sweeps before sizing are in runs/device_sweep.md.
+     - Bench references are kit transistors in weak inversion with 0.1 V compliance, and the project's rows hold both pins 0.1 V inside the rails. DC sweeps before sizing are in studies/device_sweep.md.
      - ``iref_n_headroom`` and ``iref_p_level`` at every corner. Both miss at ss_cold and ss_hot and are marked out of reach (R20).
    * - R6
      - The forward body bias runs past the range over which the kit's MOS models are qualified.
@@ -89,7 +89,7 @@ and that the item is listed in ``signoff/pending``.
      - IM3 steps up by 22 dB between -42 and -40 dBm per tone at tt.
      - Serious
      - Found: M2's drain (the tank, near 9 mV) swings above its own n-well (near 65 mV) on the envelope peaks, where the kit's pfet_01v8 model changes sharply. Shown by a linear M2 (step gone), a linear M1 (step kept) and M2 alone driven at its drain against two n-well levels. With the drawn drain junction in the schematic the step no longer appears, and the sweeps follow one 3:1 line from -60 to -35 dBm.
-     - ``make linearity`` at tt on the extracted core (runs/linearity_tt.md, no step from -60 to -30 dBm) and at ss_cold on the schematic (runs/linearity_ss_cold.md), runs/m2_drain_twotone.md, doc/failures.md.
+     - ``make linearity`` at tt on the extracted core (runs/linearity_tt.md, no step from -60 to -30 dBm) and at ss_cold on the schematic (runs/linearity_ss_cold.md), studies/m2_drain_twotone.md, doc/failures.md.
    * - R14
      - The two-tone window is not in steady state.
      - Serious
@@ -99,7 +99,7 @@ and that the item is listed in ``signoff/pending``.
      - The drawn p-well makes K fall below 1 through Ls and the well junction.
      - Serious
      - 5 um fingers at L = 0.2 um halve the well (363 um2 drawn), and about 100 ohm in series with Cbn damps the resonance (K 6.2 at tt with the drawn junctions). Extracted, M2's fold-tank coupling gave a negative output from 5 to 8 GHz: M2's strips are contacted at one end only, and Rs under C2 makes the output lossy above the band. K was checked to 20 GHz once on the extracted core.
-     - ``rollett_k`` at every corner on the extracted core, runs/wideband_k.md, doc/failures.md.
+     - ``rollett_k`` at every corner on the extracted core, studies/wideband_k.md, doc/failures.md.
    * - R16
      - MIM bottom plates take the gain and match margins.
      - Serious
@@ -134,12 +134,12 @@ and that the item is listed in ``signoff/pending``.
      - At sf_cold I2/I1 fell to 0.22 and IIP3 to -21.28 dBm, and at fs_cold S11 reached -7.54 dB.
      - Serious
      - sf and fs join the crossings at 0.57 V and 0 C with high passives and at 0.63 V and 70 C with low passives, and every testbench runs there. The coils were searched over the five corners and seven crossings, which mends S11 at fs_cold (-8.36 dB). The blocker row at sf_cold holds at 0.96 dB with M2's twelve rows and the 0.52 um n-well leg. IIP3 at sf_cold stays missed at -20.20 dBm after six recorded attempts, because slow, cold pfet_01v8 leaves M2 too little current, and it is listed in signoff/pending.
-     - ``make crossings``, runs/crossings.md, runs/recentre.md, doc/failures.md.
+     - ``make crossings``, runs/crossings.md, studies/recentre.md, doc/failures.md.
    * - R23
      - The core took 0.917 mW against a headline of about 0.6 mW.
      - Serious
      - Three recorded attempts near 0.6 mW (0.652, 0.633 and 0.622 mW) each lost a margin, and a nine-row M2 at 0.691 mW held every margin at the five corners but not the blocker row at sf_cold. The kept point takes 0.709 mW with 0.56 dB of S21 margin at tt, the row that stops a lower power. The README's first paragraph gives IIP3 at that power.
-     - ``power`` at tt, runs/recentre.md, runs/power_sweep.md.
+     - ``power`` at tt, studies/recentre.md, runs/power_sweep.md.
    * - R24
      - One extracted two-tone run took about 11 minutes and CI 56 minutes, because Magic extracts M2 as 696 one-finger devices.
      - Serious
@@ -178,13 +178,13 @@ and that the item is listed in ``signoff/pending``.
    * - R31
      - No listed mechanism met the low-gain rows: a tank shunt or fold steering leaves M1's swing as it is, an input attenuator of L dB raises NF by L, and switched degeneration loses S11.
      - Serious
-     - Each candidate was budgeted per corner before it was drawn (doc/gain_step.md, runs/gain_step_budget.md), and steering at the fold was chosen. It holds the step, S11, K, NF, power and body current in the low-gain mode at every corner. M1's gate still swings about 230 mV beside a -20 dBm blocker, its mean current rises with the swing, and the wanted tone expands by more than 1 dB, so the -20 dBm row misses after three recorded attempts and the -10 dBm row is a missed stretch. The pair does relieve the fold at ss_cold.
+     - Each candidate was budgeted per corner before it was drawn (doc/gain_step.md, studies/gain_step_budget.md), and steering at the fold was chosen. It holds the step, S11, K, NF, power and body current in the low-gain mode at every corner. M1's gate still swings about 230 mV beside a -20 dBm blocker, its mean current rises with the swing, and the wanted tone expands by more than 1 dB, so the -20 dBm row misses after three recorded attempts and the -10 dBm row is a missed stretch. The pair does relieve the fold at ss_cold.
      - ``gain_step``, ``s11_low_gain``, ``rollett_k_low_gain``, ``rollett_delta_low_gain``, ``nf_low_gain``, ``power_low_gain``, ``body_current_low_gain`` and ``blocker_low_gain`` at every corner (pending), ``blocker_low_gain_stretch``, doc/failures.md.
    * - R32
      - A 0.6 V switch cannot sit on an RF node: R_on times width is hundreds of kohm um for an nfet and about 100 kohm um for a pfet at ss, 0 C, at about 0.6 fF/um off.
      - Serious
-     - Every switch sits on a DC node. The first inverter drives the pair's gate, the pull-up holds M2's gate at vdd from the second inverter's output, which is at vss in the high-gain mode so that the pull-up does not leak, and the pass opens M2's gate feed. The pair itself is on the fold and the tank, but it is off in the high-gain mode and its 78 um of pfet_01v8_lvt at L 0.35 add about 60 fF to the fold. Block runs of every device at the corners give R_on and C_off (runs/switch_sweep.md). With the coils searched again, the high-gain rows keep their limits, at 0.40 dB of S21 margin at tt and 0.38 dB at ss_cold against 0.56 and 0.60 dB before.
-     - The high-gain rows at every corner with the gain step drawn and extracted, runs/switch_sweep.md, doc/gain_step.md.
+     - Every switch sits on a DC node. The first inverter drives the pair's gate, the pull-up holds M2's gate at vdd from the second inverter's output, which is at vss in the high-gain mode so that the pull-up does not leak, and the pass opens M2's gate feed. The pair itself is on the fold and the tank, but it is off in the high-gain mode and its 78 um of pfet_01v8_lvt at L 0.35 add about 60 fF to the fold. Block runs of every device at the corners give R_on and C_off (studies/switch_sweep.md). With the coils searched again, the high-gain rows keep their limits, at 0.40 dB of S21 margin at tt and 0.38 dB at ss_cold against 0.56 and 0.60 dB before.
+     - The high-gain rows at every corner with the gain step drawn and extracted, studies/switch_sweep.md, doc/gain_step.md.
    * - R33
      - The mode-change and low-gain transients threatened the CI budget.
      - Minor
@@ -194,7 +194,7 @@ and that the item is listed in ``signoff/pending``.
      - The re-centring budget came out about 0.6 dB short at tt at 0.6 mW.
      - Minor
      - The smaller gate was the place to look. Attempt 2 scaled M1 and M2 to 0.7 at the same density and reached 9.59 dB at 0.633 mW, and the drawn core takes M1 to 3.7 um fingers for 9.56 dB at 0.709 mW. The pad and routes stay as estimated, and no EM run of them was made.
-     - runs/recentre.md, ``s21_typ``.
+     - studies/recentre.md, ``s21_typ``.
    * - R35
      - Merged fingers with m alone draw one finger's mismatch.
      - Minor

@@ -5,7 +5,7 @@ import numpy as np
 from scipy.optimize import minimize
 from concurrent.futures import ThreadPoolExecutor
 import importlib.util, os
-spec = importlib.util.spec_from_file_location('x', '/work/main/scripts/recentre.py')
+spec = importlib.util.spec_from_file_location('x', '/work/main/studies/recentre.py')
 x = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(x)
 

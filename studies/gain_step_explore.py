@@ -1,6 +1,6 @@
-"""Variants of the gain step, edited into signoff's decks as scripts/recentre.py does.
+"""Variants of the gain step, edited into signoff's decks as studies/recentre.py does.
 
-    python3 scripts/gain_step_explore.py NAME '{"m2_gate": "vdd", ...}' BENCHES CORNERS JOBS [BASE]
+    python3 studies/gain_step_explore.py NAME '{"m2_gate": "vdd", ...}' BENCHES CORNERS JOBS [BASE]
 
 BASE is a spec folder of signoff's runs (default build/corners/spec), and a
 corner may carry the suffix that signoff gives a swept run, for example

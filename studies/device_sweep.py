@@ -1,7 +1,7 @@
 """Current density of M1's and M2's fingers against well bias, with the mirror pins 0.1 V inside the rails.
 
 Writes a Markdown table on standard output. Run from the project root:
-    python3 scripts/device_sweep.py > runs/device_sweep.md
+    python3 studies/device_sweep.py > studies/device_sweep.md
 """
 import os
 import re

@@ -34,16 +34,18 @@ The Python packages (numpy, scipy, scikit-rf, spicelib, matplotlib, pytest) are 
 
 ## Figures beyond the README
 
-- A lower power is stopped by S21 at typical, which keeps 0.40 dB over its 9 dB and loses about 0.66 dB for each 10% of current (runs/recentre.md, on the core before the gain step).
+- A lower power is stopped by S21 at typical, which keeps 0.40 dB over its 9 dB and loses about 0.66 dB for each 10% of current (studies/recentre.md, on the core before the gain step).
 - Over the 20 fixed-seed mismatch samples at tt, S21 runs from 8.77 to 9.96 dB (sigma 0.35 dB, `make mismatch`, runs/mismatch.md). The second control inverter changed which mismatch draws fall on which device; over 60 samples the core before it gives sigma 0.28 dB and this one 0.31 dB (runs/mismatch_60.md).
 - I2 falls to 0.30 mA against 0.35 mA in I1 at ss_cold, because the PMOS mirror's pin sits 19 mV above vss, where the bench sink runs in triode (runs/corners.md).
 - The kit's MOS cards give the forward-biased gate edges no current. On the core before the gain step, those edges as kit diodes (an upper bound) raised the body current at ff_hot from 9.90 to 12.59 uA (`make gate_edges`, runs/gate_edges.md, not rerun).
 - Beside a CW blocker at 2.40 GHz a -60 dBm wanted tone at 2.44 GHz keeps its gain within 1 dB in the high-gain mode up to -14.2 dBm at tt and -23.8 dBm at ss_cold, where the starved fold expands it, and in the low-gain mode up to -24.1 and -21.5 dBm, where M1's rising mean current expands it (`make blocker`, runs/blocker_tt.md, runs/blocker_ss_cold.md, runs/blocker_tt_low_gain.md and runs/blocker_ss_cold_low_gain.md, linear between the 5 dB steps). In the low-gain mode at tt the expansion peaks at +5.05 dB beside -15 dBm and the compression that follows brings it back to +0.17 dB at -5 dBm.
 - Off, the steering pair adds about 60 fF to the fold and 20 fF to the tank. With the coils searched again over both modes the high-gain S21 keeps 0.40 dB at tt and 0.38 dB at ss_cold, against 0.56 and 0.60 dB before the gain step.
 - `make predict` holds up to the level where that corner's sweep (runs/linearity_CORNER.md: ff_hot rerun after M2's gate pull-up was moved onto steer_b, the other four at 7d75b81, where their IIP3 lay within 0.06 dB of now) leaves its 3:1 line through -45 dBm by 1 dB, and refuses a higher one: -36.3 dBm per tone at tt, -31.3 at ss_cold, -27.0 at ss_hot, -37.6 at ff_cold and -34.0 at ff_hot. With `GAIN=low` the sweeps of the low-gain mode (runs/linearity_CORNER_low_gain.md) set -24.7 dBm at tt, -32.8 at ss_cold, -29.0 at ss_hot, -24.0 at ff_cold and -23.2 at ff_hot, so `make predict PIN=-20 BW=2e6 GAIN=low` is refused at every corner and PIN=-30 at ss_cold.
-- Not rerun with the gain step drawn, and so of the core at 6f0f9c7: `make longtone`, `make blocker_settle`, `make gate_edges`, `make junction_check`, `make power_model`, runs/wideband_k.md and runs/pex_compare.md.
+- Not rerun with the gain step drawn, and so of the core at 6f0f9c7: `make longtone`, `make blocker_settle`, `make gate_edges`, `make junction_check`, `make power_model`, studies/wideband_k.md and runs/pex_compare.md.
 
 ## Records
+
+scripts/ holds what `make` calls. The one-off design studies sit in studies/, each beside the record that it wrote, and each record names the command that made it.
 
 | command | what it records |
 |---|---|
@@ -54,9 +56,9 @@ The Python packages (numpy, scipy, scikit-rf, spicelib, matplotlib, pytest) are 
 | `make crossings` | every testbench at the seven crossings, with the fold currents (runs/crossings.md) |
 | `make linearity` | two-tone from -60 to -10 dBm per tone at five corners in both modes (runs/linearity_CORNER.md and runs/linearity_CORNER_low_gain.md); `LINEARITY_MODES=low` runs one mode |
 | `make longtone` | two-tone with 4 us of settling against 100 ns at tt and ss_cold (runs/twotone_long.md), about 19 min |
-| scripts/recentre.py, scripts/recentre_coils.py | the re-centring attempts, on edited copies of signoff's decks (runs/recentre.md) |
-| scripts/switch_sweep.py | the gain step's devices alone at the corners, R_on and C_off (runs/switch_sweep.md) |
-| scripts/gain_step_explore.py, scripts/gain_step_budget.py | the gain step's candidates and attempts on edited copies of signoff's decks (runs/gain_step_budget.md, runs/gain_step_attempts.md) |
+| studies/recentre.py, studies/recentre_coils.py | the re-centring attempts, on edited copies of signoff's decks (studies/recentre.md) |
+| studies/switch_sweep.py | the gain step's devices alone at the corners, R_on and C_off (studies/switch_sweep.md) |
+| studies/gain_step_explore.py, studies/gain_step_budget.py | the gain step's candidates and attempts on edited copies of signoff's decks (studies/gain_step_budget.md, runs/gain_step_attempts.md) |
 | `make gate_edges` | the power-up testbench with the forward-biased gate edges as kit diodes (runs/gate_edges.md) |
 | `make sparams` | S-parameters to 20 GHz and the well voltages at five corners (runs/operating_point.md), and both modes at tt and ss_cold (runs/sparams_*.s2p) |
 | `make noise_sweep` | NF across the band at tt and ss_hot (runs/noise_sweep.md) |

@@ -41,17 +41,17 @@ At ss_cold, iref_n sits 0.048 V below vdd and iref_p 0.014 V above vss (`signoff
 2. The p-well divider opened to vdd (lower leg removed). The headroom at ss_cold rose to 0.051 V, with 2.8 uA of body current at ff_hot.
 3. The n-well feed returned to vss (upper leg removed). iref_p rose from 0.012 to 0.019 V at ss_cold and from 0.088 to 0.101 V at ss_hot, and S21 at ss_cold rose by 1.4 dB. The n-well then sits at 18 mV at tt, below the tank's swing, which moves the IM3 onset of the next note far below the testbench level.
 
-No change of density or well bias inside the rail brings either pin 0.1 V inside the rails at ss_cold. M1 would need about four times and M2 about fourteen times less current density (runs/device_sweep.md), so both rows stay listed as out of reach. Part of attempt 3 was kept: the n-well divider's lower leg is now 16 um in place of 32 um, which adds 0.2 dB of S21 at ss_cold.
+No change of density or well bias inside the rail brings either pin 0.1 V inside the rails at ss_cold. M1 would need about four times and M2 about fourteen times less current density (studies/device_sweep.md), so both rows stay listed as out of reach. Part of attempt 3 was kept: the n-well divider's lower leg is now 16 um in place of 32 um, which adds 0.2 dB of S21 at ss_cold.
 
 ## IM3 steps up when the tank swing reaches the n-well
 
 With the floorplanned circuit the level sweep at tt rose 20 dB in IM3 between -42 and -41 dBm per tone and settled on a second line near -16.5 dBm (`make linearity` before the drawn junctions entered the schematic). At ss_cold, where the gain is 3 dB lower, it stayed on one 3:1 line up to -38 dBm.
 
 - Cause: M2's drain, the tank, swings above its own n-well. The tank sits near 9 mV (I2 through Lo's loss) and the n-well near 65 mV, so the drain is reverse biased against its body by only about 55 mV. Above -41.5 dBm per tone the envelope peaks cross zero drain-to-body bias, and the kit's BSIM4 model of pfet_01v8 changes sharply there.
-- Shown by block runs: with M2 replaced by a linear source of its own gm, gmb and gds the step vanishes (IIP3 -5.4 dBm flat from -50 to -35 dBm), while a linear M1 keeps it. M2 alone with two tones on its drain (runs/m2_drain_twotone.md, `PYTHONPATH=. python3 scripts/m2_drain_twotone.py`) shows IM3 jumping 33 dB between 30 and 35 mV per tone, where the drain peak passes the n-well at 65.6 mV, with or without the drain junction in the model, and no jump up to 50 mV per tone with the n-well at 120 mV. Removing GIDL (agidl = 0) or the drain junction capacitances does not move it, so the change lies in the intrinsic model.
+- Shown by block runs: with M2 replaced by a linear source of its own gm, gmb and gds the step vanishes (IIP3 -5.4 dBm flat from -50 to -35 dBm), while a linear M1 keeps it. M2 alone with two tones on its drain (studies/m2_drain_twotone.md, `PYTHONPATH=. python3 studies/m2_drain_twotone.py`) shows IM3 jumping 33 dB between 30 and 35 mV per tone, where the drain peak passes the n-well at 65.6 mV, with or without the drain junction in the model, and no jump up to 50 mV per tone with the n-well at 120 mV. Removing GIDL (agidl = 0) or the drain junction capacitances does not move it, so the change lies in the intrinsic model.
 - Why holding the p-well at its DC value removed it: it cut the gain by 1.7 dB, so the tank peak stayed below the n-well at -40 dBm.
 - Raising the n-well to 0.096 V moved the step at tt above -38 dBm, but IIP3 at ss_cold fell to -18.8 dBm and S21 at ss_cold to 6.17 dB, both rows of the specification, so the circuit was not changed for it.
-- The drawn drain junction removes it. Magic counts the gate edges into M2's drain perimeter (926 um against 202 um before), and with that junction on the drain the block run stays smooth through the crossing (last column of runs/m2_drain_twotone.md). With the drawn junctions in the schematic, the sweeps at tt and ss_cold follow one 3:1 line from -60 to -35 dBm (runs/linearity_tt.md, runs/linearity_ss_cold.md). The sweep is rerun whenever M2, its junctions or the n-well bias change, because the step returns if the junction model on the drain does.
+- The drawn drain junction removes it. Magic counts the gate edges into M2's drain perimeter (926 um against 202 um before), and with that junction on the drain the block run stays smooth through the crossing (last column of studies/m2_drain_twotone.md). With the drawn junctions in the schematic, the sweeps at tt and ss_cold follow one 3:1 line from -60 to -35 dBm (runs/linearity_tt.md, runs/linearity_ss_cold.md). The sweep is rerun whenever M2, its junctions or the n-well bias change, because the step returns if the junction model on the drain does.
 
 ## The two-tone window depends on the time step
 
@@ -212,13 +212,13 @@ The crossings sf_cold and fs_cold (0.57 V, 0 C, high passives) missed two rows o
 
 - Cause at sf: pfet_01v8 slow and cold cannot carry the PMOS reference's current with vdd across it, so the mirror's pin falls to 9 mV, the bench sink runs in triode and M2 is left at 0.18 mA against 0.80 mA in M1. The fold then expands, and its third-order products swamp M1's. The same starving sets the expansion beside a blocker at ss_cold.
 - Cause at fs: the NMOS mirror's pin sits 38 mV below vdd, so I1 falls to 0.45 mA, M1's fT falls with it, and the real part that Ls sets at the gate drops.
-- Fix for fs: the four coils were searched over the five corners and the seven crossings together (scripts/recentre_coils.py), which holds S11 at -8.36 dB at fs_cold on the re-centred core.
-- Fix, in part, for sf: the n-well divider's lower leg was cut from 16 um to one 0.52 um segment, so the well sits near 10 mV instead of 34 mV at the cold corners and M2 gains about a fifth of current there. M2 keeps its twelve rows. With nine rows the tone gained 1.13 dB beside a -25 dBm blocker at sf_cold, with twelve rows and a 2 um lower leg 1.004 dB, and with the 0.52 um leg 0.96 dB, inside the row (runs/recentre.md, "The blocker row at sf_cold").
-- IIP3 at sf_cold stays missed at -20.20 dBm (make crossings). Six recorded attempts (runs/recentre.md, "IIP3 at sf_cold") reached -18.56 dBm at best, and only with S21 at tt under its 9.5 dB aim. The row is listed in signoff/pending.
+- Fix for fs: the four coils were searched over the five corners and the seven crossings together (studies/recentre_coils.py), which holds S11 at -8.36 dB at fs_cold on the re-centred core.
+- Fix, in part, for sf: the n-well divider's lower leg was cut from 16 um to one 0.52 um segment, so the well sits near 10 mV instead of 34 mV at the cold corners and M2 gains about a fifth of current there. M2 keeps its twelve rows. With nine rows the tone gained 1.13 dB beside a -25 dBm blocker at sf_cold, with twelve rows and a 2 um lower leg 1.004 dB, and with the 0.52 um leg 0.96 dB, inside the row (studies/recentre.md, "The blocker row at sf_cold").
+- IIP3 at sf_cold stays missed at -20.20 dBm (make crossings). Six recorded attempts (studies/recentre.md, "IIP3 at sf_cold") reached -18.56 dBm at best, and only with S21 at tt under its 9.5 dB aim. The row is listed in signoff/pending.
 
 ## The re-centred power stops at 0.71 mW
 
-The main figure is meant at about 0.6 mW, and the core took 0.917 mW. Three attempts near 0.6 mW were run, each with every row at the five corners and the blocker row in view (runs/recentre.md, "Near 0.6 mW").
+The main figure is meant at about 0.6 mW, and the core took 0.917 mW. Three attempts near 0.6 mW were run, each with every row at the five corners and the blocker row in view (studies/recentre.md, "Near 0.6 mW").
 
 - Attempt 1, the core as built with both bench references scaled down to 0.652 mW and the coils searched again, kept 8.22 dB of S21 at tt and 5.31 dB at ss_cold. The gain falls about 0.66 dB for each 10% of current, because the Q 8 coils waste a fixed share of it.
 - Attempt 2 scaled M1, M2 and both references to 0.7 at the same current density in the merged netlist, with larger Lg, Lm and Lo. At 0.633 mW every row was met, but S21 kept 0.48 dB at ss_cold and IIP3 0.92 dB, against the 0.5 and 1 dB aims. The smaller gate is what gave the gain back, since the pad's 80 fF does not shrink.
@@ -228,7 +228,7 @@ The main figure is meant at about 0.6 mW, and the core took 0.917 mW. Three atte
 
 ## IIP3 at typical rides on a cancellation
 
-While the bench references were searched on the core at 378ee9a, IIP3 at tt moved far more than the gain did: -4.65 dBm at 35.5 uA into iref_n, -3.46 dBm at 33 uA and -0.72 dBm at 30 uA, while S21 moved 0.5 dB. Making M2 1.5 times wider took it to -8.31 dBm (runs/recentre.md). M1's compression and the fold's expansion cancel near the typical point, so the intercept at tt is not a margin to count on. The binding corner is ss_cold, where the fold dominates, and the re-centring was judged there.
+While the bench references were searched on the core at 378ee9a, IIP3 at tt moved far more than the gain did: -4.65 dBm at 35.5 uA into iref_n, -3.46 dBm at 33 uA and -0.72 dBm at 30 uA, while S21 moved 0.5 dB. Making M2 1.5 times wider took it to -8.31 dBm (studies/recentre.md). M1's compression and the fold's expansion cancel near the typical point, so the intercept at tt is not a margin to count on. The binding corner is ss_cold, where the fold dominates, and the re-centring was judged there.
 
 ## The starved fold expands beside a blocker at ss_cold
 
@@ -257,7 +257,7 @@ The steering pair adds about 60 fF to the fold and 20 fF to the tank when off. B
 
 In the low-gain mode the wanted tone gains 1.16 dB (ss_cold) to 2.47 dB (ff_cold) beside a -20 dBm blocker, against 1 dB (`signoff run signoff/clinicfold.toml`, extracted).
 
-- Cause: the step is taken after M1, so M1's gate still swings about 230 mV peak to peak. M1 runs in moderate inversion with its gate held by the mirror, so its mean current rises with the swing (0.51 to 0.83 mA at tt) and so does its gain for the small tone. In the high-gain mode the tank's own compression cancels most of it at tt (+0.11 dB beside -25 dBm), but the low-gain tank swings 11 to 15 dB less. The budget saw the same in every candidate (runs/gain_step_budget.md).
+- Cause: the step is taken after M1, so M1's gate still swings about 230 mV peak to peak. M1 runs in moderate inversion with its gate held by the mirror, so its mean current rises with the swing (0.51 to 0.83 mA at tt) and so does its gain for the small tone. In the high-gain mode the tank's own compression cancels most of it at tt (+0.11 dB beside -25 dBm), but the low-gain tank swings 11 to 15 dB less. The budget saw the same in every candidate (studies/gain_step_budget.md).
 - Attempts, each at the five corners on the extracted core (runs/gain_step_attempts.md):
   - 1, the drawn pair (24/54 um of pfet_01v8_lvt): 1.15 to 2.51 dB.
   - 2, M1's reference doubled in the low-gain mode, lumped into the testbench: 0.35 to 2.01 dB, and about 0.2 mW more.

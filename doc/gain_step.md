@@ -4,7 +4,7 @@ The gain step gives the radio a low-gain mode for a strong blocker near the band
 
 ## Switches at 0.6 V
 
-We ran each candidate switch device alone at the operating point of the extracted core (`python3 scripts/switch_sweep.py`, runs/switch_sweep.md).
+We ran each candidate switch device alone at the operating point of the extracted core (`python3 studies/switch_sweep.py`, studies/switch_sweep.md).
 
 | device, as it would sit | ss_cold | ff_cold | tt |
 |---|---|---|---|
@@ -21,7 +21,7 @@ Every RF node sits near a rail or near the middle of one. The gate is at about 0
 
 ## Candidates
 
-Each candidate was lumped into signoff's decks of the extracted core before the gain step (scripts/gain_step_explore.py), and runs/gain_step_budget.md holds its figures at every corner. The hand budgets use the table above.
+Each candidate was lumped into signoff's decks of the extracted core before the gain step (studies/gain_step_explore.py), and studies/gain_step_budget.md holds its figures at every corner. The hand budgets use the table above.
 
 - **Tank shunt.** The output tank is about 340 ohm at 2.44 GHz with its load, so a 12 dB step needs about 110 ohm across it. nfet_01v8_lvt at 524 kohm um takes 4,800 um for that at ss_cold, and its 2.9 pF off would swamp the tank's own 0.76 pF. Rejected.
 - **Input network.** A shunt at the gate is a switch at 0.5 V, where pfet_01v8_lvt has about half its drive. 440 ohm there costs about 3.5 dB of step, needs about 370 um and adds about 0.3 pF, against the 33 fF that the high-gain S21 margin leaves. An attenuator of L dB also raises NF by L dB. Rejected.
@@ -29,7 +29,7 @@ Each candidate was lumped into signoff's decks of the extracted core before the 
 - **Switched well or mirror bias.** Each mirror sits in its device's well, so a well step moves both and the current holds. A mirror ratio step is the current move above. Rejected.
 - **Steering at the fold.** M2 is turned off at its gate and a pair takes the fold at a fixed width ratio. The pair's devices share gate, source and well, so the split does not depend on the corner or the signal. The step is the ratio (about 10 dB) plus the loss into Lm, which grows as the pair's conductance falls below M2's. Every switch sits on a DC node (M2's gate, the pair's gate, the mirror pin), and the pair is off in the high-gain mode. Chosen.
 
-Two pairs were budgeted, at tt, ss_cold, ss_hot and ff_cold (runs/gain_step_budget.md).
+Two pairs were budgeted, at tt, ss_cold, ss_hot and ff_cold (studies/gain_step_budget.md).
 
 | pair | high-gain S21 cost at ss_cold | low-gain S11 at ss_cold | step, tt / ss_cold / ss_hot / ff_cold | low-gain supply at tt |
 |---|---|---|---|---|

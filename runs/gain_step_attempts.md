@@ -1,6 +1,6 @@
 # Gain step: attempts on the two missed rows
 
-Every figure is on the extracted core with the gain step drawn, at the five corners. Attempts marked lumped edit signoff's decks of that core with `python3 scripts/gain_step_explore.py NAME VARIANT BENCH CORNERS JOBS BASE`, where BASE is the spec folder of a signoff run of the same netlist, and the figures come from build/explore/NAME.json. They were not drawn.
+Every figure is on the extracted core with the gain step drawn, at the five corners. Attempts marked lumped edit signoff's decks of that core with `python3 studies/gain_step_explore.py NAME VARIANT BENCH CORNERS JOBS BASE`, where BASE is the spec folder of a signoff run of the same netlist, and the figures come from build/explore/NAME.json. They were not drawn.
 
 ## Wanted-tone gain change beside a -20 dBm blocker, low gain (limit within 1 dB)
 

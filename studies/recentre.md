@@ -1,6 +1,6 @@
 # Re-centring attempts
 
-Run with scripts/recentre.py, which edits the decks that signoff wrote for `make corners` or `make crossings` (lna_core extracted and merged) and reruns them in ngspice with their posts. It sets the coils, the bench reference currents and the length of the n-well divider's lower leg, and it can scale the multiplicity of M1, M2 and their reference units, with the extracted wiring capacitance that belongs to each. scripts/recentre_coils.py searches the four coils for the least S21 and S11 margin over the five corners and the seven crossings. A scaled netlist stands for a core that was not drawn, so its figures are estimates. Power is the power-up testbench's figure at tt. Margins are to the specification's limits (S21 9 dB at tt and 6 dB elsewhere, S11 -8 dB, IIP3 -18 dBm).
+Run with studies/recentre.py, which edits the decks that signoff wrote for `make corners` or `make crossings` (lna_core extracted and merged) and reruns them in ngspice with their posts. It sets the coils, the bench reference currents and the length of the n-well divider's lower leg, and it can scale the multiplicity of M1, M2 and their reference units, with the extracted wiring capacitance that belongs to each. studies/recentre_coils.py searches the four coils for the least S21 and S11 margin over the five corners and the seven crossings. A scaled netlist stands for a core that was not drawn, so its figures are estimates. Power is the power-up testbench's figure at tt. Margins are to the specification's limits (S21 9 dB at tt and 6 dB elsewhere, S11 -8 dB, IIP3 -18 dBm).
 
 ## Near 0.6 mW
 
@@ -16,8 +16,8 @@ Attempt 2 showed that a smaller M1 at the same current density is what buys the 
 
 Commands, from the project's root after `make corners` and `make crossings` (attempts 1 and 2 after `make pex_compare` at 378ee9a, whose merged decks are in build/cmp_merged/spec):
 
-    python3 scripts/recentre_coils.py NAME 'VARIANT' 40 [CORNERS]
-    python3 scripts/recentre.py NAME 'VARIANT' sp,noise,twotone,powerup CORNERS JOBS [BASE]
+    python3 studies/recentre_coils.py NAME 'VARIANT' 40 [CORNERS]
+    python3 studies/recentre.py NAME 'VARIANT' sp,noise,twotone,powerup CORNERS JOBS [BASE]
 
 with VARIANT, for example, `{"irefn": 18.6, "irefp": 29.3, "lg": "9.471n", "ls": "1.522n", "lm": "4.354n", "lo": "6.495n"}` for attempt 3, and `{"m1": 0.7, "refn": 0.7, "m2": 0.7, "refp": 0.7, "irefn": 19.5, "irefp": 22.7, "rp2": 2, ...}` for attempt 2.
 
