@@ -1,0 +1,15 @@
+# Single-tone level sweep at tt
+
+A sweep written for the tests, with a run that gave no gain at -25 dBm.
+
+| Pin (dBm) | output power (dBm) | gain (dB) | gain less gain at -40 dBm (dB) |
+|---|---|---|---|
+| -40 | -30.60 | 9.40 | +0.00 |
+| -35 | -25.60 | 9.40 | +0.00 |
+| -30 | -20.61 | 9.39 | -0.01 |
+| -25 | -15.70 | none | none |
+| -20 | -11.00 | 9.00 | -0.40 |
+| -15 | -6.80 | 8.20 | -1.20 |
+| -10 | -4.00 | 6.00 | -3.40 |
+
+The gain first departs by 1 dB from its value at -40 dBm at -16.2 dBm, where it compresses.
