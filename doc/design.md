@@ -20,6 +20,7 @@
 | sp | .sp from 0.1 to 10 GHz and on a 0.5 MHz grid across the band | s21_db, s11_db, k_min, delta_max |
 | noise | .noise at 2.44 GHz, source resistor held at 290 K, noiseless load | nf_db |
 | twotone | 2.42 and 2.46 GHz at -45 dBm each, 100 ns settling and a 50 ns coherent window, steps of at most 1 ps with reltol 1e-6 and vntol 1e-10 | iip3_dbm, im3_dbc |
+| tone | one tone at 2.44 GHz (`pin=-40` dBm), with the two-tone testbench's settling, window, steps and tolerances, for the level sweep of `make linearity`, which no row runs | gain_db, out_dbm |
 | powerup | vdd and references ramp in 1 us, a -45 dBm tone at 2.44 GHz from 5 us | power_mw, body_ua, gain_db, v_iref_n, v_iref_p, iref_n_headroom, i1_ma, i2_ma, i2_over_i1 |
 | blocker | a -60 dBm wanted tone at 2.44 GHz beside a CW blocker at 2.40 GHz (`blocker=-25` dBm), 550 ns settling and a 50 ns coherent window, then the same transient with the blocker at zero, 2 ps steps with the two-tone tolerances | gain_change_db, wanted_gain_db, blocker_out_dbm |
 | step | the band sweep of sp in the high-gain mode, then again with the control source moved to the low-gain mode, in one deck | step_db, s21_high_db, s21_low_db |
@@ -52,7 +53,7 @@ The Python packages (numpy, scipy, scikit-rf, spicelib, matplotlib, pytest) are 
 | `make mode_transient` | the gain across each change of mode at tt and ss_cold, every 10 ns (runs/mode_transient.md) |
 | `make model_low_gain_check` | the model against its own two-tone run of the low-gain mode at tt and ss_cold (runs/model_low_gain_check.md) |
 | `make crossings` | every testbench at the seven crossings, with the fold currents (runs/crossings.md) |
-| `make linearity` | two-tone from -60 to -10 dBm per tone at five corners in both modes (runs/linearity_CORNER.md and runs/linearity_CORNER_low_gain.md); `LINEARITY_MODES=low` runs one mode |
+| `make linearity` | two-tone from -60 to -10 dBm per tone and one tone from -40 to -10 dBm at five corners in both modes (runs/linearity_CORNER.md, runs/tone_CORNER.md and their _low_gain twins); `LINEARITY_MODES=low` runs one mode, `LINEARITY_CORNERS="tt ss_cold"` some corners and `LINEARITY_SWEEPS=tone` the single tone alone |
 | `make longtone` | two-tone with 4 us of settling against 100 ns at tt and ss_cold (runs/twotone_long.md), about 19 min |
 | scripts/recentre.py, scripts/recentre_coils.py | the re-centring attempts, on edited copies of signoff's decks (runs/recentre.md) |
 | scripts/switch_sweep.py | the gain step's devices alone at the corners, R_on and C_off (runs/switch_sweep.md) |
