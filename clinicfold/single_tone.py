@@ -99,7 +99,7 @@ def report(points, corner, gain_low=0):
     anchor = points[REFERENCE]["gain_db"]
     title = f"# Single-tone level sweep at {corner}" + (", low-gain mode" if gain_low else "")
     lines = [title, "", HEADER, "|---|---|---|---|"]
-    lines += [f"| {level:g} | {p['out_dbm']:.2f} | {p['gain_db']:.2f} | {p['gain_db'] - anchor:+.2f} |"
+    lines += [f"| {level:g} | {p['out_dbm']:.2f} | {p['gain_db']:.3f} | {p['gain_db'] - anchor:+.3f} |"
               for level, p in points.items()]
     lines += ["", departure_line(points)]
     return "\n".join(lines) + "\n"
