@@ -20,6 +20,7 @@
 | sp | .sp from 0.1 to 10 GHz and on a 0.5 MHz grid across the band | s21_db, s11_db, k_min, delta_max |
 | noise | .noise at 2.44 GHz, source resistor held at 290 K, noiseless load | nf_db |
 | twotone | 2.42 and 2.46 GHz at -45 dBm each, 100 ns settling and a 50 ns coherent window, steps of at most 1 ps with reltol 1e-6 and vntol 1e-10 | iip3_dbm, im3_dbc |
+| tone | one tone at 2.44 GHz (`pin=-40` dBm), with the two-tone testbench's settling, window, steps and tolerances, for the level sweep of `make linearity`, which no row runs | gain_db, out_dbm |
 | powerup | vdd and references ramp in 1 us, a -45 dBm tone at 2.44 GHz from 5 us | power_mw, body_ua, gain_db, v_iref_n, v_iref_p, iref_n_headroom, i1_ma, i2_ma, i2_over_i1 |
 | blocker | a -60 dBm wanted tone at 2.44 GHz beside a CW blocker at 2.40 GHz (`blocker=-25` dBm), 550 ns settling and a 50 ns coherent window, then the same transient with the blocker at zero, 2 ps steps with the two-tone tolerances | gain_change_db, wanted_gain_db, blocker_out_dbm |
 | step | the band sweep of sp in the high-gain mode, then again with the control source moved to the low-gain mode, in one deck | step_db, s21_high_db, s21_low_db |
@@ -41,6 +42,7 @@ The Python packages (numpy, scipy, scikit-rf, spicelib, matplotlib, pytest) are 
 - Beside a CW blocker at 2.40 GHz a -60 dBm wanted tone at 2.44 GHz keeps its gain within 1 dB in the high-gain mode up to -14.2 dBm at tt and -23.8 dBm at ss_cold, where the starved fold expands it, and in the low-gain mode up to -24.1 and -21.5 dBm, where M1's rising mean current expands it (`make blocker`, runs/blocker_tt.md, runs/blocker_ss_cold.md, runs/blocker_tt_low_gain.md and runs/blocker_ss_cold_low_gain.md, linear between the 5 dB steps). In the low-gain mode at tt the expansion peaks at +5.05 dB beside -15 dBm and the compression that follows brings it back to +0.17 dB at -5 dBm.
 - Off, the steering pair adds about 60 fF to the fold and 20 fF to the tank. With the coils searched again over both modes the high-gain S21 keeps 0.40 dB at tt and 0.38 dB at ss_cold, against 0.56 and 0.60 dB before the gain step.
 - `make predict` holds up to the level where that corner's sweep (runs/linearity_CORNER.md: ff_hot rerun after M2's gate pull-up was moved onto steer_b, the other four at 7d75b81, where their IIP3 lay within 0.06 dB of now) leaves its 3:1 line through -45 dBm by 1 dB, and refuses a higher one: -36.3 dBm per tone at tt, -31.3 at ss_cold, -27.0 at ss_hot, -37.6 at ff_cold and -34.0 at ff_hot. With `GAIN=low` the sweeps of the low-gain mode (runs/linearity_CORNER_low_gain.md) set -24.7 dBm at tt, -32.8 at ss_cold, -29.0 at ss_hot, -24.0 at ff_cold and -23.2 at ff_hot, so `make predict PIN=-20 BW=2e6 GAIN=low` is refused at every corner and PIN=-30 at ss_cold.
+- A single tone at 2.44 GHz keeps the high-gain gain within 0.09 dB of its value at -40 dBm up to -15 dBm at tt, and the gain first departs from that value by 1 dB at -12.4 dBm as it compresses. At ss_cold the high-gain mode expands instead, by 1 dB at -19.7 dBm and up to +1.92 dB at -15 dBm before it falls back. The low-gain mode expands by 1 dB at -20.8 dBm at tt and -19.1 dBm at ss_cold (`make linearity LINEARITY_SWEEPS=tone LINEARITY_CORNERS="tt ss_cold"`, one sweep for each corner and mode, runs/tone_tt.md, runs/tone_ss_cold.md and their _low_gain twins, linear between the 5 dB steps). The other three corners have no single-tone record yet. A level takes about 68 CPU-seconds, so both modes at the five corners take about 80 CPU-minutes.
 - Not rerun with the gain step drawn, and so of the core at 6f0f9c7: `make longtone`, `make blocker_settle`, `make gate_edges`, `make junction_check`, `make power_model`, studies/wideband_k.md and runs/pex_compare.md.
 
 ## Records
@@ -54,7 +56,7 @@ scripts/ holds what `make` calls. The one-off design studies sit in studies/, ea
 | `make mode_transient` | the gain across each change of mode at tt and ss_cold, every 10 ns (runs/mode_transient.md) |
 | `make model_low_gain_check` | the model against its own two-tone run of the low-gain mode at tt and ss_cold (runs/model_low_gain_check.md) |
 | `make crossings` | every testbench at the seven crossings, with the fold currents (runs/crossings.md) |
-| `make linearity` | two-tone from -60 to -10 dBm per tone at five corners in both modes (runs/linearity_CORNER.md and runs/linearity_CORNER_low_gain.md); `LINEARITY_MODES=low` runs one mode |
+| `make linearity` | two-tone from -60 to -10 dBm per tone and one tone from -40 to -10 dBm at five corners in both modes (runs/linearity_CORNER.md, runs/tone_CORNER.md and their _low_gain twins); `LINEARITY_MODES=low` runs one mode, `LINEARITY_CORNERS="tt ss_cold"` some corners and `LINEARITY_SWEEPS=tone` the single tone alone |
 | `make longtone` | two-tone with 4 us of settling against 100 ns at tt and ss_cold (runs/twotone_long.md), about 19 min |
 | studies/recentre.py, studies/recentre_coils.py | the re-centring attempts, on edited copies of signoff's decks (studies/recentre.md) |
 | studies/switch_sweep.py | the gain step's devices alone at the corners, R_on and C_off (studies/switch_sweep.md) |
