@@ -33,18 +33,20 @@ test: $(STAMP) layout $(PEX)
 
 # Two-tone and single-tone level sweeps at the five corners in both gain modes,
 # recorded in runs/ (runs/linearity_CORNER.md, runs/tone_CORNER.md and their
-# _low_gain twins). make predict refuses levels above the one where a corner's
-# two-tone sweep of that mode leaves its 3:1 line by 1 dB. signoff sim exits 1
-# where a level misses a row, so each sweep is judged by its parse alone, which
-# fails on a missing level or figure. The single-tone runs set gain_low=0 in the
-# high-gain mode too, because without it signoff sim also runs every level for
-# the low-gain rows. LINEARITY_SWEEPS=tone runs the single-tone part alone.
+# _low_gain twins). Each two-tone record carries the large-signal model's IM3
+# from make model's table beside the sweep, so make model runs first. make
+# predict refuses levels above the lower of the level where the model leaves the
+# two-tone sweep by 2 dB and the level where the single-tone gain moves by 1 dB.
+# signoff sim exits 1 where a level misses a row, so each sweep is judged by its
+# parse alone, which fails on a missing level or figure. The high-gain runs set
+# gain_low=0, because without it signoff sim also runs every level for the
+# low-gain rows. LINEARITY_SWEEPS=tone runs the single-tone part alone.
 LINEARITY_MODES ?= high low
 LINEARITY_SWEEPS ?= twotone tone
 TONE_LEVELS := -40,-35,-30,-25,-20,-15,-10
 linearity: $(STAMP) $(PEX)
 	@for mode in $(LINEARITY_MODES); do \
-	  case $$mode in high) at=""; low=0; suffix="";; low) at="--at gain_low=1"; low=1; suffix="_low_gain";; \
+	  case $$mode in high) at="--at gain_low=0"; low=0; suffix="";; low) at="--at gain_low=1"; low=1; suffix="_low_gain";; \
 	    *) echo "linearity: unknown mode $$mode" >&2; exit 1;; esac; \
 	  for corner in $(LINEARITY_CORNERS); do \
 	    for sweep in $(LINEARITY_SWEEPS); do \
@@ -199,10 +201,9 @@ junction_check: $(STAMP)
 	$(PYTHON) scripts/junction_check.py
 	cat runs/junction_check.md
 
-# Gain, noise floor, IIP3, output IM3 and SFDR from runs/model.md or, with
-# GAIN=low, runs/model_low_gain.md, up to the level where that mode's sweep
-# (runs/linearity_CORNER.md, runs/linearity_CORNER_low_gain.md) leaves its 3:1
-# line by 1 dB
+# Gain, noise floor, IIP3, output IM3 and SFDR from runs/model.md and
+# runs/model_im3.md or, with GAIN=low, their _low_gain twins, up to the limit
+# that make linearity's records of that corner and mode set
 predict: $(STAMP)
 	@$(PYTHON) -m clinicfold.model predict --pin "$(PIN)" --bw "$(BW)" --corner "$(CORNER)" --gain "$(GAIN)" --table "$(MODEL_TABLE)" --linearity "runs/linearity_{corner}{gain}.md"
 
