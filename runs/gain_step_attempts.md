@@ -26,3 +26,15 @@ Attempt 2 moves M1 further into inversion, which cuts its expansion by about a t
 | drawn now | attempt 2 with M2's gate pull-up supplied from a second inverter and the first inverter's pull-down doubled (doc/failures.md), not an attempt at this row | 1038 | 1153 | 955 | 1284 | 1192 | `make corners` (runs/corners.md) |
 
 The testbench takes the final gain from the last 100 ns of its 1.5 us record. In attempt 2 that gain is still 1.29 dB (ff_hot) and 0.32 dB (ff_cold) below the high-gain S21 of the step testbench, so the true times at the fast corners are longer than the table shows; as drawn now, 0.27 and 0.30 dB. Most of attempt 2's shortfall at ff_hot was the pull-up's leakage, which held M2's gate above the mirror's level. In attempt 1 the feed settles with about 37 kohm against Cg2 and M2's gate, and at the fast corners the nfet pass has only 0.34 V of drive above iref_p. The pfet pass mends the fast corners, while at ss_cold the last 0.1 V goes through the nfet pass's 9 kohm, Rgp and the bench sink in triode at 20 mV, whatever the pfet's size.
+
+## Attempt 4
+
+The fourth attempt on the -20 dBm blocker row in the low-gain mode biases the steering pair from a mirror instead of full gate drive, lumped into the extracted core by `python3 scripts/mirror_explore.py cand8 '{"width": 8, "replica": 0.5, "diode": 20, "sink": 105}' build/OUT/spec/blocker/CORNER_blocker_-20.0_gain_low_1.0`, where OUT is a `signoff sim signoff/clinicfold.toml blocker --corner tt,ss_cold,ff_cold --at gain_low=1 --at blocker=-20` of the drawn core. The pair's gate is held by a 0.5 um replica diode of pfet_01v8_lvt, sunk by 105 um of nfet_01v8_lvt mirrored from a 20 um diode that a copy of one mirror_p unit feeds, and the pair has 8 um fingers (104 um), the narrowest that holds the power ratio within 10 % at the five corners (runs/mode_power.md). It was not drawn.
+
+| corner | gain change (dB) | drawn now (dB) | wanted-tone gain (dB) |
+|---|---|---|---|
+| tt | +1.99 | +2.04 | -5.45 |
+| ss_cold | +1.00 | +1.16 | -5.77 |
+| ff_cold | +3.00 | +2.47 | -4.58 |
+
+The row still misses at every corner run. tt and ss_cold improve by 0.05 and 0.16 dB, and ff_cold, where the mirror cuts the pair's current most (low-gain power 0.81 against 1.13 mW at full drive), grows by 0.53 dB. M1's own expansion, the cause named in doc/failures.md, is untouched by any bias of the pair. Each run took about 295 CPU-seconds.
