@@ -3,8 +3,9 @@
     python3 scripts/mirror_explore.py NAME VARIANT RUN...
 
 VARIANT is JSON with width (um a pair finger, 6 as drawn), replica (um of
-pfet_01v8_lvt at L 0.35), diode and sink (um of nfet_01v8_lvt in 5 um fingers)
-and nfet_length (um). Each RUN is a run folder of signoff sim
+pfet_01v8_lvt), diode and sink (um of nfet_01v8_lvt in 5 um fingers), and
+optionally replica_length (0.35), nfet_length (0.15), replica_well and
+copy_well (nw). Each RUN is a run folder of signoff sim
 (build/OUT/spec/BENCH/CORNER), which is copied to build/mirror/NAME/BENCH/CORNER,
 edited, simulated again and passed to its bench's post. Not drawn.
 
@@ -41,10 +42,10 @@ def bias(v):
     length = v.get("nfet_length", 0.15)
     lines = [
         "XB1 xstep_steer xstep_steer_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35",
-        f"XB2 xstep_steer xstep_steer vdd nw sky130_fd_pr__pfet_01v8_lvt w={v['replica']:g} l=0.35",
+        f"XB2 xstep_steer xstep_steer vdd {v.get('replica_well', 'nw')} sky130_fd_pr__pfet_01v8_lvt w={v['replica']:g} l={v.get('replica_length', 0.35):g}",
         f"XB3 xstep_steer xstep_sink vss vss sky130_fd_pr__nfet_01v8_lvt w={v['sink']:g} l={length:g} nf={round(v['sink'] / 5)}",
         f"XB4 xstep_sink xstep_sink vss vss sky130_fd_pr__nfet_01v8_lvt w={v['diode']:g} l={length:g} nf={round(v['diode'] / 5)}",
-        "XB5 xstep_sink iref_p vdd nw sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2",
+        f"XB5 xstep_sink iref_p vdd {v.get('copy_well', 'nw')} sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2",
         "XB6 xstep_sink xstep_high_gain vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2",
     ]
     return "\n".join(junctions(line) for line in lines)

@@ -262,7 +262,7 @@ In the low-gain mode the wanted tone gains 1.16 dB (ss_cold) to 2.47 dB (ff_cold
   - 1, the drawn pair (24/54 um of pfet_01v8_lvt): 1.15 to 2.51 dB.
   - 2, M1's reference doubled in the low-gain mode, lumped into the testbench: 0.35 to 2.01 dB, and about 0.2 mW more.
   - 3, the steering pair twice as wide, lumped in the extracted netlist: 1.37 to 1.86 dB, worse at ss_cold.
-  - 4, the pair biased from a copy of mirror_p's unit current, with 8 um fingers, lumped in the extracted netlist at tt, ss_cold and ff_cold: +1.99, +1.00 and +3.00 dB (runs/gain_step_attempts.md).
+  - 4, the pair biased from a copy of mirror_p's unit current, with 6.75 um fingers, lumped in the extracted netlist at tt, ss_cold and ff_cold: +2.12, +0.88 and +3.33 dB, so ss_cold meets the row and ff_cold gets worse (runs/gain_step_attempts.md).
 - The row stays in signoff/pending. A step at the input would relieve M1, but R31 and R32 show why no 0.6 V switch can sit at the gate.
 
 ## The return to high gain takes longer than 1 us
@@ -292,12 +292,11 @@ Swept for the model, the steering pair moved the high-gain model's IIP3 at tt fr
 - Cause: spice/gain_step.spice gave Mt and Md no as, ad, ps or pd, so the kit's cards took zero junction areas, while the extracted pair carries its drawn diffusions and the benches simulate those. Alone, Mt's drain junction charge on the tank moved the model's IIP3 by 0.38 dB.
 - Fix: both devices carry the drawn areas and perimeters (summed from the flat extraction by net), as rf_pair's devices already did. The model then reads -5.55 dBm at tt, and within 0.05 dB of the two-tone testbench at the five corners (runs/model.md). The extracted netlist does not change, and `make lvs` still matches.
 
-## A mirror cannot bias the drawn steering pair
+## The steering pair at full drive misses the power ratio
 
-Our own row mode_power_ratio holds the low-gain supply power within 10 % of the high-gain one. The drawn pair runs at full gate drive and reads 0.934 (ss_hot) to 1.314 (ff_hot) (`signoff sim signoff/clinicfold.toml mode_power`, runs/mode_power.md). We tried to set the pair's current from a copy of mirror_p's unit current: a replica diode of pfet_01v8_lvt on the pair's gate, sunk by nfet_01v8_lvt mirrored from a diode that a pfet_01v8 copy of one unit feeds, lumped in the extracted core (scripts/mirror_explore.py).
+Our own row mode_power_ratio holds the low-gain supply power within 10 % of the high-gain one. The drawn pair runs at full gate drive and reads 0.934 (ss_hot) to 1.314 (ff_hot) (`signoff sim signoff/clinicfold.toml mode_power`, runs/mode_power.md).
 
-- Cause: at full drive the 78 um pair carries 0.51 mA at ss_hot against I2 of 0.58 mA, so the ratio there is 0.934 with no drive to spare, while at ff_hot the pair's current must be cut by a quarter. The mirror would have to release fully at one corner and hold within a few percent at the other. At 0.57 to 0.63 V it cannot. The pair's gate sits 20 to 80 mV above vss, so the sink is in triode. A 20 um diode of nfet_01v8_lvt on vss needs 0.37 to 0.47 V of gate for 0.4 to 1.6 uA, so the copy has 0.10 to 0.26 V across it against the unit's 0.34 to 0.55 V, and in the schematic it carries 51 % (ss_cold) to 86 % (ff_hot) of a unit's current (`signoff sim --schematic`, currents printed by hand). Both errors favour ff_hot.
-- With the drawn pair the best sink reads 0.875 at ss_hot with 1.055 at ff_hot. Pair fingers of 8 um (104 um) hold 0.930 to 1.091 at the five corners, but the pair's extra capacitance on the fold costs 0.133 dB of high-gain S21 at ss_cold, about 0.066 dB per um of finger width, against the 0.05 dB that the high-gain rows may lose.
+- Cause: the pair's current follows its gate drive, which grows faster over the corners than I2. A mirror fixes that only partly. At full drive the 78 um pair carries 0.51 mA at ss_hot against I2 of 0.58 mA, so there the mirror must release the gate to vss, while at ff_hot it must cut the current by a quarter within a few percent. At 0.57 to 0.63 V the gate sits 20 to 80 mV above vss, so the sink is in triode. A 20 um diode of nfet_01v8_lvt on vss needs 0.37 to 0.47 V of gate for 0.4 to 1.6 uA, so the copy of the mirror_p unit has 0.10 to 0.26 V across it against the unit's 0.34 to 0.55 V, and in the schematic it carries 50 % (ss_cold) to 86 % (ff_hot) of the unit's current (`signoff sim --schematic`, currents printed by hand). Both errors favour ff_hot.
+- Lumped in the extracted core (scripts/mirror_explore.py), no variant meets both ends with the drawn pair. ss_hot reads 0.875 to 0.902, and each variant that reaches 0.9 there passes 1.1 at ff_hot. Wider fingers give the pair drive to spare and cost about 0.066 dB of high-gain S21 at ss_cold per um. 13 fingers of 6.75 um with a 130 um sink hold 0.916 to 1.075 and lose 0.050 dB, with every other row still met (runs/mode_power.md).
 - A pfet on nw with its source at vdd and no junction areas took 5.5 % off the high-gain power at ss_cold through the n-well feed, while 0.1 um2 areas left it within 0.1 %. The lumped devices carry estimated areas.
-- Not drawn. The row stays in signoff/pending. A pair with drive to spare needs the coils searched again with the wider pair, or a stronger n-well bias in the low-gain mode.
-
+- Not drawn. The row stays in signoff/pending until the pair and its bias are drawn.

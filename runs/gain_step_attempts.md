@@ -29,12 +29,12 @@ The testbench takes the final gain from the last 100 ns of its 1.5 us record. In
 
 ## Attempt 4
 
-The fourth attempt on the -20 dBm blocker row in the low-gain mode biases the steering pair from a mirror instead of full gate drive, lumped into the extracted core by `python3 scripts/mirror_explore.py cand8 '{"width": 8, "replica": 0.5, "diode": 20, "sink": 105}' build/OUT/spec/blocker/CORNER_blocker_-20.0_gain_low_1.0`, where OUT is a `signoff sim signoff/clinicfold.toml blocker --corner tt,ss_cold,ff_cold --at gain_low=1 --at blocker=-20` of the drawn core. The pair's gate is held by a 0.5 um replica diode of pfet_01v8_lvt, sunk by 105 um of nfet_01v8_lvt mirrored from a 20 um diode that a copy of one mirror_p unit feeds, and the pair has 8 um fingers (104 um), the narrowest that holds the power ratio within 10 % at the five corners (runs/mode_power.md). It was not drawn.
+The fourth attempt on the -20 dBm blocker row in the low-gain mode biases the steering pair from a mirror instead of full gate drive. The pair's gate is held by a 0.5 um replica diode of pfet_01v8_lvt, sunk by 130 um of nfet_01v8_lvt mirrored from a 20 um diode that a copy of one mirror_p unit feeds, and the pair has 13 fingers of 6.75 um, the narrowest that holds the power ratio within 10 % at the five corners with no more than 0.05 dB of high-gain S21 lost (runs/mode_power.md). It is lumped into the extracted core, not drawn: `python3 scripts/mirror_explore.py mirror '{"width": 6.75, "replica": 0.5, "diode": 20, "sink": 130}' build/OUT/spec/blocker/CORNER_blocker_-20.0_gain_low_1.0`, where OUT is a `signoff sim signoff/clinicfold.toml blocker --corner tt,ss_cold,ff_cold --at gain_low=1 --at blocker=-20` of the drawn core. Attempt 4a is the same bias with 8 um fingers and a 105 um sink.
 
-| corner | gain change (dB) | drawn now (dB) | wanted-tone gain (dB) |
+| attempt | tt | ss_cold | ff_cold |
 |---|---|---|---|
-| tt | +1.99 | +2.04 | -5.45 |
-| ss_cold | +1.00 | +1.16 | -5.77 |
-| ff_cold | +3.00 | +2.47 | -4.58 |
+| drawn now | +2.04 | +1.16 | +2.47 |
+| 4, 6.75 um fingers, 130 um sink | +2.12 | +0.88 | +3.33 |
+| 4a, 8 um fingers, 105 um sink | +1.99 | +1.00 | +3.00 |
 
-The row still misses at every corner run. tt and ss_cold improve by 0.05 and 0.16 dB, and ff_cold, where the mirror cuts the pair's current most (low-gain power 0.81 against 1.13 mW at full drive), grows by 0.53 dB. M1's own expansion, the cause named in doc/failures.md, is untouched by any bias of the pair. Each run took about 295 CPU-seconds.
+Gain change in dB. The row still misses at tt and ff_cold. ss_cold, where the mirror leaves the pair near full drive, improves by 0.28 dB and meets the row. At ff_cold, where the mirror cuts the pair's current most (low-gain power 0.80 against 1.13 mW at full drive), the change grows by 0.86 dB. M1's own expansion, the cause named in doc/failures.md, is untouched by any bias of the pair. Each run took about 295 CPU-seconds.

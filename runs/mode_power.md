@@ -14,25 +14,32 @@ The two testbenches agree within 0.02 % in both modes. The drawn pair runs at fu
 
 ## Mirror bias, lumped
 
-Each variant below biases the pair from a copy of one mirror_p unit (scripts/mirror_explore.py lists the devices), lumped into the runs above with `python3 scripts/mirror_explore.py NAME 'VARIANT' build/OUT/spec/mode_power/*`. High-gain S21 at ss_cold is from the step testbench (6.380 dB drawn now).
+Each variant below biases the pair from a copy of one mirror_p unit (scripts/mirror_explore.py lists the devices), lumped into the runs above with `python3 scripts/mirror_explore.py NAME 'VARIANT' build/OUT/spec/mode_power/*`. Every variant has a 0.5 um replica at L 0.35 in nw, a 20 um diode and nfets of L 0.15 unless stated. High-gain S21 at ss_cold is from the step testbench, 6.380 dB drawn now.
 
 | variant | tt | ss_cold | ss_hot | ff_cold | ff_hot | high-gain S21 at ss_cold (dB) |
 |---|---|---|---|---|---|---|
-| drawn pair, sink 150 um, L 0.15 | 0.9638 | 0.9155 | 0.8748 | 0.9198 | 1.0554 | 6.379 |
-| drawn pair, sink 200 um, L 0.15 | 1.0190 | 0.9526 | 0.8911 | 1.0129 | 1.1441 | |
-| drawn pair, sink 150 um, L 0.5 | 1.0598 | 0.9884 | 0.9018 | 1.1188 | 1.1889 | |
-| 8 um fingers (104 um), sink 105 um, L 0.15 | 0.9975 | 0.9432 | 0.9780 | 0.9304 | 1.0908 | 6.247 |
+| drawn pair, sink 150 um | 0.9638 | 0.9155 | 0.8748 | 0.9198 | 1.0554 | 6.379 |
+| drawn pair, sink 200 um | 1.0190 | 0.9526 | 0.8911 | 1.0129 | 1.1441 | |
+| drawn pair, sink 150 um, nfets at L 0.5 | 1.0598 | 0.9884 | 0.9018 | 1.1188 | 1.1889 | |
+| drawn pair, sink 150 um, replica at L 0.7 | 1.0818 | 1.0090 | 0.9139 | 1.1884 | 1.2354 | |
+| drawn pair, sink 150 um, replica in a vdd well | 1.0390 | 1.0023 | 0.8993 | 1.0427 | 1.1212 | |
+| drawn pair, 100 um diode and 400 um sink at L 0.5 | 0.9733 | 0.9349 | 0.8764 | 0.9063 | 1.0027 | |
+| 6.5 um fingers, sink 140 um | 0.9850 | 0.9309 | 0.9051 | 0.9333 | 1.0795 | 6.347 |
+| **6.75 um fingers, sink 130 um** | **0.9825** | **0.9299** | **0.9163** | **0.9258** | **1.0745** | **6.330** |
+| 6.75 um fingers, sink 135 um | 0.9935 | 0.9372 | 0.9196 | 0.9383 | 1.0892 | |
+| 7 um fingers, sink 120 um | 0.9757 | 0.9254 | 0.9255 | 0.9153 | 1.0650 | 6.314 |
+| 8 um fingers, sink 105 um | 0.9975 | 0.9432 | 0.9780 | 0.9304 | 1.0908 | 6.247 |
 
-Every variant has a 0.5 um replica and a 20 um diode. With the drawn 78 um pair no sink meets both ends, because the pair has no drive to spare at ss_hot (0.934 at full drive) while ff_hot needs it cut by a quarter. The 104 um pair holds the ratio at the five corners and costs 0.133 dB of high-gain S21 at ss_cold, against 0.05 dB allowed.
+With the drawn 78 um pair no sink meets both ends, because the pair has no drive to spare at ss_hot (0.934 at full drive) while ff_hot needs it cut by a quarter. Each um of finger width costs about 0.066 dB of high-gain S21 at ss_cold. The variant in bold, 13 fingers of 6.75 um (87.75 um) with a 130 um sink, holds the ratio within 0.916 to 1.075 and loses 0.050 dB at ss_cold, the most the high-gain rows may lose.
 
-With 104 um, lumped, the other rows read as follows (sp, noise and step testbenches, `python3 scripts/mirror_explore.py cand8 ...` on build/OUT/spec/{sp,noise,step}/*).
+That variant, lumped, reads as follows on the sp, noise, step and twotone testbenches (`python3 scripts/mirror_explore.py mirror '{"width": 6.75, "replica": 0.5, "diode": 20, "sink": 130}' build/OUT/spec/BENCH/*`), with the drawn core in parentheses.
 
-| corner | S21 high (dB) | S21 low (dB) | step (dB) | S11 high (dB) | S11 low (dB) | NF high (dB) | NF low (dB) | K low |
-|---|---|---|---|---|---|---|---|---|
-| tt | 9.398 | -5.448 | 14.846 | -10.15 | -11.27 | 3.64 | 8.39 | 13.06 |
-| ss_cold | 6.247 | -5.766 | 12.012 | -11.55 | -8.96 | 4.17 | 7.33 | 10.52 |
-| ss_hot | 7.071 | -7.436 | 14.507 | -9.43 | -10.29 | 4.65 | 10.10 | 14.36 |
-| ff_cold | 9.335 | -4.583 | 13.918 | -10.39 | -10.81 | 3.21 | 7.61 | 11.42 |
-| ff_hot | 7.965 | -2.939 | 10.905 | -9.41 | -11.87 | 3.93 | 7.84 | 9.68 |
+| corner | S21 high (dB) | S21 low (dB) | step (dB) | S11 high (dB) | S11 low (dB) | NF high (dB) | NF low (dB) | K low | IIP3 high (dBm) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 9.399 (9.398) | -5.605 (-5.220) | 15.004 (14.619) | -10.05 (-9.99) | -10.76 (-10.66) | 3.62 (3.61) | 8.40 (8.15) | 12.69 | -5.46 (-5.59) |
+| ss_cold | 6.330 (6.380) | -5.622 (-5.639) | 11.952 (12.019) | -11.35 (-11.23) | -8.56 (-8.63) | 4.15 (4.13) | 7.18 (7.29) | 9.94 | -15.56 (-15.59) |
+| ss_hot | 7.116 (7.141) | -7.635 (-7.620) | 14.751 (14.761) | -9.32 (-9.25) | -9.98 (-9.76) | 4.62 (4.61) | 10.11 (10.04) | 13.70 | -9.70 (-9.71) |
+| ff_cold | 9.296 (9.272) | -4.800 (-3.847) | 14.096 (13.118) | -10.33 (-10.30) | -10.31 (-10.91) | 3.19 (3.18) | 7.66 (7.08) | 11.19 | -9.58 (-9.61) |
+| ff_hot | 7.940 (7.924) | -3.045 (-2.959) | 10.985 (10.882) | -9.34 (-9.31) | -11.39 (-11.35) | 3.91 (3.89) | 7.79 (7.65) | 9.34 | -9.78 (-9.80) |
 
-The switch to low gain, from the mode_change testbench with gain_low=0 (`signoff sim signoff/clinicfold.toml mode_change --corner tt,ss_cold,ff_cold --at gain_low=0`, then the same variant lumped), settles within 0.5 dB in 182 ns at tt, 449 ns at ss_cold and 173 ns at ff_cold, against 86, 650 and 55 ns drawn now. The first inverter no longer carries Cst and the pair's gates, and the pair's gate now falls on the sink's current.
+The switch to low gain, from the mode_change testbench with gain_low=0 (`signoff sim signoff/clinicfold.toml mode_change --corner tt,ss_cold,ff_cold --at gain_low=0`, then the variant lumped), settles within 0.5 dB in 171 ns at tt, 454 ns at ss_cold and 170 ns at ff_cold, against 86, 650 and 55 ns drawn now. The first inverter no longer carries Cst and the pair's gates, and the pair's gate now falls on the sink's current.
