@@ -46,6 +46,7 @@ ROWS = {
                          "gain change beside a -20 dBm blocker, low gain (dB)"),
     "blocker_low_gain_stretch": ("gain change beside a -10 dBm blocker, low gain, stretch (dB)",
                                  "gain change beside a -10 dBm blocker, low gain (dB)"),
+    "mode_power_ratio": ("low-gain over high-gain supply power", None),
     "power_low_gain": ("supply power, low gain (mW)", "supply power, low gain (mW)"),
     "body_current_low_gain": ("body current, low gain (uA)", "body current, low gain (uA)"),
     "mode_change_to_low": ("gain settled after gain_low rises (ns)", "gain settled after gain_low rises (ns)"),

@@ -247,6 +247,7 @@ Every row of the specification, judged on the extracted core. Limit, worst figur
 | NF at 2.44 GHz, low gain (dB) | at most 15 | 8.15 | 7.29 | 10.04 | 7.08 | 7.65 | 10.043 | ss_hot gain_low=1 | 4.96 | met |
 | gain change beside a -20 dBm blocker, low gain (dB) | at least -1, at most 1 | +2.04 | +1.16 | +2.34 | +2.47 | +2.06 | 2.4734 | ff_cold blocker=-20 gain_low=1 | -1.473 | missed |
 | gain change beside a -10 dBm blocker, low gain, stretch (dB) | at least -1, at most 1 | +3.44 | -0.35 | +3.19 | +4.19 | +3.83 | 4.194 | ff_cold blocker=-10 gain_low=1 | -3.194 | missed (stretch) |
+| low-gain over high-gain supply power | at least 0.9, at most 1.1 |  |  |  |  |  | 1.314 | ff_hot | -0.214 | missed |
 | supply power, low gain (mW) | at most 1.2 | 0.803 |  |  |  |  | 0.80295 | tt gain_low=1 | 0.397 | met |
 | body current, low gain (uA) | at most 20 |  |  |  |  | 10.19 | 10.189 | ff_hot gain_low=1 | 9.81 | met |
 | gain settled after gain_low rises (ns) | at most 1000 | 86 | 650 | 142 | 55 | 49 | 650 | ss_cold gain_low=0 | 350.00 | met |
