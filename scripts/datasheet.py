@@ -24,7 +24,7 @@ ROWS = {
     "s21_mismatch": ("S21 at 2.44 GHz, 20 mismatch samples (dB)", None),
     "s11": ("worst S11 in band (dB)", "worst S11 in band (dB)"),
     "rollett_k": ("least Rollett K, 0.1 to 10 GHz", "least Rollett K, 0.1 to 10 GHz"),
-    "rollett_delta": ("largest \\|Delta\\|, 0.1 to 10 GHz", "largest |Delta|"),
+    "rollett_delta": ("largest \\|Delta\\|, 0.1 to 10 GHz", None),
     "nf": ("NF at 2.44 GHz (dB)", "NF at 2.44 GHz (dB)"),
     "iip3": ("IIP3 at -45 dBm per tone (dBm)", "IIP3 at -45 dBm per tone (dBm)"),
     "iip3_typ_stretch": ("IIP3 at typical, stretch (dBm)", "IIP3 at -45 dBm per tone (dBm)"),
@@ -40,15 +40,15 @@ ROWS = {
     "gain_step": ("gain step at 2.44 GHz (dB)", "gain step at 2.44 GHz (dB)"),
     "s11_low_gain": ("worst S11 in band, low gain (dB)", "worst S11 in band, low gain (dB)"),
     "rollett_k_low_gain": ("least Rollett K, low gain", "least Rollett K, low gain"),
-    "rollett_delta_low_gain": ("largest \\|Delta\\|, low gain", "largest |Delta|, low gain"),
+    "rollett_delta_low_gain": ("largest \\|Delta\\|, low gain", None),
     "nf_low_gain": ("NF at 2.44 GHz, low gain (dB)", "NF at 2.44 GHz, low gain (dB)"),
+    "iip3_low_gain": ("IIP3 at -45 dBm per tone, low gain (dBm)", "IIP3 at -45 dBm per tone, low gain (dBm)"),
     "blocker_low_gain": ("gain change beside a -20 dBm blocker, low gain (dB)",
                          "gain change beside a -20 dBm blocker, low gain (dB)"),
-    "blocker_low_gain_stretch": ("gain change beside a -10 dBm blocker, low gain, stretch (dB)",
-                                 "gain change beside a -10 dBm blocker, low gain (dB)"),
-    "mode_power_ratio": ("low-gain over high-gain supply power", None),
+    "blocker_low_gain_stretch": ("gain change beside a -10 dBm blocker, low gain, stretch (dB)", None),
+    "mode_power_ratio": ("low-gain over high-gain supply power", "low-gain over high-gain supply power"),
     "power_low_gain": ("supply power, low gain (mW)", "supply power, low gain (mW)"),
-    "body_current_low_gain": ("body current, low gain (uA)", "body current, low gain (uA)"),
+    "body_current_low_gain": ("body current, low gain (uA)", None),
     "mode_change_to_low": ("gain settled after gain_low rises (ns)", "gain settled after gain_low rises (ns)"),
     "mode_change_to_high": ("gain settled after gain_low falls (ns)", "gain settled after gain_low falls (ns)"),
 }
@@ -241,19 +241,23 @@ def plot_noise(frequency, curves, path):
     finish(figure, path)
 
 
-def plot_linearity(points, model, mark, path):
+def plot_linearity(points, model, mark, path, large=None):
     figure, axis = plt.subplots(figsize=(7, 4.5))
     pin = np.array([point[0] for point in points])
     axis.plot(pin, [point[1] for point in points], "o", color="C0", label=f"fundamental, two-tone ({mark})")
     axis.plot(pin, [point[2] for point in points], "s", color="C3", label=f"larger IM3, two-tone ({mark})")
     if model:
-        line = np.linspace(-60, -30, 61)
+        line = np.linspace(-60, -20, 81)
         axis.plot(line, line + model["s21_db"], "-", color="C0", label="fundamental, model")
-        axis.plot(line, 3 * line - 2 * model["iip3_dbm"] + model["s21_db"], "-", color="C3", label="IM3, model")
+        axis.plot(line, 3 * line - 2 * model["iip3_dbm"] + model["s21_db"], ":", color="C3", label="IM3, model's cubic")
         title = "Two-tone at tt, model lines from runs/model.md"
     else:
         title = "Two-tone at tt (model lines missing: no runs/model.md)"
-    axis.set_xlim(-61, -29)
+    if large:
+        solved = [(level, value) for level, value in large if value is not None]
+        axis.plot([p[0] for p in solved], [p[1] for p in solved], "-", color="C3", label="IM3, large-signal model")
+        title += " and runs/model_im3.md"
+    axis.set_xlim(-61, -9)
     axis.set_xlabel("input power per tone (dBm)")
     axis.set_ylabel("output power (dBm)")
     axis.grid(True, alpha=0.3)
@@ -445,6 +449,26 @@ def build(root, runs, out):
                number(row["IIP3 (dBm)"], linearity_path, "IIP3")) for row in linearity_rows]
     linearity_line = provenance(linearity_text)
     linearity_mark = netlist(linearity_line)
+    large = None
+    if "model IM3 out (dBm)" in linearity_rows[0]:
+        large = [(number(row["Pin per tone (dBm)"], linearity_path, "Pin"),
+                  None if row["model IM3 out (dBm)"] == "-" else number(row["model IM3 out (dBm)"], linearity_path, "model"))
+                 for row in linearity_rows]
+
+    # the large-signal model against the two-tone sweeps at -30 dBm per tone
+    large_rows = []
+    for corner in ("tt", "ss_cold"):
+        for mode, suffix in (("high", ""), ("low", "_low_gain")):
+            name = f"linearity_{corner}{suffix}.md"
+            text = records.optional(name)
+            if text is None:
+                continue
+            rows = table(text, runs / name, "Pin per tone (dBm)", ["larger IM3 out (dBm)"])
+            at_30 = [row for row in rows if row["Pin per tone (dBm)"] == "-30"]
+            if at_30 and "model IM3 out (dBm)" in at_30[0] and at_30[0]["model IM3 out (dBm)"] != "-":
+                sweep_value = number(at_30[0]["larger IM3 out (dBm)"], runs / name, "IM3")
+                model_value = number(at_30[0]["model IM3 out (dBm)"], runs / name, "model IM3")
+                large_rows.append([corner, mode, fmt(sweep_value), fmt(model_value), f"{model_value - sweep_value:+.2f}"])
     model_path = runs / "model.md"
     model_text = records.optional("model.md")
     model = None
@@ -573,6 +597,25 @@ def build(root, runs, out):
     if not samples:
         raise RecordError(f"{mismatch_path}: no sample count")
 
+    # REFERENCE PINS
+    corners_path = runs / "corners.md"
+    corners_text = records.text("corners.md", "make corners")
+    by_row = {row["row"]: row for row in table(corners_text, corners_path, "row", CORNERS)}
+    limits = tomllib.loads(read(root / "signoff" / "clinicfold.limits.toml", "the locked limits"))
+    supplies = {corner["name"]: corner["vdd"] for corner in limits.get("corner", []) if "vdd" in corner}
+    reference_rows = []
+    for corner in CORNERS:
+        if corner not in supplies:
+            raise RecordError(f"signoff/clinicfold.limits.toml: no vdd at {corner}")
+        supply = supplies[corner]
+        try:
+            headroom = number(by_row["iref_n_headroom"][corner], corners_path, "iref_n_headroom")
+            level_p = number(by_row["iref_p_level"][corner], corners_path, "iref_p_level")
+        except KeyError as error:
+            raise RecordError(f"{corners_path}: no row {error} in the table of each row at each corner") from None
+        reference_rows.append([corner, f"{supply:.2f}", f"{supply - headroom:.3f}", f"{headroom:.3f}",
+                               f"{level_p:.3f}", f"{level_p:.3f}"])
+
     # README FACTS
     area = re.search(r"lna_core is ([\d,]+) um2 \(`([^`]+)`", readme)
     wells_drawn = re.search(r"Its p-well is (\d+) um2 and its n-well (\d+) um2", readme)
@@ -607,6 +650,13 @@ def build(root, runs, out):
                 raise RecordError(f"{readme_path}: no Results row {readme_label!r}")
             for corner in corners:
                 values[CORNERS.index(corner)] = results[readme_label][corner]
+        else:
+            # rows that README leaves out come from make corners' table of each row
+            keys = [key for key in by_row if key.split()[0] == name]
+            if len(keys) != 1:
+                raise RecordError(f"{corners_path}: no single row {name} in the table of each row at each corner")
+            for corner in corners:
+                values[CORNERS.index(corner)] = by_row[keys[0]][corner]
         margin = ""
         if row["Worst"]:
             value = number(row["Worst"], signoff_path, f"{name} worst")
@@ -616,8 +666,9 @@ def build(root, runs, out):
                 excess = value - bound if "min" in entry else bound - value
             margin = fmt(excess, 3 if abs(bound) < 2 else 2)
             worst[name] = (value, row["Where"])
-            if readme_label and not rounded_equal(values[CORNERS.index(row["Where"].split()[0])] or "nan", value):
-                raise RecordError(f"README Results and {signoff_path} disagree on {name} at {row['Where']}")
+            if not rounded_equal(values[CORNERS.index(row["Where"].split()[0])] or "nan", value):
+                source = "README Results" if readme_label else str(corners_path)
+                raise RecordError(f"{source} and {signoff_path} disagree on {name} at {row['Where']}")
         status = row["Status"]
         if entry.get("out_of_reach") and "missed" in status:
             status += ", out of reach"
@@ -647,7 +698,7 @@ def build(root, runs, out):
     plot_sparams(wide, out / "sparams.png")
     plot_stability(wide, out / "stability.png")
     plot_noise(nf_frequency, {corner: nf[corner] for corner in ("tt", worst_noise)}, out / "noise.png")
-    plot_linearity(points, model, linearity_mark, out / "linearity.png")
+    plot_linearity(points, model, linearity_mark, out / "linearity.png", large)
     plot_power(sweep, power_model, out / "power.png")
     plot_modes(mode_networks, out / "modes.png")
     plot_blocker(blocker_sweeps, out / "blocker.png")
@@ -711,6 +762,17 @@ def build(root, runs, out):
     add(markdown(["pin", "direction", "description"], [[pin["pin"], pin["direction"], pin["description"]] for pin in pins]) + "\n")
     add(extra_pins[0].replace("lna_core also", "The core also") + "\n")
 
+    add("## Integration\n")
+    add("rf_pad carries no ESD protection. The 80 fF on rf_pad in spice/lna.spice stands for a bare bond pad and its "
+        "landing, with no diode, and every figure here includes it. The chip must protect the pad, and each "
+        "diode added there loads M1's gate and moves the input match. The chip's rail clamp stays outside the IP.\n")
+    add("Each reference pin is fed by a current source on the chip: iref_n from vdd, iref_p to vss. The compliance "
+        "that the pin leaves that source is vdd less v(iref_n) and v(iref_p). The project's own rows ask for 0.1 V, "
+        "which the slow corners miss (signoff/pending).\n")
+    add(markdown(["corner", "vdd (V)", "v(iref_n) (V)", "compliance at iref_n (V)", "v(iref_p) (V)",
+                  "compliance at iref_p (V)"], reference_rows) + "\n")
+    add("*Extracted, the power-up testbench's settled levels. `make corners`, runs/corners.md.*\n")
+
     add("## S-parameters and stability\n")
     add(f"The plots show tt and {worst_gain}. We chose {worst_gain} because it has the least S21 of the five corners "
         f"({s21[worst_gain]:.2f} dB, {s21[worst_gain] - 6:.2f} dB above the 6 dB limit). "
@@ -759,6 +821,10 @@ def build(root, runs, out):
     else:
         add("The model lines are missing, because runs/model.md (`make model`) does not exist yet. "
             "The plot shows the two-tone points alone.\n")
+    if large:
+        add("The solid IM3 line is the large-signal model, which solves the same network and wide tables of each "
+            "device's current, charges and junctions by harmonic balance at each level (runs/model_im3.md, "
+            "`make model`, marked model). The dotted line is the model's cubic term alone.\n")
     add("![Linearity](linearity.png)\n")
     caption = linearity_mark if linearity_line else "with no netlist stated"
     add(f"*Two-tone points {caption}, runs/linearity_tt.md (`make linearity`). "
@@ -789,6 +855,14 @@ def build(root, runs, out):
         add("*Two-tone extracted, `signoff run signoff/clinicfold.toml` (README Results). Model, `make model`, "
             "runs/model.md. The difference uses the two-tone figure rounded to 0.1 dB. In CI the model bench runs "
             "its own two-tone transient and prints iip3_error_db.*\n")
+    if large_rows:
+        add("At the levels of a link budget the cubic term no longer describes the amplifier, because M2 cuts off "
+            "on the peaks of the folded envelope. There the large-signal model gives the output IM3, and `make "
+            "predict` reads it. At -30 dBm per tone it reads:\n")
+        add(markdown(["corner", "mode", "IM3 out, two-tone (dBm)", "IM3 out, model (dBm)", "model less two-tone (dB)"],
+                     large_rows) + "\n")
+        add("*Two-tone extracted, `make linearity` (runs/linearity_CORNER.md and its _low_gain twin). Model, "
+            "`make model` (runs/model_im3.md, runs/model_im3_low_gain.md).*\n")
 
     add("## Low-gain mode\n")
     add("gain_low high selects the low-gain mode. M2 is turned off and a steering pair of pfet_01v8_lvt takes the "
