@@ -1,6 +1,6 @@
 """A mirror bias for the steering pair, lumped into signoff's runs of the extracted core.
 
-    python3 scripts/mirror_explore.py NAME VARIANT RUN...
+    python3 studies/mirror_explore.py NAME VARIANT RUN...
 
 VARIANT is JSON with width (um a pair finger, 6 as drawn), replica (um of
 pfet_01v8_lvt), diode and sink (um of nfet_01v8_lvt in 5 um fingers), and

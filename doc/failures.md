@@ -297,6 +297,6 @@ Swept for the model, the steering pair moved the high-gain model's IIP3 at tt fr
 Our own row mode_power_ratio holds the low-gain supply power within 10 % of the high-gain one. The drawn pair runs at full gate drive and reads 0.934 (ss_hot) to 1.314 (ff_hot) (`signoff sim signoff/clinicfold.toml mode_power`, runs/mode_power.md).
 
 - Cause: the pair's current follows its gate drive, which grows faster over the corners than I2. A mirror fixes that only partly. At full drive the 78 um pair carries 0.51 mA at ss_hot against I2 of 0.58 mA, so there the mirror must release the gate to vss, while at ff_hot it must cut the current by a quarter within a few percent. At 0.57 to 0.63 V the gate sits 20 to 80 mV above vss, so the sink is in triode. A 20 um diode of nfet_01v8_lvt on vss needs 0.37 to 0.47 V of gate for 0.4 to 1.6 uA, so the copy of the mirror_p unit has 0.10 to 0.26 V across it against the unit's 0.34 to 0.55 V, and in the schematic it carries 50 % (ss_cold) to 86 % (ff_hot) of the unit's current (`signoff sim --schematic`, currents printed by hand). Both errors favour ff_hot.
-- Lumped in the extracted core (scripts/mirror_explore.py), no variant meets both ends with the drawn pair. ss_hot reads 0.875 to 0.902, and each variant that reaches 0.9 there passes 1.1 at ff_hot. Wider fingers give the pair drive to spare and cost about 0.066 dB of high-gain S21 at ss_cold per um. 13 fingers of 6.75 um with a 130 um sink hold 0.916 to 1.075 and lose 0.050 dB, with every other row still met (runs/mode_power.md).
+- Lumped in the extracted core (studies/mirror_explore.py), no variant meets both ends with the drawn pair. ss_hot reads 0.875 to 0.902, and each variant that reaches 0.9 there passes 1.1 at ff_hot. Wider fingers give the pair drive to spare and cost about 0.066 dB of high-gain S21 at ss_cold per um. 13 fingers of 6.75 um with a 130 um sink hold 0.916 to 1.075 and lose 0.050 dB, with every other row still met (runs/mode_power.md).
 - A pfet on nw with its source at vdd and no junction areas took 5.5 % off the high-gain power at ss_cold through the n-well feed, while 0.1 um2 areas left it within 0.1 %. The lumped devices carry estimated areas.
 - Not drawn. The row stays in signoff/pending until the pair and its bias are drawn.

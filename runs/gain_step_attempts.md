@@ -29,7 +29,7 @@ The testbench takes the final gain from the last 100 ns of its 1.5 us record. In
 
 ## Attempt 4
 
-The fourth attempt on the -20 dBm blocker row in the low-gain mode biases the steering pair from a mirror instead of full gate drive. The pair's gate is held by a 0.5 um replica diode of pfet_01v8_lvt, sunk by 130 um of nfet_01v8_lvt mirrored from a 20 um diode that a copy of one mirror_p unit feeds, and the pair has 13 fingers of 6.75 um, the narrowest that holds the power ratio within 10 % at the five corners with no more than 0.05 dB of high-gain S21 lost (runs/mode_power.md). It is lumped into the extracted core, not drawn: `python3 scripts/mirror_explore.py mirror '{"width": 6.75, "replica": 0.5, "diode": 20, "sink": 130}' build/OUT/spec/blocker/CORNER_blocker_-20.0_gain_low_1.0`, where OUT is a `signoff sim signoff/clinicfold.toml blocker --corner tt,ss_cold,ff_cold --at gain_low=1 --at blocker=-20` of the drawn core. Attempt 4a is the same bias with 8 um fingers and a 105 um sink.
+The fourth attempt on the -20 dBm blocker row in the low-gain mode biases the steering pair from a mirror instead of full gate drive. The pair's gate is held by a 0.5 um replica diode of pfet_01v8_lvt, sunk by 130 um of nfet_01v8_lvt mirrored from a 20 um diode that a copy of one mirror_p unit feeds, and the pair has 13 fingers of 6.75 um, the narrowest that holds the power ratio within 10 % at the five corners with no more than 0.05 dB of high-gain S21 lost (runs/mode_power.md). It is lumped into the extracted core, not drawn: `python3 studies/mirror_explore.py mirror '{"width": 6.75, "replica": 0.5, "diode": 20, "sink": 130}' build/OUT/spec/blocker/CORNER_blocker_-20.0_gain_low_1.0`, where OUT is a `signoff sim signoff/clinicfold.toml blocker --corner tt,ss_cold,ff_cold --at gain_low=1 --at blocker=-20` of the drawn core. Attempt 4a is the same bias with 8 um fingers and a 105 um sink.
 
 | attempt | tt | ss_cold | ff_cold |
 |---|---|---|---|

@@ -14,7 +14,7 @@ The two testbenches agree within 0.02 % in both modes. The drawn pair runs at fu
 
 ## Mirror bias, lumped
 
-Each variant below biases the pair from a copy of one mirror_p unit (scripts/mirror_explore.py lists the devices), lumped into the runs above with `python3 scripts/mirror_explore.py NAME 'VARIANT' build/OUT/spec/mode_power/*`. Every variant has a 0.5 um replica at L 0.35 in nw, a 20 um diode and nfets of L 0.15 unless stated. High-gain S21 at ss_cold is from the step testbench, 6.380 dB drawn now.
+Each variant below biases the pair from a copy of one mirror_p unit (studies/mirror_explore.py lists the devices), lumped into the runs above with `python3 studies/mirror_explore.py NAME 'VARIANT' build/OUT/spec/mode_power/*`. Every variant has a 0.5 um replica at L 0.35 in nw, a 20 um diode and nfets of L 0.15 unless stated. High-gain S21 at ss_cold is from the step testbench, 6.380 dB drawn now.
 
 | variant | tt | ss_cold | ss_hot | ff_cold | ff_hot | high-gain S21 at ss_cold (dB) |
 |---|---|---|---|---|---|---|
@@ -32,7 +32,7 @@ Each variant below biases the pair from a copy of one mirror_p unit (scripts/mir
 
 With the drawn 78 um pair no sink meets both ends, because the pair has no drive to spare at ss_hot (0.934 at full drive) while ff_hot needs it cut by a quarter. Each um of finger width costs about 0.066 dB of high-gain S21 at ss_cold. The variant in bold, 13 fingers of 6.75 um (87.75 um) with a 130 um sink, holds the ratio within 0.916 to 1.075 and loses 0.050 dB at ss_cold, the most the high-gain rows may lose.
 
-That variant, lumped, reads as follows on the sp, noise, step and twotone testbenches (`python3 scripts/mirror_explore.py mirror '{"width": 6.75, "replica": 0.5, "diode": 20, "sink": 130}' build/OUT/spec/BENCH/*`), with the drawn core in parentheses.
+That variant, lumped, reads as follows on the sp, noise, step and twotone testbenches (`python3 studies/mirror_explore.py mirror '{"width": 6.75, "replica": 0.5, "diode": 20, "sink": 130}' build/OUT/spec/BENCH/*`), with the drawn core in parentheses.
 
 | corner | S21 high (dB) | S21 low (dB) | step (dB) | S11 high (dB) | S11 low (dB) | NF high (dB) | NF low (dB) | K low | IIP3 high (dBm) |
 |---|---|---|---|---|---|---|---|---|---|
