@@ -4,7 +4,8 @@ Design review
 The plan was read by reviewers who had no part in it, each working concrete
 cases through it by hand. The table keeps each fault they showed, how it was
 fixed and what covers it now. "Pending" means that its part is not built yet
-and that the item is listed in ``signoff/pending``.
+and that the item is listed in ``signoff/pending``. Cases from R37 on came from
+running the IP from a fresh clone as a user would.
 
 .. list-table::
    :header-rows: 1
@@ -205,3 +206,28 @@ and that the item is listed in ``signoff/pending``.
      - Serious
      - The blocker testbench is recorded from -35 to -5 dBm at tt and ss_cold in both modes. On the re-centred core the folded peak at -25 dBm is about 0.55 mA against 0.63 mA of I2 at tt, while at ss_cold it is about 0.44 mA against 0.30 mA, so M2 cuts off on the peaks there and the tone expands, inside the 1 dB row. The gain step puts the steering pair on the fold and the tank, and the model sweeps both of its devices, with M2, in both modes.
      - ``blocker_gain_change``, ``blocker_low_gain``, ``model_iip3``, runs/blocker_ss_cold.md, runs/model_low_gain_check.md, doc/failures.md.
+   * - R37
+     - Run from a fresh clone, ``make sim`` ran every testbench at tt and exited 2, because listed rows of the low-gain mode miss there, so a user could not tell a good run from a broken one.
+     - Minor
+     - ``make sim`` runs what the specification names, S-parameters, NF and the two-tone testbench, at tt in both modes, and exits with the status of ``signoff sim``. The low-gain two-tone runs under our own row ``iip3_low_gain``, so each mode is judged on its own rows. After a clean run it prints signoff/pending.
+     - tests/test_sim.py (a deck broken by a patch in a copy makes ``make sim`` fail), ``make sim`` in a fresh clone (README, Usage).
+   * - R38
+     - ``make predict PIN=-30 BW=2e6``, the specification's own example, was refused at four corners. The model was cubic, while at -30 dBm per tone M2 already cuts off on the peaks of the folded envelope and the two-tone IM3 lies 2 dB below the cubic line at tt.
+     - Serious
+     - A large-signal solution of the same network by harmonic balance, over tables of each device's current, charges and junctions that span the swing, with the wells and M2's gate free to move. ``make predict`` reads its IM3 and answers up to the lower of the level where it leaves the two-tone sweep by 2 dB and the level where the single-tone gain moves by 1 dB.
+     - runs/model_im3.md, runs/model_im3_low_gain.md, the model column of runs/linearity_*.md, runs/tone_*.md, tests/test_model.py (PIN=-30 answered at five corners in both modes from the records).
+   * - R39
+     - In the low-gain mode the steering pair runs at full gate drive, so supply power is 0.80 mW against 0.71 mW at tt and 1.29 against 0.98 mW at ff_hot.
+     - Serious
+     - Our own row ``mode_power_ratio`` holds the ratio within 10 % at every corner and misses (0.934 to 1.314). A mirror bias from a copy of mirror_p's unit, lumped in the extracted core, holds 0.916 to 1.075 with 6.75 um pair fingers at 0.05 dB of high-gain S21, and is not drawn. It left the -20 dBm blocker row missed (fourth attempt).
+     - ``mode_power_ratio`` (signoff/pending), runs/mode_power.md, runs/gain_step_attempts.md, doc/failures.md.
+   * - R40
+     - Neither README nor the datasheet told an integrator that rf_pad carries no ESD protection, or how little compliance the reference pins leave at ss_cold (48 mV and 19 mV).
+     - Minor
+     - Both state it, and the datasheet tables each pin's level and compliance at the five corners from ``make corners``.
+     - README (Integration), doc/datasheet.md (Integration), tests/test_datasheet.py.
+   * - R41
+     - The README had grown to 1,991 words and buried the results under study notes.
+     - Minor
+     - The README opens with the IP, its block diagram and its results, and the studies moved to studies/ with their records.
+     - ``wc -w README.md``.

@@ -25,7 +25,8 @@
 | blocker | a -60 dBm wanted tone at 2.44 GHz beside a CW blocker at 2.40 GHz (`blocker=-25` dBm), 550 ns settling and a 50 ns coherent window, then the same transient with the blocker at zero, 2 ps steps with the two-tone tolerances | gain_change_db, wanted_gain_db, blocker_out_dbm |
 | step | the band sweep of sp in the high-gain mode, then again with the control source moved to the low-gain mode, in one deck | step_db, s21_high_db, s21_low_db |
 | mode_change | a -45 dBm tone at 2.44 GHz from the starting mode's operating point (`gain_low`), the control inverter's input stepped at 30 ns with a 100 ps edge, 1.5 us after it, default tolerances and steps of at most 10 ps | settle_ns, gain_before_db, gain_after_db |
-| model | block runs of rf_pair, network runs of the whole amplifier, the model's fit and its own two-tone transient on the same netlist | iip3_error_db, sfdr_db, iip3_model_dbm, iip3_twotone_dbm, s21_model_db, nf_model_db |
+| mode_power | two copies of the amplifier, one in each mode, through the power-up testbench's ramp and idle window without a tone | power_high_mw, power_low_mw, power_ratio |
+| model | block runs of rf_pair, network runs of the whole amplifier, the model's fit and its own two-tone transient on the same netlist; with `levels=1` also wide device tables and the large-signal solution from -60 to -10 dBm per tone (`make model`) | iip3_error_db, sfdr_db, iip3_model_dbm, iip3_twotone_dbm, s21_model_db, nf_model_db |
 
 Every testbench drives gain_low from a 0.6 V inverter of kit transistors on the bench supply, from `.param gain_low=0`, so the rows of the specification run in the high-gain mode and the low-gain rows set `at = {gain_low = 1}`. The reference currents come from kit transistors in weak inversion on a supply that follows vdd, so a mirror pin that leaves the rails loses its current as it would on chip. Every testbench sets `rs = 0` on the kit's two well-diode models, whose series resistance is otherwise a few picoohms and breaks the operating point. The power-up testbench reads I1 and I2 from the DC drops across the series resistors of Ls and Lo, and counts the body current as the drop across each well feed, divided by a copy of that feed, plus the collector current of every vertical bipolar.
 
