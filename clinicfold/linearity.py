@@ -83,17 +83,23 @@ def departure_line(points, reference=-45.0):
     return f"IM3 stays within 1 dB of its 3:1 line through {reference:g} dBm up to {level:g} dBm per tone, the highest level swept"
 
 
-def model_departure(points, by_db=2.0):
-    """Input level per tone where the model's IM3 first lies by_db from the sweep's.
+def model_departure(points, reference=-45.0, by_db=2.0):
+    """Input level per tone where the model's IM3 first lies by_db from the sweep's, from the reference up.
 
     Returns (level, True) where it crosses, by linear interpolation between
     levels, or (highest level, False) where it never does. A level where the
-    model has no solution ends its range at the level below.
+    model has no solution ends its range at the level below. Below the
+    reference, the two-tone testbench's level, the sweep may reach its
+    numerical floor, so those levels are not compared.
     """
     if not all("model_im3_dbm" in point for point in points.values()):
         raise ValueError("the sweep holds no model column (make linearity writes it from make model's table)")
+    if reference not in points:
+        raise ValueError(f"the sweep holds no level at {reference:g} dBm, where the comparison starts")
     previous = None
     for level, point in points.items():
+        if level < reference:
+            continue
         if point["model_im3_dbm"] is None:
             if previous is None:
                 raise ValueError(f"the model has no solution at {level:g} dBm, the lowest level")
@@ -114,8 +120,8 @@ def model_departure(points, by_db=2.0):
 def model_line(points):
     level, crossed = model_departure(points)
     if crossed:
-        return f"the model's IM3 lies 2 dB from the sweep's at {level:.1f} dBm per tone"
-    return f"the model's IM3 stays within 2 dB of the sweep's up to {level:g} dBm per tone, the highest level swept"
+        return f"from -45 dBm up, the model's IM3 lies 2 dB from the sweep's at {level:.1f} dBm per tone"
+    return f"from -45 dBm up, the model's IM3 stays within 2 dB of the sweep's up to {level:g} dBm per tone, the highest level swept"
 
 
 def read_record(path):

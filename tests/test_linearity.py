@@ -85,3 +85,17 @@ def test_garbled_record_fails(tmp_path):
     path.write_text(linearity.report(levels([0, 0, 0.5, 2.5]), "tt").replace("| -40 |", "| minus forty |"))
     with pytest.raises(ValueError, match="unreadable row"):
         linearity.read_record(str(path))
+
+
+def test_the_model_is_compared_from_the_bench_level_up():
+    points = {level: {"im3_dbm": 3 * level, "model_im3_dbm": 3 * level} for level in (-60.0, -55.0, -45.0, -40.0, -35.0)}
+    points[-60.0]["im3_dbm"] -= 6.0   # a numerical floor of the sweep below the bench level
+    points[-35.0]["model_im3_dbm"] += 4.0
+    level, crossed = linearity.model_departure(points)
+    assert crossed and level == pytest.approx(-37.5)
+
+
+def test_a_model_without_a_solution_ends_at_the_level_below():
+    points = {level: {"im3_dbm": 3 * level, "model_im3_dbm": 3 * level} for level in (-50.0, -45.0, -40.0, -35.0)}
+    points[-35.0]["model_im3_dbm"] = None
+    assert linearity.model_departure(points) == (-40.0, True)

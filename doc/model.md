@@ -42,4 +42,4 @@ At tt the model reads 0.19 dB high. It is no bench floor, since the low-gain lev
 
 The tests in tests/test_model.py hold the method to the closed-form intercept of a degenerated stage (inductive and capacitive source impedance), and show that doubling g3 or g2^2 misses it by more than 0.5 dB. They also hold the steering pair's netlist to the drawn gain_step cell, and refuse a cell whose pair is wired otherwise.
 
-`make model` fits the model at every corner in both modes without its two-tone run and writes runs/model.md and runs/model_low_gain.md. `make predict PIN=-40 BW=2e6` then prints gain, noise floor, IIP3, output IM3 and SFDR at that input level per tone and bandwidth, at tt or at `CORNER=ss_cold` and the other corners, in the high-gain mode or with `GAIN=low` in the low-gain mode. Any other GAIN is refused. It refuses a level above the one where that corner's two-tone sweep of the same mode (runs/linearity_CORNER.md or runs/linearity_CORNER_low_gain.md, `make linearity`) leaves its 3:1 line through -45 dBm by 1 dB, because the cubic model no longer describes the amplifier there, and names that level and the record.
+`make model` fits the model at every corner in both modes without its two-tone run, with the large-signal solution from -60 to -10 dBm per tone, and writes runs/model.md, runs/model_im3.md and their _low_gain twins. `make predict PIN=-30 BW=2e6` then prints gain, noise floor, IIP3, the output IM3 at that level per tone and SFDR in that bandwidth, at tt or at `CORNER=ss_cold` and the other corners, in the high-gain mode or with `GAIN=low`. Any other GAIN is refused. Gain, NF and IIP3 are the small-signal model's, the output IM3 is the large-signal solution's, interpolated in dB between its 5 dB levels, and SFDR follows from IIP3 and NF. A level is refused above the lower of two levels of that corner and mode, each named with its record when it is refused: where the large-signal IM3 leaves the two-tone sweep by 2 dB, the model row's bar (runs/linearity_CORNER.md), and where the single-tone gain first moves by 1 dB either way (runs/tone_CORNER.md). tests/test_levels.py holds the balance to a cubic's closed-form products and to the method of nonlinear currents with feedback, and shows a clipped current falling below its cubic.
