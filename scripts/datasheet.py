@@ -597,6 +597,13 @@ def build(root, runs, out):
     if not samples:
         raise RecordError(f"{mismatch_path}: no sample count")
 
+    # POWER OF BOTH MODES
+    mode_power_path = runs / "mode_power.md"
+    mode_power_rows = table(records.text("mode_power.md", "signoff sim signoff/clinicfold.toml mode_power"),
+                            mode_power_path, "corner", ["high gain (mW)", "low gain (mW)", "low over high"])
+    if sorted(row["corner"] for row in mode_power_rows) != sorted(CORNERS):
+        raise RecordError(f"{mode_power_path}: corners {[row['corner'] for row in mode_power_rows]}, expected {CORNERS}")
+
     # REFERENCE PINS
     corners_path = runs / "corners.md"
     corners_text = records.text("corners.md", "make corners")
@@ -952,6 +959,16 @@ def build(root, runs, out):
     add("*Extracted. `make mode_transient`, runs/mode_transient.md (red to low gain, blue to high gain, solid tt, "
         "dashed ss_cold). The settling times are those of the table above.*\n")
 
+    add("### Supply power in both modes\n")
+    add("The steering pair runs at full gate drive, so its current grows over the corners faster than I2, which it "
+        "replaces. Our own row holds the low-gain power within 10 % of the high-gain power and misses at tt, ff_cold "
+        "and ff_hot. A bias of the pair from a copy of mirror_p's unit holds it lumped in the extracted core, with "
+        "6.75 um pair fingers, and is not drawn (signoff/pending, doc/failures.md).\n")
+    add(markdown(["corner", "high gain (mW)", "low gain (mW)", "low over high"],
+                 [[row["corner"], row["high gain (mW)"], row["low gain (mW)"], row["low over high"]]
+                  for row in mode_power_rows]) + "\n")
+    add("*Extracted. `signoff sim signoff/clinicfold.toml mode_power`, runs/mode_power.md.*\n")
+
     add("## Supply power\n")
     add("The reference currents at iref_n and iref_p set the bias of both mirrors, so supply power follows them. "
         "The sweep scales both bench references together (iref_scale in benches/refs.spice) at tt, "
@@ -1049,6 +1066,7 @@ def build(root, runs, out):
         "only.",
         "Mismatch was run for S21 at tt only.",
         "The crossings of the corner ranges, with every testbench, are in runs/crossings.md and not in these tables.",
+        "The mirror bias of the steering pair was run lumped in the extracted core only, and is not drawn.",
         "The coils are lumped with a fixed Q and the board parts are models. No EM simulation of the coils, pad or "
         "routes was run.",
     ]

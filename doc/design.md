@@ -42,8 +42,8 @@ The Python packages (numpy, scipy, scikit-rf, spicelib, matplotlib, pytest) are 
 - The kit's MOS cards give the forward-biased gate edges no current. On the core before the gain step, those edges as kit diodes (an upper bound) raised the body current at ff_hot from 9.90 to 12.59 uA (`make gate_edges`, runs/gate_edges.md, not rerun).
 - Beside a CW blocker at 2.40 GHz a -60 dBm wanted tone at 2.44 GHz keeps its gain within 1 dB in the high-gain mode up to -14.2 dBm at tt and -23.8 dBm at ss_cold, where the starved fold expands it, and in the low-gain mode up to -24.1 and -21.5 dBm, where M1's rising mean current expands it (`make blocker`, runs/blocker_tt.md, runs/blocker_ss_cold.md, runs/blocker_tt_low_gain.md and runs/blocker_ss_cold_low_gain.md, linear between the 5 dB steps). In the low-gain mode at tt the expansion peaks at +5.05 dB beside -15 dBm and the compression that follows brings it back to +0.17 dB at -5 dBm.
 - Off, the steering pair adds about 60 fF to the fold and 20 fF to the tank. With the coils searched again over both modes the high-gain S21 keeps 0.40 dB at tt and 0.38 dB at ss_cold, against 0.56 and 0.60 dB before the gain step.
-- `make predict` holds up to the level where that corner's sweep (runs/linearity_CORNER.md: ff_hot rerun after M2's gate pull-up was moved onto steer_b, the other four at 7d75b81, where their IIP3 lay within 0.06 dB of now) leaves its 3:1 line through -45 dBm by 1 dB, and refuses a higher one: -36.3 dBm per tone at tt, -31.3 at ss_cold, -27.0 at ss_hot, -37.6 at ff_cold and -34.0 at ff_hot. With `GAIN=low` the sweeps of the low-gain mode (runs/linearity_CORNER_low_gain.md) set -24.7 dBm at tt, -32.8 at ss_cold, -29.0 at ss_hot, -24.0 at ff_cold and -23.2 at ff_hot, so `make predict PIN=-20 BW=2e6 GAIN=low` is refused at every corner and PIN=-30 at ss_cold.
-- A single tone at 2.44 GHz keeps the high-gain gain within 0.09 dB of its value at -40 dBm up to -15 dBm at tt, and the gain first departs from that value by 1 dB at -12.4 dBm as it compresses. At ss_cold the high-gain mode expands instead, by 1 dB at -19.7 dBm and up to +1.92 dB at -15 dBm before it falls back. The low-gain mode expands by 1 dB at -20.8 dBm at tt and -19.1 dBm at ss_cold (`make linearity LINEARITY_SWEEPS=tone LINEARITY_CORNERS="tt ss_cold"`, one sweep for each corner and mode, runs/tone_tt.md, runs/tone_ss_cold.md and their _low_gain twins, linear between the 5 dB steps). The other three corners have no single-tone record yet. A level takes about 68 CPU-seconds, so both modes at the five corners take about 80 CPU-minutes.
+- `make predict` answers up to the lower of the level where the large-signal model's IM3 leaves the two-tone sweep by 2 dB and the level where the single-tone gain moves by 1 dB, and refuses a higher one. In the high-gain mode that is -22.6 dBm per tone at tt, -19.7 at ss_cold, -20.5 at ss_hot, -23.2 at ff_cold and -23.3 at ff_hot, and in the low-gain mode -20.8, -19.1, -22.2, -21.2 and -19.2 dBm (runs/linearity_CORNER.md, runs/tone_CORNER.md and their _low_gain twins).
+- A single tone at 2.44 GHz keeps the high-gain gain within 0.09 dB of its value at -40 dBm up to -15 dBm at tt, and the gain first departs from it by 1 dB at -12.4 dBm as it compresses. At ss_cold the high-gain mode expands instead, by 1 dB at -19.7 dBm. The low-gain mode expands by 1 dB at -22.2 (ss_hot) to -19.1 dBm (ss_cold), because M1's mean current rises with its swing (`make linearity`, runs/tone_CORNER.md and their _low_gain twins, linear between the 5 dB steps). A level takes about 68 CPU-seconds, so both modes at the five corners take about 80 CPU-minutes.
 - Not rerun with the gain step drawn, and so of the core at 6f0f9c7: `make longtone`, `make blocker_settle`, `make gate_edges`, `make junction_check`, `make power_model`, studies/wideband_k.md and runs/pex_compare.md.
 
 ## Records

@@ -38,6 +38,22 @@ The low-gain intercept lies 7.6 dB below the high-gain one at tt. The pair takes
 
 At tt the model reads 0.19 dB high. It is no bench floor, since the low-gain level sweep holds the two-tone IIP3 within 0.05 dB from -55 to -45 dBm per tone (runs/linearity_tt_low_gain.md). The vertical PNPs on fold are not the cause either: in a copy with them deleted from spice/wells.spice, the model and the two-tone run both move by about 1.3 dB and the gap stays 0.19 dB (runs/model_low_gain_pnp.md). The elements that the model still treats as linear are the devices off the RF path, chiefly the first inverter's 16 um pull-down that holds the pair's gate and M2's gate pull-up. Their share was not measured.
 
+## Large signal
+
+At the levels of a link budget the cubic terms no longer describe the amplifier. At -30 dBm per tone at tt the folded two-tone envelope already swings as far as I2, so M2 cuts off on its peaks, and the two-tone IM3 lies 2 dB below its cubic line. clinicfold/levels.py therefore solves the same network by harmonic balance. Each swept device is tabled over a wide grid of its three terminal voltages (up to 0.4 V on the gate and bulk and 0.6 V on the drain, in 20 mV steps, a quintic spline between points), for its current, terminal charges and junction currents, and its junction charges come from the capacitance integrated along each junction's forward voltage. Only the part of each quantity beyond its tangent at the operating point is injected, because the network already holds the linear part. The network's functions are read at every bin of a 20 MHz grid within 180 MHz of DC and of each of the first three harmonics of 2.44 GHz, so the wells, M2's gate and the pair's gate move with the rectified currents as far as their impedances let them. Both tones drive the balance at each level from -60 to -10 dBm, and the iteration (Anderson mixing) starts from the level below. The 2048 samples of a 50 ns period reach 20 GHz.
+
+The model's output IM3 against the extracted two-tone sweep at -30 dBm per tone (`make model`, then `make linearity`, runs/linearity_CORNER.md and its _low_gain twin):
+
+| corner | high gain, sweep (dBm) | high gain, model (dB from sweep) | low gain, sweep (dBm) | low gain, model (dB from sweep) |
+|---|---|---|---|---|
+| tt | -71.58 | +0.21 | -69.16 | -0.49 |
+| ss_cold | -53.70 | +0.09 | -71.14 | -0.02 |
+| ss_hot | -64.24 | +0.04 | -73.33 | -0.38 |
+| ff_cold | -65.48 | +0.01 | -66.45 | +0.06 |
+| ff_hot | -64.75 | -0.11 | -67.39 | +0.66 |
+
+Below -30 dBm the solution sits 0.3 dB under the sweep at tt in the high-gain mode, where the small-signal model of the same fits reads IM3 0.07 dB over it, so the spline's third derivative between grid points carries about 0.3 dB. At ff_hot in the low-gain mode it sits 0.9 dB over the sweep, as the small-signal model does there (IIP3 -13.26 against -12.83 dBm, runs/model_low_gain.md). At -20 dBm and above a device leaves its table for part of the period (runs/model_im3.md tables the share), and the balance finds no solution at -10 dBm at tt and ff_cold. The model leaves the sweep by 2 dB between -23.3 and -11.3 dBm per tone depending on corner and mode, and the single-tone gain moves by 1 dB between -22.2 and -10.1 dBm (runs/tone_CORNER.md).
+
 ## Tests and use
 
 The tests in tests/test_model.py hold the method to the closed-form intercept of a degenerated stage (inductive and capacitive source impedance), and show that doubling g3 or g2^2 misses it by more than 0.5 dB. They also hold the steering pair's netlist to the drawn gain_step cell, and refuse a cell whose pair is wired otherwise.
