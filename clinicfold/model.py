@@ -872,20 +872,18 @@ def levels_table(args):
             raise ValueError(f"{corner}: no large-signal result at {', '.join(missing)} dBm")
     corners = list(columns)
 
-    def cell(result, name, scale=1.0):
-        return "-" if result is None else f"{result[name] * scale:.2f}"
+    def section(name, scale=1.0):
+        lines = [f"| Pin per tone (dBm) | {' | '.join(corners)} |", "|---" * (len(corners) + 1) + "|"]
+        for level in LEVEL_POINTS:
+            results = [columns[corner][f"{level:g}"] for corner in corners]
+            cells = ["-" if result is None else f"{result[name] * scale:.2f}" for result in results]
+            lines.append(f"| {level:g} | {' | '.join(cells)} |")
+        return lines
 
-    lines = [f"| Pin per tone (dBm) | {' | '.join(corners)} |", "|---" * (len(corners) + 1) + "|"]
-    for level in LEVEL_POINTS:
-        lines.append(f"| {level:g} | " + " | ".join(cell(columns[c][f"{level:g}"], "im3_dbm") for c in corners) + " |")
-    lines += ["", "Fundamental at rf_out (dBm):", "",
-              f"| Pin per tone (dBm) | {' | '.join(corners)} |", "|---" * (len(corners) + 1) + "|"]
-    for level in LEVEL_POINTS:
-        lines.append(f"| {level:g} | " + " | ".join(cell(columns[c][f"{level:g}"], "fund_dbm") for c in corners) + " |")
-    lines += ["", "Share of the period in which a device lies beyond its swept table, held at the table's edge (%):", "",
-              f"| Pin per tone (dBm) | {' | '.join(corners)} |", "|---" * (len(corners) + 1) + "|"]
-    for level in LEVEL_POINTS:
-        lines.append(f"| {level:g} | " + " | ".join(cell(columns[c][f"{level:g}"], "outside", 100) for c in corners) + " |")
+    lines = section("im3_dbm")
+    lines += ["", "Fundamental at rf_out (dBm):", "", *section("fund_dbm")]
+    lines += ["", "Share of the period in which a device lies beyond its swept table, held at the table's edge (%):",
+              "", *section("outside", 100)]
     print("\n".join(lines))
 
 
