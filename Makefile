@@ -1,6 +1,6 @@
 CONFIG := signoff/clinicfold.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sp noise twotone powerup blocker step mode_change
+BENCHES := sp noise twotone powerup blocker step mode_change mode_power
 CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 comma := ,
 LEVELS := -60,-55,-50,-45,-40,-35,-30,-25,-20,-15,-10

@@ -92,8 +92,8 @@ Wall times are from fresh clones on this 8-core machine.
 
 | command | what it does | wall time |
 |---|---|---|
-| `make sim` | S-parameters, NF and two-tone at tt in both modes | not timed |
-| `make pex` | draws and extracts the core, then `make sim` | not timed |
+| `make sim` | S-parameters, NF and two-tone at tt in both modes | 60 s |
+| `make pex` | draws and extracts the core, then `make sim` | 71 s |
 | `make test` | pytest and `signoff run` (CI) | 21 min, 49 on two cores |
 | `make corners` | every testbench at five corners in both modes | not timed |
 | `make model` | the model at five corners in both modes | not timed |
