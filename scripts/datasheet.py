@@ -620,8 +620,8 @@ def build(root, runs, out):
             level_p = number(by_row["iref_p_level"][corner], corners_path, "iref_p_level")
         except KeyError as error:
             raise RecordError(f"{corners_path}: no row {error} in the table of each row at each corner") from None
-        reference_rows.append([corner, f"{supply:.2f}", f"{supply - headroom:.3f}", f"{headroom:.3f}",
-                               f"{level_p:.3f}", f"{level_p:.3f}"])
+        reference_rows.append([corner, f"{supply:.2f}", f"{supply - headroom:.4f}",
+                               by_row["iref_n_headroom"][corner], by_row["iref_p_level"][corner]])
 
     # README FACTS
     area = re.search(r"lna_core is ([\d,]+) um2 \(`([^`]+)`", readme)
@@ -658,12 +658,14 @@ def build(root, runs, out):
             for corner in corners:
                 values[CORNERS.index(corner)] = results[readme_label][corner]
         else:
-            # rows that README leaves out come from make corners' table of each row
+            # rows that README leaves out come from make corners' table of each
+            # row, where it holds them (not the mismatch or model rows)
             keys = [key for key in by_row if key.split()[0] == name]
-            if len(keys) != 1:
-                raise RecordError(f"{corners_path}: no single row {name} in the table of each row at each corner")
-            for corner in corners:
+            if len(keys) > 1:
+                raise RecordError(f"{corners_path}: row {name} is tabled {len(keys)} times")
+            for corner in corners if keys else []:
                 values[CORNERS.index(corner)] = by_row[keys[0]][corner]
+        shown = any(values)
         margin = ""
         if row["Worst"]:
             value = number(row["Worst"], signoff_path, f"{name} worst")
@@ -673,7 +675,7 @@ def build(root, runs, out):
                 excess = value - bound if "min" in entry else bound - value
             margin = fmt(excess, 3 if abs(bound) < 2 else 2)
             worst[name] = (value, row["Where"])
-            if not rounded_equal(values[CORNERS.index(row["Where"].split()[0])] or "nan", value):
+            if shown and not rounded_equal(values[CORNERS.index(row["Where"].split()[0])] or "nan", value):
                 source = "README Results" if readme_label else str(corners_path)
                 raise RecordError(f"{source} and {signoff_path} disagree on {name} at {row['Where']}")
         status = row["Status"]
@@ -773,11 +775,11 @@ def build(root, runs, out):
     add("rf_pad carries no ESD protection. The 80 fF on rf_pad in spice/lna.spice stands for a bare bond pad and its "
         "landing, with no diode, and every figure here includes it. The chip must protect the pad, and each "
         "diode added there loads M1's gate and moves the input match. The chip's rail clamp stays outside the IP.\n")
-    add("Each reference pin is fed by a current source on the chip: iref_n from vdd, iref_p to vss. The compliance "
-        "that the pin leaves that source is vdd less v(iref_n) and v(iref_p). The project's own rows ask for 0.1 V, "
-        "which the slow corners miss (signoff/pending).\n")
-    add(markdown(["corner", "vdd (V)", "v(iref_n) (V)", "compliance at iref_n (V)", "v(iref_p) (V)",
-                  "compliance at iref_p (V)"], reference_rows) + "\n")
+    add("Each reference pin is fed by a current source on the chip, into iref_n from vdd and out of iref_p to vss. "
+        "The source at iref_n keeps vdd less v(iref_n) of compliance, and the sink at iref_p keeps v(iref_p). The "
+        "project's own rows ask for 0.1 V, which the slow corners miss (signoff/pending).\n")
+    add(markdown(["corner", "vdd (V)", "v(iref_n) (V)", "vdd less v(iref_n) (V)", "v(iref_p) (V)"],
+                 reference_rows) + "\n")
     add("*Extracted, the power-up testbench's settled levels. `make corners`, runs/corners.md.*\n")
 
     add("## S-parameters and stability\n")

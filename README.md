@@ -88,14 +88,14 @@ The project needs the machine's `signoff` command, which is not part of this rep
 
 ## Usage
 
-Wall times are from fresh clones on this 8-core machine.
+Wall times are from fresh clones on this 8-core machine (runs/ci_time.md).
 
 | command | what it does | wall time |
 |---|---|---|
 | `make sim` | S-parameters, NF and two-tone at tt in both modes | 60 s |
 | `make pex` | draws and extracts the core, then `make sim` | 71 s |
 | `make test` | pytest and `signoff run` (CI) | 21 min, 49 on two cores |
-| `make corners` | every testbench at five corners in both modes | not timed |
+| `make corners` | every testbench at five corners in both modes | 13 min |
 | `make model` | the model at five corners in both modes | not timed |
 | `make linearity` | two-tone and single-tone level sweeps | not timed |
 | `make predict PIN=-30 BW=2e6` | gain, noise floor, IIP3, output IM3 and SFDR (`CORNER=`, `GAIN=low`) | 0.4 s |

@@ -12,3 +12,7 @@
 At 3c5e842 the two-core run used 96 CPU-minutes, the six-core one 99; the CPU time of the runs at b63f160 was not taken. At b63f160 the model bench sweeps the steering pair too, and the two-core run stayed within 50 minutes. The blocker testbench runs 15 times in make test (the high-gain row and the two low-gain rows at five corners), at about 260 CPU-seconds a run at 2 ps steps (runs/blocker_step.md) and about twice that beside a -10 dBm blocker in the low-gain mode. The mode-change testbench runs 10 times at about 40 CPU-seconds, and the step testbench 5 times at under 2. CI no longer repeats every testbench at tt in make sim.
 
 At 7d75b81, before M2's gate pull-up moved onto the second inverter, the six-core run took 1206 s. Before the gain step, at c0d5f8a and e47a034, CI took 934 s on eight cores and 1905 s on two.
+
+## Command wall times
+
+Run one after another in a fresh clone of 555353e on this 8-core machine, with no other simulation running: `make pex` took 71 s (layout, extraction, merge, then make sim), `make sim` 60 s with the extraction built, and `make corners` 755 s. At that commit make corners did not yet run the mode_power testbench, which takes about 25 CPU-seconds at the five corners.
