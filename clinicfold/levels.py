@@ -175,11 +175,7 @@ def device_parts(device, grid):
     charge_sign = -1.0 if tables["qg"].tangent[0] * (1 if nmos else -1) < 0 else 1.0
 
     def injected(**terminals):
-        total = {}
-        for terminal, weight in terminals.items():
-            name, sign = spec[terminal]
-            total[name] = total.get(name, 0) + sign * weight
-        return total
+        return model.injection_weights(device, **terminals)
 
     parts = [(f"{device}.id", "i", tables["id"].beyond_tangent, injected(drain=1 if nmos else -1))]
     for quantity, terminal in (("qg", "gate"), ("qd", "drain"), ("qb", "bulk")):

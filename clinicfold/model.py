@@ -505,6 +505,15 @@ def line_fit(voltage, values, order=FIT_ORDER):
 # DEVICE ELEMENTS
 
 
+def injection_weights(device, **terminals):
+    """Injection weights of a current into the named terminals of a device, out of its source."""
+    total = {}
+    for terminal, weight in terminals.items():
+        name, sign = DEVICES[device][terminal]
+        total[name] = total.get(name, 0) + sign * weight
+    return total
+
+
 def device_elements(device, grid):
     """Nonlinear elements of one device from its swept grid, in CONTROLS order."""
     spec = DEVICES[device]
@@ -525,12 +534,7 @@ def device_elements(device, grid):
         charge_sign = -1.0
 
     def injected(**terminals):
-        """Injection weights of a current into the named terminals, out of the source."""
-        total = {}
-        for terminal, weight in terminals.items():
-            name, sign = spec[terminal]
-            total[name] = total.get(name, 0) + sign * weight
-        return total
+        return injection_weights(device, **terminals)
 
     elements = [Element(f"{device}.id", "i", *symmetric_tensors(fits["id"], axes), injected(drain=1 if nmos else -1))]
     for quantity, terminal in (("qg", "gate"), ("qd", "drain"), ("qb", "bulk")):
