@@ -217,9 +217,9 @@ running the IP from a fresh clone as a user would.
      - A large-signal solution of the same network by harmonic balance, over tables of each device's current, charges and junctions that span the swing, with the wells and M2's gate free to move. ``make predict`` reads its IM3 and answers up to the lower of the level where it leaves the two-tone sweep by 2 dB and the level where the single-tone gain moves by 1 dB.
      - runs/model_im3.md, runs/model_im3_low_gain.md, the model column of runs/linearity_*.md, runs/tone_*.md, tests/test_model.py (PIN=-30 answered at five corners in both modes from the records).
    * - R39
-     - In the low-gain mode the steering pair runs at full gate drive, so supply power is 0.80 mW against 0.71 mW at tt and 1.29 against 0.98 mW at ff_hot.
+     - In the low-gain mode the steering pair runs at full gate drive, so supply power is 0.84 mW against 0.74 mW at tt and 1.40 against 1.09 mW at ff_hot.
      - Serious
-     - Our own row ``mode_power_ratio`` holds the ratio within 10 % at every corner and misses (0.934 to 1.314). A mirror bias from a copy of mirror_p's unit, lumped in the extracted core, holds 0.916 to 1.075 with 6.75 um pair fingers at 0.05 dB of high-gain S21, and is not drawn. It left the -20 dBm blocker row missed (fourth attempt).
+     - Our own row ``mode_power_ratio`` holds the ratio within 10 % at every corner and misses (0.941 to 1.306). A mirror bias from a copy of mirror_p's unit, lumped in the extracted core, holds 0.916 to 1.075 with 6.75 um pair fingers at 0.05 dB of high-gain S21, and is not drawn. It left the -20 dBm blocker row missed (fourth attempt).
      - ``mode_power_ratio`` (signoff/pending), runs/mode_power.md, runs/gain_step_attempts.md, doc/failures.md.
    * - R40
      - Neither README nor the datasheet told an integrator that rf_pad carries no ESD protection, or how little compliance the reference pins leave at ss_cold (48 mV and 19 mV).
@@ -231,3 +231,13 @@ running the IP from a fresh clone as a user would.
      - Minor
      - The README opens with the IP, its block diagram and its results, and the studies moved to studies/ with their records.
      - ``wc -w README.md``.
+   * - R42
+     - S21 at typical fell to 8.27 dB at 0.57 V and 70 C, because M1's gm falls with temperature at a fixed current.
+     - Minor
+     - The current into iref_n rises as T^1.4. S21 at typical holds 9.07 dB or more.
+     - ``s21_typ``, runs/corners.md.
+   * - R43
+     - The datasheet did not name the reference sources, the gain_low driver or the well-diode setting behind its figures.
+     - Minor
+     - Each is stated where a user looks.
+     - doc/datasheet.md (Integration, Mode change).

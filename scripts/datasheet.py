@@ -18,8 +18,13 @@ CENTRE = 2.44e9
 PLOT = {"dpi": 100, "metadata": {"Software": None}}
 
 # Short labels, and the README Results row that holds each row's per-corner figures
+# the supply and temperature points of the typical S21 row
+TYPICAL_TEMPS = (0, 27, 70)
+TYPICAL_SUPPLIES = (0.57, 0.6, 0.63)
+
 ROWS = {
-    "s21_typ": ("S21 at 2.44 GHz, typical (dB)", "S21 at 2.44 GHz (dB)"),
+    "s21_typ": ("S21 at 2.44 GHz, typical, 0.57 to 0.63 V and 0 to 70 C (dB)",
+                "S21 at tt, 0.57 to 0.63 V and 0 to 70 C, least (dB)"),
     "s21": ("S21 at 2.44 GHz (dB)", "S21 at 2.44 GHz (dB)"),
     "s21_mismatch": ("S21 at 2.44 GHz, 20 mismatch samples (dB)", None),
     "s11": ("worst S11 in band (dB)", "worst S11 in band (dB)"),
@@ -623,6 +628,26 @@ def build(root, runs, out):
         reference_rows.append([corner, f"{supply:.2f}", f"{supply - headroom:.4f}",
                                by_row["iref_n_headroom"][corner], by_row["iref_p_level"][corner]])
 
+    # S21 AT TYPICAL OVER SUPPLY AND TEMPERATURE
+    typical_s21 = {}
+    for temp in TYPICAL_TEMPS:
+        for supply in TYPICAL_SUPPLIES:
+            key = f"s21_typ temp={temp} vdd={supply:g}"
+            if key not in by_row:
+                raise RecordError(f"{corners_path}: no row {key!r} in the table of each row at each corner")
+            number(by_row[key]["tt"], corners_path, key)
+            typical_s21[(temp, supply)] = by_row[key]["tt"]
+
+    # FOLD CURRENTS AND REFERENCE CURRENTS
+    folds, into_iref_n = {}, {}
+    for row in table(corners_text, corners_path, "corner", ["I1 (mA)", "I2 (mA)", "into iref_n (uA)"]):
+        folds[row["corner"]] = (number(row["I1 (mA)"], corners_path, "I1"), number(row["I2 (mA)"], corners_path, "I2"))
+        into_iref_n[row["corner"]] = number(row["into iref_n (uA)"], corners_path, "the current into iref_n")
+    if sorted(folds) != sorted(CORNERS):
+        raise RecordError(f"{corners_path}: fold currents at {sorted(folds)}, expected {CORNERS}")
+    # iref_p's current is not measured, so it is I2 over the PMOS mirror's 1:27
+    refs_tt = (into_iref_n["tt"], 1e3 * folds["tt"][1] / 27)
+
     # README FACTS
     area = re.search(r"lna_core is ([\d,]+) um2 \(`([^`]+)`", readme)
     wells_drawn = re.search(r"Its p-well is (\d+) um2 and its n-well (\d+) um2", readme)
@@ -751,7 +776,9 @@ def build(root, runs, out):
         "Every figure below includes them, as spice/lna.spice places them.\n")
     add("Each figure and table is marked model, schematic or extracted. Extracted means lna_core extracted from its "
         "layout by Magic (capacitance only), with identical fingers merged and Magic's copies of the well junctions "
-        "left out (make pex), inside the board parts, coils, pad and well junctions of spice/lna.spice.\n")
+        "left out (make pex), inside the board parts, coils, pad and well junctions of spice/lna.spice. The kit's "
+        "two well-diode models (pw2dn and pd2nw) are simulated with rs = 0 (altermod on diodeint), because their rs "
+        "leaves picoohms in series, which breaks the operating point.\n")
 
     add("## Typical performance\n")
     add("At tt (0.60 V, 27 C), extracted, from `signoff run signoff/clinicfold.toml` "
@@ -766,6 +793,17 @@ def build(root, runs, out):
         ["core area", area[1], "um2"],
     ]) + "\n")
 
+    add("S21 at typical process and passives over the supply and temperature range, extracted, from `make corners` "
+        "(runs/corners.md), which the sign-off run repeats for the row that holds it to 9 dB:\n")
+    add(markdown(["vdd (V)", *[f"{temp} C" for temp in TYPICAL_TEMPS]],
+                 [[f"{supply:.2f}", *[typical_s21[(temp, supply)] for temp in TYPICAL_TEMPS]]
+                  for supply in TYPICAL_SUPPLIES]) + "\n")
+    least = min(typical_s21, key=lambda point: float(typical_s21[point]))
+    if float(typical_s21[least]) >= 9:
+        add(f"The least is {typical_s21[least]} dB at {least[1]:.2f} V and {least[0]} C.\n")
+    else:
+        add(f"S21 at typical misses 9 dB, with {typical_s21[least]} dB at {least[1]:.2f} V and {least[0]} C.\n")
+
     add("## Pins\n")
     add("*From README (Ports).*\n")
     add(markdown(["pin", "direction", "description"], [[pin["pin"], pin["direction"], pin["description"]] for pin in pins]) + "\n")
@@ -778,6 +816,14 @@ def build(root, runs, out):
     add("Each reference pin is fed by a current source on the chip, into iref_n from vdd and out of iref_p to vss. "
         "The source at iref_n keeps vdd less v(iref_n) of compliance, and the sink at iref_p keeps v(iref_p). The "
         "project's own rows ask for 0.1 V, which the slow corners miss (signoff/pending).\n")
+    add("Every figure is taken with the testbenches' bench_refs (benches/refs.spice): a 1:1 mirror of "
+        "pfet_01v8_lvt into iref_n and one of nfet_01v8_lvt out of iref_p, each 400/2 um in 40 fingers. "
+        f"It delivers about {refs_tt[0]:.1f} uA into iref_n and {refs_tt[1]:.0f} uA out of iref_p at tt and "
+        "loses current as a pin nears its rail. The current into iref_n rises as T^1.4 (absolute temperature) "
+        "and the one out of iref_p is fixed, which holds S21 at typical over 0 to 70 C. "
+        f"At ss_cold the sources leave I1 at {folds['ss_cold'][0]:.3f} mA and I2 at {folds['ss_cold'][1]:.3f} mA, "
+        f"against {folds['tt'][0]:.3f} and {folds['tt'][1]:.3f} mA at tt (runs/corners.md). The slow-corner figures "
+        "hold for a source that keeps at least that current there.\n")
     add(markdown(["corner", "vdd (V)", "v(iref_n) (V)", "vdd less v(iref_n) (V)", "v(iref_p) (V)"],
                  reference_rows) + "\n")
     add("*Extracted, the power-up testbench's settled levels. `make corners`, runs/corners.md.*\n")
@@ -947,7 +993,10 @@ def build(root, runs, out):
 
     add("### Mode change\n")
     add("The control inverter's input steps at 30 ns with a -45 dBm tone at 2.44 GHz running, from the operating point "
-        "of the starting mode. Each point is the gain in the 25 ns window that ends there.\n")
+        "of the starting mode. Each point is the gain in the 25 ns window that ends there. Every settling time is "
+        "taken with gain_low driven by an inverter of nfet_01v8_lvt 1/0.15 and pfet_01v8_lvt 1/0.35 on vdd "
+        "(bench_inverter in benches/refs.spice). The kit's high-density standard cells, with their high-Vt "
+        "pull-ups, are too slow to drive the pin on 0.6 V.\n")
     dips = []
     for corner in pair:
         gains = curves[(corner, "to high gain")]

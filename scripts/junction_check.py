@@ -8,7 +8,7 @@ import tempfile
 # against the kit's own diodes of the same area and perimeter, at the forward
 # bias of the amplifier's operating point (from make model)
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
-FITS = "build/model/spec/model/{corner}_transient_0.0"
+FITS = "build/model/spec/model/{corner}_gain_low_0.0_levels_1.0_transient_0.0"
 JUNCTIONS = {
     "m1": ("sky130_fd_pr__diode_pw2nd_05v5", 30.044, 223.44, 199.8),
     "m2": ("sky130_fd_pr__diode_pd2nw_05v5", 118.32, 956.64, 696),

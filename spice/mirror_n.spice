@@ -1,7 +1,7 @@
 * NMOS reference for M1, in M1's p-well
 .subckt mirror_n iref_n gate pw vss
 
-* two units of M1's 3.7 um finger against its 54 fingers, 1:27 from 19 uA.
+* two units of M1's 3.7 um finger against its 54 fingers, 1:27 from 20.6 uA at tt.
 * The ratio also sets the current density of M1, and so its fT.
 xr1 iref_n iref_n vss pw sky130_fd_pr__nfet_01v8_lvt w=3.7 l=0.2 nf=1 as=0.5365 ad=1.48 ps=3.99 pd=11.012
 xr2 iref_n iref_n vss pw sky130_fd_pr__nfet_01v8_lvt w=3.7 l=0.2 nf=1 as=0.5365 ad=1.48 ps=3.99 pd=11.012

@@ -1,5 +1,6 @@
 import os
 import pathlib
+import re
 import shutil
 import subprocess
 import sys
@@ -151,6 +152,8 @@ def test_mode_transient_needs_both_directions(runs, tmp_path):
 
 def test_mode_transient_must_agree_with_readme_on_settling(runs, tmp_path):
     path = runs / "mode_transient.md"
-    path.write_text(path.read_text().replace("| bench's settle_ns | 86 |", "| bench's settle_ns | 172 |"))
+    text, count = re.subn(r"^\| bench's settle_ns \| \d+ \|", "| bench's settle_ns | 1720 |", path.read_text(), flags=re.M)
+    assert count == 1
+    path.write_text(text)
     result = datasheet(runs, tmp_path / "doc")
     assert result.returncode != 0 and "settling time to low gain at tt" in result.stderr

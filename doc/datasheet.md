@@ -5,7 +5,7 @@ clinicfold is a 2.4 GHz low-noise amplifier on SKY130 for the receiver of an imp
 
 The drawn core (lna_core) holds the RF pair, both current mirrors, the well bias and every MIM capacitor. The DC block (10 pF C0G 0402) and the gate coil sit on the board, and the source, fold and output coils are lumped parts beside the core with a Q of 8 at 2.44 GHz (30 for the gate coil). Every figure below includes them, as spice/lna.spice places them.
 
-Each figure and table is marked model, schematic or extracted. Extracted means lna_core extracted from its layout by Magic (capacitance only), with identical fingers merged and Magic's copies of the well junctions left out (make pex), inside the board parts, coils, pad and well junctions of spice/lna.spice.
+Each figure and table is marked model, schematic or extracted. Extracted means lna_core extracted from its layout by Magic (capacitance only), with identical fingers merged and Magic's copies of the well junctions left out (make pex), inside the board parts, coils, pad and well junctions of spice/lna.spice. The kit's two well-diode models (pw2dn and pd2nw) are simulated with rs = 0 (altermod on diodeint), because their rs leaves picoohms in series, which breaks the operating point.
 
 ## Typical performance
 
@@ -13,13 +13,23 @@ At tt (0.60 V, 27 C), extracted, from `signoff run signoff/clinicfold.toml` (REA
 
 | figure | value | unit |
 |---|---|---|
-| S21 at 2.44 GHz | 9.40 | dB |
-| worst S11, 2.400 to 2.4835 GHz | -9.99 | dB |
-| NF at 2.44 GHz | 3.61 | dB |
-| IIP3, two tones at 2.42 and 2.46 GHz, -45 dBm each | -5.59 | dBm |
-| least Rollett K, 0.1 to 10 GHz | 2.60 |  |
-| supply power | 0.710 | mW |
+| S21 at 2.44 GHz | 9.83 | dB |
+| worst S11, 2.400 to 2.4835 GHz | -10.64 | dB |
+| NF at 2.44 GHz | 3.45 | dB |
+| IIP3, two tones at 2.42 and 2.46 GHz, -45 dBm each | -1.56 | dBm |
+| least Rollett K, 0.1 to 10 GHz | 2.56 |  |
+| supply power | 0.741 | mW |
 | core area | 14,809 | um2 |
+
+S21 at typical process and passives over the supply and temperature range, extracted, from `make corners` (runs/corners.md), which the sign-off run repeats for the row that holds it to 9 dB:
+
+| vdd (V) | 0 C | 27 C | 70 C |
+|---|---|---|---|
+| 0.57 | 9.071 | 9.257 | 9.152 |
+| 0.60 | 9.776 | 9.833 | 9.736 |
+| 0.63 | 10.14 | 10.15 | 10.09 |
+
+The least is 9.071 dB at 0.57 V and 0 C.
 
 ## Pins
 
@@ -31,9 +41,9 @@ At tt (0.60 V, 27 C), extracted, from `signoff run signoff/clinicfold.toml` (REA
 | rf_out | output | into the 50 ohm mixer stand-in |
 | vdd | supply | 0.57 to 0.63 V, also the deep n-well |
 | vss | supply | ground and substrate |
-| iref_n | input | 19 uA into the NMOS mirror (1:27) |
-| iref_p | output | 23 uA out of the PMOS mirror (1:27) |
-| gain_low | input | 0.6 V CMOS, high selects low gain, about 45 fF |
+| iref_n | input | 20.6 uA at tt into the NMOS mirror (1:27), rising as T^1.4 |
+| iref_p | output | 23 uA at tt out of the PMOS mirror (1:27) |
+| gain_low | input | 0.6 V CMOS, high selects low gain, about 45 fF, timed with an inverter of nfet_01v8_lvt 1/0.15 and pfet_01v8_lvt 1/0.35 |
 
 The core also brings out rf_pad, src, fold and tank for the coils, pw and nw for the well junctions, and the divider taps tapn and tapp.
 
@@ -43,19 +53,21 @@ rf_pad carries no ESD protection. The 80 fF on rf_pad in spice/lna.spice stands 
 
 Each reference pin is fed by a current source on the chip, into iref_n from vdd and out of iref_p to vss. The source at iref_n keeps vdd less v(iref_n) of compliance, and the sink at iref_p keeps v(iref_p). The project's own rows ask for 0.1 V, which the slow corners miss (signoff/pending).
 
+Every figure is taken with the testbenches' bench_refs (benches/refs.spice): a 1:1 mirror of pfet_01v8_lvt into iref_n and one of nfet_01v8_lvt out of iref_p, each 400/2 um in 40 fingers. It delivers about 20.6 uA into iref_n and 23 uA out of iref_p at tt and loses current as a pin nears its rail. The current into iref_n rises as T^1.4 (absolute temperature) and the one out of iref_p is fixed, which holds S21 at typical over 0 to 70 C. At ss_cold the sources leave I1 at 0.351 mA and I2 at 0.296 mA, against 0.561 and 0.624 mA at tt (runs/corners.md). The slow-corner figures hold for a source that keeps at least that current there.
+
 | corner | vdd (V) | v(iref_n) (V) | vdd less v(iref_n) (V) | v(iref_p) (V) |
 |---|---|---|---|---|
-| tt | 0.60 | 0.4927 | 0.1073 | 0.1326 |
+| tt | 0.60 | 0.4988 | 0.1012 | 0.1327 |
 | ss_cold | 0.57 | 0.5222 | 0.04779 | 0.01927 |
-| ss_hot | 0.57 | 0.5088 | 0.06119 | 0.0885 |
+| ss_hot | 0.57 | 0.5188 | 0.05119 | 0.08863 |
 | ff_cold | 0.63 | 0.4724 | 0.1576 | 0.2062 |
-| ff_hot | 0.63 | 0.4606 | 0.1694 | 0.2935 |
+| ff_hot | 0.63 | 0.4786 | 0.1514 | 0.294 |
 
 *Extracted, the power-up testbench's settled levels. `make corners`, runs/corners.md.*
 
 ## S-parameters and stability
 
-The plots show tt and ss_cold. We chose ss_cold because it has the least S21 of the five corners (6.38 dB, 0.38 dB above the 6 dB limit). Across the band S21 at tt runs from 8.99 dB at 2.400 GHz to 9.49 dB at 2.4835 GHz. K stays above 2.16 to 20 GHz at every corner, and its minimum falls between 2.45 and 2.82 GHz. |Delta| is largest at the low end (0.9981 at 0.1 GHz at tt), where both ports are nearly open, and stays below 1 at every frequency.
+The plots show tt and ss_cold. We chose ss_cold because it has the least S21 of the five corners (6.38 dB, 0.38 dB above the 6 dB limit). Across the band S21 at tt runs from 9.45 dB at 2.400 GHz to 9.90 dB at 2.4835 GHz. K stays above 2.16 to 20 GHz at every corner, and its minimum falls between 2.45 and 2.82 GHz. |Delta| is largest at the low end (0.9981 at 0.1 GHz at tt), where both ports are nearly open, and stays below 1 at every frequency.
 
 ![S-parameters](sparams.png)
 
@@ -67,11 +79,11 @@ The plots show tt and ss_cold. We chose ss_cold because it has the least S21 of 
 
 | corner | least K to 20 GHz | at (GHz) | largest \|Delta\| to 20 GHz |
 |---|---|---|---|
-| tt | 2.60 | 2.63 | 0.9981 |
+| tt | 2.56 | 2.63 | 0.9981 |
 | ss_cold | 2.90 | 2.45 | 0.9982 |
-| ss_hot | 3.24 | 2.51 | 0.9982 |
+| ss_hot | 3.14 | 2.51 | 0.9982 |
 | ff_cold | 2.16 | 2.82 | 0.9978 |
-| ff_hot | 2.45 | 2.82 | 0.9979 |
+| ff_hot | 2.34 | 2.82 | 0.9979 |
 
 *Extracted. `make sparams`, runs/operating_point.md.*
 
@@ -79,7 +91,7 @@ The S-parameters at tt from 0.1 to 10 GHz, with the band on a 0.5 MHz grid, are 
 
 ## Noise figure
 
-NF is taken with a 50 ohm source at 290 K and a noiseless load. We show tt and ss_hot, the corner of the highest NF. Across the band NF runs from 3.53 to 3.72 dB at tt and from 4.52 to 4.73 dB at ss_hot.
+NF is taken with a 50 ohm source at 290 K and a noiseless load. We show tt and ss_hot, the corner of the highest NF. Across the band NF runs from 3.37 to 3.56 dB at tt and from 4.19 to 4.40 dB at ss_hot.
 
 ![Noise figure](noise.png)
 
@@ -89,9 +101,9 @@ NF is taken with a 50 ohm source at 290 K and a noiseless load. We show tt and s
 
 The two-tone points are marked extracted. Their record, runs/linearity_tt.md, states: "Generated by make linearity (signoff sim signoff/clinicfold.toml twotone --corner tt --at gain_low=0 --at pin=-60,-55,-50,-45,-40,-35,-30,-25,-20,-15,-10), lna_core extracted, identical fingers merged (make pex)."
 
-At -45 dBm per tone the sweep reads IIP3 -5.59 dBm, and the twotone bench of runs/signoff_table.md reads -5.59 dBm at tt. Where the two differ, the bench has changed since the sweep was recorded, and `make linearity` records it again.
+At -45 dBm per tone the sweep reads IIP3 -1.56 dBm, and the twotone bench of runs/signoff_table.md reads -1.56 dBm at tt. Where the two differ, the bench has changed since the sweep was recorded, and `make linearity` records it again.
 
-The lines are the model at tt (runs/model.md, `make model`, marked model): fundamental out = Pin + 9.40 dB and IM3 out = 3 Pin - 2 (-5.55 dBm) + 9.40 dB. The record states: "Generated by make model (signoff sim signoff/clinicfold.toml model --at gain_low=0 --at levels=1 --at transient=0, lna_core extracted, rf_pair and the steering pair of gain_step swept as their schematics written as single fingers), high-gain mode, from build/model/spec/model/*/model.json."
+The lines are the model at tt (runs/model.md, `make model`, marked model): fundamental out = Pin + 9.83 dB and IM3 out = 3 Pin - 2 (-1.68 dBm) + 9.83 dB. The record states: "Generated by make model (signoff sim signoff/clinicfold.toml model --at gain_low=0 --at levels=1 --at transient=0, lna_core extracted, rf_pair and the steering pair of gain_step swept as their schematics written as single fingers), high-gain mode, from build/model/spec/model/*/model.json."
 
 The solid IM3 line is the large-signal model, which solves the same network and wide tables of each device's current, charges and junctions by harmonic balance at each level (runs/model_im3.md, `make model`, marked model). The dotted line is the model's cubic term alone.
 
@@ -101,17 +113,17 @@ The solid IM3 line is the large-signal model, which solves the same network and 
 
 | Pin per tone (dBm) | fundamental out (dBm) | larger IM3 out (dBm) | IIP3 (dBm) |
 |---|---|---|---|
-| -60 | -50.64 | -159.33 | -5.66 |
-| -55 | -45.64 | -144.35 | -5.65 |
-| -50 | -40.64 | -129.38 | -5.63 |
-| -45 | -35.64 | -114.46 | -5.59 |
-| -40 | -30.64 | -99.77 | -5.43 |
-| -35 | -25.63 | -85.71 | -4.96 |
-| -30 | -20.61 | -71.58 | -4.51 |
-| -25 | -15.59 | -54.31 | -5.64 |
-| -20 | -10.73 | -45.87 | -2.43 |
-| -15 | -7.32 | -26.84 | -5.24 |
-| -10 | -5.61 | -20.04 | -2.79 |
+| -60 | -50.21 | -167.01 | -1.60 |
+| -55 | -45.21 | -152.17 | -1.52 |
+| -50 | -40.21 | -137.20 | -1.50 |
+| -45 | -35.21 | -122.09 | -1.56 |
+| -40 | -30.21 | -106.11 | -2.05 |
+| -35 | -25.22 | -88.55 | -3.33 |
+| -30 | -20.24 | -70.61 | -4.81 |
+| -25 | -15.29 | -53.70 | -5.79 |
+| -20 | -10.56 | -45.56 | -2.50 |
+| -15 | -7.26 | -26.37 | -5.45 |
+| -10 | -5.59 | -19.93 | -2.83 |
 
 *Two-tone, extracted, runs/linearity_tt.md.*
 
@@ -121,11 +133,11 @@ The model (clinicfold/model.py) carries the drain currents, terminal charges and
 
 | corner | IIP3, two-tone (dBm) | IIP3, model (dBm) | difference (dB) | NF, model (dB) | SFDR in 2 MHz, model (dB) |
 |---|---|---|---|---|---|
-| tt | -5.6 | -5.6 | 0.0 | 3.34 | 68.1 |
+| tt | -1.6 | -1.7 | 0.1 | 3.17 | 70.8 |
 | ss_cold | -15.6 | -15.6 | 0.0 | 3.89 | 61.0 |
-| ss_hot | -9.7 | -9.8 | 0.0 | 4.38 | 64.6 |
+| ss_hot | -8.5 | -8.5 | 0.1 | 4.04 | 65.6 |
 | ff_cold | -9.6 | -9.7 | 0.0 | 2.88 | 65.6 |
-| ff_hot | -9.8 | -9.8 | 0.0 | 3.62 | 65.1 |
+| ff_hot | -6.7 | -6.1 | 0.6 | 3.18 | 67.8 |
 
 *Two-tone extracted, `signoff run signoff/clinicfold.toml` (README Results). Model, `make model`, runs/model.md. The difference uses the two-tone figure rounded to 0.1 dB. In CI the model bench runs its own two-tone transient and prints iip3_error_db.*
 
@@ -133,8 +145,8 @@ At the levels of a link budget the cubic term no longer describes the amplifier,
 
 | corner | mode | IM3 out, two-tone (dBm) | IM3 out, model (dBm) | model less two-tone (dB) |
 |---|---|---|---|---|
-| tt | high | -71.58 | -71.37 | +0.21 |
-| tt | low | -69.16 | -69.65 | -0.49 |
+| tt | high | -70.61 | -70.93 | -0.32 |
+| tt | low | -68.83 | -69.37 | -0.54 |
 | ss_cold | high | -53.70 | -53.61 | +0.09 |
 | ss_cold | low | -71.14 | -71.16 | -0.02 |
 
@@ -146,21 +158,21 @@ gain_low high selects the low-gain mode. M2 is turned off and a steering pair of
 
 | corner | S21 high (dB) | S21 low (dB) | step (dB) | S11 high (dB) | S11 low (dB) | NF high (dB) | NF low (dB) | K high | K low |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 9.40 | -5.22 | 14.62 | -9.99 | -10.66 | 3.61 | 8.15 | 2.60 | 12.82 |
+| tt | 9.83 | -4.82 | 14.65 | -10.64 | -11.05 | 3.45 | 7.84 | 2.56 | 12.64 |
 | ss_cold | 6.38 | -5.64 | 12.02 | -11.23 | -8.63 | 4.13 | 7.29 | 2.90 | 10.53 |
-| ss_hot | 7.14 | -7.62 | 14.76 | -9.25 | -9.76 | 4.61 | 10.04 | 3.24 | 13.51 |
+| ss_hot | 7.86 | -6.94 | 14.80 | -10.19 | -10.47 | 4.28 | 9.47 | 3.14 | 13.07 |
 | ff_cold | 9.27 | -3.85 | 13.12 | -10.30 | -10.91 | 3.18 | 7.08 | 2.16 | 11.68 |
-| ff_hot | 7.92 | -2.96 | 10.88 | -9.31 | -11.35 | 3.89 | 7.65 | 2.45 | 9.97 |
+| ff_hot | 9.12 | -1.97 | 11.09 | -10.98 | -12.04 | 3.48 | 6.92 | 2.34 | 9.66 |
 
 *Extracted. `signoff run signoff/clinicfold.toml` (README Results, runs/signoff_table.md). S11 is the worst in band and K the least from 0.1 to 10 GHz.*
 
 | corner | IIP3 high (dBm) | IIP3 low (dBm) | IIP3 low, model (dBm) | NF low, model (dB) | power high (mW) | power low (mW) | to low gain (ns) | to high gain (ns) |
 |---|---|---|---|---|---|---|---|---|
-| tt | -5.59 | -13.17 | -12.98 | 8.00 | 0.710 | 0.803 | 86 | 1038 |
+| tt | -1.56 | -13.11 | -12.90 | 7.68 | 0.741 | 0.836 | 85 | 1048 |
 | ss_cold | -15.59 | -13.02 | -13.06 | 7.05 | 0.386 | 0.404 | 650 | 1153 |
-| ss_hot | -9.71 | -12.56 | -12.37 | 9.84 | 0.580 | 0.541 | 142 | 955 |
+| ss_hot | -8.46 | -11.92 | -11.64 | 9.26 | 0.618 | 0.581 | 142 | 962 |
 | ff_cold | -9.61 | -13.81 | -13.81 | 6.93 | 0.866 | 1.131 | 55 | 1284 |
-| ff_hot | -9.80 | -12.83 | -13.26 | 7.51 | 0.980 | 1.288 | 49 | 1192 |
+| ff_hot | -6.66 | -12.58 | -13.14 | 6.77 | 1.087 | 1.401 | 49 | 1224 |
 
 *IIP3 extracted, twotone testbench at -45 dBm per tone in each mode, `make corners` (runs/corners.md). Model columns model, `make model` (runs/model_low_gain.md). Power and the settling times after gain_low rises and falls extracted, `signoff run signoff/clinicfold.toml` (README Results).*
 
@@ -168,8 +180,8 @@ The model runs in the low-gain mode with the steering pair and the off M2 among 
 
 | corner | IIP3, two-tone (dBm) | IIP3, model (dBm) | model less two-tone (dB) |
 |---|---|---|---|
-| tt | -13.1726 | -12.9815 | +0.19 |
-| ss_cold | -13.0158 | -13.0599 | -0.04 |
+| tt | -13.1091 | -12.9002 | +0.21 |
+| ss_cold | -13.0157 | -13.0598 | -0.04 |
 
 *Two-tone extracted, model model. `make model_low_gain_check`, runs/model_low_gain_check.md.*
 
@@ -189,13 +201,13 @@ A -60 dBm wanted tone at 2.44 GHz sits beside a CW blocker at 2.40 GHz, the lowe
 
 | blocker (dBm) | tt, high gain (dB) | tt, low gain (dB) | ss_cold, high gain (dB) | ss_cold, low gain (dB) |
 |---|---|---|---|---|
-| -35 | +0.02 | +0.09 | +0.08 | +0.09 |
-| -30 | +0.05 | +0.28 | +0.25 | +0.27 |
-| -25 | +0.11 | +0.78 | +0.74 | +0.63 |
-| -20 | +0.24 | +2.04 | +1.78 | +1.16 |
-| -15 | -0.23 | +5.05 | +2.64 | +2.29 |
-| -10 | -4.97 | +3.44 | -2.16 | -0.35 |
-| -5 | -9.81 | +0.17 | -6.92 | -2.97 |
+| -35 | +0.00 | +0.08 | +0.08 | +0.09 |
+| -30 | +0.00 | +0.24 | +0.25 | +0.27 |
+| -25 | -0.01 | +0.69 | +0.74 | +0.63 |
+| -20 | +0.02 | +1.87 | +1.78 | +1.16 |
+| -15 | -0.65 | +4.77 | +2.64 | +2.29 |
+| -10 | -5.46 | +3.01 | -2.16 | -0.35 |
+| -5 | -10.26 | -0.23 | -6.92 | -2.97 |
 
 *Extracted, `make blocker`, the four records above.*
 
@@ -203,20 +215,20 @@ The wanted tone stays within 1 dB up to these blocker levels (linear between the
 
 | corner | mode | blocker level where the gain change reaches 1 dB (dBm) |
 |---|---|---|
-| tt | high gain | -14.2 |
-| tt | low gain | -24.1 |
+| tt | high gain | -14.6 |
+| tt | low gain | -23.7 |
 | ss_cold | high gain | -23.8 |
 | ss_cold | low gain | -21.5 |
 
 *From the blocker records above.*
 
-Over tt and ss_cold the high-gain mode holds the wanted tone within 1 dB up to -23.8 dBm of blocker and the low-gain mode up to -24.1 dBm, so switching to low gain on a blocker does not extend that range. The low-gain mode leaves M1's swing as it is, and M1's mean current, which rises with the swing, reaches the output through the steering pair. The step is for a strong wanted signal, whose output and mixer it keeps further from compression, and a radio sets it from the wanted level with `make predict GAIN=low`.
+Over tt and ss_cold the high-gain mode holds the wanted tone within 1 dB up to -23.8 dBm of blocker and the low-gain mode up to -23.7 dBm, so switching to low gain at -23.8 dBm keeps it within 1 dB up to -23.7 dBm.
 
 ### Mode change
 
-The control inverter's input steps at 30 ns with a -45 dBm tone at 2.44 GHz running, from the operating point of the starting mode. Each point is the gain in the 25 ns window that ends there.
+The control inverter's input steps at 30 ns with a -45 dBm tone at 2.44 GHz running, from the operating point of the starting mode. Each point is the gain in the 25 ns window that ends there. Every settling time is taken with gain_low driven by an inverter of nfet_01v8_lvt 1/0.15 and pfet_01v8_lvt 1/0.35 on vdd (bench_inverter in benches/refs.spice). The kit's high-density standard cells, with their high-Vt pull-ups, are too slow to drive the pin on 0.6 V.
 
-After gain_low falls the gain dips to -17.4 dB at 240 ns at tt and -20.0 dB at 650 ns at ss_cold before it rises to the high-gain value, so a receiver should hold its gain estimate across the return. The pair's gate is driven by an inverter, while M2's gate comes back from vdd to the mirror's level through the pass and Rgp (doc/failures.md), and we take the dip to be the stretch in which neither carries the fold well. The node voltages were not recorded.
+After gain_low falls the gain dips to -17.1 dB at 240 ns at tt and -20.0 dB at 650 ns at ss_cold before it rises to the high-gain value, so a receiver should hold its gain estimate across the return. The pair's gate is driven by an inverter, while M2's gate comes back from vdd to the mirror's level through the pass and Rgp (doc/failures.md), and we take the dip to be the stretch in which neither carries the fold well. The node voltages were not recorded.
 
 ![Mode change](mode_change.png)
 
@@ -228,17 +240,17 @@ The steering pair runs at full gate drive, so its current grows over the corners
 
 | corner | high gain (mW) | low gain (mW) | low over high |
 |---|---|---|---|
-| tt | 0.70960 | 0.80295 | 1.1315 |
-| ss_cold | 0.38601 | 0.40351 | 1.0454 |
-| ss_hot | 0.57963 | 0.54140 | 0.9340 |
-| ff_cold | 0.86572 | 1.13100 | 1.3064 |
-| ff_hot | 0.98006 | 1.28780 | 1.3140 |
+| tt | 0.74131 | 0.83642 | 1.1283 |
+| ss_cold | 0.38601 | 0.40352 | 1.0454 |
+| ss_hot | 0.61767 | 0.58121 | 0.9410 |
+| ff_cold | 0.86574 | 1.13102 | 1.3064 |
+| ff_hot | 1.08689 | 1.40135 | 1.2893 |
 
 *Extracted. `signoff sim signoff/clinicfold.toml mode_power`, runs/mode_power.md.*
 
 ## Supply power
 
-The reference currents at iref_n and iref_p set the bias of both mirrors, so supply power follows them. The sweep scales both bench references together (iref_scale in benches/refs.spice) at tt, while the well dividers stay as they are. Supply power is about 0.6 mW at a scale of 0.81, marked on the plot. Above a scale of about 1.17 a reference pin sits closer than 0.1 V to its rail, which leaves the current source that drives it less than 0.1 V to work in.
+The reference currents at iref_n and iref_p set the bias of both mirrors, so supply power follows them. The sweep scales both bench references together (iref_scale in benches/refs.spice) at tt, while the well dividers stay as they are. Supply power is about 0.6 mW at a scale of 0.76, marked on the plot. Above a scale of about 1.03 a reference pin sits closer than 0.1 V to its rail, which leaves the current source that drives it less than 0.1 V to work in.
 
 ![Supply power](power.png)
 
@@ -246,16 +258,16 @@ The reference currents at iref_n and iref_p set the bias of both mirrors, so sup
 
 | scale | supply power (mW) | S21 (dB) | NF (dB) | vdd less v(iref_n) (V) | v(iref_p) (V) |
 |---|---|---|---|---|---|
-| 0.45 | 0.376 | 5.23 | 5.36 | 0.146 | 0.187 |
-| 0.55 | 0.443 | 6.41 | 4.82 | 0.136 | 0.174 |
-| 0.65 | 0.507 | 7.33 | 4.42 | 0.128 | 0.163 |
-| 0.75 | 0.568 | 8.06 | 4.12 | 0.121 | 0.153 |
-| 0.85 | 0.626 | 8.67 | 3.88 | 0.115 | 0.144 |
-| 1 | 0.710 | 9.40 | 3.61 | 0.107 | 0.133 |
-| 1.15 | 0.788 | 9.97 | 3.41 | 0.101 | 0.123 |
-| 1.3 | 0.862 | 10.43 | 3.25 | 0.095 | 0.114 |
-| 1.45 | 0.931 | 10.81 | 3.13 | 0.091 | 0.106 |
-| 1.6 | 0.997 | 11.12 | 3.03 | 0.086 | 0.099 |
+| 0.45 | 0.395 | 5.81 | 5.06 | 0.140 | 0.187 |
+| 0.55 | 0.465 | 6.96 | 4.55 | 0.130 | 0.174 |
+| 0.65 | 0.532 | 7.85 | 4.19 | 0.122 | 0.163 |
+| 0.75 | 0.595 | 8.56 | 3.91 | 0.115 | 0.153 |
+| 0.85 | 0.656 | 9.14 | 3.70 | 0.109 | 0.144 |
+| 1 | 0.741 | 9.83 | 3.45 | 0.101 | 0.133 |
+| 1.15 | 0.822 | 10.37 | 3.27 | 0.095 | 0.123 |
+| 1.3 | 0.896 | 10.80 | 3.13 | 0.090 | 0.114 |
+| 1.45 | 0.967 | 11.15 | 3.02 | 0.085 | 0.106 |
+| 1.6 | 1.032 | 11.44 | 2.93 | 0.081 | 0.099 |
 
 *Extracted, `make power_sweep`, runs/power_sweep.md.*
 
@@ -265,37 +277,37 @@ Every row of the specification, judged on the extracted core. Limit, worst figur
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | worst | at | margin | status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| S21 at 2.44 GHz, typical (dB) | at least 9 | 9.40 |  |  |  |  | 9.3982 | tt | 0.40 | met |
-| S21 at 2.44 GHz (dB) | at least 6 | 9.40 | 6.38 | 7.14 | 9.27 | 7.92 | 6.38 | ss_cold | 0.38 | met |
-| S21 at 2.44 GHz, 20 mismatch samples (dB) | at least 6 |  |  |  |  |  | 8.7659 | tt sample 20 | 2.77 | met |
-| worst S11 in band (dB) | at most -8 | -9.99 | -11.23 | -9.25 | -10.30 | -9.31 | -9.2536 | ss_hot | 1.25 | met |
-| least Rollett K, 0.1 to 10 GHz | at least 1 | 2.60 | 2.90 | 3.24 | 2.16 | 2.45 | 2.1627 | ff_cold | 1.163 | met |
+| S21 at 2.44 GHz, typical, 0.57 to 0.63 V and 0 to 70 C (dB) | at least 9 | 9.07 |  |  |  |  | 9.0713 | tt temp=0 vdd=0.57 | 0.07 | met |
+| S21 at 2.44 GHz (dB) | at least 6 | 9.83 | 6.38 | 7.86 | 9.27 | 9.12 | 6.3801 | ss_cold | 0.38 | met |
+| S21 at 2.44 GHz, 20 mismatch samples (dB) | at least 6 |  |  |  |  |  | 9.2547 | tt sample 20 | 3.25 | met |
+| worst S11 in band (dB) | at most -8 | -10.64 | -11.23 | -10.19 | -10.30 | -10.98 | -10.188 | ss_hot | 2.19 | met |
+| least Rollett K, 0.1 to 10 GHz | at least 1 | 2.56 | 2.90 | 3.14 | 2.16 | 2.34 | 2.1627 | ff_cold | 1.163 | met |
 | largest \|Delta\|, 0.1 to 10 GHz | at most 1 | 0.9981 | 0.9982 | 0.9982 | 0.9978 | 0.9979 | 0.9982 | ss_cold | 0.002 | met |
-| NF at 2.44 GHz (dB) | at most 5.5 | 3.61 | 4.13 | 4.61 | 3.18 | 3.89 | 4.6071 | ss_hot | 0.89 | met |
-| IIP3 at -45 dBm per tone (dBm) | at least -18 | -5.59 | -15.59 | -9.71 | -9.61 | -9.80 | -15.592 | ss_cold | 2.41 | met |
-| IIP3 at typical, stretch (dBm) | at least -13 | -5.59 |  |  |  |  | -5.5917 | tt | 7.41 | met (stretch) |
-| supply power (mW) | at most 1.2 | 0.710 |  |  |  |  | 0.7096 | tt | 0.490 | met |
-| body current (uA) | at most 20 |  |  |  |  | 10.25 | 10.246 | ff_hot | 9.75 | met |
-| gain after power-up, typical (dB) | at least 9 | 9.35 |  |  |  |  | 9.3521 | tt | 0.35 | met |
-| gain after power-up (dB) | at least 6 | 9.35 | 6.32 | 7.07 | 9.25 | 7.90 | 6.3154 | ss_cold | 0.32 | met |
-| model IIP3 error (dB) | at most 2 |  |  |  |  |  | 0.0449 | ff_hot | 1.96 | met on the schematic |
+| NF at 2.44 GHz (dB) | at most 5.5 | 3.45 | 4.13 | 4.28 | 3.18 | 3.48 | 4.2816 | ss_hot | 1.22 | met |
+| IIP3 at -45 dBm per tone (dBm) | at least -18 | -1.56 | -15.59 | -8.46 | -9.61 | -6.66 | -15.593 | ss_cold | 2.41 | met |
+| IIP3 at typical, stretch (dBm) | at least -13 | -1.56 |  |  |  |  | -1.5611 | tt | 11.44 | met (stretch) |
+| supply power (mW) | at most 1.2 | 0.741 |  |  |  |  | 0.74131 | tt | 0.459 | met |
+| body current (uA) | at most 20 |  |  |  |  | 10.21 | 10.207 | ff_hot | 9.79 | met |
+| gain after power-up, typical (dB) | at least 9 | 9.79 |  |  |  |  | 9.7879 | tt | 0.79 | met |
+| gain after power-up (dB) | at least 6 | 9.79 | 6.32 | 7.79 | 9.25 | 9.09 | 6.3155 | ss_cold | 0.32 | met |
+| model IIP3 error (dB) | at most 2 |  |  |  |  |  | 0.5805 | ff_hot | 1.42 | met on the schematic |
 | SFDR in 2 MHz, stretch (dB) | at least 62 |  |  |  |  |  | 60.999 | ss_cold | -1.00 | missed on the schematic (stretch) |
-| vdd less v(iref_n) (V) | at least 0.1 | 0.107 | 0.048 | 0.061 | 0.158 | 0.169 | 0.047791 | ss_cold | -0.052 | missed, out of reach |
-| v(iref_p) (V) | at least 0.1 | 0.133 | 0.019 | 0.088 | 0.206 | 0.294 | 0.019269 | ss_cold | -0.081 | missed, out of reach |
-| gain change beside a -25 dBm blocker (dB) | at least -1, at most 1 | 0.11 | 0.74 | 0.40 | 0.20 | 0.32 | 0.7367 | ss_cold | 0.263 | met |
-| gain step at 2.44 GHz (dB) | at least 10, at most 16 | 14.62 | 12.02 | 14.76 | 13.12 | 10.88 | 10.882 | ff_hot | 0.88 | met |
-| worst S11 in band, low gain (dB) | at most -8 | -10.66 | -8.63 | -9.76 | -10.91 | -11.35 | -8.6313 | ss_cold gain_low=1 | 0.63 | met |
-| least Rollett K, low gain | at least 1 | 12.82 | 10.53 | 13.51 | 11.68 | 9.97 | 9.9681 | ff_hot gain_low=1 | 8.968 | met |
+| vdd less v(iref_n) (V) | at least 0.1 | 0.101 | 0.048 | 0.051 | 0.158 | 0.151 | 0.047789 | ss_cold | -0.052 | missed, out of reach |
+| v(iref_p) (V) | at least 0.1 | 0.133 | 0.019 | 0.089 | 0.206 | 0.294 | 0.019269 | ss_cold | -0.081 | missed, out of reach |
+| gain change beside a -25 dBm blocker (dB) | at least -1, at most 1 | -0.01 | 0.74 | 0.22 | 0.20 | 0.04 | 0.7351 | ss_cold | 0.265 | met |
+| gain step at 2.44 GHz (dB) | at least 10, at most 16 | 14.65 | 12.02 | 14.80 | 13.12 | 11.09 | 11.088 | ff_hot | 1.09 | met |
+| worst S11 in band, low gain (dB) | at most -8 | -11.05 | -8.63 | -10.47 | -10.91 | -12.04 | -8.6314 | ss_cold gain_low=1 | 0.63 | met |
+| least Rollett K, low gain | at least 1 | 12.64 | 10.53 | 13.07 | 11.68 | 9.66 | 9.6561 | ff_hot gain_low=1 | 8.656 | met |
 | largest \|Delta\|, low gain | at most 1 | 0.9981 | 0.9982 | 0.9982 | 0.9979 | 0.9979 | 0.9982 | ss_cold gain_low=1 | 0.002 | met |
-| NF at 2.44 GHz, low gain (dB) | at most 15 | 8.15 | 7.29 | 10.04 | 7.08 | 7.65 | 10.043 | ss_hot gain_low=1 | 4.96 | met |
-| IIP3 at -45 dBm per tone, low gain (dBm) | at least -18 | -13.17 | -13.02 | -12.56 | -13.81 | -12.83 | -13.811 | ff_cold gain_low=1 | 4.19 | met |
-| gain change beside a -20 dBm blocker, low gain (dB) | at least -1, at most 1 | +2.04 | +1.16 | +2.34 | +2.47 | +2.06 | 2.4734 | ff_cold blocker=-20 gain_low=1 | -1.473 | missed |
-| gain change beside a -10 dBm blocker, low gain, stretch (dB) | at least -1, at most 1 | 3.436 | -0.3477 | 3.193 | 4.194 | 3.828 | 4.194 | ff_cold blocker=-10 gain_low=1 | -3.194 | missed (stretch) |
-| low-gain over high-gain supply power | at least 0.9, at most 1.1 | 1.132 | 1.045 | 0.934 | 1.306 | 1.314 | 1.314 | ff_hot | -0.214 | missed |
-| supply power, low gain (mW) | at most 1.2 | 0.803 |  |  |  |  | 0.80295 | tt gain_low=1 | 0.397 | met |
-| body current, low gain (uA) | at most 20 |  |  |  |  | 10.19 | 10.189 | ff_hot gain_low=1 | 9.81 | met |
-| gain settled after gain_low rises (ns) | at most 1000 | 86 | 650 | 142 | 55 | 49 | 650 | ss_cold gain_low=0 | 350.00 | met |
-| gain settled after gain_low falls (ns) | at most 1000 | 1038 | 1153 | 955 | 1284 | 1192 | 1283.6 | ff_cold gain_low=1 | -283.60 | missed |
+| NF at 2.44 GHz, low gain (dB) | at most 15 | 7.84 | 7.29 | 9.47 | 7.08 | 6.92 | 9.4721 | ss_hot gain_low=1 | 5.53 | met |
+| IIP3 at -45 dBm per tone, low gain (dBm) | at least -18 | -13.11 | -13.02 | -11.92 | -13.81 | -12.58 | -13.811 | ff_cold gain_low=1 | 4.19 | met |
+| gain change beside a -20 dBm blocker, low gain (dB) | at least -1, at most 1 | +1.87 | +1.16 | +2.05 | +2.47 | +1.84 | 2.4737 | ff_cold blocker=-20 gain_low=1 | -1.474 | missed |
+| gain change beside a -10 dBm blocker, low gain, stretch (dB) | at least -1, at most 1 | 3.007 | -0.3473 | 2.478 | 4.195 | 2.774 | 4.1953 | ff_cold blocker=-10 gain_low=1 | -3.195 | missed (stretch) |
+| low-gain over high-gain supply power | at least 0.9, at most 1.1 | 1.128 | 1.045 | 0.941 | 1.306 | 1.289 | 1.3064 | ff_cold | -0.206 | missed |
+| supply power, low gain (mW) | at most 1.2 | 0.836 |  |  |  |  | 0.83642 | tt gain_low=1 | 0.364 | met |
+| body current, low gain (uA) | at most 20 |  |  |  |  | 10.15 | 10.149 | ff_hot gain_low=1 | 9.85 | met |
+| gain settled after gain_low rises (ns) | at most 1000 | 85 | 650 | 142 | 55 | 49 | 650 | ss_cold gain_low=0 | 350.00 | met |
+| gain settled after gain_low falls (ns) | at most 1000 | 1048 | 1153 | 962 | 1284 | 1224 | 1283.6 | ff_cold gain_low=1 | -283.60 | missed |
 
 *Extracted. `signoff run signoff/clinicfold.toml`, runs/signoff_table.md and README (Results).*
 
@@ -305,21 +317,21 @@ The two reference-pin rows are the project's own. They miss at the slow corners,
 
 | figure | samples | nominal | least | greatest | sigma |
 |---|---|---|---|---|---|
-| S21 at 2.44 GHz, tt (dB) | 20 | 9.40 | 8.77 | 9.96 | 0.35 |
+| S21 at 2.44 GHz, tt (dB) | 20 | 9.83 | 9.25 | 10.35 | 0.32 |
 
 *Extracted, fixed seeds. `make mismatch`, runs/mismatch.md.*
 
 ### Power and body current
 
-The specification sets supply power at tt and body current at ff_hot. At ff_hot the body current is 10.25 uA, of which 0.62 uA is the collector current of the vertical bipolars that the forward-biased sources form. The other corners are listed for reference.
+The specification sets supply power at tt and body current at ff_hot. At ff_hot the body current is 10.21 uA, of which 0.61 uA is the collector current of the vertical bipolars that the forward-biased sources form. The other corners are listed for reference.
 
 | corner | supply power (mW) | body current (uA) | p-well (V) | n-well (V) |
 |---|---|---|---|---|
-| tt | 0.710 | 2.77 | 0.552 | 0.047 |
+| tt | 0.741 | 2.76 | 0.552 | 0.046 |
 | ss_cold | 0.386 | 0.84 | 0.542 | 0.010 |
-| ss_hot | 0.580 | 5.60 | 0.481 | 0.103 |
+| ss_hot | 0.618 | 5.59 | 0.481 | 0.103 |
 | ff_cold | 0.866 | 2.82 | 0.578 | 0.024 |
-| ff_hot | 0.980 | 10.25 | 0.505 | 0.139 |
+| ff_hot | 1.087 | 10.21 | 0.505 | 0.138 |
 
 *Extracted. Power and body current from `signoff run signoff/clinicfold.toml` (README Results), well voltages from `make sparams` (runs/operating_point.md).*
 
@@ -331,11 +343,11 @@ Every NMOS device in the p-well (M1, mirror_n and its vss dummies) runs beyond t
 
 | corner | p-well (V) | M1 V_BS (V) | mirror_n V_BS (V) | n-well (V) | M2 V_BS (V) | mirror_p V_BS (V) |
 |---|---|---|---|---|---|---|
-| tt | 0.552 | 0.551 | 0.552 | 0.047 | -0.545 | -0.553 |
+| tt | 0.552 | 0.550 | 0.552 | 0.046 | -0.545 | -0.554 |
 | ss_cold | 0.542 | 0.541 | 0.542 | 0.010 | -0.555 | -0.560 |
 | ss_hot | 0.481 | 0.480 | 0.481 | 0.103 | -0.460 | -0.467 |
 | ff_cold | 0.578 | 0.576 | 0.578 | 0.024 | -0.596 | -0.606 |
-| ff_hot | 0.505 | 0.503 | 0.505 | 0.139 | -0.480 | -0.491 |
+| ff_hot | 0.505 | 0.503 | 0.505 | 0.138 | -0.480 | -0.492 |
 
 *Extracted, from the operating point of the sp testbench. `make sparams`, runs/operating_point.md. Limits V_BS at most +0.3 V (NMOS) and at least -0.1 V (PMOS).*
 
@@ -343,16 +355,16 @@ The source junctions carry the body current. The kit's own diodes, given the sou
 
 | corner | device | diode | forward bias (V) | MOS junction (uA) | kit diode, whole perimeter (uA) | kit diode, no gate edge (uA) |
 |---|---|---|---|---|---|---|
-| tt | M1 | sky130_fd_pr__diode_pw2nd_05v5 | 0.554 | 1.06 | 2.31 | 1.08 |
-| tt | M2 | sky130_fd_pr__diode_pd2nw_05v5 | 0.545 | 0.757 | 2.56 | 0.704 |
-| ss_cold | M1 | sky130_fd_pr__diode_pw2nd_05v5 | 0.542 | 0.0924 | 0.194 | 0.131 |
-| ss_cold | M2 | sky130_fd_pr__diode_pd2nw_05v5 | 0.555 | 0.118 | 0.179 | 0.0505 |
-| ss_hot | M1 | sky130_fd_pr__diode_pw2nd_05v5 | 0.486 | 2.46 | 7.36 | 1.88 |
-| ss_hot | M2 | sky130_fd_pr__diode_pd2nw_05v5 | 0.460 | 1.55 | 14.3 | 3.92 |
-| ff_cold | M1 | sky130_fd_pr__diode_pw2nd_05v5 | 0.577 | 0.3 | 0.632 | 0.427 |
-| ff_cold | M2 | sky130_fd_pr__diode_pd2nw_05v5 | 0.596 | 0.42 | 0.644 | 0.181 |
-| ff_hot | M1 | sky130_fd_pr__diode_pw2nd_05v5 | 0.509 | 4.55 | 13.6 | 3.49 |
-| ff_hot | M2 | sky130_fd_pr__diode_pd2nw_05v5 | 0.481 | 2.6 | 24.1 | 6.58 |
+| tt | M1 | sky130_fd_pr__diode_pw2nd_05v5 | 0.551 | 0.958 | 2.09 | 0.975 |
+| tt | M2 | sky130_fd_pr__diode_pd2nw_05v5 | 0.545 | 0.748 | 2.53 | 0.696 |
+| ss_cold | M1 | sky130_fd_pr__diode_pw2nd_05v5 | 0.541 | 0.0912 | 0.192 | 0.13 |
+| ss_cold | M2 | sky130_fd_pr__diode_pd2nw_05v5 | 0.555 | 0.117 | 0.179 | 0.0503 |
+| ss_hot | M1 | sky130_fd_pr__diode_pw2nd_05v5 | 0.480 | 2.12 | 6.34 | 1.62 |
+| ss_hot | M2 | sky130_fd_pr__diode_pd2nw_05v5 | 0.460 | 1.54 | 14.2 | 3.88 |
+| ff_cold | M1 | sky130_fd_pr__diode_pw2nd_05v5 | 0.577 | 0.293 | 0.618 | 0.418 |
+| ff_cold | M2 | sky130_fd_pr__diode_pd2nw_05v5 | 0.596 | 0.417 | 0.64 | 0.18 |
+| ff_hot | M1 | sky130_fd_pr__diode_pw2nd_05v5 | 0.503 | 3.82 | 11.5 | 2.93 |
+| ff_hot | M2 | sky130_fd_pr__diode_pd2nw_05v5 | 0.480 | 2.56 | 23.7 | 6.48 |
 
 *Device models at the extracted operating point. `make junction_check`, runs/junction_check.md.*
 

@@ -36,19 +36,19 @@ The Python packages (numpy, scipy, scikit-rf, spicelib, matplotlib, pytest) are 
 
 ## Figures beyond the README
 
-- A lower power is stopped by S21 at typical, which keeps 0.40 dB over its 9 dB and loses about 0.66 dB for each 10% of current (studies/recentre.md, on the core before the gain step).
-- Over the 20 fixed-seed mismatch samples at tt, S21 runs from 8.77 to 9.96 dB (sigma 0.35 dB, `make mismatch`, runs/mismatch.md). The second control inverter changed which mismatch draws fall on which device; over 60 samples the core before it gives sigma 0.28 dB and this one 0.31 dB (runs/mismatch_60.md).
+- A lower power is stopped by S21 at typical, which keeps 0.07 dB over its 9 dB at 0.57 V and 0 C (runs/corners.md) and loses about 0.66 dB for each 10% of current (studies/recentre.md, on the core before the gain step).
+- Over the 20 fixed-seed mismatch samples at tt, S21 runs from 9.25 to 10.35 dB (sigma 0.32 dB, `make mismatch`, runs/mismatch.md). The second control inverter changed which mismatch draws fall on which device; over 60 samples with the earlier fixed reference currents, the core before it gives sigma 0.28 dB and this one 0.31 dB (runs/mismatch_60.md).
 - I2 falls to 0.30 mA against 0.35 mA in I1 at ss_cold, because the PMOS mirror's pin sits 19 mV above vss, where the bench sink runs in triode (runs/corners.md).
 - The kit's MOS cards give the forward-biased gate edges no current. On the core before the gain step, those edges as kit diodes (an upper bound) raised the body current at ff_hot from 9.90 to 12.59 uA (`make gate_edges`, runs/gate_edges.md, not rerun).
-- Beside a CW blocker at 2.40 GHz a -60 dBm wanted tone at 2.44 GHz keeps its gain within 1 dB in the high-gain mode up to -14.2 dBm at tt and -23.8 dBm at ss_cold, where the starved fold expands it, and in the low-gain mode up to -24.1 and -21.5 dBm, where M1's rising mean current expands it (`make blocker`, runs/blocker_tt.md, runs/blocker_ss_cold.md, runs/blocker_tt_low_gain.md and runs/blocker_ss_cold_low_gain.md, linear between the 5 dB steps). In the low-gain mode at tt the expansion peaks at +5.05 dB beside -15 dBm and the compression that follows brings it back to +0.17 dB at -5 dBm.
-- Off, the steering pair adds about 60 fF to the fold and 20 fF to the tank. With the coils searched again over both modes the high-gain S21 keeps 0.40 dB at tt and 0.38 dB at ss_cold, against 0.56 and 0.60 dB before the gain step.
-- `make predict` answers up to the lower of the level where the large-signal model's IM3 leaves the two-tone sweep by 2 dB and the level where the single-tone gain moves by 1 dB, and refuses a higher one. In the high-gain mode that is -22.6 dBm per tone at tt, -19.7 at ss_cold, -20.5 at ss_hot, -23.2 at ff_cold and -23.3 at ff_hot, and in the low-gain mode -20.8, -19.1, -22.2, -21.2 and -19.2 dBm (runs/linearity_CORNER.md, runs/tone_CORNER.md and their _low_gain twins).
-- A single tone at 2.44 GHz keeps the high-gain gain within 0.09 dB of its value at -40 dBm up to -15 dBm at tt, and the gain first departs from it by 1 dB at -12.4 dBm as it compresses. At ss_cold the high-gain mode expands instead, by 1 dB at -19.7 dBm. The low-gain mode expands by 1 dB at -22.2 (ss_hot) to -19.1 dBm (ss_cold), because M1's mean current rises with its swing (`make linearity`, runs/tone_CORNER.md and their _low_gain twins, linear between the 5 dB steps). A level takes about 68 CPU-seconds, so both modes at the five corners take about 80 CPU-minutes.
-- Not rerun with the gain step drawn, and so of the core at 6f0f9c7: `make longtone`, `make blocker_settle`, `make gate_edges`, `make junction_check`, `make power_model`, studies/wideband_k.md and runs/pex_compare.md.
+- Beside a CW blocker at 2.40 GHz a -60 dBm wanted tone at 2.44 GHz keeps its gain within 1 dB in the high-gain mode up to -14.6 dBm at tt and -23.8 dBm at ss_cold, where the starved fold expands it, and in the low-gain mode up to -23.7 and -21.5 dBm, where M1's rising mean current expands it (`make blocker`, runs/blocker_tt.md, runs/blocker_ss_cold.md, runs/blocker_tt_low_gain.md and runs/blocker_ss_cold_low_gain.md, linear between the 5 dB steps). In the low-gain mode at tt the expansion peaks at +4.77 dB beside -15 dBm and the compression that follows brings it to -0.23 dB at -5 dBm.
+- Off, the steering pair adds about 60 fF to the fold and 20 fF to the tank. With the coils searched again over both modes and fixed reference currents, the high-gain S21 kept 0.40 dB at tt and 0.38 dB at ss_cold, against 0.56 and 0.60 dB before the gain step.
+- `make predict` answers up to the lower of the level where the large-signal model's IM3 leaves the two-tone sweep by 2 dB and the level where the single-tone gain moves by 1 dB, and refuses a higher one. In the high-gain mode that is -22.8 dBm per tone at tt, -19.7 at ss_cold, -21.8 at ss_hot, -23.2 at ff_cold and -23.7 at ff_hot, and in the low-gain mode -20.2, -19.1, -21.5, -21.2 and -18.9 dBm (runs/linearity_CORNER.md, runs/tone_CORNER.md and their _low_gain twins).
+- A single tone at 2.44 GHz keeps the high-gain gain within 0.36 dB of its value at -40 dBm up to -15 dBm at tt, and the gain first departs from it by 1 dB at -13.3 dBm as it compresses. At ss_cold the high-gain mode expands instead, by 1 dB at -19.7 dBm. The low-gain mode expands by 1 dB at -21.5 (ss_hot) to -18.5 dBm (ff_hot), because M1's mean current rises with its swing (`make linearity`, runs/tone_CORNER.md and their _low_gain twins, linear between the 5 dB steps). A level takes about 68 CPU-seconds, so both modes at the five corners take about 80 CPU-minutes.
+- Not rerun with the gain step drawn, and so of the core at 6f0f9c7 with fixed reference currents: `make longtone`, `make blocker_settle`, `make gate_edges`, studies/wideband_k.md and runs/pex_compare.md.
 
 ## Records
 
-scripts/ holds what `make` calls. The one-off design studies sit in studies/, each beside the record that it wrote, and each record names the command that made it.
+scripts/ holds what `make` calls. `make sim` fails when a testbench cannot run, a figure is missing or a row misses at tt. The one-off design studies sit in studies/, each beside the record that it wrote, and each record names the command that made it.
 
 | command | what it records |
 |---|---|

@@ -294,9 +294,19 @@ Swept for the model, the steering pair moved the high-gain model's IIP3 at tt fr
 
 ## The steering pair at full drive misses the power ratio
 
-Our own row mode_power_ratio holds the low-gain supply power within 10 % of the high-gain one. The drawn pair runs at full gate drive and reads 0.934 (ss_hot) to 1.314 (ff_hot) (`signoff sim signoff/clinicfold.toml mode_power`, runs/mode_power.md).
+Our own row mode_power_ratio holds the low-gain supply power within 10 % of the high-gain one. The drawn pair runs at full gate drive and reads 0.941 (ss_hot) to 1.306 (ff_cold) (`make corners`, runs/mode_power.md). The lumped variants below were run at c6b084d, before the current into iref_n followed temperature, when it read 0.934 to 1.314.
 
 - Cause: the pair's current follows its gate drive, which grows faster over the corners than I2. A mirror fixes that only partly. At full drive the 78 um pair carries 0.51 mA at ss_hot against I2 of 0.58 mA, so there the mirror must release the gate to vss, while at ff_hot it must cut the current by a quarter within a few percent. At 0.57 to 0.63 V the gate sits 20 to 80 mV above vss, so the sink is in triode. A 20 um diode of nfet_01v8_lvt on vss needs 0.37 to 0.47 V of gate for 0.4 to 1.6 uA, so the copy of the mirror_p unit has 0.10 to 0.26 V across it against the unit's 0.34 to 0.55 V, and in the schematic it carries 50 % (ss_cold) to 86 % (ff_hot) of the unit's current (`signoff sim --schematic`, currents printed by hand). Both errors favour ff_hot.
 - Lumped in the extracted core (studies/mirror_explore.py), no variant meets both ends with the drawn pair. ss_hot reads 0.875 to 0.902, and each variant that reaches 0.9 there passes 1.1 at ff_hot. Wider fingers give the pair drive to spare and cost about 0.066 dB of high-gain S21 at ss_cold per um. 13 fingers of 6.75 um with a 130 um sink hold 0.916 to 1.075 and lose 0.050 dB, with every other row still met (runs/mode_power.md).
 - A pfet on nw with its source at vdd and no junction areas took 5.5 % off the high-gain power at ss_cold through the n-well feed, while 0.1 um2 areas left it within 0.1 %. The lumped devices carry estimated areas.
 - Not drawn. The row stays in signoff/pending until the pair and its bias are drawn.
+
+## S21 at typical fell below 9 dB hot and at the low rail
+
+The specification holds S21 at typical process to 9 dB over 0.57 to 0.63 V and 0 to 70 C. With both bench references fixed (21.4 and 25.3 uA set), it read 8.27 dB at 0.57 V and 70 C, 8.73 dB at 0.60 V and 70 C and 8.87 dB at 0.57 V and 27 C (`signoff sim signoff/clinicfold.toml sp --corner tt`, nine points, at c6b084d).
+
+- Cause: at a fixed current M1 in moderate inversion loses gm as it warms. In the schematic at tt and 0.6 V, gm1 fell from 9.51 to 8.36 mS between 0 and 70 C (operating points printed by hand with `--schematic`). At 0.57 V the pins also sit nearer the rails (iref_p 0.096 V above vss at 27 C against 0.133 V at 0.60 V, from the same sp runs), so the bench sink delivers less.
+- Attempt 1: both references proportional to absolute temperature, equal to the old currents at 0 C, so that the cold corners keep their figures. S21 at typical read 9.07 to 10.14 dB, but the low-gain power ratio at ss_hot fell from 0.934 to 0.857, under the 0.9 that it met (`make corners`). The steering pair at full drive does not follow I2. Left out.
+- Attempt 2: the current into iref_n alone proportional to absolute temperature, iref_p fixed. S21 read 8.92 dB at 0.57 V and 70 C (`signoff sim signoff/clinicfold.toml sp mode_power --corner tt,ss_hot,ff_hot`, with the law as parameters in a copy of benches/refs.spice). gm1 then stays within 3 % from 0 to 70 C, but S21 still falls about 0.3 dB hot.
+- Attempt 3, kept: the current into iref_n rises as T^1.4 from its old value at 0 C, and iref_p stays fixed. With the same runs as attempt 2, this law gave 9.15 dB at 0.57 V and 70 C with the power ratio at ss_hot at 0.941. iref_n as T^1.2 gave 9.04 dB, and iref_p as T^0.3 added 0.07 dB but took the ratio to 0.914 to 0.916. At a fixed iref_p M2's pin rises hot, so its sink delivers more and gm2 already rises 4 to 5 % from 0 to 70 C.
+- Result (`make corners`, runs/corners.md): S21 at typical is 9.07 to 10.15 dB at the nine points, least at 0.57 V and 0 C, where the currents are the old ones. Every row that held at a corner still holds. The iref_n pin sits 0.101 V below vdd at tt (our own 0.1 V row) against 0.107 V, and 0.051 V at ss_hot against 0.061 V, where that row already missed. Supply power at tt is 0.741 mW against 0.710 mW.

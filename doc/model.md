@@ -9,7 +9,7 @@ clinicfold/model.py predicts S21, NF and IIP3 at each corner and in each gain mo
 - NF counts the channel noise of M1, M2, Mt and Md (from .noise of the blocks) and the loss resistors of the coils and the board capacitor, through the same network functions. The other resistors and devices of the core are left out, so it reads 0.2 to 0.3 dB below the noise testbench in the high-gain mode and 0.1 to 0.3 dB below it in the low-gain mode.
 - S21 is the gain of the linearised network, so it equals the sp testbench's.
 
-The channels alone do not predict IIP3. With only the drain currents the model reads -4.76 dBm at tt against -5.59 dBm from the twotone testbench (runs/model.md, iip3_channels_dbm), and on the core before re-centring the gap was 2.3 dB. M2's gate and drain charges and its forward-biased source junction carry IM3 currents of the same size as the channels, and they partly cancel (doc/failures.md).
+The channels alone do not predict IIP3. With only the drain currents the model reads -6.13 dBm at tt against -1.56 dBm from the twotone testbench (runs/model.md, iip3_channels_dbm), and on the core before re-centring the gap was 2.3 dB. M2's gate and drain charges and its forward-biased source junction carry IM3 currents of the same size as the channels, and they partly cancel (doc/failures.md).
 
 ## Agreement
 
@@ -17,13 +17,13 @@ The two-tone column is the twotone testbench of `make corners` (runs/corners.md)
 
 | corner | IIP3, two-tone (dBm) | IIP3, model (dBm) | error (dB) | NF, .noise (dB) | NF, model (dB) | SFDR in 2 MHz (dB) |
 |---|---|---|---|---|---|---|
-| tt | -5.59 | -5.55 | 0.04 | 3.61 | 3.34 | 68.1 |
+| tt | -1.56 | -1.68 | 0.12 | 3.45 | 3.17 | 70.8 |
 | ss_cold | -15.59 | -15.60 | 0.01 | 4.13 | 3.89 | 61.0 |
-| ss_hot | -9.71 | -9.75 | 0.04 | 4.61 | 4.38 | 64.6 |
+| ss_hot | -8.46 | -8.54 | 0.09 | 4.28 | 4.04 | 65.6 |
 | ff_cold | -9.61 | -9.65 | 0.04 | 3.18 | 2.88 | 65.6 |
-| ff_hot | -9.80 | -9.76 | 0.04 | 3.89 | 3.62 | 65.1 |
+| ff_hot | -6.66 | -6.08 | 0.58 | 3.48 | 3.18 | 67.8 |
 
-The vertical PNP from fold into the n-well is not in the model. On the core before re-centring it took 0.47 dB at ff_hot (doc/failures.md). On the re-centred core the error there is 0.04 dB, and the PNP's share was not measured again. The SFDR stretch of 62 dB is missed at ss_cold, where IIP3 falls to -15.6 dBm with the fold starved. signoff's table marks the two model rows "on the schematic", because the bench's cells include rf_pair and gain_step as schematic cells. Its network runs and its two-tone run use the extracted core.
+The vertical PNP from fold into the n-well is not in the model. On the core before re-centring it took 0.47 dB at ff_hot (doc/failures.md). On the drawn core the error there is 0.58 dB, the largest of the five corners, and the PNP's share was not measured again. The SFDR stretch of 62 dB is missed at ss_cold, where IIP3 falls to -15.6 dBm with the fold starved. signoff's table marks the two model rows "on the schematic", because the bench's cells include rf_pair and gain_step as schematic cells. Its network runs and its two-tone run use the extracted core.
 
 ### Low-gain mode
 
@@ -31,12 +31,12 @@ The vertical PNP from fold into the n-well is not in the model. On the core befo
 
 | corner | IIP3, two-tone (dBm) | IIP3, model (dBm) | model less two-tone (dB) | S21, model (dB) | NF, .noise (dB) | NF, model (dB) |
 |---|---|---|---|---|---|---|
-| tt | -13.17 | -12.98 | +0.19 | -5.22 | 8.15 | 8.00 |
+| tt | -13.11 | -12.90 | +0.21 | -4.82 | 7.84 | 7.68 |
 | ss_cold | -13.02 | -13.06 | -0.04 | -5.64 | 7.29 | 7.05 |
 
-The low-gain intercept lies 7.6 dB below the high-gain one at tt. The pair takes the fold with 4.3 mS of gm and gmb at tt against M2's 12.3 mS in the high-gain mode (runs/model_low_gain.md, runs/model.md), so the fold swings further and M1's drain, the pair and the off M2's charges on the fold all distort more. At ss_cold, where the high-gain fold is starved, the low-gain mode reads 2.6 dB higher than the high-gain one.
+The low-gain intercept lies 11.5 dB below the high-gain one at tt. The pair takes the fold with 4.3 mS of gm and gmb at tt against M2's 12.2 mS in the high-gain mode (runs/model_low_gain.md, runs/model.md), so the fold swings further and M1's drain, the pair and the off M2's charges on the fold all distort more. At ss_cold, where the high-gain fold is starved, the low-gain mode reads 2.6 dB higher than the high-gain one.
 
-At tt the model reads 0.19 dB high. It is no bench floor, since the low-gain level sweep holds the two-tone IIP3 within 0.05 dB from -55 to -45 dBm per tone (runs/linearity_tt_low_gain.md). The vertical PNPs on fold are not the cause either: in a copy with them deleted from spice/wells.spice, the model and the two-tone run both move by about 1.3 dB and the gap stays 0.19 dB (runs/model_low_gain_pnp.md). The elements that the model still treats as linear are the devices off the RF path, chiefly the first inverter's 16 um pull-down that holds the pair's gate and M2's gate pull-up. Their share was not measured.
+At tt the model reads 0.21 dB high. It is no bench floor, since the low-gain level sweep holds the two-tone IIP3 within 0.05 dB from -55 to -45 dBm per tone (runs/linearity_tt_low_gain.md). The vertical PNPs on fold are not the cause either: in a copy with them deleted from spice/wells.spice, at the earlier fixed reference currents, the model and the two-tone run both moved by about 1.3 dB and the gap stayed 0.19 dB (runs/model_low_gain_pnp.md). The elements that the model still treats as linear are the devices off the RF path, chiefly the first inverter's 16 um pull-down that holds the pair's gate and M2's gate pull-up. Their share was not measured.
 
 ## Large signal
 

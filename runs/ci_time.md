@@ -18,3 +18,5 @@ At 7d75b81, before M2's gate pull-up moved onto the second inverter, the six-cor
 ## Command wall times
 
 Run one after another in a fresh clone of 555353e on this 8-core machine, with no other simulation running: `make pex` took 71 s (layout, extraction, merge, then make sim), `make sim` 60 s with the extraction built, and `make corners` 755 s. At that commit make corners did not yet run the mode_power testbench, which takes about 25 CPU-seconds at the five corners.
+
+With the typical S21 row run at nine points of supply and temperature, `make corners` took 917 s in the working tree of main before the commit that brought that row, with no other simulation running (the second of two runs that session, with the reference law kept; the first, with a law that was left out, took 955 s).
