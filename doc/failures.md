@@ -267,7 +267,7 @@ In the low-gain mode the wanted tone gains 1.16 dB (ss_cold) to 2.47 dB (ff_cold
 
 ## The return to high gain takes longer than 1 us
 
-After gain_low falls the testbench reads 0.95 to 1.28 us to within 0.5 dB, against our own 1 us row (`make corners`, extracted). Going to low gain takes at most 650 ns (ss_cold). The testbench takes the final gain from the last 100 ns of its 1.5 us record, and at ff_cold and ff_hot that gain is still 0.30 and 0.27 dB below the high-gain S21 of the step testbench (runs/corners.md), so the true time at the fast corners is longer than the reading. Before the pull-up's leakage was mended (below) the reading was 0.94 to 1.29 us and ff_hot was 1.29 dB short. The reader should also check that the final gain has settled, which it does not yet.
+After gain_low falls the testbench reads 0.96 to 1.28 us to within 0.5 dB, against our own 1 us row (`make corners`, extracted). Going to low gain takes at most 650 ns (ss_cold). The testbench takes the final gain from the last 100 ns of its 1.5 us record, and at ff_cold and ff_hot that gain is still 0.30 and 0.37 dB below the high-gain S21 of the step testbench (runs/corners.md), so the true time at the fast corners is longer than the reading. Before the pull-up's leakage was mended (below) the reading was 0.94 to 1.29 us and ff_hot was 1.29 dB short. The reader should also check that the final gain has settled, which it does not yet.
 
 - Cause: Cg2 and M2's gate (about 7 pF) must come back 0.45 V from vdd to the mirror's level. The pass in M2's gate feed has only 0.45 V of drive above iref_p, so it saturates near 3 uA while the gate is far from its level. Near the end the gain settles with the feed's RC, and at ss_cold also with the weak edge that the inverters pass at 0.57 V.
 - Attempts (runs/gain_step_attempts.md):

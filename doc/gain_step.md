@@ -41,7 +41,7 @@ pfet_01v8 at L 0.15 carries a sixth of its tt current at ss_cold, so a pair smal
 
 ## Blockers in the low-gain mode
 
-An output-side step leaves M1's gate swing as it is, about 230 mV peak to peak beside a -20 dBm blocker at every corner. M1 runs in moderate inversion with its gate held by the mirror, so its mean current rises with the swing (0.51 to 0.83 mA at tt) and the wanted tone expands. In the high-gain mode the compression of the tank offsets most of that at tt (+0.2 dB), but in the low-gain mode the tank swing is 11 to 15 dB smaller and nothing offsets it. The pair does relieve the fold at ss_cold, where it carries about the same current as M2 but splits the folded blocker at a fixed ratio, and the expansion there falls from +1.6 dB (high gain) to +1.1 dB. No candidate above met the -20 dBm row at every corner, and the attempts on the drawn core are in doc/failures.md.
+An output-side step leaves M1's gate swing as it is, about 230 mV peak to peak beside a -20 dBm blocker at every corner. M1 runs in moderate inversion with its gate held by the mirror, so its mean current rises with the swing (0.51 to 0.83 mA at tt, with the earlier fixed reference currents) and the wanted tone expands. In the high-gain mode the compression of the tank offsets it at tt (+0.02 dB, runs/blocker_tt.md), but in the low-gain mode the tank swing is 11 to 15 dB smaller and nothing offsets it. The pair does relieve the fold at ss_cold, where it carries about the same current as M2 but splits the folded blocker at a fixed ratio, and the expansion there falls from +1.6 dB (high gain) to +1.1 dB. No candidate above met the -20 dBm row at every corner, and the attempts on the drawn core are in doc/failures.md.
 
 ## Switching
 
@@ -53,4 +53,4 @@ An output-side step leaves M1's gate swing as it is, about 230 mV peak to peak b
 
 The pass sits in series with Rgp, so that the pull-up holds M2's gate with leakage alone. A first cut put the pass across Rgp, which is about 20 kohm of res_high_po and not the 110 kohm we had assumed, and M2's gate then sat at 0.42 V at ss_cold, with M2 still conducting (doc/failures.md). The pull-up takes its source from steer_b, not from vdd, so that in the high-gain mode its gate sits 0.3 V above its source and it leaks 0.2 nA at fs, 70 C. From vdd it leaked 0.6 uA at ff, 70 C and 1.5 uA at fs, 70 C with 0 V of drive, more than the pass carries with its source at iref_p (0.3 V there), and it cut I2 by 28 % at ff_hot and by 96 % at the crossing fs_hot (doc/failures.md).
 
-Going to low gain takes at most 650 ns (ss_cold), where the first inverter's pull-down is slowest. The return to high gain reads 0.95 to 1.28 us, and at ff_cold and ff_hot the gain is still 0.30 and 0.27 dB short at the end of the 1.5 us record, because Cg2 must come back 0.45 V from vdd through a pass that saturates near 3 uA with 0.45 V of drive. A pfet pass beside it mended the fast corners but not ss_cold (runs/gain_step_attempts.md), and the gap beside the pass has no room for it. The radio should allow more than 1.5 us after gain_low falls at fast corners.
+Going to low gain takes at most 650 ns (ss_cold), where the first inverter's pull-down is slowest. The return to high gain reads 0.96 to 1.28 us, and at ff_cold and ff_hot the gain is still 0.30 and 0.37 dB short at the end of the 1.5 us record, because Cg2 must come back 0.45 V from vdd through a pass that saturates near 3 uA with 0.45 V of drive. A pfet pass beside it mended the fast corners but not ss_cold (runs/gain_step_attempts.md), and the gap beside the pass has no room for it. The radio should allow more than 1.5 us after gain_low falls at fast corners.
