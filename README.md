@@ -96,7 +96,7 @@ Wall times are from this 8-core machine (runs/ci_time.md).
 |---|---|---|
 | `make sim` | S-parameters, NF and two-tone at tt in both modes | 60 s |
 | `make pex` | draws and extracts the core, then `make sim` | 71 s |
-| `make test` | pytest and `signoff run` (CI) | 24 min, 55 on two cores |
+| `make test` | pytest and `signoff run` (CI) | 23 min, 72 on two cores |
 | `make corners` | every testbench at five corners in both modes | 15 min |
 | `make model` | the model at five corners in both modes | not timed |
 | `make linearity` | two-tone and single-tone level sweeps | not timed |
