@@ -18,10 +18,6 @@ CENTRE = 2.44e9
 PLOT = {"dpi": 100, "metadata": {"Software": None}}
 
 # Short labels, and the README Results row that holds each row's per-corner figures
-# the supply and temperature points of the typical S21 row
-TYPICAL_TEMPS = (0, 27, 70)
-TYPICAL_SUPPLIES = (0.57, 0.6, 0.63)
-
 ROWS = {
     "s21_typ": ("S21 at 2.44 GHz, typical, 0.57 to 0.63 V and 0 to 70 C (dB)",
                 "S21 at tt, 0.57 to 0.63 V and 0 to 70 C, least (dB)"),
@@ -629,9 +625,14 @@ def build(root, runs, out):
                                by_row["iref_n_headroom"][corner], by_row["iref_p_level"][corner]])
 
     # S21 AT TYPICAL OVER SUPPLY AND TEMPERATURE
+    # the points are the locked s21_typ row's own
+    typical_points = next((row.get("at", {}) for row in limits.get("spec", []) if row["name"] == "s21_typ"), {})
+    typical_temps, typical_supplies = typical_points.get("temp", []), typical_points.get("vdd", [])
+    if not typical_temps or not typical_supplies:
+        raise RecordError("signoff/clinicfold.limits.toml: s21_typ sets no temp and vdd points")
     typical_s21 = {}
-    for temp in TYPICAL_TEMPS:
-        for supply in TYPICAL_SUPPLIES:
+    for temp in typical_temps:
+        for supply in typical_supplies:
             key = f"s21_typ temp={temp} vdd={supply:g}"
             if key not in by_row:
                 raise RecordError(f"{corners_path}: no row {key!r} in the table of each row at each corner")
@@ -795,9 +796,9 @@ def build(root, runs, out):
 
     add("S21 at typical process and passives over the supply and temperature range, extracted, from `make corners` "
         "(runs/corners.md), which the sign-off run repeats for the row that holds it to 9 dB:\n")
-    add(markdown(["vdd (V)", *[f"{temp} C" for temp in TYPICAL_TEMPS]],
-                 [[f"{supply:.2f}", *[typical_s21[(temp, supply)] for temp in TYPICAL_TEMPS]]
-                  for supply in TYPICAL_SUPPLIES]) + "\n")
+    add(markdown(["vdd (V)", *[f"{temp} C" for temp in typical_temps]],
+                 [[f"{supply:.2f}", *[typical_s21[(temp, supply)] for temp in typical_temps]]
+                  for supply in typical_supplies]) + "\n")
     least = min(typical_s21, key=lambda point: float(typical_s21[point]))
     if float(typical_s21[least]) >= 9:
         add(f"The least is {typical_s21[least]} dB at {least[1]:.2f} V and {least[0]} C.\n")
