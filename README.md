@@ -70,7 +70,7 @@ lna_core also brings out rf_pad, src, fold and tank for the coils, pw and nw for
 
 - rf_pad carries no ESD protection. The 80 fF on rf_pad (spice/lna.spice) stands for a bare bond pad and its landing. Each diode that the chip adds there loads M1's gate and moves the match.
 - The current source into iref_n keeps vdd less v(iref_n) of compliance, and the sink at iref_p keeps v(iref_p) (Results, runs/corners.md). At ss_cold these are 48 mV and 19 mV, under our own 0.1 V rows.
-- Every figure is taken with bench_refs (benches/refs.spice), 1:1 mirrors of pfet_01v8_lvt into iref_n and nfet_01v8_lvt out of iref_p, 400/2 um in 40 fingers, which deliver about 20.6 and 23 uA at tt and lose current as a pin nears its rail. At ss_cold they leave I1 at 0.351 mA and I2 at 0.296 mA (0.561 and 0.624 mA at tt), and the slow-corner figures hold for a source that keeps at least that current.
+- Every figure is taken with bench_refs (benches/refs.spice), 1:1 mirrors of pfet_01v8_lvt into iref_n and nfet_01v8_lvt out of iref_p, 400/2 um in 40 fingers, which deliver about 20.6 and 23 uA at tt and lose current as a pin nears its rail. At ss_cold they leave I1 at 0.351 mA and I2 at 0.296 mA (0.561 and 0.624 mA at tt, runs/corners.md), and the slow-corner figures hold for a source that keeps at least that current.
 
 - gain_low high turns M2 off and hands the fold to a steering pair (doc/gain_step.md). M1 keeps its swing, so a -20 dBm blocker expands the wanted tone by over 1 dB in the low-gain mode. The pair runs at full gate drive, so low-gain power is up to 31 % higher (ff_cold).
 
