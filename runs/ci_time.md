@@ -14,12 +14,13 @@
 | `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` (two cores) | e957fc6 | 4313 | 3773 | 357 |
 | `HOME=$(mktemp -d) taskset -c 2-7 bash .ci/run` (six cores, beside the two-core run of e957fc6) | c6b084d | 1716 | 1190 | 332 |
 | `HOME=$(mktemp -d) bash .ci/run` (all eight cores, nothing else running) | e957fc6 | 1385 | 894 | 361 |
+| `HOME=$(mktemp -d) nice -n 10 bash .ci/run` (all eight cores, beside a two-core run of a08601f) | 49726cc | 1968 | 1380 | 410 |
 
 At 3c5e842 the two-core run used 96 CPU-minutes, the six-core one 99; the CPU time of the runs at b63f160 was not taken. At b63f160 the model bench sweeps the steering pair too, and the two-core run stayed within 50 minutes. The blocker testbench runs 15 times in make test (the high-gain row and the two low-gain rows at five corners), at about 260 CPU-seconds a run at 2 ps steps (runs/blocker_step.md) and about twice that beside a -10 dBm blocker in the low-gain mode. The mode-change testbench runs 10 times at about 40 CPU-seconds, and the step testbench 5 times at under 2. CI no longer repeats every testbench at tt in make sim. At 17cc5b7 the two-tone testbench also runs in the low-gain mode at five corners for the low-gain IIP3 row (about 90 CPU-seconds a run), the mode_power testbench at five corners (about 5 each), and pytest runs make sim once in a copy with a broken deck (about 120 CPU-seconds).
 
 At 7d75b81, before M2's gate pull-up moved onto the second inverter, the six-core run took 1206 s. Before the gain step, at c0d5f8a and e47a034, CI took 934 s on eight cores and 1905 s on two.
 
-The runs of e957fc6 and c6b084d were made on a later day than the rest, when the machine ran slower: c6b084d took 1425 s on six cores in the session that landed it and 1716 s beside the two-core run of e957fc6. Against that baseline, e957fc6 (the current into iref_n rising as T^1.4, and the typical S21 row at nine points) used 137 against 129 CPU-minutes. Most of the difference is the transients at the hot corners, where the fold now carries more current (the ff_hot blocker run took 346 s against 301 s, the unchanged ss_cold one 343 against 330 s). Side by side with the two-core run, the six-core run passed 30 minutes by 32 s. Alone on the machine, as CI runs at a landing, it took 1385 s.
+The runs of e957fc6 and c6b084d were made on a later day than the rest, when the machine ran slower: c6b084d took 1425 s on six cores in the session that landed it and 1716 s beside the two-core run of e957fc6. Against that baseline, e957fc6 (the current into iref_n rising as T^1.4, and the typical S21 row at nine points) used 137 against 129 CPU-minutes. Most of the difference is the transients at the hot corners, where the fold now carries more current (the ff_hot blocker run took 346 s against 301 s, the unchanged ss_cold one 343 against 330 s). Side by side with the two-core run, the six-core run passed 30 minutes by 32 s. Alone on the machine, as CI runs at a landing, it took 1385 s. At 49726cc, niced beside a two-core run of a08601f, the plain run took 1968 s, over 30 minutes by 168 s, and exited 0 with SIGNOFF OPEN for clinicfold (only items of signoff/pending) and SIGNOFF PASS for lna_core.
 
 ## Command wall times
 
